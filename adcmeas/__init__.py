@@ -1,0 +1,1 @@
+"""Measurements that the converter's benches make from their sample files."""

@@ -1,0 +1,61 @@
+import sys
+from pathlib import Path
+
+from adcmeas.samples import SampleError, run_folder
+
+LEVELS = 4
+SEGMENTS = ("low", "inner", "high")     # residues -Vref..-Vref/2, -Vref/2..+Vref/2, +Vref/2..+Vref
+
+
+def read_levels(path):
+    """Rows of (vin, vout) from a 'vin_v vout_v' file, four levels in rising order."""
+    path = Path(path)
+    if not path.is_file():
+        raise SampleError(f"{path}: no level file")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if not lines or lines[0] != ["vin_v", "vout_v"]:
+        raise SampleError(f"{path}: header 'vin_v vout_v' missing")
+    rows = []
+    for number, fields in enumerate(lines[1:]):
+        try:
+            vin, vout = (float(field) for field in fields)
+        except ValueError:
+            raise SampleError(f"{path}: row {number} is not two numbers") from None
+        rows.append((vin, vout))
+    if len(rows) != LEVELS:
+        raise SampleError(f"{path}: {len(rows)} levels, {LEVELS} expected")
+    if any(later[0] - earlier[0] < 1e-3 for earlier, later in zip(rows, rows[1:])):
+        raise SampleError(f"{path}: input levels do not rise")
+    return rows
+
+
+def gain_error_pct(first, second, ideal_gain=2.0):
+    """100 (slope / 2 - 1) between two (vin, vout) points."""
+    slope = (second[1] - first[1]) / (second[0] - first[0])
+    return 100 * (slope / ideal_gain - 1)
+
+
+def segment_errors(rows):
+    return {name: gain_error_pct(rows[k], rows[k + 1]) for k, name in enumerate(SEGMENTS)}
+
+
+def worst(errors):
+    """The error of largest magnitude, with its sign."""
+    return max(errors.values(), key=abs)
+
+
+def main():
+    try:
+        rows = read_levels(run_folder() / "levels.txt")
+    except SampleError as error:
+        print(f"gain: {error}", file=sys.stderr)
+        return 1
+    errors = segment_errors(rows)
+    for name, value in errors.items():
+        print(f"gain_error_{name}_pct = {value:.4f}")
+    print(f"gain_error_pct = {worst(errors):.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,452 @@
+* Stage-3 to 8 OTA loop gain in amplify
+
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include spice/adc_ota3.spice
+.include spice/adc_cmfb.spice
+
+* REFERENCE AND PHASES
+vcm_source vcm_ext 0 0.9
+rcm vcm_ext vcm 10
+ccm vcm 0 100n
+vpr pr_ext 0 0
+rpr pr_ext pr 50
+vprb prb_ext 0 {vdd}
+rprb prb_ext prb 50
+vpt pt_ext 0 {vdd}
+rpt pt_ext pt 50
+vptb ptb_ext 0 0
+rptb ptb_ext ptb 50
+
+* STAGE 3, NEXT STAGE LOAD
+vsupply3 avdd3 0 {vdd}
+iref3 avdd3 ibias3 10u
+xota3 inp3 inn3 op3 on3 cmc3 cmref3 ibias3 avdd3 0 adc_ota3
+xcmfb3 xp3 xn3 cmc3 vcm cmref3 pr prb pt ptb avdd3 0 adc_cmfb
+
+* LOOP BREAK
+vinjp3 xp3 op3 dc 0 ac 0
+vinjn3 xn3 on3 dc 0 ac 0
+iinjp3 0 xp3 dc 0 ac 0
+iinjn3 0 xn3 dc 0 ac 0
+
+* FLIP-AROUND CAPACITORS, DAC LEG AT VCM
+xcfp3_0 inn3 xp3 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcfn3_0 inp3 xn3 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcsp3_0 inp3 dacp3 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcsn3_0 inn3 dacn3 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+rdacp3 dacp3 vcm 1k
+rdacn3 dacn3 vcm 1k
+
+* NEXT STAGE SAMPLING
+rsamplep3 xp3 samplep3 1k ; on-resistance of a sampling gate
+rsamplen3 xn3 samplen3 1k
+xnextp3_0 samplep3 vcm sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xnextn3_0 samplen3 vcm sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xnextp3_1 samplep3 vcm sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xnextn3_1 samplen3 vcm sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+
+* LATCHES, BUFFER AND WIRES
+xloadp3 xp3 0 sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+xloadn3 xn3 0 sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+
+* HELD CHARGE
+* Large resistors stand in for the charge held on the top plates and by the refresh, so the AC runs
+* see the settled operating point. The cmc one is 1 Gohm so that junction gmin cannot pull it.
+rholdp3 xp3 shiftp3 1e12
+vshiftp3 shiftp3 inn3 0
+rholdn3 xn3 shiftn3 1e12
+vshiftn3 shiftn3 inp3 0
+ehold3 cmhold3 0 vol='(v(xp3)+v(xn3))/2+v(cmref3)-v(vcm)'
+rhold3 cmc3 cmhold3 1e9
+
+* STAGE 8, FLASH LOAD
+vsupply8 avdd8 0 {vdd}
+iref8 avdd8 ibias8 10u
+xota8 inp8 inn8 op8 on8 cmc8 cmref8 ibias8 avdd8 0 adc_ota3
+xcmfb8 xp8 xn8 cmc8 vcm cmref8 pr prb pt ptb avdd8 0 adc_cmfb
+
+* LOOP BREAK
+vinjp8 xp8 op8 dc 0 ac 0
+vinjn8 xn8 on8 dc 0 ac 0
+iinjp8 0 xp8 dc 0 ac 0
+iinjn8 0 xn8 dc 0 ac 0
+
+* FLIP-AROUND CAPACITORS, DAC LEG AT VCM
+xcfp8_0 inn8 xp8 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcfn8_0 inp8 xn8 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcsp8_0 inp8 dacp8 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcsn8_0 inn8 dacn8 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+rdacp8 dacp8 vcm 1k
+rdacn8 dacn8 vcm 1k
+
+* LATCHES, BUFFER AND WIRES
+xloadp8 xp8 0 sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+xloadn8 xn8 0 sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+
+* HELD CHARGE
+* Large resistors stand in for the charge held on the top plates and by the refresh, so the AC runs
+* see the settled operating point. The cmc one is 1 Gohm so that junction gmin cannot pull it.
+rholdp8 xp8 shiftp8 1e12
+vshiftp8 shiftp8 inn8 0
+rholdn8 xn8 shiftn8 1e12
+vshiftn8 shiftn8 inp8 0
+ehold8 cmhold8 0 vol='(v(xp8)+v(xn8))/2+v(cmref8)-v(vcm)'
+rhold8 cmc8 cmhold8 1e9
+
+.control
+set num_threads=1
+
+* OPERATING POINT
+op
+let supply3 = -i(vsupply3)*1e6
+let gm3 = @m.xota3.xm1.msky130_fd_pr__nfet_01v8_lvt[gm]*1e3
+let outcm3 = (v(op3)+v(on3))/2
+let supply8 = -i(vsupply8)*1e6
+let gm8 = @m.xota8.xm1.msky130_fd_pr__nfet_01v8_lvt[gm]*1e3
+let outcm8 = (v(op8)+v(on8))/2
+echo "supply_next_ua = $&supply3"
+echo "input_gm_next_ms = $&gm3"
+let reference3 = v(cmref3)
+echo "cmref_next_v = $&reference3"
+echo "output_cm_next_v = $&outcm3"
+echo "supply_flash_ua = $&supply8"
+echo "input_gm_flash_ms = $&gm8"
+let reference8 = v(cmref8)
+echo "cmref_flash_v = $&reference8"
+echo "output_cm_flash_v = $&outcm8"
+
+* DIFFERENTIAL LOOP, TIAN INJECTION
+alter @vinjp3[acmag]=0.5
+alter @vinjp3[acphase]=0
+alter @iinjp3[acmag]=0
+alter @iinjp3[acphase]=0
+alter @vinjn3[acmag]=0.5
+alter @vinjn3[acphase]=180
+alter @iinjn3[acmag]=0
+alter @iinjn3[acphase]=180
+alter @vinjp8[acmag]=0.5
+alter @vinjp8[acphase]=0
+alter @iinjp8[acmag]=0
+alter @iinjp8[acphase]=0
+alter @vinjn8[acmag]=0.5
+alter @vinjn8[acphase]=180
+alter @iinjn8[acmag]=0
+alter @iinjn8[acphase]=180
+ac dec 20 10 10g
+alter @vinjp3[acmag]=0
+alter @vinjp3[acphase]=0
+alter @iinjp3[acmag]=1
+alter @iinjp3[acphase]=0
+alter @vinjn3[acmag]=0
+alter @vinjn3[acphase]=180
+alter @iinjn3[acmag]=1
+alter @iinjn3[acphase]=180
+alter @vinjp8[acmag]=0
+alter @vinjp8[acphase]=0
+alter @iinjp8[acmag]=1
+alter @iinjp8[acphase]=0
+alter @vinjn8[acmag]=0
+alter @vinjn8[acphase]=180
+alter @iinjn8[acmag]=1
+alter @iinjn8[acphase]=180
+ac dec 20 10 10g
+let vx2 = v(xp3)-v(xn3)
+let ix2 = (i(vinjp3)-i(vinjn3))/2
+let vx1 = (ac1.v(xp3)-ac1.v(xn3))
+let ix1 = ((ac1.i(vinjp3)-ac1.i(vinjn3))/2)
+let loop3 = -1/(1-1/(2*(ix1*vx2-vx1*ix2)+vx1+ix2))
+let mag = db(loop3)
+let phase = cph(loop3)*180/pi
+let freq = real(frequency)
+let diff3_ugf = 0
+let diff3_pm = 0
+let points = length(mag) - 1
+let k = 0
+while k < points
+  if mag[k] >= 0
+    if mag[k+1] < 0
+      let share = mag[k]/(mag[k]-mag[k+1])
+      let diff3_ugf = exp(ln(freq[k]) + share*(ln(freq[k+1])-ln(freq[k])))
+      let diff3_pm = 180 + phase[k] + share*(phase[k+1]-phase[k])
+      let k = points
+    end
+  end
+  let k = k + 1
+end
+let gain3 = db((ac1.v(op3)-ac1.v(on3))/(ac1.v(inp3)-ac1.v(inn3)))
+let dc3 = gain3[0]
+let vx2 = v(xp8)-v(xn8)
+let ix2 = (i(vinjp8)-i(vinjn8))/2
+let vx1 = (ac1.v(xp8)-ac1.v(xn8))
+let ix1 = ((ac1.i(vinjp8)-ac1.i(vinjn8))/2)
+let loop8 = -1/(1-1/(2*(ix1*vx2-vx1*ix2)+vx1+ix2))
+let mag = db(loop8)
+let phase = cph(loop8)*180/pi
+let freq = real(frequency)
+let diff8_ugf = 0
+let diff8_pm = 0
+let points = length(mag) - 1
+let k = 0
+while k < points
+  if mag[k] >= 0
+    if mag[k+1] < 0
+      let share = mag[k]/(mag[k]-mag[k+1])
+      let diff8_ugf = exp(ln(freq[k]) + share*(ln(freq[k+1])-ln(freq[k])))
+      let diff8_pm = 180 + phase[k] + share*(phase[k+1]-phase[k])
+      let k = points
+    end
+  end
+  let k = k + 1
+end
+let gain8 = db((ac1.v(op8)-ac1.v(on8))/(ac1.v(inp8)-ac1.v(inn8)))
+let dc8 = gain8[0]
+let diff_pm_next = diff3_pm
+echo "diff_pm_next_deg = $&diff_pm_next"
+let diff_ugf_next = diff3_ugf/1e6
+echo "diff_ugf_next_mhz = $&diff_ugf_next"
+let diff_pm_flash = diff8_pm
+echo "diff_pm_flash_deg = $&diff_pm_flash"
+let diff_ugf_flash = diff8_ugf/1e6
+echo "diff_ugf_flash_mhz = $&diff_ugf_flash"
+let diff_pm = diff3_pm
+if diff8_pm < diff3_pm
+  let diff_pm = diff8_pm
+end
+let diff_ugf = diff3_ugf/1e6
+echo "diff_pm_deg = $&diff_pm"
+echo "diff_ugf_mhz = $&diff_ugf"
+echo "dc_gain_db = $&dc3"
+
+* COMMON-MODE LOOP
+alter @vinjp3[acmag]=1
+alter @vinjp3[acphase]=0
+alter @iinjp3[acmag]=0
+alter @iinjp3[acphase]=0
+alter @vinjn3[acmag]=1
+alter @vinjn3[acphase]=0
+alter @iinjn3[acmag]=0
+alter @iinjn3[acphase]=0
+alter @vinjp8[acmag]=1
+alter @vinjp8[acphase]=0
+alter @iinjp8[acmag]=0
+alter @iinjp8[acphase]=0
+alter @vinjn8[acmag]=1
+alter @vinjn8[acphase]=0
+alter @iinjn8[acmag]=0
+alter @iinjn8[acphase]=0
+ac dec 20 10 10g
+alter @vinjp3[acmag]=0
+alter @vinjp3[acphase]=0
+alter @iinjp3[acmag]=0.5
+alter @iinjp3[acphase]=0
+alter @vinjn3[acmag]=0
+alter @vinjn3[acphase]=0
+alter @iinjn3[acmag]=0.5
+alter @iinjn3[acphase]=0
+alter @vinjp8[acmag]=0
+alter @vinjp8[acphase]=0
+alter @iinjp8[acmag]=0.5
+alter @iinjp8[acphase]=0
+alter @vinjn8[acmag]=0
+alter @vinjn8[acphase]=0
+alter @iinjn8[acmag]=0.5
+alter @iinjn8[acphase]=0
+ac dec 20 10 10g
+let vx2 = (v(xp3)+v(xn3))/2
+let ix2 = i(vinjp3)+i(vinjn3)
+let vx1 = ((ac3.v(xp3)+ac3.v(xn3))/2)
+let ix1 = (ac3.i(vinjp3)+ac3.i(vinjn3))
+let loop3 = -1/(1-1/(2*(ix1*vx2-vx1*ix2)+vx1+ix2))
+let mag = db(loop3)
+let phase = cph(loop3)*180/pi
+let freq = real(frequency)
+let cm3_ugf = 0
+let cm3_pm = 0
+let points = length(mag) - 1
+let k = 0
+while k < points
+  if mag[k] >= 0
+    if mag[k+1] < 0
+      let share = mag[k]/(mag[k]-mag[k+1])
+      let cm3_ugf = exp(ln(freq[k]) + share*(ln(freq[k+1])-ln(freq[k])))
+      let cm3_pm = 180 + phase[k] + share*(phase[k+1]-phase[k])
+      let k = points
+    end
+  end
+  let k = k + 1
+end
+let vx2 = (v(xp8)+v(xn8))/2
+let ix2 = i(vinjp8)+i(vinjn8)
+let vx1 = ((ac3.v(xp8)+ac3.v(xn8))/2)
+let ix1 = (ac3.i(vinjp8)+ac3.i(vinjn8))
+let loop8 = -1/(1-1/(2*(ix1*vx2-vx1*ix2)+vx1+ix2))
+let mag = db(loop8)
+let phase = cph(loop8)*180/pi
+let freq = real(frequency)
+let cm8_ugf = 0
+let cm8_pm = 0
+let points = length(mag) - 1
+let k = 0
+while k < points
+  if mag[k] >= 0
+    if mag[k+1] < 0
+      let share = mag[k]/(mag[k]-mag[k+1])
+      let cm8_ugf = exp(ln(freq[k]) + share*(ln(freq[k+1])-ln(freq[k])))
+      let cm8_pm = 180 + phase[k] + share*(phase[k+1]-phase[k])
+      let k = points
+    end
+  end
+  let k = k + 1
+end
+let cm_pm_next = cm3_pm
+echo "cm_pm_next_deg = $&cm_pm_next"
+let cm_ugf_next = cm3_ugf/1e6
+echo "cm_ugf_next_mhz = $&cm_ugf_next"
+let cm_pm_flash = cm8_pm
+echo "cm_pm_flash_deg = $&cm_pm_flash"
+let cm_ugf_flash = cm8_ugf/1e6
+echo "cm_ugf_flash_mhz = $&cm_ugf_flash"
+let cm_pm = cm3_pm
+if cm8_pm < cm3_pm
+  let cm_pm = cm8_pm
+end
+let cm_ugf = cm3_ugf/1e6
+echo "cm_pm_deg = $&cm_pm"
+echo "cm_ugf_mhz = $&cm_ugf"
+
+* GAIN AGAINST OUTPUT DIFFERENCE
+alter @vinjp3[acmag]=0.5
+alter @vinjp3[acphase]=0
+alter @iinjp3[acmag]=0
+alter @iinjp3[acphase]=0
+alter @vinjn3[acmag]=0.5
+alter @vinjn3[acphase]=180
+alter @iinjn3[acmag]=0
+alter @iinjn3[acphase]=180
+alter @vinjp8[acmag]=0.5
+alter @vinjp8[acphase]=0
+alter @iinjp8[acmag]=0
+alter @iinjp8[acphase]=0
+alter @vinjn8[acmag]=0.5
+alter @vinjn8[acphase]=180
+alter @iinjn8[acmag]=0
+alter @iinjn8[acphase]=180
+alter vshiftp3 dc = -0.3
+alter vshiftn3 dc = 0.3
+ac lin 1 10 10
+let point0 = db((v(op3)-v(on3))/(v(inp3)-v(inn3)))
+alter vshiftp3 dc = -0.25
+alter vshiftn3 dc = 0.25
+ac lin 1 10 10
+let point1 = db((v(op3)-v(on3))/(v(inp3)-v(inn3)))
+alter vshiftp3 dc = -0.2
+alter vshiftn3 dc = 0.2
+ac lin 1 10 10
+let point2 = db((v(op3)-v(on3))/(v(inp3)-v(inn3)))
+alter vshiftp3 dc = -0.15
+alter vshiftn3 dc = 0.15
+ac lin 1 10 10
+let point3 = db((v(op3)-v(on3))/(v(inp3)-v(inn3)))
+alter vshiftp3 dc = -0.1
+alter vshiftn3 dc = 0.1
+ac lin 1 10 10
+let point4 = db((v(op3)-v(on3))/(v(inp3)-v(inn3)))
+alter vshiftp3 dc = -0.05
+alter vshiftn3 dc = 0.05
+ac lin 1 10 10
+let point5 = db((v(op3)-v(on3))/(v(inp3)-v(inn3)))
+alter vshiftp3 dc = 0
+alter vshiftn3 dc = -0
+ac lin 1 10 10
+let point6 = db((v(op3)-v(on3))/(v(inp3)-v(inn3)))
+alter vshiftp3 dc = 0.05
+alter vshiftn3 dc = -0.05
+ac lin 1 10 10
+let point7 = db((v(op3)-v(on3))/(v(inp3)-v(inn3)))
+alter vshiftp3 dc = 0.1
+alter vshiftn3 dc = -0.1
+ac lin 1 10 10
+let point8 = db((v(op3)-v(on3))/(v(inp3)-v(inn3)))
+alter vshiftp3 dc = 0.15
+alter vshiftn3 dc = -0.15
+ac lin 1 10 10
+let point9 = db((v(op3)-v(on3))/(v(inp3)-v(inn3)))
+alter vshiftp3 dc = 0.2
+alter vshiftn3 dc = -0.2
+ac lin 1 10 10
+let point10 = db((v(op3)-v(on3))/(v(inp3)-v(inn3)))
+alter vshiftp3 dc = 0.25
+alter vshiftn3 dc = -0.25
+ac lin 1 10 10
+let point11 = db((v(op3)-v(on3))/(v(inp3)-v(inn3)))
+alter vshiftp3 dc = 0.3
+alter vshiftn3 dc = -0.3
+ac lin 1 10 10
+let point12 = db((v(op3)-v(on3))/(v(inp3)-v(inn3)))
+let gain_015 = ac11.point6
+let gain_030 = gain_015
+if ac5.point0 < gain_030
+  let gain_030 = ac5.point0
+end
+if ac6.point1 < gain_030
+  let gain_030 = ac6.point1
+end
+if ac7.point2 < gain_030
+  let gain_030 = ac7.point2
+end
+if ac8.point3 < gain_030
+  let gain_030 = ac8.point3
+end
+if ac8.point3 < gain_015
+  let gain_015 = ac8.point3
+end
+if ac9.point4 < gain_030
+  let gain_030 = ac9.point4
+end
+if ac9.point4 < gain_015
+  let gain_015 = ac9.point4
+end
+if ac10.point5 < gain_030
+  let gain_030 = ac10.point5
+end
+if ac10.point5 < gain_015
+  let gain_015 = ac10.point5
+end
+if ac11.point6 < gain_030
+  let gain_030 = ac11.point6
+end
+if ac11.point6 < gain_015
+  let gain_015 = ac11.point6
+end
+if ac12.point7 < gain_030
+  let gain_030 = ac12.point7
+end
+if ac12.point7 < gain_015
+  let gain_015 = ac12.point7
+end
+if ac13.point8 < gain_030
+  let gain_030 = ac13.point8
+end
+if ac13.point8 < gain_015
+  let gain_015 = ac13.point8
+end
+if ac14.point9 < gain_030
+  let gain_030 = ac14.point9
+end
+if ac14.point9 < gain_015
+  let gain_015 = ac14.point9
+end
+if ac15.point10 < gain_030
+  let gain_030 = ac15.point10
+end
+if ac16.point11 < gain_030
+  let gain_030 = ac16.point11
+end
+if ac17.point12 < gain_030
+  let gain_030 = ac17.point12
+end
+echo "gain_015_db = $&gain_015"
+echo "gain_030_db = $&gain_030"
+.endc
+
+.end

@@ -1,0 +1,55 @@
+ramp: whole converter on a 64-sample ramp
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include spice/adc_core.spice
+.include spice/adc_mdac1.spice
+.include spice/adc_mdac2.spice
+.include spice/adc_mdac3.spice
+.include spice/adc_subadc.spice
+.include spice/adc_flash.spice
+
+.param vfs=0.594
+.param warm=2
+.param period=200n
+.param tfirst={100.5n + warm*period}
+.param tlast={tfirst + 63*period}
+
+.include benches/include/converter.inc
+.model adc_logic_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/adc_logic.vvp"]
+
+* INPUT
+* linear ramp through the 64 sampling instants, 50 ohm a side
+vinp inp_src 0 pwl(0 {0.9 - vfs/2} {tfirst - period} {0.9 - vfs/2} {tlast + period} {0.9 + vfs/2})
+vinn inn_src 0 pwl(0 {0.9 + vfs/2} {tfirst - period} {0.9 + vfs/2} {tlast + period} {0.9 - vfs/2})
+rinp inp_src vinp 50
+rinn inn_src vinn 50
+
+.control
+set num_threads=1
+save v(inp_src) v(inn_src) v(avdd) v(dvdd) i(vavdd) i(vdvdd) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
+let tend = 100.5n + (2 + 63 + 7)*200n
+tran 0.2n $&tend 0 1n
+let code = (v(dout0) + 2*v(dout1) + 4*v(dout2) + 8*v(dout3) + 16*v(dout4) + 32*v(dout5) + 64*v(dout6) + 128*v(dout7) + 256*v(dout8) + 512*v(dout9)) / 1.8
+let vin = v(inp_src) - v(inn_src)
+let supply = -(v(avdd)*i(vavdd) + v(dvdd)*i(vdvdd))
+
+* SAMPLES
+* sample n is taken as PHI1 falls in period n + 2 and reaches DOUT after
+* the rising edge five periods later, so DOUT is read mid-period after that
+echo "n vin_v code" > samples.txt
+let n = 0
+while n < 64
+  let tsample = 100.5n + (2 + n)*200n
+  let tread = 105.5n + (2 + n + 5)*200n + 100n
+  meas tran vin_at find vin at=$&tsample
+  meas tran code_at find code at=$&tread
+  echo "$&n $&vin_at $&code_at" >> samples.txt
+  let n = n + 1
+end
+
+* POWER
+* supply power over the 64 conversions, test buffers off
+meas tran supply_avg avg supply from=500.5n to=13300.5n
+let power_mw = 1000*supply_avg
+echo "power_mw = $&power_mw"
+.endc
+.end
