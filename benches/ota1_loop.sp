@@ -3,8 +3,10 @@
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include spice/adc_ota1.spice
 .include spice/adc_cmfb.spice
+.include spice/adc_bias.spice
 
 * REFERENCE AND PHASES
+vgate_on gate_on 0 {vdd}
 vcm_source vcm_ext 0 0.9
 rcm vcm_ext vcm 10
 ccm vcm 0 100n
@@ -19,7 +21,7 @@ rptb ptb_ext ptb 50
 
 * STAGE 1
 vsupply1 avdd1 0 {vdd}
-iref1 avdd1 ibias1 10u
+xbias1 avdd1 0 ibias1 ibx1_2 ibx1_3 ibx1_4 ibx1_5 ibx1_6 ibx1_7 ibx1_8 ibx1_9 ibx1_10 adc_bias
 xota1 inp1 inn1 op1 on1 cmc1 cmref1 ibias1 avdd1 0 adc_ota1
 xcmfb1 xp1 xn1 cmc1 vcm cmref1 pr prb pt ptb avdd1 0 adc_cmfb
 
@@ -46,12 +48,16 @@ xcsp1_2 inp1 dacp1 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcsn1_2 inn1 dacn1 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcsp1_3 inp1 dacp1 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcsn1_3 inn1 dacn1 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-rdacp1 dacp1 vcm 1k
-rdacn1 dacn1 vcm 1k
+xmdacp1n dacp1 gate_on vcm 0 sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xmdacp1p dacp1 0 vcm gate_on sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 as=3.48 ad=3.48 ps=24.58 pd=24.58
+xmdacn1n dacn1 gate_on vcm 0 sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xmdacn1p dacn1 0 vcm gate_on sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 as=3.48 ad=3.48 ps=24.58 pd=24.58
 
 * NEXT STAGE SAMPLING
-rsamplep1 xp1 samplep1 1k ; on-resistance of a sampling gate
-rsamplen1 xn1 samplen1 1k
+xmsamplep1n xp1 gate_on samplep1 0 sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xmsamplep1p xp1 0 samplep1 gate_on sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 as=3.48 ad=3.48 ps=24.58 pd=24.58
+xmsamplen1n xn1 gate_on samplen1 0 sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xmsamplen1p xn1 0 samplen1 gate_on sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 as=3.48 ad=3.48 ps=24.58 pd=24.58
 xnextp1_0 samplep1 vcm sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xnextn1_0 samplen1 vcm sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xnextp1_1 samplep1 vcm sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03

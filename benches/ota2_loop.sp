@@ -3,8 +3,10 @@
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include spice/adc_ota2.spice
 .include spice/adc_cmfb.spice
+.include spice/adc_bias.spice
 
 * REFERENCE AND PHASES
+vgate_on gate_on 0 {vdd}
 vcm_source vcm_ext 0 0.9
 rcm vcm_ext vcm 10
 ccm vcm 0 100n
@@ -19,7 +21,7 @@ rptb ptb_ext ptb 50
 
 * STAGE 2
 vsupply2 avdd2 0 {vdd}
-iref2 avdd2 ibias2 10u
+xbias2 avdd2 0 ibias2 ibx2_2 ibx2_3 ibx2_4 ibx2_5 ibx2_6 ibx2_7 ibx2_8 ibx2_9 ibx2_10 adc_bias
 xota2 inp2 inn2 op2 on2 cmc2 cmref2 ibias2 avdd2 0 adc_ota2
 xcmfb2 xp2 xn2 cmc2 vcm cmref2 pr prb pt ptb avdd2 0 adc_cmfb
 
@@ -38,12 +40,16 @@ xcsp2_0 inp2 dacp2 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcsn2_0 inn2 dacn2 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcsp2_1 inp2 dacp2 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcsn2_1 inn2 dacn2 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-rdacp2 dacp2 vcm 1k
-rdacn2 dacn2 vcm 1k
+xmdacp2n dacp2 gate_on vcm 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmdacp2p dacp2 0 vcm gate_on sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xmdacn2n dacn2 gate_on vcm 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmdacn2p dacn2 0 vcm gate_on sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 as=2.32 ad=2.32 ps=16.58 pd=16.58
 
 * NEXT STAGE SAMPLING
-rsamplep2 xp2 samplep2 1k ; on-resistance of a sampling gate
-rsamplen2 xn2 samplen2 1k
+xmsamplep2n xp2 gate_on samplep2 0 sky130_fd_pr__nfet_01v8_lvt w=3 l=0.35 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xmsamplep2p xp2 0 samplep2 gate_on sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xmsamplen2n xn2 gate_on samplen2 0 sky130_fd_pr__nfet_01v8_lvt w=3 l=0.35 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xmsamplen2p xn2 0 samplen2 gate_on sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 as=1.74 ad=1.74 ps=12.58 pd=12.58
 xnextp2_0 samplep2 vcm sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xnextn2_0 samplen2 vcm sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xnextp2_1 samplep2 vcm sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03

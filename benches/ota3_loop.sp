@@ -3,8 +3,10 @@
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include spice/adc_ota3.spice
 .include spice/adc_cmfb.spice
+.include spice/adc_bias.spice
 
 * REFERENCE AND PHASES
+vgate_on gate_on 0 {vdd}
 vcm_source vcm_ext 0 0.9
 rcm vcm_ext vcm 10
 ccm vcm 0 100n
@@ -19,7 +21,7 @@ rptb ptb_ext ptb 50
 
 * STAGE 3, NEXT STAGE LOAD
 vsupply3 avdd3 0 {vdd}
-iref3 avdd3 ibias3 10u
+xbias3 avdd3 0 ibias3 ibx3_2 ibx3_3 ibx3_4 ibx3_5 ibx3_6 ibx3_7 ibx3_8 ibx3_9 ibx3_10 adc_bias
 xota3 inp3 inn3 op3 on3 cmc3 cmref3 ibias3 avdd3 0 adc_ota3
 xcmfb3 xp3 xn3 cmc3 vcm cmref3 pr prb pt ptb avdd3 0 adc_cmfb
 
@@ -34,12 +36,16 @@ xcfp3_0 inn3 xp3 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcfn3_0 inp3 xn3 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcsp3_0 inp3 dacp3 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcsn3_0 inn3 dacn3 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-rdacp3 dacp3 vcm 1k
-rdacn3 dacn3 vcm 1k
+xmdacp3n dacp3 gate_on vcm 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmdacp3p dacp3 0 vcm gate_on sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmdacn3n dacn3 gate_on vcm 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmdacn3p dacn3 0 vcm gate_on sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * NEXT STAGE SAMPLING
-rsamplep3 xp3 samplep3 1k ; on-resistance of a sampling gate
-rsamplen3 xn3 samplen3 1k
+xmsamplep3n xp3 gate_on samplep3 0 sky130_fd_pr__nfet_01v8_lvt w=3 l=0.35 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xmsamplep3p xp3 0 samplep3 gate_on sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xmsamplen3n xn3 gate_on samplen3 0 sky130_fd_pr__nfet_01v8_lvt w=3 l=0.35 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xmsamplen3p xn3 0 samplen3 gate_on sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 as=1.74 ad=1.74 ps=12.58 pd=12.58
 xnextp3_0 samplep3 vcm sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xnextn3_0 samplen3 vcm sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xnextp3_1 samplep3 vcm sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
@@ -61,7 +67,7 @@ rhold3 cmc3 cmhold3 1e9
 
 * STAGE 8, FLASH LOAD
 vsupply8 avdd8 0 {vdd}
-iref8 avdd8 ibias8 10u
+xbias8 avdd8 0 ibias8 ibx8_2 ibx8_3 ibx8_4 ibx8_5 ibx8_6 ibx8_7 ibx8_8 ibx8_9 ibx8_10 adc_bias
 xota8 inp8 inn8 op8 on8 cmc8 cmref8 ibias8 avdd8 0 adc_ota3
 xcmfb8 xp8 xn8 cmc8 vcm cmref8 pr prb pt ptb avdd8 0 adc_cmfb
 
@@ -76,8 +82,10 @@ xcfp8_0 inn8 xp8 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcfn8_0 inp8 xn8 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcsp8_0 inp8 dacp8 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcsn8_0 inn8 dacn8 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-rdacp8 dacp8 vcm 1k
-rdacn8 dacn8 vcm 1k
+xmdacp8n dacp8 gate_on vcm 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmdacp8p dacp8 0 vcm gate_on sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmdacn8n dacn8 gate_on vcm 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmdacn8p dacn8 0 vcm gate_on sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * LATCHES, BUFFER AND WIRES
 xloadp8 xp8 0 sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1

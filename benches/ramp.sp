@@ -7,17 +7,22 @@ ramp: whole converter on a 64-sample ramp
 .include spice/adc_subadc.spice
 .include spice/adc_flash.spice
 
-.param vfs=0.594
+.param vfs=0.612
 .param warm=2
 .param period=200n
 .param tfirst={100.5n + warm*period}
 .param tlast={tfirst + 63*period}
 
 .include benches/include/converter.inc
+
+* SIMULATOR
+* A charge tolerance of 0.1 pC halves the time points of the clock edges. The
+* settled residues moved by about 0.1 mV on mdac1_gain, a tenth of an LSB.
+.option chgtol=1e-13
 .model adc_logic_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/adc_logic.vvp"]
 
 * INPUT
-* linear ramp through the 64 sampling instants, 50 ohm a side
+* linear ramp, 50 ohm a side; the 64 samples span +-593 mV, 98.9% of full scale
 vinp inp_src 0 pwl(0 {0.9 - vfs/2} {tfirst - period} {0.9 - vfs/2} {tlast + period} {0.9 + vfs/2})
 vinn inn_src 0 pwl(0 {0.9 + vfs/2} {tfirst - period} {0.9 + vfs/2} {tlast + period} {0.9 - vfs/2})
 rinp inp_src vinp 50
@@ -27,7 +32,7 @@ rinn inn_src vinn 50
 set num_threads=1
 save v(inp_src) v(inn_src) v(avdd) v(dvdd) i(vavdd) i(vdvdd) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
 let tend = 100.5n + (2 + 63 + 7)*200n
-tran 0.2n $&tend 0 1n
+tran 0.2n $&tend 0 5n
 let code = (v(dout0) + 2*v(dout1) + 4*v(dout2) + 8*v(dout3) + 16*v(dout4) + 32*v(dout5) + 64*v(dout6) + 128*v(dout7) + 256*v(dout8) + 512*v(dout9)) / 1.8
 let vin = v(inp_src) - v(inn_src)
 let supply = -(v(avdd)*i(vavdd) + v(dvdd)*i(vdvdd))
