@@ -1,7 +1,7 @@
 import sys
 from pathlib import Path
 
-from adcmeas.samples import SampleError, run_folder
+from adcmeas.samples import SampleError, bench_main
 
 LEVELS = 4
 SEGMENTS = ("low", "inner", "high")     # residues -Vref..-Vref/2, -Vref/2..+Vref/2, +Vref/2..+Vref
@@ -44,17 +44,14 @@ def worst(errors):
     return max(errors.values(), key=abs)
 
 
-def main():
-    try:
-        rows = read_levels(run_folder() / "levels.txt")
-    except SampleError as error:
-        print(f"gain: {error}", file=sys.stderr)
-        return 1
+def figures(rows):
     errors = segment_errors(rows)
-    for name, value in errors.items():
-        print(f"gain_error_{name}_pct = {value:.4f}")
-    print(f"gain_error_pct = {worst(errors):.4f}")
-    return 0
+    lines = [(f"gain_error_{name}_pct", f"{value:.4f}") for name, value in errors.items()]
+    return lines + [("gain_error_pct", f"{worst(errors):.4f}")]
+
+
+def main():
+    return bench_main("gain", lambda folder: read_levels(folder / "levels.txt"), figures)
 
 
 if __name__ == "__main__":

@@ -1,19 +1,14 @@
 import sys
 
 from adcmeas.codes import max_error_lsb
-from adcmeas.samples import SampleError, read_samples, run_folder
+from adcmeas.samples import bench_main, read_samples
 
 SAMPLES = 64
 
 
 def main():
-    try:
-        rows = read_samples(run_folder() / "samples.txt", SAMPLES)
-    except SampleError as error:
-        print(f"ramp: {error}", file=sys.stderr)
-        return 1
-    print(f"max_error_lsb = {max_error_lsb(rows)}")
-    return 0
+    return bench_main("ramp", lambda folder: read_samples(folder / "samples.txt", SAMPLES),
+                      lambda rows: [("max_error_lsb", max_error_lsb(rows))])
 
 
 if __name__ == "__main__":

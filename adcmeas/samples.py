@@ -1,4 +1,5 @@
 import math
+import sys
 import os
 from pathlib import Path
 
@@ -49,3 +50,16 @@ def run_folder():
     if not folder:
         raise SampleError("SIGNOFF_DIR is not set")
     return Path(folder)
+
+
+def bench_main(bench, read, figures):
+    """Read a bench's file from the run folder and print its figures as 'name = value'.
+    A missing or unreadable file prints the reason and returns 1."""
+    try:
+        data = read(run_folder())
+    except SampleError as error:
+        print(f"{bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures(data):
+        print(f"{name} = {value}")
+    return 0

@@ -1,22 +1,19 @@
 import sys
 
-from adcmeas.samples import SampleError, read_samples, run_folder
+from adcmeas.samples import bench_main, read_samples
 from adcmeas.spectrum import enob_bits, sndr_db
 
 SAMPLES = 64
 SIGNAL_BIN = 31
 
 
-def main():
-    try:
-        rows = read_samples(run_folder() / "samples.txt", SAMPLES)
-    except SampleError as error:
-        print(f"sine: {error}", file=sys.stderr)
-        return 1
+def figures(rows):
     sndr = sndr_db([code for _, code in rows], SIGNAL_BIN)
-    print(f"sndr_db = {sndr:.3f}")
-    print(f"enob_bits = {enob_bits(sndr):.3f}")
-    return 0
+    return [("sndr_db", f"{sndr:.3f}"), ("enob_bits", f"{enob_bits(sndr):.3f}")]
+
+
+def main():
+    return bench_main("sine", lambda folder: read_samples(folder / "samples.txt", SAMPLES), figures)
 
 
 if __name__ == "__main__":

@@ -1,7 +1,7 @@
 import sys
 from pathlib import Path
 
-from adcmeas.samples import SampleError, run_folder
+from adcmeas.samples import SampleError, bench_main
 
 
 def read_steps(path):
@@ -39,17 +39,14 @@ def gain_gap_pct(steps):
     return 100 * (test / direct - 1)
 
 
-def main():
-    try:
-        steps = read_steps(run_folder() / "steps.txt")
-    except SampleError as error:
-        print(f"testmode: {error}", file=sys.stderr)
-        return 1
+def figures(steps):
     test, direct = gains(steps)
-    print(f"gain_test = {test:.6f}")
-    print(f"gain_direct = {direct:.6f}")
-    print(f"gain_gap_pct = {gain_gap_pct(steps):.4f}")
-    return 0
+    return [("gain_test", f"{test:.6f}"), ("gain_direct", f"{direct:.6f}"),
+            ("gain_gap_pct", f"{gain_gap_pct(steps):.4f}")]
+
+
+def main():
+    return bench_main("testmode", lambda folder: read_steps(folder / "steps.txt"), figures)
 
 
 if __name__ == "__main__":

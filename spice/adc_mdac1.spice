@@ -37,11 +37,13 @@ xmosn outp phs outn avss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 
 xmosp outp phsb outn avdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 as=2.32 ad=2.32 ps=16.58 pd=16.58
 
 * CF FLIP
+* Closed from the end of sampling until sampling starts again, so the residue
+* holds through the phase gap while the next stage's comparators decide.
 * inside the feedback loop, so kept near 0.3 kohm at ss_cold
-xmfpn cfp pha outp avss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 as=2.9 ad=2.9 ps=20.58 pd=20.58
-xmfpp cfp phab outp avdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xmfnn cfn pha outn avss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 as=2.9 ad=2.9 ps=20.58 pd=20.58
-xmfnp cfn phab outn avdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xmfpn cfp phdb outp avss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xmfpp cfp phd outp avdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xmfnn cfn phdb outn avss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xmfnp cfn phd outn avdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 as=5.8 ad=5.8 ps=40.58 pd=40.58
 
 * REFERENCE DAC
 * dp: Cs to REFP on the plus side, dz: both to VCM, dn: Cs to REFN on the plus side
