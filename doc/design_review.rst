@@ -28,7 +28,8 @@ status column says what has been run on the current schematic.
        Stage 1 has one boosted switch for Cs and one for Cf on a shared boosted
        gate.
      - ramp_codes and stage1_gain_error at ss_cold
-     - listed in signoff/pending until run at ss_cold
+     - stage1_gain_error met at ss_cold (-0.086 % at 3 sigma); ramp_codes
+       misses at ss_cold (17 LSB) and is listed in signoff/pending
    * - 2
      - A plain folded cascode at 1.7 V may miss the stage-1 gain. With the input
        pair's gate load the feedback factor falls to about 0.4, and 66 dB alone
@@ -48,8 +49,8 @@ status column says what has been run on the current schematic.
        design was cut down to fit (doc/notes, whole-converter simulation time).
        Each whole-converter run is held under 30 minutes of CPU.
      - the CPU time of every bench, recorded with each landing
-     - a 400 ns piece of the ramp took 73 s before the cut; the full ramp time
-       is given in the README
+     - a 400 ns piece of the ramp took 73 s before the cut; after it a whole
+       ramp takes 12.8 to 15.0 minutes of CPU and the sine 14.6
    * - 4
      - The test buffer's own gain error does not cancel between the two steps,
        and an ordinary input pair at ss_cold reads only from about 0.75 V.
