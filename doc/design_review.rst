@@ -29,7 +29,7 @@ status column says what has been run on the current schematic.
        gate.
      - ramp_codes and stage1_gain_error at ss_cold
      - stage1_gain_error met at every corner (-0.090 % at ff_hot); ramp_codes
-       misses at ss_cold (17 LSB) and is listed in signoff/pending
+       1 LSB at ss_cold after two fixes (doc/notes)
    * - 2
      - A plain folded cascode at 1.7 V may miss the stage-1 gain. With the input
        pair's gate load the feedback factor falls to about 0.4, and 66 dB alone
@@ -107,13 +107,14 @@ status column says what has been run on the current schematic.
        not only +-Vref/2. A gain of 60 dB there gives 0.25% of error, and a gain
        bench that reads only between +-Vref/2 would pass.
      - serious
-     - OTA1 gain required over +-0.3 V a side. mdac1_gain reads four levels
+     - OTA1 gain of 72 dB required over +-0.3 V a side. mdac1_gain reads four levels
        with residues of -Vref, -Vref/2, +Vref/2 and +Vref and reports the worst
        of the three segments as gain_error_pct.
      - mdac1_gain (gain_error_low_pct, gain_error_inner_pct,
        gain_error_high_pct), ota1_loop (gain_030_db)
-     - -0.038% worst segment at tt; the model's gain against output voltage is
-       listed in signoff/pending with the model
+     - stage1_gain_error -0.090 % at worst (ff_hot, 3 sigma of 12); OTA1 has
+       71.0 dB over +-0.3 V a side at ff_hot and is listed in signoff/pending,
+       as is the model's gain against output voltage
    * - 11
      - No planned run holds the extracted stage-1 layout to the 0.15% gain
        limit, and routing capacitance across Cf is in no budget.

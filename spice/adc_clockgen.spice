@@ -24,7 +24,7 @@ xdelay1c late1 dvss dvss dvdd dvdd delay1c sky130_fd_sc_hd__clkdlybuf4s50_1
 xdelay1d delay1c dvss dvss dvdd dvdd delay1d sky130_fd_sc_hd__clkdlybuf4s50_1
 xdelay1e delay1d dvss dvss dvdd dvdd later1 sky130_fd_sc_hd__clkdlybuf4s25_1
 xhold1 in1 later1 dvss dvss dvdd dvdd hold1 sky130_fd_sc_hd__or2_4
-xs1 hold1 dvss dvss dvdd dvdd s1 sky130_fd_sc_hd__inv_4
+xs1 hold1 dvss dvss dvdd dvdd s1 sky130_fd_sc_hd__inv_16 ; an inv_4 gave 2 ns strobe edges at ss_cold and wrong decisions
 
 * PHASE 2 INPUT
 xin2 phi2 dvss dvss dvdd dvdd in2 sky130_fd_sc_hd__buf_4
@@ -50,7 +50,7 @@ xdelay2c late2 dvss dvss dvdd dvdd delay2c sky130_fd_sc_hd__clkdlybuf4s50_1
 xdelay2d delay2c dvss dvss dvdd dvdd delay2d sky130_fd_sc_hd__clkdlybuf4s50_1
 xdelay2e delay2d dvss dvss dvdd dvdd later2 sky130_fd_sc_hd__clkdlybuf4s25_1
 xhold2 in2 later2 dvss dvss dvdd dvdd hold2 sky130_fd_sc_hd__or2_4
-xs2 hold2 dvss dvss dvdd dvdd s2 sky130_fd_sc_hd__inv_4
+xs2 hold2 dvss dvss dvdd dvdd s2 sky130_fd_sc_hd__inv_16
 
 * LOGIC CLOCK
 xclk phi1 dvss dvss dvdd dvdd clk sky130_fd_sc_hd__clkbuf_4
