@@ -36,7 +36,7 @@ signoff: rtl
 	@mkdir -p build
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS) | tee build/signoff.log; true
 	@$(MAKE) --no-print-directory pending
-	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)$$'
+	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -28,7 +28,7 @@ status column says what has been run on the current schematic.
        Stage 1 has one boosted switch for Cs and one for Cf on a shared boosted
        gate.
      - ramp_codes and stage1_gain_error at ss_cold
-     - stage1_gain_error met at every corner (-0.090 % at ff_hot); ramp_codes
+     - stage1_gain_error met at every corner (-0.096 % at ff_hot); ramp_codes
        1 LSB at ss_cold after two fixes (doc/notes)
    * - 2
      - A plain folded cascode at 1.7 V may miss the stage-1 gain. With the input
@@ -112,7 +112,7 @@ status column says what has been run on the current schematic.
        of the three segments as gain_error_pct.
      - mdac1_gain (gain_error_low_pct, gain_error_inner_pct,
        gain_error_high_pct), ota1_loop (gain_030_db)
-     - stage1_gain_error -0.090 % at worst (ff_hot, 3 sigma of 12); OTA1 has
+     - stage1_gain_error -0.096 % at worst (ff_hot, 3 sigma of 12); OTA1 has
        71.0 dB over +-0.3 V a side at ff_hot and is listed in signoff/pending,
        as is the model's gain against output voltage
    * - 11

@@ -30,7 +30,7 @@ def ramp_plot(path):
     plt.axhline(-2, color="grey", linestyle="--")
     plt.xlabel("differential input (mV)")
     plt.ylabel("code error (LSB)")
-    plt.title("64-sample ramp, schematic, tt (bench ramp)", fontsize=10)
+    plt.title("64-sample ramp, schematic, tt (signoff run, bench ramp)", fontsize=10)
     plt.tight_layout()
     plt.savefig(HERE / "ramp_error.png", dpi=80)
     plt.close()
@@ -46,7 +46,7 @@ def sine_plot(path):
     plt.ylim(-110, 5)
     plt.xlabel("frequency (fs)")
     plt.ylabel("power (dB from the signal)")
-    plt.title(f"31/64 fs sine, schematic, tt (bench sine): "
+    plt.title(f"31/64 fs sine, schematic, tt (signoff run, bench sine): "
               f"SNDR {sndr:.1f} dB, ENOB {enob_bits(sndr):.2f}", fontsize=10)
     plt.tight_layout()
     plt.savefig(HERE / "sine_spectrum.png", dpi=80)

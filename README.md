@@ -29,17 +29,18 @@ Icarus Verilog.
 ## Results
 
 Every figure below comes from a schematic run (transistors with estimated wire
-loads, no layout yet) made by `signoff sim signoff/adc.toml BENCH --corner ...`
-on this revision. Nothing here comes from the model or an extracted layout yet.
-Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off; until then
-the open items are listed in signoff/pending.
+loads, no layout yet) in `signoff run signoff/adc.toml` on this revision, the
+run that `make check` makes, except the rows marked as own figures, whose runs
+are named. Nothing here comes from the model or an extracted layout yet. Only a
+last line of `SIGNOFF PASS` from `signoff run` is a sign-off; the run ends in
+`SIGNOFF OPEN` while the open items in signoff/pending stand.
 
 | Row | Limit | Figure, worst corner | Corners run | Bench | Source |
 |---|---|---|---|---|---|
-| ramp_codes | at most 2 LSB | 1 LSB at tt, ss_hot and ff_hot; **17 LSB at ss_cold, unmet** | tt, ss_cold, ss_hot, ff_hot | ramp | schematic |
+| ramp_codes | at most 2 LSB | 1 LSB at every corner | tt, ss_cold, ss_hot, ff_hot | ramp | schematic |
 | power | at most 4 mW at tt | 1.70 mW (test buffers off) | tt | ramp | schematic |
-| sine_enob | at least 9.0 bit at tt | 9.63 bit (SNDR 59.8 dB) | tt | sine | schematic |
-| stage1_gain_error | within +-0.15 %, mean and 3 sigma of 12 samples | -0.090 % at ff_hot (worst of the three residue segments) | all four | mdac1_gain | schematic |
+| sine_enob | at least 9.0 bit at tt | 9.81 bit | tt | sine | schematic |
+| stage1_gain_error | within +-0.15 %, mean and 3 sigma of 12 samples | -0.096 % at ff_hot (worst of the three residue segments) | all four | mdac1_gain | schematic |
 | threshold_high | within +-75 mV, 3 sigma of 12 | -33.9 mV at ff_hot | all four | subadc | schematic |
 | threshold_low | within +-75 mV, 3 sigma of 12 | 29.6 mV at ff_hot | all four | subadc | schematic |
 | pm_ota1, pm_cmfb1 | at least 60 degrees | 83.4 and 89.8 degrees at ff_hot | all four | ota1_loop | schematic |
@@ -48,8 +49,8 @@ the open items are listed in signoff/pending.
 | pm_tbuf | at least 60 degrees | 72.3 degrees at ff_hot | all four | tbuf_loop | schematic |
 | bias_start | 0.97 to 1.03 at -20 and 85 C | 1.012 at tt, -20 C | all four, both temperatures | bias_start | schematic |
 | testmode_gain | within +-0.1 % | -0.059 % at ss_cold | all four | testmode | schematic |
-| model_agreement, enob, enob_stretch, dnl_stretch | | not built yet (no model) | | | |
-| logic_bench, logic_reset, flow_routed, slack_slow, slack_fast | | not built yet | | | |
+| enob, model_agreement, enob_stretch, dnl_stretch | | not measured, the model is not built yet | | | |
+| logic_bench, logic_reset, flow_routed, slack_slow, slack_fast | | not measured, not built yet | | | |
 
 Own figures that gate no row:
 
@@ -59,11 +60,13 @@ Own figures that gate no row:
 | Test buffer DC gain over inputs of 0.7 to 1.1 V | 71.0 dB at ff_hot (74 dB planned) | tbuf_loop, all four corners |
 | Bootstrap largest Vgs, Vgd, Vds | 1.92 V at ff, 1.9 V, 85 C | benches/bootstrap_stress.sp, plain ngspice |
 | Ladder current from REFP | 8.65 uA at ff_hot | subadc |
-| CPU time of a whole-converter run | 12.8 to 15.0 minutes (ramp), 14.6 minutes (sine) | ramp and sine, one thread each |
+| CPU time of a whole-converter run | 12.8 to 15.0 minutes (ramp at the four corners), 14.6 minutes (sine) | `signoff sim` runs of ramp and sine, one thread each |
+| CPU time of the whole sign-off | 100 CPU minutes, 15.5 minutes on 8 cores | `.ci/run` on a clean clone |
 
-The figures of ramp_codes, power and sine_enob come from single runs at each
-corner with fixed seeds. The mdac1_gain and subadc rows come from 12 fixed-seed
-mismatch samples at each corner.
+The ramp, power and sine figures come from single runs at each corner with
+fixed seeds. The mdac1_gain and subadc rows come from 12 fixed-seed mismatch
+samples at each corner. The switched-capacitor CMFB starts from set initial
+conditions in the benches (doc/notes, CMFB state at the start of a transient).
 
 ## Use
 

@@ -3,8 +3,8 @@
 The converter is described in the README, which also holds the table of
 results. This page adds the operating conditions, the timing and the main
 curves. Every curve below is drawn by doc/plots.py from the sample file of a
-schematic run (`signoff sim signoff/adc.toml ramp --corner tt` and the same for
-sine); none comes from the model or from an extracted layout.
+schematic run at tt, the ramp and sine benches of `signoff run signoff/adc.toml`
+on this revision; none comes from the model or from an extracted layout.
 
 ## Operating conditions
 
