@@ -71,6 +71,8 @@ rhold2 cmc2 cmhold2 1e9
 
 .control
 set num_threads=1
+set wr_vecnames
+set wr_singlescale
 
 * OPERATING POINT
 op
@@ -84,6 +86,7 @@ echo "cmref_v = $&reference"
 echo "output_cm_v = $&outcm2"
 
 * DIFFERENTIAL LOOP, TIAN INJECTION
+* half the injection on each side, in opposite phase
 alter @vinjp2[acmag]=0.5
 alter @vinjp2[acphase]=0
 alter @iinjp2[acmag]=0
@@ -93,6 +96,11 @@ alter @vinjn2[acphase]=180
 alter @iinjn2[acmag]=0
 alter @iinjn2[acphase]=180
 ac dec 20 10 10g
+let vxp = v(xp2)
+let vxn = v(xn2)
+let ixp = i(vinjp2)
+let ixn = i(vinjn2)
+wrdata diff_voltage.txt vxp vxn ixp ixn
 alter @vinjp2[acmag]=0
 alter @vinjp2[acphase]=0
 alter @iinjp2[acmag]=1
@@ -102,36 +110,11 @@ alter @vinjn2[acphase]=180
 alter @iinjn2[acmag]=1
 alter @iinjn2[acphase]=180
 ac dec 20 10 10g
-let vx2 = v(xp2)-v(xn2)
-let ix2 = (i(vinjp2)-i(vinjn2))/2
-let vx1 = (ac1.v(xp2)-ac1.v(xn2))
-let ix1 = ((ac1.i(vinjp2)-ac1.i(vinjn2))/2)
-let loop2 = -1/(1-1/(2*(ix1*vx2-vx1*ix2)+vx1+ix2))
-let mag = db(loop2)
-let phase = cph(loop2)*180/pi
-let freq = real(frequency)
-let diff2_ugf = 0
-let diff2_pm = 0
-let points = length(mag) - 1
-let k = 0
-while k < points
-  if mag[k] >= 0
-    if mag[k+1] < 0
-      let share = mag[k]/(mag[k]-mag[k+1])
-      let diff2_ugf = exp(ln(freq[k]) + share*(ln(freq[k+1])-ln(freq[k])))
-      let diff2_pm = 180 + phase[k] + share*(phase[k+1]-phase[k])
-      let k = points
-    end
-  end
-  let k = k + 1
-end
-let gain2 = db((ac1.v(op2)-ac1.v(on2))/(ac1.v(inp2)-ac1.v(inn2)))
-let dc2 = gain2[0]
-let diff_pm = diff2_pm
-let diff_ugf = diff2_ugf/1e6
-echo "diff_pm_deg = $&diff_pm"
-echo "diff_ugf_mhz = $&diff_ugf"
-echo "dc_gain_db = $&dc2"
+let vxp = v(xp2)
+let vxn = v(xn2)
+let ixp = i(vinjp2)
+let ixn = i(vinjn2)
+wrdata diff_current.txt vxp vxn ixp ixn
 
 * COMMON-MODE LOOP
 alter @vinjp2[acmag]=1
@@ -143,6 +126,11 @@ alter @vinjn2[acphase]=0
 alter @iinjn2[acmag]=0
 alter @iinjn2[acphase]=0
 ac dec 20 10 10g
+let vxp = v(xp2)
+let vxn = v(xn2)
+let ixp = i(vinjp2)
+let ixn = i(vinjn2)
+wrdata cm_voltage.txt vxp vxn ixp ixn
 alter @vinjp2[acmag]=0
 alter @vinjp2[acphase]=0
 alter @iinjp2[acmag]=0.5
@@ -152,35 +140,14 @@ alter @vinjn2[acphase]=0
 alter @iinjn2[acmag]=0.5
 alter @iinjn2[acphase]=0
 ac dec 20 10 10g
-let vx2 = (v(xp2)+v(xn2))/2
-let ix2 = i(vinjp2)+i(vinjn2)
-let vx1 = ((ac3.v(xp2)+ac3.v(xn2))/2)
-let ix1 = (ac3.i(vinjp2)+ac3.i(vinjn2))
-let loop2 = -1/(1-1/(2*(ix1*vx2-vx1*ix2)+vx1+ix2))
-let mag = db(loop2)
-let phase = cph(loop2)*180/pi
-let freq = real(frequency)
-let cm2_ugf = 0
-let cm2_pm = 0
-let points = length(mag) - 1
-let k = 0
-while k < points
-  if mag[k] >= 0
-    if mag[k+1] < 0
-      let share = mag[k]/(mag[k]-mag[k+1])
-      let cm2_ugf = exp(ln(freq[k]) + share*(ln(freq[k+1])-ln(freq[k])))
-      let cm2_pm = 180 + phase[k] + share*(phase[k+1]-phase[k])
-      let k = points
-    end
-  end
-  let k = k + 1
-end
-let cm_pm = cm2_pm
-let cm_ugf = cm2_ugf/1e6
-echo "cm_pm_deg = $&cm_pm"
-echo "cm_ugf_mhz = $&cm_ugf"
+let vxp = v(xp2)
+let vxn = v(xn2)
+let ixp = i(vinjp2)
+let ixn = i(vinjn2)
+wrdata cm_current.txt vxp vxn ixp ixn
 
 * GAIN AGAINST OUTPUT DIFFERENCE
+* the held output difference is stepped over +-0.3 V a side
 alter @vinjp2[acmag]=0.5
 alter @vinjp2[acphase]=0
 alter @iinjp2[acmag]=0
@@ -189,122 +156,16 @@ alter @vinjn2[acmag]=0.5
 alter @vinjn2[acphase]=180
 alter @iinjn2[acmag]=0
 alter @iinjn2[acphase]=180
-alter vshiftp2 dc = -0.3
-alter vshiftn2 dc = 0.3
-ac lin 1 10 10
-let point0 = db((v(op2)-v(on2))/(v(inp2)-v(inn2)))
-alter vshiftp2 dc = -0.25
-alter vshiftn2 dc = 0.25
-ac lin 1 10 10
-let point1 = db((v(op2)-v(on2))/(v(inp2)-v(inn2)))
-alter vshiftp2 dc = -0.2
-alter vshiftn2 dc = 0.2
-ac lin 1 10 10
-let point2 = db((v(op2)-v(on2))/(v(inp2)-v(inn2)))
-alter vshiftp2 dc = -0.15
-alter vshiftn2 dc = 0.15
-ac lin 1 10 10
-let point3 = db((v(op2)-v(on2))/(v(inp2)-v(inn2)))
-alter vshiftp2 dc = -0.1
-alter vshiftn2 dc = 0.1
-ac lin 1 10 10
-let point4 = db((v(op2)-v(on2))/(v(inp2)-v(inn2)))
-alter vshiftp2 dc = -0.05
-alter vshiftn2 dc = 0.05
-ac lin 1 10 10
-let point5 = db((v(op2)-v(on2))/(v(inp2)-v(inn2)))
-alter vshiftp2 dc = 0
-alter vshiftn2 dc = -0
-ac lin 1 10 10
-let point6 = db((v(op2)-v(on2))/(v(inp2)-v(inn2)))
-alter vshiftp2 dc = 0.05
-alter vshiftn2 dc = -0.05
-ac lin 1 10 10
-let point7 = db((v(op2)-v(on2))/(v(inp2)-v(inn2)))
-alter vshiftp2 dc = 0.1
-alter vshiftn2 dc = -0.1
-ac lin 1 10 10
-let point8 = db((v(op2)-v(on2))/(v(inp2)-v(inn2)))
-alter vshiftp2 dc = 0.15
-alter vshiftn2 dc = -0.15
-ac lin 1 10 10
-let point9 = db((v(op2)-v(on2))/(v(inp2)-v(inn2)))
-alter vshiftp2 dc = 0.2
-alter vshiftn2 dc = -0.2
-ac lin 1 10 10
-let point10 = db((v(op2)-v(on2))/(v(inp2)-v(inn2)))
-alter vshiftp2 dc = 0.25
-alter vshiftn2 dc = -0.25
-ac lin 1 10 10
-let point11 = db((v(op2)-v(on2))/(v(inp2)-v(inn2)))
-alter vshiftp2 dc = 0.3
-alter vshiftn2 dc = -0.3
-ac lin 1 10 10
-let point12 = db((v(op2)-v(on2))/(v(inp2)-v(inn2)))
-let gain_015 = ac11.point6
-let gain_030 = gain_015
-if ac5.point0 < gain_030
-  let gain_030 = ac5.point0
+echo "shift_v out_v in_v" > gain_sweep.txt
+foreach shift -0.3 -0.25 -0.2 -0.15 -0.1 -0.05 0 0.05 0.1 0.15 0.2 0.25 0.3
+  let opposite = -($shift)
+  alter vshiftp2 dc = $&opposite
+  alter vshiftn2 dc = $shift
+  ac lin 1 10 10
+  let out_v = mag(v(op2)-v(on2))
+  let in_v = mag(v(inp2)-v(inn2))
+  echo "$shift $&out_v $&in_v" >> gain_sweep.txt
 end
-if ac6.point1 < gain_030
-  let gain_030 = ac6.point1
-end
-if ac7.point2 < gain_030
-  let gain_030 = ac7.point2
-end
-if ac8.point3 < gain_030
-  let gain_030 = ac8.point3
-end
-if ac8.point3 < gain_015
-  let gain_015 = ac8.point3
-end
-if ac9.point4 < gain_030
-  let gain_030 = ac9.point4
-end
-if ac9.point4 < gain_015
-  let gain_015 = ac9.point4
-end
-if ac10.point5 < gain_030
-  let gain_030 = ac10.point5
-end
-if ac10.point5 < gain_015
-  let gain_015 = ac10.point5
-end
-if ac11.point6 < gain_030
-  let gain_030 = ac11.point6
-end
-if ac11.point6 < gain_015
-  let gain_015 = ac11.point6
-end
-if ac12.point7 < gain_030
-  let gain_030 = ac12.point7
-end
-if ac12.point7 < gain_015
-  let gain_015 = ac12.point7
-end
-if ac13.point8 < gain_030
-  let gain_030 = ac13.point8
-end
-if ac13.point8 < gain_015
-  let gain_015 = ac13.point8
-end
-if ac14.point9 < gain_030
-  let gain_030 = ac14.point9
-end
-if ac14.point9 < gain_015
-  let gain_015 = ac14.point9
-end
-if ac15.point10 < gain_030
-  let gain_030 = ac15.point10
-end
-if ac16.point11 < gain_030
-  let gain_030 = ac16.point11
-end
-if ac17.point12 < gain_030
-  let gain_030 = ac17.point12
-end
-echo "gain_015_db = $&gain_015"
-echo "gain_030_db = $&gain_030"
 .endc
 
 .end

@@ -103,6 +103,8 @@ rhold8 cmc8 cmhold8 1e9
 
 .control
 set num_threads=1
+set wr_vecnames
+set wr_singlescale
 
 * OPERATING POINT
 op
@@ -124,6 +126,7 @@ echo "cmref_flash_v = $&reference8"
 echo "output_cm_flash_v = $&outcm8"
 
 * DIFFERENTIAL LOOP, TIAN INJECTION
+* half the injection on each side, in opposite phase
 alter @vinjp3[acmag]=0.5
 alter @vinjp3[acphase]=0
 alter @iinjp3[acmag]=0
@@ -141,6 +144,16 @@ alter @vinjn8[acphase]=180
 alter @iinjn8[acmag]=0
 alter @iinjn8[acphase]=180
 ac dec 20 10 10g
+let vxp = v(xp3)
+let vxn = v(xn3)
+let ixp = i(vinjp3)
+let ixn = i(vinjn3)
+wrdata next_diff_voltage.txt vxp vxn ixp ixn
+let vxp = v(xp8)
+let vxn = v(xn8)
+let ixp = i(vinjp8)
+let ixn = i(vinjn8)
+wrdata flash_diff_voltage.txt vxp vxn ixp ixn
 alter @vinjp3[acmag]=0
 alter @vinjp3[acphase]=0
 alter @iinjp3[acmag]=1
@@ -158,72 +171,16 @@ alter @vinjn8[acphase]=180
 alter @iinjn8[acmag]=1
 alter @iinjn8[acphase]=180
 ac dec 20 10 10g
-let vx2 = v(xp3)-v(xn3)
-let ix2 = (i(vinjp3)-i(vinjn3))/2
-let vx1 = (ac1.v(xp3)-ac1.v(xn3))
-let ix1 = ((ac1.i(vinjp3)-ac1.i(vinjn3))/2)
-let loop3 = -1/(1-1/(2*(ix1*vx2-vx1*ix2)+vx1+ix2))
-let mag = db(loop3)
-let phase = cph(loop3)*180/pi
-let freq = real(frequency)
-let diff3_ugf = 0
-let diff3_pm = 0
-let points = length(mag) - 1
-let k = 0
-while k < points
-  if mag[k] >= 0
-    if mag[k+1] < 0
-      let share = mag[k]/(mag[k]-mag[k+1])
-      let diff3_ugf = exp(ln(freq[k]) + share*(ln(freq[k+1])-ln(freq[k])))
-      let diff3_pm = 180 + phase[k] + share*(phase[k+1]-phase[k])
-      let k = points
-    end
-  end
-  let k = k + 1
-end
-let gain3 = db((ac1.v(op3)-ac1.v(on3))/(ac1.v(inp3)-ac1.v(inn3)))
-let dc3 = gain3[0]
-let vx2 = v(xp8)-v(xn8)
-let ix2 = (i(vinjp8)-i(vinjn8))/2
-let vx1 = (ac1.v(xp8)-ac1.v(xn8))
-let ix1 = ((ac1.i(vinjp8)-ac1.i(vinjn8))/2)
-let loop8 = -1/(1-1/(2*(ix1*vx2-vx1*ix2)+vx1+ix2))
-let mag = db(loop8)
-let phase = cph(loop8)*180/pi
-let freq = real(frequency)
-let diff8_ugf = 0
-let diff8_pm = 0
-let points = length(mag) - 1
-let k = 0
-while k < points
-  if mag[k] >= 0
-    if mag[k+1] < 0
-      let share = mag[k]/(mag[k]-mag[k+1])
-      let diff8_ugf = exp(ln(freq[k]) + share*(ln(freq[k+1])-ln(freq[k])))
-      let diff8_pm = 180 + phase[k] + share*(phase[k+1]-phase[k])
-      let k = points
-    end
-  end
-  let k = k + 1
-end
-let gain8 = db((ac1.v(op8)-ac1.v(on8))/(ac1.v(inp8)-ac1.v(inn8)))
-let dc8 = gain8[0]
-let diff_pm_next = diff3_pm
-echo "diff_pm_next_deg = $&diff_pm_next"
-let diff_ugf_next = diff3_ugf/1e6
-echo "diff_ugf_next_mhz = $&diff_ugf_next"
-let diff_pm_flash = diff8_pm
-echo "diff_pm_flash_deg = $&diff_pm_flash"
-let diff_ugf_flash = diff8_ugf/1e6
-echo "diff_ugf_flash_mhz = $&diff_ugf_flash"
-let diff_pm = diff3_pm
-if diff8_pm < diff3_pm
-  let diff_pm = diff8_pm
-end
-let diff_ugf = diff3_ugf/1e6
-echo "diff_pm_deg = $&diff_pm"
-echo "diff_ugf_mhz = $&diff_ugf"
-echo "dc_gain_db = $&dc3"
+let vxp = v(xp3)
+let vxn = v(xn3)
+let ixp = i(vinjp3)
+let ixn = i(vinjn3)
+wrdata next_diff_current.txt vxp vxn ixp ixn
+let vxp = v(xp8)
+let vxn = v(xn8)
+let ixp = i(vinjp8)
+let ixn = i(vinjn8)
+wrdata flash_diff_current.txt vxp vxn ixp ixn
 
 * COMMON-MODE LOOP
 alter @vinjp3[acmag]=1
@@ -243,6 +200,16 @@ alter @vinjn8[acphase]=0
 alter @iinjn8[acmag]=0
 alter @iinjn8[acphase]=0
 ac dec 20 10 10g
+let vxp = v(xp3)
+let vxn = v(xn3)
+let ixp = i(vinjp3)
+let ixn = i(vinjn3)
+wrdata next_cm_voltage.txt vxp vxn ixp ixn
+let vxp = v(xp8)
+let vxn = v(xn8)
+let ixp = i(vinjp8)
+let ixn = i(vinjn8)
+wrdata flash_cm_voltage.txt vxp vxn ixp ixn
 alter @vinjp3[acmag]=0
 alter @vinjp3[acphase]=0
 alter @iinjp3[acmag]=0.5
@@ -260,69 +227,19 @@ alter @vinjn8[acphase]=0
 alter @iinjn8[acmag]=0.5
 alter @iinjn8[acphase]=0
 ac dec 20 10 10g
-let vx2 = (v(xp3)+v(xn3))/2
-let ix2 = i(vinjp3)+i(vinjn3)
-let vx1 = ((ac3.v(xp3)+ac3.v(xn3))/2)
-let ix1 = (ac3.i(vinjp3)+ac3.i(vinjn3))
-let loop3 = -1/(1-1/(2*(ix1*vx2-vx1*ix2)+vx1+ix2))
-let mag = db(loop3)
-let phase = cph(loop3)*180/pi
-let freq = real(frequency)
-let cm3_ugf = 0
-let cm3_pm = 0
-let points = length(mag) - 1
-let k = 0
-while k < points
-  if mag[k] >= 0
-    if mag[k+1] < 0
-      let share = mag[k]/(mag[k]-mag[k+1])
-      let cm3_ugf = exp(ln(freq[k]) + share*(ln(freq[k+1])-ln(freq[k])))
-      let cm3_pm = 180 + phase[k] + share*(phase[k+1]-phase[k])
-      let k = points
-    end
-  end
-  let k = k + 1
-end
-let vx2 = (v(xp8)+v(xn8))/2
-let ix2 = i(vinjp8)+i(vinjn8)
-let vx1 = ((ac3.v(xp8)+ac3.v(xn8))/2)
-let ix1 = (ac3.i(vinjp8)+ac3.i(vinjn8))
-let loop8 = -1/(1-1/(2*(ix1*vx2-vx1*ix2)+vx1+ix2))
-let mag = db(loop8)
-let phase = cph(loop8)*180/pi
-let freq = real(frequency)
-let cm8_ugf = 0
-let cm8_pm = 0
-let points = length(mag) - 1
-let k = 0
-while k < points
-  if mag[k] >= 0
-    if mag[k+1] < 0
-      let share = mag[k]/(mag[k]-mag[k+1])
-      let cm8_ugf = exp(ln(freq[k]) + share*(ln(freq[k+1])-ln(freq[k])))
-      let cm8_pm = 180 + phase[k] + share*(phase[k+1]-phase[k])
-      let k = points
-    end
-  end
-  let k = k + 1
-end
-let cm_pm_next = cm3_pm
-echo "cm_pm_next_deg = $&cm_pm_next"
-let cm_ugf_next = cm3_ugf/1e6
-echo "cm_ugf_next_mhz = $&cm_ugf_next"
-let cm_pm_flash = cm8_pm
-echo "cm_pm_flash_deg = $&cm_pm_flash"
-let cm_ugf_flash = cm8_ugf/1e6
-echo "cm_ugf_flash_mhz = $&cm_ugf_flash"
-let cm_pm = cm3_pm
-if cm8_pm < cm3_pm
-  let cm_pm = cm8_pm
-end
-let cm_ugf = cm3_ugf/1e6
-echo "cm_pm_deg = $&cm_pm"
-echo "cm_ugf_mhz = $&cm_ugf"
+let vxp = v(xp3)
+let vxn = v(xn3)
+let ixp = i(vinjp3)
+let ixn = i(vinjn3)
+wrdata next_cm_current.txt vxp vxn ixp ixn
+let vxp = v(xp8)
+let vxn = v(xn8)
+let ixp = i(vinjp8)
+let ixn = i(vinjn8)
+wrdata flash_cm_current.txt vxp vxn ixp ixn
 
 * GAIN AGAINST OUTPUT DIFFERENCE
+* the held output difference is stepped over +-0.3 V a side
 alter @vinjp3[acmag]=0.5
 alter @vinjp3[acphase]=0
 alter @iinjp3[acmag]=0
@@ -339,122 +256,16 @@ alter @vinjn8[acmag]=0.5
 alter @vinjn8[acphase]=180
 alter @iinjn8[acmag]=0
 alter @iinjn8[acphase]=180
-alter vshiftp3 dc = -0.3
-alter vshiftn3 dc = 0.3
-ac lin 1 10 10
-let point0 = db((v(op3)-v(on3))/(v(inp3)-v(inn3)))
-alter vshiftp3 dc = -0.25
-alter vshiftn3 dc = 0.25
-ac lin 1 10 10
-let point1 = db((v(op3)-v(on3))/(v(inp3)-v(inn3)))
-alter vshiftp3 dc = -0.2
-alter vshiftn3 dc = 0.2
-ac lin 1 10 10
-let point2 = db((v(op3)-v(on3))/(v(inp3)-v(inn3)))
-alter vshiftp3 dc = -0.15
-alter vshiftn3 dc = 0.15
-ac lin 1 10 10
-let point3 = db((v(op3)-v(on3))/(v(inp3)-v(inn3)))
-alter vshiftp3 dc = -0.1
-alter vshiftn3 dc = 0.1
-ac lin 1 10 10
-let point4 = db((v(op3)-v(on3))/(v(inp3)-v(inn3)))
-alter vshiftp3 dc = -0.05
-alter vshiftn3 dc = 0.05
-ac lin 1 10 10
-let point5 = db((v(op3)-v(on3))/(v(inp3)-v(inn3)))
-alter vshiftp3 dc = 0
-alter vshiftn3 dc = -0
-ac lin 1 10 10
-let point6 = db((v(op3)-v(on3))/(v(inp3)-v(inn3)))
-alter vshiftp3 dc = 0.05
-alter vshiftn3 dc = -0.05
-ac lin 1 10 10
-let point7 = db((v(op3)-v(on3))/(v(inp3)-v(inn3)))
-alter vshiftp3 dc = 0.1
-alter vshiftn3 dc = -0.1
-ac lin 1 10 10
-let point8 = db((v(op3)-v(on3))/(v(inp3)-v(inn3)))
-alter vshiftp3 dc = 0.15
-alter vshiftn3 dc = -0.15
-ac lin 1 10 10
-let point9 = db((v(op3)-v(on3))/(v(inp3)-v(inn3)))
-alter vshiftp3 dc = 0.2
-alter vshiftn3 dc = -0.2
-ac lin 1 10 10
-let point10 = db((v(op3)-v(on3))/(v(inp3)-v(inn3)))
-alter vshiftp3 dc = 0.25
-alter vshiftn3 dc = -0.25
-ac lin 1 10 10
-let point11 = db((v(op3)-v(on3))/(v(inp3)-v(inn3)))
-alter vshiftp3 dc = 0.3
-alter vshiftn3 dc = -0.3
-ac lin 1 10 10
-let point12 = db((v(op3)-v(on3))/(v(inp3)-v(inn3)))
-let gain_015 = ac11.point6
-let gain_030 = gain_015
-if ac5.point0 < gain_030
-  let gain_030 = ac5.point0
+echo "shift_v out_v in_v" > gain_sweep.txt
+foreach shift -0.3 -0.25 -0.2 -0.15 -0.1 -0.05 0 0.05 0.1 0.15 0.2 0.25 0.3
+  let opposite = -($shift)
+  alter vshiftp3 dc = $&opposite
+  alter vshiftn3 dc = $shift
+  ac lin 1 10 10
+  let out_v = mag(v(op3)-v(on3))
+  let in_v = mag(v(inp3)-v(inn3))
+  echo "$shift $&out_v $&in_v" >> gain_sweep.txt
 end
-if ac6.point1 < gain_030
-  let gain_030 = ac6.point1
-end
-if ac7.point2 < gain_030
-  let gain_030 = ac7.point2
-end
-if ac8.point3 < gain_030
-  let gain_030 = ac8.point3
-end
-if ac8.point3 < gain_015
-  let gain_015 = ac8.point3
-end
-if ac9.point4 < gain_030
-  let gain_030 = ac9.point4
-end
-if ac9.point4 < gain_015
-  let gain_015 = ac9.point4
-end
-if ac10.point5 < gain_030
-  let gain_030 = ac10.point5
-end
-if ac10.point5 < gain_015
-  let gain_015 = ac10.point5
-end
-if ac11.point6 < gain_030
-  let gain_030 = ac11.point6
-end
-if ac11.point6 < gain_015
-  let gain_015 = ac11.point6
-end
-if ac12.point7 < gain_030
-  let gain_030 = ac12.point7
-end
-if ac12.point7 < gain_015
-  let gain_015 = ac12.point7
-end
-if ac13.point8 < gain_030
-  let gain_030 = ac13.point8
-end
-if ac13.point8 < gain_015
-  let gain_015 = ac13.point8
-end
-if ac14.point9 < gain_030
-  let gain_030 = ac14.point9
-end
-if ac14.point9 < gain_015
-  let gain_015 = ac14.point9
-end
-if ac15.point10 < gain_030
-  let gain_030 = ac15.point10
-end
-if ac16.point11 < gain_030
-  let gain_030 = ac16.point11
-end
-if ac17.point12 < gain_030
-  let gain_030 = ac17.point12
-end
-echo "gain_015_db = $&gain_015"
-echo "gain_030_db = $&gain_030"
 .endc
 
 .end
