@@ -2,10 +2,14 @@ Design review cases
 ===================
 
 The plan was reviewed before design work by reviewers who saw only the
-specification and the plan, and a second reading of the plan added cases 10 to
-12. Each case below was worked by hand against the plan and the kit. We keep the
-case, its severity, the fix we built and the bench or run that covers it. The
-status column says what has been run on the current schematic.
+specification and the plan. Cases 1 to 9 were derived from the plan and the
+kit's model parameters, and no simulation was run for them. Cases 10 to 12 came
+from a second reading of the plan against the first landed files, also without
+simulation. Cases 13 and later came from runs of the landed converter (one bench
+rerun at ss_cold with its waveforms saved, and the clean-clone sign-off) and
+from a reading of the plans for the drawn stage 1 and the model. Every covering
+bench or run was made afterwards on the schematic, and the status column gives
+what it showed on the current design.
 
 .. list-table::
    :header-rows: 1
