@@ -1,8 +1,6 @@
 bootstrap switch stress and on-resistance
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ff
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include spice/adc_bootstrap.spice
-.param vdd=1.9
-.temp 85
 
 * SUPPLY AND COMMON MODE
 vsupply avdd 0 {vdd}
@@ -28,12 +26,34 @@ xboot vin outs outf ph phb avdd 0 adc_bootstrap
 xcs vcm outs sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xcf vcm outf sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
+* REFERENCES
+* 10 ohm sources with 100 nF beside each pin
+vrefp_source refp_src 0 1.2
+rrefp refp_src refp 10
+crefp refp 0 100n
+vrefn_source refn_src 0 0.6
+rrefn refn_src refn 10
+crefn refn 0 100n
+
 * BOTTOM-PLATE PRESET
-vpreset preset 0 pwl(0 0.6 60n 0.6 61n 1.2 260n 1.2 261n 0.6 460n 0.6 461n 1.2 660n 1.2 661n 0.6)
-vpreset_on preset_on 0 pulse(0 1 115n 1n 1n 88n 200n)
-spre_s outs preset preset_on 0 preset_switch
-spre_f outf preset preset_on 0 preset_switch
-.model preset_switch sw vt=0.5 vh=0.1 ron=50 roff=1e12
+* Transmission gates as in the MDAC's DAC return each bottom plate to REFP or REFN
+* in the hold phase, the opposite of the level that it samples next.
+vup up_src 0 pulse(0 {vdd} 115n 1n 1n 86n 400n)
+rup up_src up 50
+vupb upb_src 0 pulse({vdd} 0 115n 1n 1n 86n 400n)
+rupb upb_src upb 50
+vdown down_src 0 pulse(0 {vdd} 315n 1n 1n 86n 400n)
+rdown down_src down 50
+vdownb downb_src 0 pulse({vdd} 0 315n 1n 1n 86n 400n)
+rdownb downb_src downb 50
+xpre_s_up_n outs up refp 0 sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xpre_s_up_p outs upb refp avdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 as=3.48 ad=3.48 ps=24.58 pd=24.58
+xpre_s_down_n outs down refn 0 sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xpre_s_down_p outs downb refn avdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 as=3.48 ad=3.48 ps=24.58 pd=24.58
+xpre_f_up_n outf up refp 0 sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xpre_f_up_p outf upb refp avdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 as=3.48 ad=3.48 ps=24.58 pd=24.58
+xpre_f_down_n outf down refn 0 sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xpre_f_down_p outf downb refn avdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 as=3.48 ad=3.48 ps=24.58 pd=24.58
 .ic v(outs)=0.6 v(outf)=0.6
 
 * ON-RESISTANCE PROBE

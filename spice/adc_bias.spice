@@ -23,9 +23,12 @@ xpb pcasc pcasc avdd avdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 as=0.145 ad=0.14
 
 * START-UP
 * The weak pull-up holds the kick device on only while ngate is low. Once the core
-* runs, sense sits at a few mV and the kick device is reverse biased.
+* runs, sense sits at a few tens of mV and the kick device is reverse biased.
+* The sense device is of the core's own type and length, so it takes sense low only
+* once the core carries a good part of its current. An lvt sense device let go with
+* the core still near zero, which then crept up for several microseconds.
 xsu_pull sense avss avdd avdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; about 1 uA
-xsu_sense sense ngate avss avss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xsu_sense sense ngate avss avss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xsu_kick avdd sense ngate avss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * OUTPUT MIRRORS

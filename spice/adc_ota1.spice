@@ -44,8 +44,8 @@ xm_source_p7 fold_p pbias avdd avdd sky130_fd_pr__pfet_01v8 w=36 l=2 as=10.44 ad
 * CASCODES
 xm3 outn pcasc fold_n avdd sky130_fd_pr__pfet_01v8 w=110 l=0.75 as=31.9 ad=31.9 ps=220.58 pd=220.58 ; gm/ID 15, L between the 0.5 and 1 um entries (gm/gds 140 and 450)
 xm4 outp pcasc fold_p avdd sky130_fd_pr__pfet_01v8 w=110 l=0.75 as=31.9 ad=31.9 ps=220.58 pd=220.58
-xm5 outn ncasc sink_n avss sky130_fd_pr__nfet_01v8 w=24 l=1 as=6.96 ad=6.96 ps=48.58 pd=48.58 ; gm/ID 15 at L=1 (1.66 uA/um), gm/gds near 200
-xm6 outp ncasc sink_p avss sky130_fd_pr__nfet_01v8 w=24 l=1 as=6.96 ad=6.96 ps=48.58 pd=48.58
+xm5 outn ncasc sink_n avss sky130_fd_pr__nfet_01v8 w=48 l=1 as=13.92 ad=13.92 ps=96.58 pd=96.58 ; gm/ID 15 at L=1 (1.66 uA/um), gm/gds near 200
+xm6 outp ncasc sink_p avss sky130_fd_pr__nfet_01v8 w=48 l=1 as=13.92 ad=13.92 ps=96.58 pd=96.58
 
 * COMMON-MODE CONTROLLED SINKS
 xm_sink_n0 sink_n cmc avss avss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; about 2 uA/um at L=1, one unit matches the replica sink
@@ -73,8 +73,8 @@ xm10 pcasc ibias avss avss sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=
 xm11 pcasc_drop pcasc avdd avdd sky130_fd_pr__pfet_01v8 w=2.6 l=1 as=0.754 ad=0.754 ps=5.78 pd=5.78 ; runs in triode and sets about 0.25 V across the folding sources
 xm12 pcasc pcasc pcasc_drop avdd sky130_fd_pr__pfet_01v8 w=27.5 l=0.75 as=7.975 ad=7.975 ps=55.58 pd=55.58
 xm13 ncasc pbias avdd avdd sky130_fd_pr__pfet_01v8 w=28.8 l=2 as=8.352 ad=8.352 ps=58.18 pd=58.18
-xm14 ncasc ncasc ncasc_drop avss sky130_fd_pr__nfet_01v8 w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
-xm15 ncasc_drop ncasc avss avss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; runs in triode and sets about 0.3 V across the sinks
+xm14 ncasc ncasc ncasc_drop avss sky130_fd_pr__nfet_01v8 w=12 l=1 as=3.48 ad=3.48 ps=24.58 pd=24.58
+xm15 ncasc_drop ncasc avss avss sky130_fd_pr__nfet_01v8 w=1.25 l=2 as=0.3625 ad=0.3625 ps=3.08 pd=3.08 ; runs in triode and sets about 0.3 V across the sinks
 
 * COMMON-MODE REPLICA
 xm16 replica_fold pbias avdd avdd sky130_fd_pr__pfet_01v8 w=36 l=2 as=10.44 ad=10.44 ps=72.58 pd=72.58
