@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/adc.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: all rtl gmid run test check signoff pending clean
+.PHONY: all rtl gmid run test check signoff pending crossings clean
 
 all: run
 
@@ -43,6 +43,11 @@ pending:
 	@cat signoff/pending
 
 check: test signoff
+
+# CROSSINGS
+# Run by hand before the corners are closed, never in CI.
+crossings:
+	$(PYTHON) tools/crossings.py
 
 clean:
 	rm -rf build

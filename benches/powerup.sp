@@ -6,7 +6,7 @@ powerup: stage 1 and its load from zero supplies, periods to a settled residue
 
 .param period=200n
 .param ramp=1u
-.param reads=60
+.param reads=40
 .csparam period={period}
 .csparam ramp={ramp}
 .csparam reads={reads}

@@ -38,7 +38,7 @@ CROSSINGS = [
     {"name": "ff_hot_1v9_rc_high", "process": "ff", "vdd": 1.9, "temp": 85, "res": "high", "cap": "high"},
 ]
 
-FIGURE_LINE = re.compile(r"^(\S+) (\S+): (.*)$")
+FIGURE_LINE = re.compile(r"^(\S+) (\S+)((?: \S+=\S+)*): (.*)$")
 ROW_LINE = re.compile(r"^row (\S+), ([^:]+): (.*)$")
 
 
@@ -94,12 +94,20 @@ def run(bench, corner, config):
     for line in text.splitlines():
         match = FIGURE_LINE.match(line)
         if match and match.group(1) == bench and match.group(2) == corner:
-            for item in match.group(3).split(", "):
+            # a row with settings (temp=-20) prints one line for each, merged here into a range
+            for item in match.group(4).split(", "):
                 name, _, value = item.partition("=")
                 try:
-                    result["figures"][name] = parse_value(value)
+                    low, high = parse_value(value)
                 except ValueError:
                     result["figures"][name] = None
+                    continue
+                if name in result["figures"]:
+                    if result["figures"][name] is None:
+                        continue
+                    low = min(low, result["figures"][name][0])
+                    high = max(high, result["figures"][name][1])
+                result["figures"][name] = (low, high)
         match = ROW_LINE.match(line)
         if match and re.search(rf" at {re.escape(corner)}(;| |$)", match.group(3)):
             result["rows"][match.group(1)] = match.group(2)
