@@ -5,7 +5,7 @@ powerup: stage 1 and its load from zero supplies, periods to a settled residue
 .include spice/adc_subadc.spice
 
 .param period=200n
-.param ramp=1u
+.param ramp=1u ; a whole number of periods, so reads fall at the ends of amplify
 .param reads=40
 .csparam period={period}
 .csparam ramp={ramp}
@@ -117,6 +117,7 @@ echo "period residue_v" > residues.txt
 let read = 1
 while read <= reads
   let tread = ramp + read*period - 2n
+  * a failed read leaves 1e30, which the measurement rejects
   let residue_at = 1e30
   meas tran residue_at find vout at=$&tread
   echo "$&read $&residue_at" >> residues.txt

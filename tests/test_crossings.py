@@ -1,0 +1,71 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+import crossings  # noqa: E402
+
+ROWS = {
+    "ota1_loop.diff_pm_deg": [{"name": "pm_ota1", "figure": "ota1_loop.diff_pm_deg", "min": 60, "unit": "deg"}],
+    "ota1_loop.cm_pm_deg": [{"name": "pm_cmfb1", "figure": "ota1_loop.cm_pm_deg", "min": 60, "unit": "deg"}],
+    "mdac1_gain.gain_error_pct": [{"name": "stage1_gain_error", "figure": "mdac1_gain.gain_error_pct",
+                                   "min": -0.15, "max": 0.15, "unit": "%"}],
+}
+
+
+def result(bench, figures, rows=None):
+    return {"bench": bench, "corner": "ss_cold_1v7_rc_typical", "figures": figures, "rows": rows or {}}
+
+
+def marks(verdicts):
+    return {row: mark for row, _, _, _, _, mark, _ in verdicts}
+
+
+def test_parse_value():
+    assert crossings.parse_value("89.57") == (89.57, 89.57)
+    assert crossings.parse_value("-0.3..0.3") == (-0.3, 0.3)
+    assert crossings.parse_value("2e-6") == (2e-6, 2e-6)
+    with pytest.raises(ValueError):
+        crossings.parse_value("nan..x")
+
+
+def test_limits_judge_both_sides():
+    inside = result("mdac1_gain", {"gain_error_pct": (-0.1, -0.1)})
+    below = result("mdac1_gain", {"gain_error_pct": (-0.2, -0.2)})
+    above = result("mdac1_gain", {"gain_error_pct": (0.2, 0.2)})
+    assert marks(crossings.judge(inside, ROWS)) == {"stage1_gain_error": "pass"}
+    assert marks(crossings.judge(below, ROWS)) == {"stage1_gain_error": "MISS"}
+    assert marks(crossings.judge(above, ROWS)) == {"stage1_gain_error": "MISS"}
+
+
+def test_a_range_misses_on_either_end():
+    assert marks(crossings.judge(result("mdac1_gain", {"gain_error_pct": (-0.2, 0.1)}), ROWS)) == {
+        "stage1_gain_error": "MISS"}
+    assert marks(crossings.judge(result("mdac1_gain", {"gain_error_pct": (-0.1, 0.2)}), ROWS)) == {
+        "stage1_gain_error": "MISS"}
+
+
+def test_signoff_verdict_wins_over_limits():
+    printed = result("ota1_loop", {"diff_pm_deg": (80.0, 80.0), "cm_pm_deg": (59.0, 59.0)},
+                     {"pm_ota1": "missed on the schematic", "pm_cmfb1": "met on the schematic"})
+    assert marks(crossings.judge(printed, ROWS)) == {"pm_ota1": "MISS", "pm_cmfb1": "pass"}
+
+
+def test_missing_figure_is_a_miss():
+    assert marks(crossings.judge(result("ota1_loop", {"diff_pm_deg": (80.0, 80.0)}), ROWS)) == {
+        "pm_ota1": "pass", "pm_cmfb1": "MISS"}
+
+
+def test_nan_is_a_miss():
+    nan = float("nan")
+    assert marks(crossings.judge(result("mdac1_gain", {"gain_error_pct": (nan, nan)}), ROWS)) == {
+        "stage1_gain_error": "MISS"}
+
+
+def test_figure_and_row_lines():
+    figure = crossings.FIGURE_LINE.match("bias_start ss_cold temp=-20: iref_start=7.5e-06, start_ratio=1")
+    assert figure.group(1, 2, 4) == ("bias_start", "ss_cold", "iref_start=7.5e-06, start_ratio=1")
+    row = crossings.ROW_LINE.match("row pm_ota1, missed on the schematic: 59 deg (at least 60) at tt")
+    assert row.group(1, 2) == ("pm_ota1", "missed on the schematic")
+    assert crossings.ROW_LINE.match("ota1_loop tt: diff_pm_deg=80") is None

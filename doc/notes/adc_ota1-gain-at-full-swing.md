@@ -17,4 +17,6 @@ We made three attempts, each on top of the one before. Gains are gain_030_db in 
 
 We keep attempt 3. It meets 72 dB at every corner, with 1.0 dB to spare at ss_hot. The input pair is unchanged, so its gate load stays near 0.2 pF. On mdac1_gain without mismatch samples the gain error moved from -0.045% to -0.043% at tt and from -0.047% to -0.044% at ff_hot. A two-point fit of the stage-1 residue 15 to 25 ns into amplify at ss_cold gave time constants of 3.9 to 6.5 ns, against 4.0 to 7.1 ns for the first cut.
 
+Attempt 3 has a cost at power-up. The folding sources put about 2.25 times the gate area on pbias, which the 7.5 uA of the bias mirror pulls down at ss_cold, so the powerup bench there settles in 11 periods against 7 with attempt 2. Both are well inside the 20 periods that the power-up row allows.
+
 At the crossing of ff, 85 C and 1.7 V the top output limits again, and gain_030_db reads 69.7 dB (68.7 dB for the first cut). The PMOS cascode then has under 0.2 V across it, because the folding sources and the cascode share the 0.5 V above a 1.2 V output. Winning that back needs a lower cascode bias or a gain-boosted cascode, and it stays open.
