@@ -1,116 +1,109 @@
-clock generator timing into the switch loads
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include spice/adc_clockgen.spice
-.param vdd=1.8
+clockgen_timing: clock generator edges on the loaded lines of the whole converter
+.include spice/adc_core.spice
+.include spice/adc_mdac1.spice
+.include spice/adc_mdac2.spice
+.include spice/adc_mdac3.spice
+.include spice/adc_subadc.spice
+.include spice/adc_flash.spice
+
+.param period=200n
 .csparam supply={vdd}
 
-* SUPPLY
-vdd dvdd 0 {vdd}
+.include benches/include/converter.inc
 
-* PHASES
-* 95 ns high with 5 ns gaps, 50 ohm sources with 1 ns edges
-vphi1 phi1_source 0 pulse(0 {vdd} 5n 1n 1n 94n 200n)
-vphi2 phi2_source 0 pulse(0 {vdd} 105n 1n 1n 94n 200n)
-rphi1 phi1_source phi1 50
-rphi2 phi2_source phi2 50
+* SIMULATOR
+.option chgtol=1e-13
+.model adc_logic_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/adc_logic.vvp"]
 
-* GENERATOR
-xdut phi1 phi2 p1 p1b p1d p1db s1 p2 p2b p2d p2db s2 clk dvdd 0 adc_clockgen
-
-* LOADS
-* switches of four stages on each phase line, the latches of four stages and the flash on each strobe
-cp1 p1 0 1.5p
-cp1b p1b 0 1.5p
-cp1d p1d 0 1.5p
-cp1db p1db 0 1.5p
-cp2 p2 0 1.5p
-cp2b p2b 0 1.5p
-cp2d p2d 0 1.5p
-cp2db p2db 0 1.5p
-cs1 s1 0 0.3p
-cs2 s2 0 0.3p
-cclk clk 0 50f
+* INPUT
+* static mid-scale input, 50 ohm a side
+vinp inp_src 0 0.9
+vinn inn_src 0 0.9
+rinp inp_src vinp 50
+rinn inn_src vinn 50
 
 .control
 set num_threads=1
-save p1 p1b p1d p1db s1 p2 p2b p2d p2db s2 clk i(vdd)
-tran 0.1n 410n
+save xadc.p1 xadc.p1b xadc.p1d xadc.p1db xadc.s1 xadc.p2 xadc.p2b xadc.p2d xadc.p2db xadc.s2
+tran 0.1n 415n 0 1n
 let mid = supply/2
 let low = 0.1*supply
 let high = 0.9*supply
 
-* DELAYS, SECOND PERIOD
-meas tran p1d_rise_delay trig v(p1) val=mid rise=2 targ v(p1d) val=mid rise=2
-meas tran p1d_fall_delay trig v(p1) val=mid fall=2 targ v(p1d) val=mid fall=2
-meas tran s1_delay trig v(p1d) val=mid fall=2 targ v(s1) val=mid rise=2
-meas tran s1_fall_after_p1 trig v(p1) val=mid rise=2 targ v(s1) val=mid fall=2
-meas tran p2d_rise_delay trig v(p2) val=mid rise=2 targ v(p2d) val=mid rise=2
-meas tran s2_delay trig v(p2d) val=mid fall=2 targ v(s2) val=mid rise=2
-meas tran p1b_skew trig v(p1) val=mid fall=2 targ v(p1b) val=mid rise=2
-meas tran p1db_skew trig v(p1d) val=mid fall=2 targ v(p1db) val=mid rise=2
+* PHASE 1 FALLING, SECOND PERIOD
+* The operating point has PHI1 and PHI2 low, so each strobe starts high and
+* rises first at the end of the first period.
+meas tran top1_n when v(xadc.p1)=mid fall=2
+meas tran top1_p when v(xadc.p1b)=mid rise=2
+meas tran bottom1_n when v(xadc.p1d)=high fall=2
+meas tran bottom1_p when v(xadc.p1db)=low rise=2
+meas tran bottom1_end when v(xadc.p1d)=mid fall=2
+meas tran strobe1_start when v(xadc.s1)=low rise=2
+meas tran strobe1_mid when v(xadc.s1)=mid rise=2
 
-* NON-OVERLAP, 10 PERCENT POINTS
-meas tran gap12 trig v(p1d) val=low fall=2 targ v(p2) val=low rise=2
-meas tran gap12_bar trig v(p1db) val=high rise=2 targ v(p2b) val=high fall=2
-meas tran gap21 trig v(p2d) val=low fall=1 targ v(p1) val=low rise=2
-meas tran gap21_bar trig v(p2db) val=high rise=1 targ v(p1b) val=high fall=2
+* PHASE 2 FALLING, SECOND PERIOD
+meas tran top2_n when v(xadc.p2)=mid fall=2
+meas tran top2_p when v(xadc.p2b)=mid rise=2
+meas tran bottom2_n when v(xadc.p2d)=high fall=2
+meas tran bottom2_p when v(xadc.p2db)=low rise=2
+meas tran bottom2_end when v(xadc.p2d)=mid fall=2
+meas tran strobe2_start when v(xadc.s2)=low rise=2
+meas tran strobe2_mid when v(xadc.s2)=mid rise=2
 
-* EDGES, 10 TO 90 PERCENT
-meas tran p1_rise trig v(p1) val=low rise=2 targ v(p1) val=high rise=2
-meas tran p1_fall trig v(p1) val=high fall=2 targ v(p1) val=low fall=2
-meas tran p1b_rise trig v(p1b) val=low rise=2 targ v(p1b) val=high rise=2
-meas tran p1d_rise trig v(p1d) val=low rise=2 targ v(p1d) val=high rise=2
-meas tran p1d_fall trig v(p1d) val=high fall=2 targ v(p1d) val=low fall=2
-meas tran p1db_rise trig v(p1db) val=low rise=2 targ v(p1db) val=high rise=2
-meas tran s1_rise trig v(s1) val=low rise=2 targ v(s1) val=high rise=2
-meas tran clk_rise trig v(clk) val=low rise=2 targ v(clk) val=high rise=2
+* NEXT PHASE RISING
+meas tran next2_n when v(xadc.p2)=mid rise=2
+meas tran next2_p when v(xadc.p2b)=mid fall=2
+meas tran late1_n when v(xadc.p1d)=mid fall=2
+meas tran late1_p when v(xadc.p1db)=mid rise=2
+meas tran next1_n when v(xadc.p1)=mid rise=3
+meas tran next1_p when v(xadc.p1b)=mid fall=3
+meas tran late2_n when v(xadc.p2d)=mid fall=2
+meas tran late2_p when v(xadc.p2db)=mid rise=2
 
-* SUPPLY
-meas tran supply_current avg i(vdd) from=205n to=405n
+* SLOWEST EDGES, 10 TO 90 PERCENT
+meas tran bottom1_fall trig v(xadc.p1d) val=high fall=2 targ v(xadc.p1d) val=low fall=2
+meas tran top2_rise trig v(xadc.p2) val=low rise=2 targ v(xadc.p2) val=high rise=2
+meas tran strobe2_rise trig v(xadc.s2) val=low rise=2 targ v(xadc.s2) val=high rise=2
 
-let p1d_rise_delay_ns = p1d_rise_delay*1e9
-echo "p1d_rise_delay_ns = $&p1d_rise_delay_ns"
-let p1d_fall_delay_ns = p1d_fall_delay*1e9
-echo "p1d_fall_delay_ns = $&p1d_fall_delay_ns"
-let s1_delay_ns = s1_delay*1e9
-echo "s1_delay_ns = $&s1_delay_ns"
-let s1_fall_after_p1_ns = s1_fall_after_p1*1e9
-echo "s1_fall_after_p1_ns = $&s1_fall_after_p1_ns"
-let p2d_rise_delay_ns = p2d_rise_delay*1e9
-echo "p2d_rise_delay_ns = $&p2d_rise_delay_ns"
-let s2_delay_ns = s2_delay*1e9
-echo "s2_delay_ns = $&s2_delay_ns"
-let p1b_skew_ns = p1b_skew*1e9
-echo "p1b_skew_ns = $&p1b_skew_ns"
-let p1db_skew_ns = p1db_skew*1e9
-echo "p1db_skew_ns = $&p1db_skew_ns"
-let gap12_ns = gap12*1e9
-echo "gap12_ns = $&gap12_ns"
-let gap12_bar_ns = gap12_bar*1e9
-echo "gap12_bar_ns = $&gap12_bar_ns"
-let gap21_ns = gap21*1e9
-echo "gap21_ns = $&gap21_ns"
-let gap21_bar_ns = gap21_bar*1e9
-echo "gap21_bar_ns = $&gap21_bar_ns"
-let p1_rise_ns = p1_rise*1e9
-echo "p1_rise_ns = $&p1_rise_ns"
-let p1_fall_ns = p1_fall*1e9
-echo "p1_fall_ns = $&p1_fall_ns"
-let p1b_rise_ns = p1b_rise*1e9
-echo "p1b_rise_ns = $&p1b_rise_ns"
-let p1d_rise_ns = p1d_rise*1e9
-echo "p1d_rise_ns = $&p1d_rise_ns"
-let p1d_fall_ns = p1d_fall*1e9
-echo "p1d_fall_ns = $&p1d_fall_ns"
-let p1db_rise_ns = p1db_rise*1e9
-echo "p1db_rise_ns = $&p1db_rise_ns"
-let s1_rise_ns = s1_rise*1e9
-echo "s1_rise_ns = $&s1_rise_ns"
-let clk_rise_ns = clk_rise*1e9
-echo "clk_rise_ns = $&clk_rise_ns"
-let supply_current_ua = -supply_current*1e6
-echo "supply_current_ua = $&supply_current_ua"
+* EDGES
+* A top-plate switch is off once both of its gates have crossed mid-supply.
+* A bottom-plate switch starts to open as its gates leave the rails.
+let top1 = (top1_n + top1_p + abs(top1_n - top1_p))/2
+let bottom1 = (bottom1_n + bottom1_p - abs(bottom1_n - bottom1_p))/2
+let top2 = (top2_n + top2_p + abs(top2_n - top2_p))/2
+let bottom2 = (bottom2_n + bottom2_p - abs(bottom2_n - bottom2_p))/2
+
+let top_lead_1_ns = (bottom1 - top1)*1e9
+let top_lead_2_ns = (bottom2 - top2)*1e9
+let strobe_after_top_1_ns = (strobe1_start - top1)*1e9
+let strobe_after_top_2_ns = (strobe2_start - top2)*1e9
+let strobe_lead_1_ns = (bottom1 - strobe1_mid)*1e9
+let strobe_lead_2_ns = (bottom2 - strobe2_mid)*1e9
+let bottom_delay_1_ns = (bottom1_end - top1_n)*1e9
+let bottom_delay_2_ns = (bottom2_end - top2_n)*1e9
+let gap_12_ns = ((next2_n + next2_p - abs(next2_n - next2_p))/2 - (late1_n + late1_p + abs(late1_n - late1_p))/2)*1e9
+let gap_21_ns = ((next1_n + next1_p - abs(next1_n - next1_p))/2 - (late2_n + late2_p + abs(late2_n - late2_p))/2)*1e9
+let gap_ns = (gap_12_ns + gap_21_ns - abs(gap_12_ns - gap_21_ns))/2
+let stage1_skew_ns = (strobe1_mid - top1)*1e9
+let bottom_fall_ns = bottom1_fall*1e9
+let top_rise_ns = top2_rise*1e9
+let strobe_rise_ns = strobe2_rise*1e9
+
+echo "top_lead_1_ns = $&top_lead_1_ns"
+echo "top_lead_2_ns = $&top_lead_2_ns"
+echo "strobe_after_top_1_ns = $&strobe_after_top_1_ns"
+echo "strobe_after_top_2_ns = $&strobe_after_top_2_ns"
+echo "strobe_lead_1_ns = $&strobe_lead_1_ns"
+echo "strobe_lead_2_ns = $&strobe_lead_2_ns"
+echo "bottom_delay_1_ns = $&bottom_delay_1_ns"
+echo "bottom_delay_2_ns = $&bottom_delay_2_ns"
+echo "gap_12_ns = $&gap_12_ns"
+echo "gap_21_ns = $&gap_21_ns"
+echo "gap_ns = $&gap_ns"
+echo "stage1_skew_ns = $&stage1_skew_ns"
+echo "bottom_fall_ns = $&bottom_fall_ns"
+echo "top_rise_ns = $&top_rise_ns"
+echo "strobe_rise_ns = $&strobe_rise_ns"
 .endc
 
 .end

@@ -1,51 +1,32 @@
-stage-2 sub-ADC thresholds on the shared ladder
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include spice/adc_latch.spice
-.include spice/adc_ladder.spice
+subadc: stage-2 sub-ADC thresholds on the stage-1 residue in the converter's timing
+.include spice/adc_mdac1.spice
+.include spice/adc_mdac2.spice
 .include spice/adc_subadc.spice
-.param vdd=1.8
 
-* SUPPLY
-vdd dvdd 0 {vdd}
+.param period=200n
+.csparam supply={vdd}
 
-* REFERENCES
-vrefp refp_source 0 1.2
-vrefn refn_source 0 0.6
-rrefp refp_source refp 10
-rrefn refn_source refn 10
-crefp refp 0 100n
-crefn refn 0 100n
-xladder refp refn t2 t3 t4 t5 t6 0 adc_ladder
-
-* INPUT
-* 2 kohm and 1 pF a side stand in for the stage-2 OTA output, so the kickback reaches the input
-vinp inp_source 0 0.9
-vinn inn_source 0 0.9
-rinp inp_source inp 2k
-rinn inn_source inn 2k
-cinp inp 0 1p
-cinn inn 0 1p
+.include benches/include/stage1.inc
 
 * CLOCKS
-* the strobe driver stands in for the clock generator's output stage and its 0.3 pF line
-vstrobe strobe_source 0 pulse(0 {vdd} 4n 1n 1n 94n 200n)
-rstrobe strobe_source strobe_in 50
-xstrobe strobe_in 0 0 dvdd dvdd s2 sky130_fd_sc_hd__clkbuf_16
-cs2 s2 0 0.2p
-vamplify p1_source 0 pulse(0 {vdd} 9n 1n 1n 94n 200n)
-ramplify p1_source p1 50
+* 50 ohm, 1 ns edges, 95 ns high, 5 ns gaps
+vphi1 phi1_src 0 pulse(0 {vdd} 5n 1n 1n 94n {period})
+rphi1 phi1_src phi1 50
+vphi2 phi2_src 0 pulse(0 {vdd} 105n 1n 1n 94n {period})
+rphi2 phi2_src phi2 50
 
-* DEVICE UNDER TEST
-xdut inp inn t5 t3 s2 p1 0 0 0 h l dp dpb dz dzb dn dnb dvdd 0 adc_subadc
-ch h 0 20f
-cl l 0 20f
-cdp dp 0 50f
-cdpb dpb 0 50f
-cdz dz 0 50f
-cdzb dzb 0 50f
-cdn dn 0 50f
-cdnb dnb 0 50f
+* FORCED DECISION
+* d = 0 in every period, so the residue is twice the input
+vtest test 0 {vdd}
+vtdh tdh 0 0
+vtdl tdl 0 {vdd}
+
+* INPUT
+* the control block steps the DC level once a period
+vinp inp_src 0 0.9
+vinn inn_src 0 0.9
+rinp inp_src vinp 50
+rinn inn_src vinn 50
 
 * OTHER EVEN STAGES
 * the comparators of stages 4, 6 and 8 fire on the same strobe and kick the same taps
@@ -61,59 +42,150 @@ xstage8_low other_low other_high t3 t5 s2 q8l qb8l rdy8l dvdd 0 adc_latch
 
 .control
 set num_threads=1
-save h l i(vrefp)
+save out1p out1n s2 h2 l2 xsub2.ready_high xsub2.ready_low i(vrefp)
 let ideal = 0.15
-let high_error_mv = 0
-let low_error_mv = 0
-let ladder_current_ua = 0
+let half_span = 0.096
+let steps = 7
+let warm = 2
+let mid = supply/2
 
-* BISECTION ON THE HIGH COMPARATOR
-* each step starts from the operating point and reads the decision 13 ns after the strobe
-let below = 0.05
-let above = 0.25
-let step = 0
-while step < 10
-  let trial = (below + above)/2
-  let plus = 0.9 + trial/2
-  let minus = 0.9 - trial/2
-  alter vinp dc = $&plus
-  alter vinn dc = $&minus
-  tran 0.2n 18n
-  let decided = v(h)[length(v(h)) - 1]
-  if decided > 0.9
-    let above = trial
-  else
-    let below = trial
-  end
-  let step = step + 1
-end
-let high_error_mv = ((below + above)/2 - ideal)*1000
+* SEARCH PLAN
+* One bisection step a period. Stage 1 samples period k's level as PHI1 falls
+* and the stage-2 latches decide on it just after PHI2 falls. The transient
+* pauses 12 ns later, the decision is read, and the next level is set while
+* stage 1 tracks again. Seven steps narrow 192 mV to 1.5 mV.
+let below = ideal - half_span
+let above = ideal + half_span
+let trial = ideal
+let plus = 0.9 + trial/4
+let minus = 0.9 - trial/4
+alter vinp dc = $&plus
+alter vinn dc = $&minus
+let period = 200n
+let pause = 212n + warm*period
+let tend = pause + (2*steps - 1)*period + 3n
+stop when time > $&pause
+tran 0.1n $&tend 0 1n
 
-* BISECTION ON THE LOW COMPARATOR
-let below = -0.25
-let above = -0.05
-let step = 0
-while step < 10
-  let trial = (below + above)/2
-  let plus = 0.9 + trial/2
-  let minus = 0.9 - trial/2
-  alter vinp dc = $&plus
-  alter vinn dc = $&minus
-  tran 0.2n 18n
-  let decided = v(l)[length(v(l)) - 1]
-  if decided > 0.9
-    let above = trial
-  else
-    let below = trial
+let search = 0
+let worst_strobe_error = 0
+let decision_time = 0
+let high_threshold = 0
+let low_threshold = 0
+let high_found = 0
+let low_found = 0
+while search < 2
+  let residue_below = 0
+  let residue_above = 0
+  let below_moved = 0
+  let above_moved = 0
+  let step = 0
+  while step < steps
+    let edge = pause - 12n
+
+    * SETTLED RESIDUE AND STROBE INSTANT
+    * a pause with no strobe edge in this period leaves the stale values below
+    let residue = v(out1p) - v(out1n)
+    let settled = 10
+    let strobe_time = 0
+    let strobed = 10
+    meas tran settled find residue at=$&edge
+    meas tran strobe_time when v(s2)=$&mid rise=last
+    meas tran strobed find residue at=$&strobe_time
+    if strobe_time < edge
+      echo "error: no strobe edge after $&edge s"
+      quit 1
+    end
+    if abs(settled) > 1
+      echo "error: no residue at $&edge s"
+      quit 1
+    end
+    let strobe_error = strobed - settled
+    if abs(strobe_error) > abs(worst_strobe_error)
+      let worst_strobe_error = strobe_error
+    end
+
+    * DECISION
+    let read_time = pause - 2n
+    let decided = -1
+    let ready_time = 0
+    if search = 0
+      meas tran decided find v(h2) at=$&read_time
+      meas tran ready_time when v(xsub2.ready_high)=$&mid rise=last
+    else
+      meas tran decided find v(l2) at=$&read_time
+      meas tran ready_time when v(xsub2.ready_low)=$&mid rise=last
+    end
+    if decided < -0.5
+      echo "error: no decision at $&read_time s"
+      quit 1
+    end
+    if ready_time < strobe_time
+      echo "error: no decision after the strobe at $&strobe_time s"
+      quit 1
+    end
+    if ready_time - strobe_time > decision_time
+      let decision_time = ready_time - strobe_time
+    end
+    if decided > mid
+      let above = trial
+      let residue_above = settled
+      let above_moved = 1
+    else
+      let below = trial
+      let residue_below = settled
+      let below_moved = 1
+    end
+
+    * NEXT LEVEL
+    let step = step + 1
+    if step = steps
+      if search = 0
+        let below = -ideal - half_span
+        let above = -ideal + half_span
+      end
+    end
+    let trial = (below + above)/2
+    let plus = 0.9 + trial/4
+    let minus = 0.9 - trial/4
+    alter vinp dc = $&plus
+    alter vinn dc = $&minus
+    let pause = pause + period
+    delete all
+    stop when time > $&pause
+    resume
   end
-  let step = step + 1
+
+  * THRESHOLD
+  * only a bracket that moved at both ends holds the threshold
+  if search = 0
+    let high_threshold = (residue_below + residue_above)/2
+    let high_found = below_moved * above_moved
+  else
+    let low_threshold = (residue_below + residue_above)/2
+    let low_found = below_moved * above_moved
+  end
+  let search = search + 1
 end
-let low_error_mv = ((below + above)/2 + ideal)*1000
 
 let ladder_current_ua = -i(vrefp)[0]*1e6
+let strobe_residue_error_mv = worst_strobe_error*1000
 echo "ladder_current_ua = $&ladder_current_ua"
-echo "high_error_mv = $&high_error_mv"
-echo "low_error_mv = $&low_error_mv"
+echo "strobe_residue_error_mv = $&strobe_residue_error_mv"
+let decision_time_ns = decision_time*1e9
+echo "decision_time_ns = $&decision_time_ns"
+if high_found
+  let high_error_mv = (high_threshold - ideal)*1000
+  echo "high_error_mv = $&high_error_mv"
+else
+  echo "error: the high threshold lies outside the search range"
+end
+if low_found
+  let low_error_mv = (low_threshold + ideal)*1000
+  echo "low_error_mv = $&low_error_mv"
+else
+  echo "error: the low threshold lies outside the search range"
+end
 .endc
 
 .end

@@ -12,18 +12,22 @@ xtop1a pre1 dvss dvss dvdd dvdd p1 sky130_fd_sc_hd__inv_8
 xtop_b1a in1 dvss dvss dvdd dvdd p1b sky130_fd_sc_hd__inv_8
 
 * PHASE 1 BOTTOM PLATE
+* Five delay cells hold the bottom plates closed until the strobed latches
+* have decided, so the disturbance of the opening switches reaches no decision.
 xdelay1a in1 dvss dvss dvdd dvdd delay1a sky130_fd_sc_hd__clkdlybuf4s50_1
-xdelay1b delay1a dvss dvss dvdd dvdd late1 sky130_fd_sc_hd__clkdlybuf4s50_1
+xdelay1b delay1a dvss dvss dvdd dvdd delay1b sky130_fd_sc_hd__clkdlybuf4s50_1
+xdelay1c delay1b dvss dvss dvdd dvdd delay1c sky130_fd_sc_hd__clkdlybuf4s50_1
+xdelay1d delay1c dvss dvss dvdd dvdd delay1d sky130_fd_sc_hd__clkdlybuf4s50_1
+xdelay1e delay1d dvss dvss dvdd dvdd late1 sky130_fd_sc_hd__clkdlybuf4s50_1
 xlate1 late1 dvss dvss dvdd dvdd bottom1 sky130_fd_sc_hd__buf_4
 xpred1 bottom1 dvss dvss dvdd dvdd pred1 sky130_fd_sc_hd__inv_4
 xbottom1a pred1 dvss dvss dvdd dvdd p1d sky130_fd_sc_hd__inv_8
 xbottom_b1a bottom1 dvss dvss dvdd dvdd p1db sky130_fd_sc_hd__inv_8
 
 * PHASE 1 STROBE
-xdelay1c late1 dvss dvss dvdd dvdd delay1c sky130_fd_sc_hd__clkdlybuf4s50_1
-xdelay1d delay1c dvss dvss dvdd dvdd delay1d sky130_fd_sc_hd__clkdlybuf4s50_1
-xdelay1e delay1d dvss dvss dvdd dvdd later1 sky130_fd_sc_hd__clkdlybuf4s25_1
-xhold1 in1 later1 dvss dvss dvdd dvdd hold1 sky130_fd_sc_hd__or2_4
+* Sensed on the loaded top-plate lines themselves, so the latches fire only
+* once both halves of every top-plate switch are off, at any load and corner.
+xhold1 p1 p1b dvss dvss dvdd dvdd hold1 sky130_fd_sc_hd__or2b_4
 xs1 hold1 dvss dvss dvdd dvdd s1 sky130_fd_sc_hd__inv_16 ; an inv_4 gave 2 ns strobe edges at ss_cold and wrong decisions
 
 * PHASE 2 INPUT
@@ -39,17 +43,17 @@ xtop_b2a in2 dvss dvss dvdd dvdd p2b sky130_fd_sc_hd__inv_8
 
 * PHASE 2 BOTTOM PLATE
 xdelay2a in2 dvss dvss dvdd dvdd delay2a sky130_fd_sc_hd__clkdlybuf4s50_1
-xdelay2b delay2a dvss dvss dvdd dvdd late2 sky130_fd_sc_hd__clkdlybuf4s50_1
+xdelay2b delay2a dvss dvss dvdd dvdd delay2b sky130_fd_sc_hd__clkdlybuf4s50_1
+xdelay2c delay2b dvss dvss dvdd dvdd delay2c sky130_fd_sc_hd__clkdlybuf4s50_1
+xdelay2d delay2c dvss dvss dvdd dvdd delay2d sky130_fd_sc_hd__clkdlybuf4s50_1
+xdelay2e delay2d dvss dvss dvdd dvdd late2 sky130_fd_sc_hd__clkdlybuf4s50_1
 xlate2 late2 dvss dvss dvdd dvdd bottom2 sky130_fd_sc_hd__buf_4
 xpred2 bottom2 dvss dvss dvdd dvdd pred2 sky130_fd_sc_hd__inv_4
 xbottom2a pred2 dvss dvss dvdd dvdd p2d sky130_fd_sc_hd__inv_8
 xbottom_b2a bottom2 dvss dvss dvdd dvdd p2db sky130_fd_sc_hd__inv_8
 
 * PHASE 2 STROBE
-xdelay2c late2 dvss dvss dvdd dvdd delay2c sky130_fd_sc_hd__clkdlybuf4s50_1
-xdelay2d delay2c dvss dvss dvdd dvdd delay2d sky130_fd_sc_hd__clkdlybuf4s50_1
-xdelay2e delay2d dvss dvss dvdd dvdd later2 sky130_fd_sc_hd__clkdlybuf4s25_1
-xhold2 in2 later2 dvss dvss dvdd dvdd hold2 sky130_fd_sc_hd__or2_4
+xhold2 p2 p2b dvss dvss dvdd dvdd hold2 sky130_fd_sc_hd__or2b_4
 xs2 hold2 dvss dvss dvdd dvdd s2 sky130_fd_sc_hd__inv_16
 
 * LOGIC CLOCK
