@@ -84,7 +84,8 @@ while search < 2
     let edge = pause - 12n
 
     * SETTLED RESIDUE AND STROBE INSTANT
-    * a pause with no strobe edge in this period leaves the stale values below
+    * A measurement that finds nothing keeps the value set before it, so each
+    * starts from a value that the checks below reject.
     let residue = v(out1p) - v(out1n)
     let settled = 10
     let strobe_time = 0
