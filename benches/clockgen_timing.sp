@@ -12,7 +12,10 @@ clockgen_timing: clock generator edges on the loaded lines of the whole converte
 .include benches/include/converter.inc
 
 * SIMULATOR
-.option chgtol=1e-13
+* The default charge tolerance is kept, because the 0.1 pC of the ramp bench
+* moves the strobe lead by up to 0.12 ns at ss_cold.
+
+* LOGIC
 .model adc_logic_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/adc_logic.vvp"]
 
 * INPUT
