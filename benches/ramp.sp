@@ -5,6 +5,7 @@ ramp: whole converter on a 64-sample ramp
 .include spice/adc_mdac2.spice
 .include spice/adc_mdac3.spice
 .include spice/adc_subadc.spice
+.include spice/adc_subadc_plain.spice
 .include spice/adc_flash.spice
 
 .param vfs=0.612

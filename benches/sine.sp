@@ -5,6 +5,7 @@ sine: whole converter on a 64-sample coherent sine at 31/64 fs
 .include spice/adc_mdac2.spice
 .include spice/adc_mdac3.spice
 .include spice/adc_subadc.spice
+.include spice/adc_subadc_plain.spice
 .include spice/adc_flash.spice
 
 .param amplitude={0.6*pwr(10, -0.5/20)}

@@ -5,25 +5,13 @@ xm1 fold_n inp tail avss sky130_fd_pr__nfet_01v8_lvt w=17.5 l=1 as=5.075 ad=5.07
 xm2 fold_p inn tail avss sky130_fd_pr__nfet_01v8_lvt w=17.5 l=1 as=5.075 ad=5.075 ps=35.58 pd=35.58
 
 * TAIL
-* 8 units, and one more in the replica, so that the replica current is exact
-xm_tail0 tail ibias avss avss sky130_fd_pr__nfet_01v8 w=3.5 l=0.5 as=1.015 ad=1.015 ps=7.58 pd=7.58
-xm_tail1 tail ibias avss avss sky130_fd_pr__nfet_01v8 w=3.5 l=0.5 as=1.015 ad=1.015 ps=7.58 pd=7.58
-xm_tail2 tail ibias avss avss sky130_fd_pr__nfet_01v8 w=3.5 l=0.5 as=1.015 ad=1.015 ps=7.58 pd=7.58
-xm_tail3 tail ibias avss avss sky130_fd_pr__nfet_01v8 w=3.5 l=0.5 as=1.015 ad=1.015 ps=7.58 pd=7.58
-xm_tail4 tail ibias avss avss sky130_fd_pr__nfet_01v8 w=3.5 l=0.5 as=1.015 ad=1.015 ps=7.58 pd=7.58
-xm_tail5 tail ibias avss avss sky130_fd_pr__nfet_01v8 w=3.5 l=0.5 as=1.015 ad=1.015 ps=7.58 pd=7.58
-xm_tail6 tail ibias avss avss sky130_fd_pr__nfet_01v8 w=3.5 l=0.5 as=1.015 ad=1.015 ps=7.58 pd=7.58
-xm_tail7 tail ibias avss avss sky130_fd_pr__nfet_01v8 w=3.5 l=0.5 as=1.015 ad=1.015 ps=7.58 pd=7.58
+* Eight units in one instance and one more in the replica, so that the replica
+* current is exact. m repeats the unit and mult gives the eight units' mismatch.
+xm_tail tail ibias avss avss sky130_fd_pr__nfet_01v8 w=3.5 l=0.5 as=1.015 ad=1.015 ps=7.58 pd=7.58 m=8 mult=8
 
 * FOLDING SOURCES
-xm_source_n0 fold_n pbias avdd avdd sky130_fd_pr__pfet_01v8 w=36 l=2 as=10.44 ad=10.44 ps=72.58 pd=72.58
-xm_source_n1 fold_n pbias avdd avdd sky130_fd_pr__pfet_01v8 w=36 l=2 as=10.44 ad=10.44 ps=72.58 pd=72.58
-xm_source_n2 fold_n pbias avdd avdd sky130_fd_pr__pfet_01v8 w=36 l=2 as=10.44 ad=10.44 ps=72.58 pd=72.58
-xm_source_n3 fold_n pbias avdd avdd sky130_fd_pr__pfet_01v8 w=36 l=2 as=10.44 ad=10.44 ps=72.58 pd=72.58
-xm_source_p0 fold_p pbias avdd avdd sky130_fd_pr__pfet_01v8 w=36 l=2 as=10.44 ad=10.44 ps=72.58 pd=72.58
-xm_source_p1 fold_p pbias avdd avdd sky130_fd_pr__pfet_01v8 w=36 l=2 as=10.44 ad=10.44 ps=72.58 pd=72.58
-xm_source_p2 fold_p pbias avdd avdd sky130_fd_pr__pfet_01v8 w=36 l=2 as=10.44 ad=10.44 ps=72.58 pd=72.58
-xm_source_p3 fold_p pbias avdd avdd sky130_fd_pr__pfet_01v8 w=36 l=2 as=10.44 ad=10.44 ps=72.58 pd=72.58
+xm_source_n fold_n pbias avdd avdd sky130_fd_pr__pfet_01v8 w=36 l=2 as=10.44 ad=10.44 ps=72.58 pd=72.58 m=4 mult=4
+xm_source_p fold_p pbias avdd avdd sky130_fd_pr__pfet_01v8 w=36 l=2 as=10.44 ad=10.44 ps=72.58 pd=72.58 m=4 mult=4
 
 * CASCODES
 xm3 outn pcasc fold_n avdd sky130_fd_pr__pfet_01v8 w=55 l=0.75 as=15.95 ad=15.95 ps=110.58 pd=110.58
@@ -32,14 +20,8 @@ xm5 outn ncasc sink_n avss sky130_fd_pr__nfet_01v8 w=12 l=1 as=3.48 ad=3.48 ps=2
 xm6 outp ncasc sink_p avss sky130_fd_pr__nfet_01v8 w=12 l=1 as=3.48 ad=3.48 ps=24.58 pd=24.58
 
 * COMMON-MODE CONTROLLED SINKS
-xm_sink_n0 sink_n cmc avss avss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xm_sink_n1 sink_n cmc avss avss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xm_sink_n2 sink_n cmc avss avss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xm_sink_n3 sink_n cmc avss avss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xm_sink_p0 sink_p cmc avss avss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xm_sink_p1 sink_p cmc avss avss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xm_sink_p2 sink_p cmc avss avss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xm_sink_p3 sink_p cmc avss avss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xm_sink_n sink_n cmc avss avss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=4 mult=4
+xm_sink_p sink_p cmc avss avss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=4 mult=4
 
 * BIAS
 xm7 ibias ibias avss avss sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58

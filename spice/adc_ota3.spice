@@ -5,17 +5,13 @@ xm1 fold_n inp tail avss sky130_fd_pr__nfet_01v8_lvt w=8.75 l=1 as=2.5375 ad=2.5
 xm2 fold_p inn tail avss sky130_fd_pr__nfet_01v8_lvt w=8.75 l=1 as=2.5375 ad=2.5375 ps=18.08 pd=18.08
 
 * TAIL
-* 4 units, and one more in the replica, so that the replica current is exact
-xm_tail0 tail ibias avss avss sky130_fd_pr__nfet_01v8 w=3.5 l=0.5 as=1.015 ad=1.015 ps=7.58 pd=7.58
-xm_tail1 tail ibias avss avss sky130_fd_pr__nfet_01v8 w=3.5 l=0.5 as=1.015 ad=1.015 ps=7.58 pd=7.58
-xm_tail2 tail ibias avss avss sky130_fd_pr__nfet_01v8 w=3.5 l=0.5 as=1.015 ad=1.015 ps=7.58 pd=7.58
-xm_tail3 tail ibias avss avss sky130_fd_pr__nfet_01v8 w=3.5 l=0.5 as=1.015 ad=1.015 ps=7.58 pd=7.58
+* Four units in one instance and one more in the replica, so that the replica
+* current is exact. m repeats the unit and mult gives the four units' mismatch.
+xm_tail tail ibias avss avss sky130_fd_pr__nfet_01v8 w=3.5 l=0.5 as=1.015 ad=1.015 ps=7.58 pd=7.58 m=4 mult=4
 
 * FOLDING SOURCES
-xm_source_n0 fold_n pbias avdd avdd sky130_fd_pr__pfet_01v8 w=36 l=2 as=10.44 ad=10.44 ps=72.58 pd=72.58
-xm_source_n1 fold_n pbias avdd avdd sky130_fd_pr__pfet_01v8 w=36 l=2 as=10.44 ad=10.44 ps=72.58 pd=72.58
-xm_source_p0 fold_p pbias avdd avdd sky130_fd_pr__pfet_01v8 w=36 l=2 as=10.44 ad=10.44 ps=72.58 pd=72.58
-xm_source_p1 fold_p pbias avdd avdd sky130_fd_pr__pfet_01v8 w=36 l=2 as=10.44 ad=10.44 ps=72.58 pd=72.58
+xm_source_n fold_n pbias avdd avdd sky130_fd_pr__pfet_01v8 w=36 l=2 as=10.44 ad=10.44 ps=72.58 pd=72.58 m=2 mult=2
+xm_source_p fold_p pbias avdd avdd sky130_fd_pr__pfet_01v8 w=36 l=2 as=10.44 ad=10.44 ps=72.58 pd=72.58 m=2 mult=2
 
 * CASCODES
 xm3 outn pcasc fold_n avdd sky130_fd_pr__pfet_01v8 w=27.5 l=0.75 as=7.975 ad=7.975 ps=55.58 pd=55.58
@@ -24,10 +20,8 @@ xm5 outn ncasc sink_n avss sky130_fd_pr__nfet_01v8 w=6 l=1 as=1.74 ad=1.74 ps=12
 xm6 outp ncasc sink_p avss sky130_fd_pr__nfet_01v8 w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
 
 * COMMON-MODE CONTROLLED SINKS
-xm_sink_n0 sink_n cmc avss avss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xm_sink_n1 sink_n cmc avss avss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xm_sink_p0 sink_p cmc avss avss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xm_sink_p1 sink_p cmc avss avss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xm_sink_n sink_n cmc avss avss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=2 mult=2
+xm_sink_p sink_p cmc avss avss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=2 mult=2
 
 * BIAS
 xm7 ibias ibias avss avss sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
