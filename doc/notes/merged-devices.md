@@ -12,6 +12,6 @@ An operating-point deck compared each merged form with its units at tt and at ss
 | 2 x nfet 0.65/0.15, tt | 132.2 uA | 151.2 uA | 140.1 uA | 132.2 uA |
 | 8 x nfet 3.5/0.5, ss | 97.4 uA | 115.3 uA | | 97.4 uA |
 
-nf gives the units' current only where the merged width stays in the unit's bin (the 36 um folding sources, in the bin from 7 um up). m repeats the unit exactly, at every corner, but its copies share one mismatch draw. The kit divides its threshold mismatch by sqrt(l w mult), so we give mult the same count as m. The merged device then has the mismatch of the mean of its units, which is what the separate units give.
+nf gives the units' current only where the merged width stays in the unit's bin (the 36 um folding sources, in the bin from 7 um up). m repeats the unit exactly at both corners, but its copies share one mismatch draw. The kit divides its threshold mismatch by sqrt(l w mult), so we give mult the same count as m. The merged device then has the mismatch of the mean of its units, which is what the separate units give.
 
 A merged array is therefore written on the unit's line with `m=N mult=N`. Matched devices stay separate instances, because their draws must differ: capacitor units, input pairs, the latches and the ladder segments.
