@@ -4,6 +4,7 @@ clockgen_timing: clock generator edges on the loaded lines of the whole converte
 .include spice/adc_mdac2.spice
 .include spice/adc_mdac3.spice
 .include spice/adc_subadc.spice
+.include spice/adc_subadc_plain.spice
 .include spice/adc_flash.spice
 
 .param period=200n

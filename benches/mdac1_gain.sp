@@ -3,6 +3,7 @@ mdac1_gain: stage-1 residue gain with forced decisions, loaded by stage 2
 .include spice/adc_mdac1.spice
 .include spice/adc_mdac2.spice
 .include spice/adc_subadc.spice
+.include spice/adc_subadc_plain.spice
 
 .param period=200n
 

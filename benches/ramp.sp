@@ -17,9 +17,8 @@ ramp: whole converter on a 64-sample ramp
 .include benches/include/converter.inc
 
 * SIMULATOR
-* A charge tolerance of 0.1 pC halves the time points of the clock edges. The
-* settled residues moved by about 0.1 mV on mdac1_gain, a tenth of an LSB.
-.option chgtol=1e-13
+* The charge tolerance stays at its default, because 0.1 pC let the latches
+* decide on integration error (doc/notes, latch charge tolerance).
 .model adc_logic_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/adc_logic.vvp"]
 
 * INPUT
@@ -31,8 +30,14 @@ rinn inn_src vinn 50
 
 .control
 set num_threads=1
+
+* The logic's XSPICE devices make ngspice cut the truncation tolerance from 7
+* to 1 for the whole circuit. The analog blocks see none of their outputs, so
+* the tolerance of every block bench is restored (doc/notes, whole-converter
+* simulation time).
+set xtrtol=7
 save v(inp_src) v(inn_src) v(avdd) v(dvdd) i(vavdd) i(vdvdd) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
-let tend = 100.5n + (2 + 63 + 7)*200n
+let tend = 105.5n + (2 + 63 + 5)*200n + 105n
 tran 0.2n $&tend 0 5n
 let code = (v(dout0) + 2*v(dout1) + 4*v(dout2) + 8*v(dout3) + 16*v(dout4) + 32*v(dout5) + 64*v(dout6) + 128*v(dout7) + 256*v(dout8) + 512*v(dout9)) / 1.8
 let vin = v(inp_src) - v(inn_src)

@@ -2,6 +2,7 @@ subadc: stage-2 sub-ADC thresholds on the stage-1 residue in the converter's tim
 .include spice/adc_mdac1.spice
 .include spice/adc_mdac2.spice
 .include spice/adc_subadc.spice
+.include spice/adc_subadc_plain.spice
 
 .param period=200n
 .csparam supply={vdd}

@@ -3,6 +3,7 @@ testmode: stage-1 gain read at the test pins after a held amplify phase
 .include spice/adc_mdac1.spice
 .include spice/adc_mdac2.spice
 .include spice/adc_subadc.spice
+.include spice/adc_subadc_plain.spice
 
 .include benches/include/stage1.inc
 

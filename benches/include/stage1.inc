@@ -24,7 +24,7 @@ xsub1 vinp vinn t5 t3 s1 p2 test tdh tdl h1 l1 dp1 dpb1 dz1 dzb1 dn1 dnb1 dvdd 0
 xmdac1 vinp vinn out1p out1n p1 p1b p1d p1db p2 p2b dp1 dpb1 dz1 dzb1 dn1 dnb1 refp refn vcm ib1 avdd 0 adc_mdac1
 
 * STAGE 2 AS LOAD
-xsub2 out1p out1n t5 t3 s2 p1 0 0 0 h2 l2 dp2 dpb2 dz2 dzb2 dn2 dnb2 dvdd 0 adc_subadc
+xsub2 out1p out1n t5 t3 s2 p1 h2 l2 dp2 dpb2 dz2 dzb2 dn2 dnb2 dvdd 0 adc_subadc_plain
 xmdac2 out1p out1n out2p out2n p2 p2b p2d p2db p1 p1b dp2 dpb2 dz2 dzb2 dn2 dnb2 refp refn vcm ib2 avdd 0 adc_mdac2
 
 * UNUSED BIAS OUTPUTS
