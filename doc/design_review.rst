@@ -136,3 +136,109 @@ what it showed on the current design.
      - ota3_loop runs both loads and prints the lower margin of each loop.
      - ota3_loop (diff_pm_next_deg, diff_pm_flash_deg and the CM pair)
      - the flash load gives the lower margin, 76.4 degrees at worst
+   * - 13
+     - Stage-2 comparators decided on a disturbed residue. In mdac1_gain at
+       ss_cold the stage-1 residue held -599.8 mV at the end of amplify, dipped
+       to -639 mV about 1.5 ns after PHI2 fell as the stage-2 sampling switches
+       opened, then swung to -573 mV. The strobe, timed from the delayed phase,
+       rose inside that disturbance. The subadc bench drove its sub-ADC through
+       2 kohm and 1 pF, so the threshold rows left the disturbance out.
+     - serious
+     - Each strobe is sensed on its own loaded top-plate lines, and the
+       bottom-plate delay grew from two to five delay cells so that the latches
+       decide before any bottom-plate switch opens. The subadc bench drives the
+       stage-2 sub-ADC from the stage-1 MDAC in the converter's own timing, with
+       stage 2's switches opening as in the core, and bisects to 1.5 mV.
+     - threshold_high and threshold_low (MDAC-driven, 12 samples),
+       subadc strobe_residue_error_mv, clockgen_timing strobe_lead_1 and
+       strobe_lead_2
+     - see the README for the thresholds; the residue at the strobe is within
+       2.2 mV of its settled level in every sample (5.5 mV with the old strobe)
+   * - 14
+     - Every bench started each CMFB from initial conditions, and the twenty
+       periods of power-up in the datasheet were an estimate.
+     - moderate
+     - The powerup bench ramps the supplies of stage 1 and its stage-2 load
+       from zero with no initial condition and counts the periods until the
+       stage-1 residue stays within 0.6 mV of its settled value.
+     - own row powerup_periods (at most 20) at every corner
+     - 4 to 11 periods over the corners (11 at ss_cold); the run found the
+       slow bias start of case 20
+   * - 15
+     - A whole-converter run took 14 CPU-minutes on one machine and 35 on
+       another of the same kind, and the layout and the model add runs, so the
+       sign-off would pass 120 CPU-minutes.
+     - serious
+     - Unit devices that match nothing are one instance of N units, stages 2 to
+       8 have a sub-ADC without the test force, the clock drivers are merged
+       finger pairs, and the whole-converter decks restore the truncation
+       tolerance that the logic's XSPICE devices had cut from 7 to 1.
+     - the ramp at tt timed before and after, one run after the other
+     - see the README and doc/notes (whole-converter simulation time)
+   * - 16
+     - The strobe line of stages 3, 5 and 7 also serves stage 1 and the flash.
+       A strobe built from its own delay chain can lead the top-plate edge as
+       loaded in the core, and kickback before the top plate opens is stored on
+       Cs and Cf, which redundancy does not remove. The model also needs stage
+       1's latch skew from a run.
+     - serious
+     - Each strobe is derived from its phase's loaded top-plate lines (p low
+       and pb high), so it follows that edge by construction at any load and
+       corner. Stage 1 and the flash share s1.
+     - clockgen_timing on adc_core's own nets at every corner (own rows
+       clock_gap, top_lead_1, top_lead_2, strobe_after_top_1,
+       strobe_after_top_2), with stage1_skew_ns printed for the model
+     - strobes start 0.27 to 0.63 ns after their top-plate edge; the stage-1
+       skew is 0.38 to 0.81 ns (2.1 ns with the old strobe at ss_cold)
+   * - 17
+     - The bootstrap stress run and the clock-generator timing run were plain
+       ngspice decks with a machine path, outside the sign-off.
+     - moderate
+     - Both are benches of the sign-off with own rows at every corner.
+     - own rows bootstrap_vgs, bootstrap_vgd and bootstrap_vds (at most 1.95 V)
+       and the clock rows of case 16
+     - largest bootstrap voltage 1.92 V at ff_hot
+   * - 18
+     - The three OTA loop decks repeated the loop-gain arithmetic, the two
+       injections of Tian's method and the crossing search in ngspice control
+       code that no test checked. The stage 3 to 8 deck printed the unity-gain
+       frequency of one load beside the margin of the other.
+     - moderate
+     - The decks write their AC data, and adcmeas.loop computes the loop gain,
+       the margins and the gain against output voltage once, with tests on a
+       two-pole loop whose margin is known in closed form, the two injections
+       exchanged, the lower of two loads in both orders, and missing or
+       garbled files.
+     - pm_ota1 to pm_cmfb3, tests/test_loop.py
+     - every figure equal to the earlier deck's at tt, but the unity-gain
+       frequency that now belongs to the lower margin
+   * - 19
+     - This table said that its cases were worked by hand, which does not say
+       what was done.
+     - minor
+     - The introduction says how each group of cases was found and what was run.
+     - this document
+     - done
+   * - 20
+     - The bias start-up device released its kick while the core still carried
+       a few nA, so after a fast supply ramp the bias took 5 us (tt) to 15 us
+       (ss_cold) to reach its current. bias_start reads the current 15 us after
+       a 5 us ramp and did not see it.
+     - moderate
+     - The start-up sense device is of the core device's own type and length,
+       so it releases the kick only once the core carries about twice the
+       pull-up current.
+     - powerup_periods, bias_start, the planted fault bias_no_startup
+     - the bias reaches 99% of its current 0.2 to 1.0 us after the ramp
+       (scratch run); bias_start reads 1 at every corner and temperature
+   * - 21
+     - The whole-converter decks ran with a charge tolerance of 0.1 pC. In the
+       MDAC-driven subadc bench that tolerance left the high comparator low up
+       to +244 mV, 94 mV past its threshold, because the latch decision
+       followed the integration error. Redundancy hides errors of that size
+       in the ramp and sine codes.
+     - moderate
+     - Every bench runs with the default charge tolerance.
+     - subadc at every corner, ramp and sine
+     - thresholds within 7 mV of ideal without mismatch at ss_cold with the
+       default tolerance
