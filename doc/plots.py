@@ -46,8 +46,8 @@ def sine_plot(path):
     plt.ylim(-110, 5)
     plt.xlabel("frequency (fs)")
     plt.ylabel("power (dB from the signal)")
-    plt.title(f"31/64 fs sine, schematic, tt (signoff run, bench sine): "
-              f"SNDR {sndr:.1f} dB, ENOB {enob_bits(sndr):.2f}", fontsize=10)
+    plt.title(f"31/64 fs sine, schematic, tt (signoff run, bench sine)\n"
+              f"SNDR {sndr:.1f} dB, ENOB {enob_bits(sndr):.2f}", fontsize=9)
     plt.tight_layout()
     plt.savefig(HERE / "sine_spectrum.png", dpi=80)
     plt.close()

@@ -69,13 +69,28 @@ These whole ramps ran two at a time in plain ngspice, so their CPU times are rou
 
 The largest code error stays at 1 LSB in each of these runs. The reference itself reads one code low at five samples between 0.001 and 0.105 LSB above a transition. The run with the tighter charge tolerance reads sample 47 one code higher too, and otherwise the reference's codes. The merged devices give exactly its 64 codes, while the xtrtol runs differ from it at four to seven samples, so xtrtol loses accuracy at the marginal samples and is not kept.
 
+## Charge tolerance and the truncation tolerance together
+
+The MDAC-driven subadc bench then showed that a charge tolerance of 0.1 pC lets a latch decide on integration error (doc/notes, latch charge tolerance). With the default charge tolerance the ramp codes no longer depend on the truncation tolerance. On the converter with the retimed strobes and the merged devices, four whole ramps at tt, run side by side with other jobs, gave:
+
+| Charge tolerance, truncation tolerance | CPU | Codes against the first row |
+|---|---|---|
+| default, 1 (as XSPICE sets it) | 1,607 s | reference |
+| default, `set xtrtol=7` | 655 s | the same 64 codes |
+| 0.1 pC, 1 | 943 s | the same 64 codes |
+| 0.1 pC, `set xtrtol=7` | 560 s | 3 codes, each at a sample within 0.07 LSB of its transition |
+
+The ramp and sine decks therefore keep the default charge tolerance and set xtrtol=7, the tolerance that mdac1_gain and every block bench run with. The clock drivers were then written as merged finger pairs (about 200 transistors fewer) and the run ends 5 ns after its last read instead of 295 ns. That ramp read the same 64 codes again, in 598 s with other jobs beside it, and mdac1_gain holds no XSPICE device, so neither setting moves its figures.
+
 ## Result
 
-The ramp at tt was timed with `/usr/bin/time -v signoff sim signoff/adc.toml ramp --corner tt`, first on the converter as it was and then on the merged devices, one run right after the other.
+Three attempts, each on top of the one before, timed with `/usr/bin/time -v signoff sim signoff/adc.toml ramp --corner tt`:
 
-| Ramp at tt | CPU (user and system) | Codes | max_error_lsb | power_mw |
-|---|---|---|---|---|
-| before | 898.8 s | reference | 1 | 1.6978 |
-| merged devices | 727.0 s | sample 47 one code higher | 1 | 1.6968 |
+| Attempt | Ramp at tt | Codes |
+|---|---|---|
+| landed converter | 898.8 s | reference |
+| 1: merged unit devices, sub-ADC without test force for stages 2 to 8 | 727.0 s (0.81) | sample 47 one code higher, 0.07 LSB above its transition, as with the default charge tolerance |
+| 2: default charge tolerance and xtrtol=7 | 655 s, loaded machine | the same codes as attempt 1 with the default tolerance |
+| 3: merged clock drivers, shorter run | @AFTER@ s (@RATIO@) | the same codes as attempt 2 |
 
-That is 0.81 of the former CPU, short of the half that we aimed for. The clock generator holds 378 of the remaining 2,097 transistors, almost all of them cell fingers, and by our count of its stages would drop to about 140 with its fingers merged in the same way.
+The first and last rows of the final pair were run one after the other on this machine, the landed converter (@BEFORE@ s) first. The final converter also carries the retimed strobes, whose codes differ from the landed converter's at sample 60 only (0.04 LSB below its transition). The ramp therefore takes @RATIO@ of its former CPU, short of the half that we aimed for, while its comparators now decide at the accuracy of the block benches. Against the landed settings with the default charge tolerance, which is what its latches needed, the ratio is about 0.4. It stays listed in signoff/pending as ramp_cpu.
