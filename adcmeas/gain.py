@@ -1,7 +1,6 @@
 import sys
-from pathlib import Path
 
-from adcmeas.samples import SampleError, bench_main
+from adcmeas.samples import SampleError, bench_main, read_table
 
 LEVELS = 4
 SEGMENTS = ("low", "inner", "high")     # residues -Vref..-Vref/2, -Vref/2..+Vref/2, +Vref/2..+Vref
@@ -9,19 +8,7 @@ SEGMENTS = ("low", "inner", "high")     # residues -Vref..-Vref/2, -Vref/2..+Vre
 
 def read_levels(path):
     """Rows of (vin, vout) from a 'vin_v vout_v' file, four levels in rising order."""
-    path = Path(path)
-    if not path.is_file():
-        raise SampleError(f"{path}: no level file")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if not lines or lines[0] != ["vin_v", "vout_v"]:
-        raise SampleError(f"{path}: header 'vin_v vout_v' missing")
-    rows = []
-    for number, fields in enumerate(lines[1:]):
-        try:
-            vin, vout = (float(field) for field in fields)
-        except ValueError:
-            raise SampleError(f"{path}: row {number} is not two numbers") from None
-        rows.append((vin, vout))
+    rows = [tuple(row) for row in read_table(path, ("vin_v", "vout_v"), "level")]
     if len(rows) != LEVELS:
         raise SampleError(f"{path}: {len(rows)} levels, {LEVELS} expected")
     if any(later[0] - earlier[0] < 1e-3 for earlier, later in zip(rows, rows[1:])):

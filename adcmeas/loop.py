@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from adcmeas.samples import SampleError, run_folder
+from adcmeas.samples import SampleError, read_table, run_folder
 
 PROBES = ("vxp", "vxn", "ixp", "ixn")
 SHIFT_RANGES = {"gain_015_db": 0.15, "gain_030_db": 0.30}
@@ -52,18 +52,9 @@ def read_ac(path):
 
 def read_sweep(path):
     """Rows of (shift, output magnitude, input magnitude) from 'shift_v out_v in_v'."""
-    path = Path(path)
-    if not path.is_file():
-        raise LoopError(f"{path}: no gain sweep file")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if not lines or lines[0] != ["shift_v", "out_v", "in_v"]:
-        raise LoopError(f"{path}: header 'shift_v out_v in_v' missing")
     rows = []
-    for number, fields in enumerate(lines[1:]):
-        try:
-            shift, out, into = (float(field) for field in fields)
-        except ValueError:
-            raise LoopError(f"{path}: row {number} is not three numbers") from None
+    table = read_table(path, ("shift_v", "out_v", "in_v"), "gain sweep", error=LoopError)
+    for number, (shift, out, into) in enumerate(table):
         if not (out > 0 and into > 0):
             raise LoopError(f"{path}: row {number} has no gain")
         rows.append((shift, out, into))

@@ -1,8 +1,7 @@
 import math
 import sys
-from pathlib import Path
 
-from adcmeas.samples import SampleError, bench_main
+from adcmeas.samples import SampleError, bench_main, check_numbering, read_table
 
 BAND_V = 0.6e-3          # a quarter of an input LSB at the stage-1 output
 TAIL = 10                # last reads that give the settled value
@@ -12,22 +11,10 @@ FULL_SCALE_V = 1.5
 
 def read_residues(path):
     """Residues read at the end of each amplify phase, from a 'period residue_v' file numbered from 1."""
-    path = Path(path)
-    if not path.is_file():
-        raise SampleError(f"{path}: no residue file")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if not lines or lines[0] != ["period", "residue_v"]:
-        raise SampleError(f"{path}: header 'period residue_v' missing")
+    table = read_table(path, ("period", "residue_v"), "residue")
+    check_numbering(path, table, first=1)
     residues = []
-    for number, fields in enumerate(lines[1:], start=1):
-        if len(fields) != 2:
-            raise SampleError(f"{path}: row {number} has {len(fields)} fields")
-        try:
-            index, residue = float(fields[0]), float(fields[1])
-        except ValueError:
-            raise SampleError(f"{path}: row {number} is not numeric") from None
-        if index != number:
-            raise SampleError(f"{path}: row {number} is numbered {fields[0]}")
+    for number, (_, residue) in enumerate(table, start=1):
         # a failed read leaves the deck's 1e30 marker
         if not math.isfinite(residue) or abs(residue) > FULL_SCALE_V:
             raise SampleError(f"{path}: period {number} residue {residue} is not a reading")

@@ -11,25 +11,37 @@ class SampleError(ValueError):
     """A sample file that is missing, short or unreadable."""
 
 
-def read_samples(path, expected=None):
-    """Rows of (vin, code) from a bench's 'n vin_v code' file, in sample order."""
+def read_table(path, header, what, error=SampleError):
+    """Rows of numbers under a header line of a bench's text file, every row as wide as the header."""
     path = Path(path)
     if not path.is_file():
-        raise SampleError(f"{path}: no sample file")
+        raise error(f"{path}: no {what} file")
     lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if not lines or lines[0] != ["n", "vin_v", "code"]:
-        raise SampleError(f"{path}: header 'n vin_v code' missing")
+    if not lines or lines[0] != list(header):
+        raise error(f"{path}: header '{' '.join(header)}' missing")
     rows = []
     for number, fields in enumerate(lines[1:]):
-        if len(fields) != 3:
-            raise SampleError(f"{path}: row {number} has {len(fields)} fields")
+        if len(fields) != len(header):
+            raise error(f"{path}: row {number} has {len(fields)} fields")
         try:
-            index, vin, code = int(float(fields[0])), float(fields[1]), float(fields[2])
+            rows.append([float(field) for field in fields])
         except ValueError:
-            raise SampleError(f"{path}: row {number} is not numeric") from None
-        if index != number:
-            raise SampleError(f"{path}: row {number} is numbered {index}")
-        rows.append((vin, to_code(code, path, number)))
+            raise error(f"{path}: row {number} is not numeric") from None
+    return rows
+
+
+def check_numbering(path, rows, first=0):
+    """The first column must count the rows from `first`."""
+    for number, row in enumerate(rows, start=first):
+        if row[0] != number:
+            raise SampleError(f"{path}: row {number} is numbered {row[0]:g}")
+
+
+def read_samples(path, expected=None):
+    """Rows of (vin, code) from a bench's 'n vin_v code' file, in sample order."""
+    table = read_table(path, ("n", "vin_v", "code"), "sample")
+    check_numbering(path, table)
+    rows = [(vin, to_code(code, path, number)) for number, (_, vin, code) in enumerate(table)]
     if expected is not None and len(rows) != expected:
         raise SampleError(f"{path}: {len(rows)} samples, {expected} expected")
     return rows

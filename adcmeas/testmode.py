@@ -1,26 +1,13 @@
 import sys
-from pathlib import Path
 
-from adcmeas.samples import SampleError, bench_main
+from adcmeas.samples import SampleError, bench_main, check_numbering, read_table
 
 
 def read_steps(path):
     """The two forced steps as (vin, vtest, vdirect), from a 'step vin_v vtest_v vdirect_v' file."""
-    path = Path(path)
-    if not path.is_file():
-        raise SampleError(f"{path}: no step file")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if not lines or lines[0] != ["step", "vin_v", "vtest_v", "vdirect_v"]:
-        raise SampleError(f"{path}: header 'step vin_v vtest_v vdirect_v' missing")
-    steps = []
-    for number, fields in enumerate(lines[1:]):
-        try:
-            index, vin, vtest, vdirect = (float(field) for field in fields)
-        except ValueError:
-            raise SampleError(f"{path}: row {number} is not four numbers") from None
-        if index != number:
-            raise SampleError(f"{path}: row {number} is numbered {index}")
-        steps.append((vin, vtest, vdirect))
+    table = read_table(path, ("step", "vin_v", "vtest_v", "vdirect_v"), "step")
+    check_numbering(path, table)
+    steps = [(vin, vtest, vdirect) for _, vin, vtest, vdirect in table]
     if len(steps) != 2:
         raise SampleError(f"{path}: {len(steps)} steps, 2 expected")
     if abs(steps[1][0] - steps[0][0]) < 1e-3:
