@@ -69,3 +69,10 @@ def test_figure_and_row_lines():
     row = crossings.ROW_LINE.match("row pm_ota1, missed on the schematic: 59 deg (at least 60) at tt")
     assert row.group(1, 2) == ("pm_ota1", "missed on the schematic")
     assert crossings.ROW_LINE.match("ota1_loop tt: diff_pm_deg=80") is None
+
+
+def test_figures_left_off_by_signoff_sim():
+    items, more = crossings.split_items("gap_ns=2.07, strobe_lead_1_ns=1.0883 and 10 more")
+    assert items == ["gap_ns=2.07", "strobe_lead_1_ns=1.0883"]
+    assert more == 10
+    assert crossings.split_items("gap_ns=2.07") == (["gap_ns=2.07"], 0)

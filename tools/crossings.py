@@ -40,6 +40,7 @@ CROSSINGS = [
 
 FIGURE_LINE = re.compile(r"^(\S+) (\S+)((?: \S+=\S+)*): (.*)$")
 ROW_LINE = re.compile(r"^row (\S+), ([^:]+): (.*)$")
+MORE = re.compile(r" and (\d+) more$")
 
 
 def write_config():
@@ -77,6 +78,14 @@ def parse_value(text):
     return min(values), max(values)
 
 
+def split_items(text):
+    """The 'name=value' items of a figure line, and how many more signoff sim left off its end."""
+    more = MORE.search(text)
+    if more:
+        return text[:more.start()].split(", "), int(more.group(1))
+    return text.split(", "), 0
+
+
 def run(bench, corner, config):
     log = OUT / "logs" / f"{bench}.{corner}.log"
     command = ["signoff", "sim", str(config), bench, "--corner", corner, "--samples", "0"]
@@ -89,13 +98,15 @@ def run(bench, corner, config):
         process.returncode = os.waitstatus_to_exitcode(status)
     text = log.read_text()
     result = {"bench": bench, "corner": corner, "code": process.returncode,
-              "cpu_s": usage.ru_utime + usage.ru_stime, "figures": {}, "rows": {}, "error": None}
+              "cpu_s": usage.ru_utime + usage.ru_stime, "figures": {}, "rows": {}, "error": None, "unlisted": 0}
 
     for line in text.splitlines():
         match = FIGURE_LINE.match(line)
         if match and match.group(1) == bench and match.group(2) == corner:
             # a row with settings (temp=-20) prints one line for each, merged here into a range
-            for item in match.group(4).split(", "):
+            items, more = split_items(match.group(4))
+            result["unlisted"] = max(result["unlisted"], more)
+            for item in items:
                 name, _, value = item.partition("=")
                 try:
                     low, high = parse_value(value)
@@ -198,6 +209,8 @@ def write_report(results, rows):
         printed = ", ".join(f"{name} = {value[0]:.5g}" if value[0] == value[1]
                             else f"{name} = {value[0]:.5g} to {value[1]:.5g}"
                             for name, value in result["figures"].items())
+        if result["unlisted"]:
+            printed += f", and {result['unlisted']} more that signoff sim does not list"
         body.append(f"Printed ({result['cpu_s']:.0f} CPU s): {printed}")
         body.append("")
 
