@@ -75,7 +75,7 @@ Own figures that gate no row:
 | Bootstrap switch on-resistance | 95 to 132 ohm | bootstrap_stress in the sign-off run |
 | Ladder current from REFP | 8.65 uA at ff_hot | subadc |
 | Crossings of process, supply, temperature and passives | every row met, OTA1 and test-buffer gains as listed in signoff/pending | `make crossings`, doc/crossings.md |
-| CPU time of the ramp at tt | @BEFORE@ s before and @AFTER@ s after the speed-up, ratio @RATIO@ | `signoff sim` one run after the other on one machine, doc/notes (whole-converter simulation time) |
+| CPU time of the ramp at tt | 1,078 s before and 599 s after the speed-up (ratio 0.56); an earlier run of the landed converter took 865 s (ratio 0.69) | `signoff sim`, before and after one run after the other on one machine, doc/notes (whole-converter simulation time) |
 | CPU time of the whole sign-off | 163 CPU minutes, 20.9 minutes on 8 cores (ramp 49, subadc 64, mdac1_gain 16, sine 12, powerup 10, the rest 12) | `signoff run -j 8` on this machine |
 
 The ramp, power and sine figures come from single runs at each corner with

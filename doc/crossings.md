@@ -20,7 +20,7 @@ without samples, or at a corner outside the row's own list, is judged here again
 
 ## Summary
 
-44 runs, 4 failed, 0 rows missed, 20.2 CPU minutes.
+44 runs, 0 failed, 0 rows missed, 22.9 CPU minutes.
 
 ## Results
 
@@ -30,7 +30,7 @@ without samples, or at a corner outside the row's own list, is judged here again
 |---|---|---|---|---|---|---|
 | bias_start | start_ratio | 1 |  | at least 0.97 and at most 1.03 | pass | signoff |
 
-Printed (2 CPU s): iref_start = 9.2347e-06 to 1.2363e-05, iref_op = 9.2347e-06 to 1.2363e-05, iref_start_ua = 9.2347 to 12.363, iref_op_ua = 9.2347 to 12.363, start_ratio = 1
+Printed (3 CPU s): iref_start = 9.2347e-06 to 1.2363e-05, iref_op = 9.2347e-06 to 1.2363e-05, iref_start_ua = 9.2347 to 12.363, iref_op_ua = 9.2347 to 12.363, start_ratio = 1
 
 ### bias_start at ff_hot_1v7_rc_low
 
@@ -38,7 +38,7 @@ Printed (2 CPU s): iref_start = 9.2347e-06 to 1.2363e-05, iref_op = 9.2347e-06 t
 |---|---|---|---|---|---|---|
 | bias_start | start_ratio | 1 |  | at least 0.97 and at most 1.03 | pass | signoff |
 
-Printed (2 CPU s): iref_start = 1.0654e-05 to 1.4364e-05, iref_op = 1.0654e-05 to 1.4364e-05, iref_start_ua = 10.654 to 14.364, iref_op_ua = 10.654 to 14.364, start_ratio = 1
+Printed (3 CPU s): iref_start = 1.0654e-05 to 1.4364e-05, iref_op = 1.0654e-05 to 1.4364e-05, iref_start_ua = 10.654 to 14.364, iref_op_ua = 10.654 to 14.364, start_ratio = 1
 
 ### bias_start at ss_cold_1v7_rc_low
 
@@ -46,7 +46,7 @@ Printed (2 CPU s): iref_start = 1.0654e-05 to 1.4364e-05, iref_op = 1.0654e-05 t
 |---|---|---|---|---|---|---|
 | bias_start | start_ratio | 1 |  | at least 0.97 and at most 1.03 | pass | signoff |
 
-Printed (2 CPU s): iref_start = 1.1951e-05 to 1.6346e-05, iref_op = 1.1951e-05 to 1.6346e-05, iref_start_ua = 11.951 to 16.346, iref_op_ua = 11.951 to 16.346, start_ratio = 1
+Printed (3 CPU s): iref_start = 1.1951e-05 to 1.6346e-05, iref_op = 1.1951e-05 to 1.6346e-05, iref_start_ua = 11.951 to 16.346, iref_op_ua = 11.951 to 16.346, start_ratio = 1
 
 ### bias_start at ff_hot_1v9_rc_high
 
@@ -54,7 +54,7 @@ Printed (2 CPU s): iref_start = 1.1951e-05 to 1.6346e-05, iref_op = 1.1951e-05 t
 |---|---|---|---|---|---|---|
 | bias_start | start_ratio | 1 |  | at least 0.97 and at most 1.03 | pass | signoff |
 
-Printed (2 CPU s): iref_start = 7.0413e-06 to 9.1682e-06, iref_op = 7.0413e-06 to 9.1682e-06, iref_start_ua = 7.0413 to 9.1682, iref_op_ua = 7.0413 to 9.1682, start_ratio = 1
+Printed (3 CPU s): iref_start = 7.0413e-06 to 9.1682e-06, iref_op = 7.0413e-06 to 9.1682e-06, iref_start_ua = 7.0413 to 9.1682, iref_op_ua = 7.0413 to 9.1682, start_ratio = 1
 
 ### ota1_loop at ss_cold_1v7_rc_typical
 
@@ -63,7 +63,7 @@ Printed (2 CPU s): iref_start = 7.0413e-06 to 9.1682e-06, iref_op = 7.0413e-06 t
 | pm_ota1 | diff_pm_deg | 85.43 | deg | at least 60 | pass | signoff |
 | pm_cmfb1 | cm_pm_deg | 90.806 | deg | at least 60 | pass | signoff |
 
-Printed (3 CPU s): supply_ua = 240.47, input_gm_ms = 0.96663, cmref_v = 0.74552, output_cm_v = 0.89975, diff_pm_deg = 85.43, diff_ugf_mhz = 32.854, dc_gain_db = 77.115, cm_pm_deg = 90.806, cm_ugf_mhz = 21.421, gain_015_db = 76.86, gain_030_db = 75.757
+Printed (4 CPU s): supply_ua = 240.47, input_gm_ms = 0.96663, cmref_v = 0.74552, output_cm_v = 0.89975, diff_pm_deg = 85.43, diff_ugf_mhz = 32.854, cm_pm_deg = 90.806, cm_ugf_mhz = 21.421, dc_gain_db = 77.115, gain_015_db = 76.86, gain_030_db = 75.757
 
 ### ota1_loop at ff_hot_1v7_rc_low
 
@@ -72,7 +72,7 @@ Printed (3 CPU s): supply_ua = 240.47, input_gm_ms = 0.96663, cmref_v = 0.74552,
 | pm_ota1 | diff_pm_deg | 82.157 | deg | at least 60 | pass | signoff |
 | pm_cmfb1 | cm_pm_deg | 89.228 | deg | at least 60 | pass | signoff |
 
-Printed (2 CPU s): supply_ua = 385.75, input_gm_ms = 1.0879, cmref_v = 0.69429, output_cm_v = 0.90455, diff_pm_deg = 82.157, diff_ugf_mhz = 40.833, dc_gain_db = 75.148, cm_pm_deg = 89.228, cm_ugf_mhz = 25.825, gain_015_db = 74.504, gain_030_db = 69.712
+Printed (3 CPU s): supply_ua = 385.75, input_gm_ms = 1.0879, cmref_v = 0.69429, output_cm_v = 0.90455, diff_pm_deg = 82.157, diff_ugf_mhz = 40.833, cm_pm_deg = 89.228, cm_ugf_mhz = 25.825, dc_gain_db = 75.148, gain_015_db = 74.504, gain_030_db = 69.712
 
 ### ota1_loop at ss_cold_1v7_rc_low
 
@@ -81,7 +81,7 @@ Printed (2 CPU s): supply_ua = 385.75, input_gm_ms = 1.0879, cmref_v = 0.69429, 
 | pm_ota1 | diff_pm_deg | 86.568 | deg | at least 60 | pass | signoff |
 | pm_cmfb1 | cm_pm_deg | 91.108 | deg | at least 60 | pass | signoff |
 
-Printed (3 CPU s): supply_ua = 310.51, input_gm_ms = 1.1531, cmref_v = 0.76143, output_cm_v = 0.90163, diff_pm_deg = 86.568, diff_ugf_mhz = 44.23, dc_gain_db = 77.31, cm_pm_deg = 91.108, cm_ugf_mhz = 27.069, gain_015_db = 77, gain_030_db = 75.535
+Printed (4 CPU s): supply_ua = 310.51, input_gm_ms = 1.1531, cmref_v = 0.76143, output_cm_v = 0.90163, diff_pm_deg = 86.568, diff_ugf_mhz = 44.23, cm_pm_deg = 91.108, cm_ugf_mhz = 27.069, dc_gain_db = 77.31, gain_015_db = 77, gain_030_db = 75.535
 
 ### ota1_loop at ff_hot_1v9_rc_high
 
@@ -90,7 +90,7 @@ Printed (3 CPU s): supply_ua = 310.51, input_gm_ms = 1.1531, cmref_v = 0.76143, 
 | pm_ota1 | diff_pm_deg | 81.108 | deg | at least 60 | pass | signoff |
 | pm_cmfb1 | cm_pm_deg | 88.474 | deg | at least 60 | pass | signoff |
 
-Printed (3 CPU s): supply_ua = 254.48, input_gm_ms = 0.81587, cmref_v = 0.66665, output_cm_v = 0.89915, diff_pm_deg = 81.108, diff_ugf_mhz = 24.725, dc_gain_db = 76.003, cm_pm_deg = 88.474, cm_ugf_mhz = 17.953, gain_015_db = 75.777, gain_030_db = 74.842
+Printed (4 CPU s): supply_ua = 254.48, input_gm_ms = 0.81587, cmref_v = 0.66665, output_cm_v = 0.89915, diff_pm_deg = 81.108, diff_ugf_mhz = 24.725, cm_pm_deg = 88.474, cm_ugf_mhz = 17.953, dc_gain_db = 76.003, gain_015_db = 75.777, gain_030_db = 74.842
 
 ### ota2_loop at ss_cold_1v7_rc_typical
 
@@ -99,7 +99,7 @@ Printed (3 CPU s): supply_ua = 254.48, input_gm_ms = 0.81587, cmref_v = 0.66665,
 | pm_ota2 | diff_pm_deg | 87.542 | deg | at least 60 | pass | signoff |
 | pm_cmfb2 | cm_pm_deg | 91.135 | deg | at least 60 | pass | signoff |
 
-Printed (3 CPU s): supply_ua = 153.22, input_gm_ms = 0.48318, cmref_v = 0.7417, output_cm_v = 0.90181, diff_pm_deg = 87.542, diff_ugf_mhz = 24.191, dc_gain_db = 77.153, cm_pm_deg = 91.135, cm_ugf_mhz = 20.048, gain_015_db = 76.868, gain_030_db = 75.623
+Printed (3 CPU s): supply_ua = 153.22, input_gm_ms = 0.48318, cmref_v = 0.7417, output_cm_v = 0.90181, diff_pm_deg = 87.542, diff_ugf_mhz = 24.191, cm_pm_deg = 91.135, cm_ugf_mhz = 20.048, dc_gain_db = 77.153, gain_015_db = 76.867, gain_030_db = 75.623
 
 ### ota2_loop at ff_hot_1v7_rc_low
 
@@ -108,16 +108,16 @@ Printed (3 CPU s): supply_ua = 153.22, input_gm_ms = 0.48318, cmref_v = 0.7417, 
 | pm_ota2 | diff_pm_deg | 84.8 | deg | at least 60 | pass | signoff |
 | pm_cmfb2 | cm_pm_deg | 89.588 | deg | at least 60 | pass | signoff |
 
-Printed (2 CPU s): supply_ua = 245.53, input_gm_ms = 0.54432, cmref_v = 0.68911, output_cm_v = 0.90757, diff_pm_deg = 84.8, diff_ugf_mhz = 30.302, dc_gain_db = 74.686, cm_pm_deg = 89.588, cm_ugf_mhz = 24.546, gain_015_db = 73.9, gain_030_db = 67.969
+Printed (2 CPU s): supply_ua = 245.53, input_gm_ms = 0.54432, cmref_v = 0.68911, output_cm_v = 0.90757, diff_pm_deg = 84.8, diff_ugf_mhz = 30.302, cm_pm_deg = 89.588, cm_ugf_mhz = 24.546, dc_gain_db = 74.686, gain_015_db = 73.9, gain_030_db = 67.969
 
 ### ota2_loop at ss_cold_1v7_rc_low
 
 | Row | Figure | Value | Unit | Limit | Result | Judged by |
 |---|---|---|---|---|---|---|
-| pm_ota2 | diff_pm_deg | 88.012 | deg | at least 60 | pass | signoff |
-| pm_cmfb2 | cm_pm_deg | 91.307 | deg | at least 60 | pass | signoff |
+| pm_ota2 | diff_pm_deg | 88.013 | deg | at least 60 | pass | signoff |
+| pm_cmfb2 | cm_pm_deg | 91.306 | deg | at least 60 | pass | signoff |
 
-Printed (3 CPU s): supply_ua = 197.78, input_gm_ms = 0.57789, cmref_v = 0.75733, output_cm_v = 0.90389, diff_pm_deg = 88.012, diff_ugf_mhz = 32.562, dc_gain_db = 77.231, cm_pm_deg = 91.307, cm_ugf_mhz = 25.928, gain_015_db = 76.864, gain_030_db = 75.175
+Printed (3 CPU s): supply_ua = 197.78, input_gm_ms = 0.57636, cmref_v = 0.75733, output_cm_v = 0.90387, diff_pm_deg = 88.013, diff_ugf_mhz = 32.475, cm_pm_deg = 91.306, cm_ugf_mhz = 25.923, dc_gain_db = 77.217, gain_015_db = 76.864, gain_030_db = 75.175
 
 ### ota2_loop at ff_hot_1v9_rc_high
 
@@ -126,7 +126,7 @@ Printed (3 CPU s): supply_ua = 197.78, input_gm_ms = 0.57789, cmref_v = 0.75733,
 | pm_ota2 | diff_pm_deg | 84.604 | deg | at least 60 | pass | signoff |
 | pm_cmfb2 | cm_pm_deg | 89.248 | deg | at least 60 | pass | signoff |
 
-Printed (3 CPU s): supply_ua = 161.97, input_gm_ms = 0.40817, cmref_v = 0.66212, output_cm_v = 0.90177, diff_pm_deg = 84.604, diff_ugf_mhz = 18.26, dc_gain_db = 75.917, cm_pm_deg = 89.248, cm_ugf_mhz = 16.384, gain_015_db = 75.637, gain_030_db = 74.368
+Printed (3 CPU s): supply_ua = 161.97, input_gm_ms = 0.40817, cmref_v = 0.66212, output_cm_v = 0.90177, diff_pm_deg = 84.604, diff_ugf_mhz = 18.26, cm_pm_deg = 89.248, cm_ugf_mhz = 16.384, dc_gain_db = 75.917, gain_015_db = 75.637, gain_030_db = 74.368
 
 ### ota3_loop at ss_cold_1v7_rc_typical
 
@@ -135,7 +135,7 @@ Printed (3 CPU s): supply_ua = 161.97, input_gm_ms = 0.40817, cmref_v = 0.66212,
 | pm_ota3 | diff_pm_deg | 77.238 | deg | at least 60 | pass | signoff |
 | pm_cmfb3 | cm_pm_deg | 86.853 | deg | at least 60 | pass | signoff |
 
-Printed (5 CPU s): supply_next_ua = 86.436, input_gm_next_ms = 0.24127, cmref_next_v = 0.69976, output_cm_next_v = 0.90288, supply_flash_ua = 86.436, input_gm_flash_ms = 0.24127, cmref_flash_v = 0.69976, output_cm_flash_v = 0.90288, diff_pm_next_deg = 85.35, diff_ugf_next_mhz = 14.29, diff_pm_flash_deg = 77.238, diff_ugf_flash_mhz = 26.22, diff_pm_deg = 77.238, diff_ugf_mhz = 14.29, dc_gain_db = 79.845, cm_pm_next_deg = 90.238, cm_ugf_next_mhz = 9.0476, cm_pm_flash_deg = 86.853, cm_ugf_flash_mhz = 18.984, cm_pm_deg = 86.853, cm_ugf_mhz = 9.0476, gain_015_db = 79.603, gain_030_db = 78.554
+Printed (5 CPU s): supply_next_ua = 86.436, input_gm_next_ms = 0.24127, cmref_next_v = 0.69976, output_cm_next_v = 0.90288, supply_flash_ua = 86.436, input_gm_flash_ms = 0.24127, cmref_flash_v = 0.69976, output_cm_flash_v = 0.90288, diff_pm_next_deg = 85.35, diff_ugf_next_mhz = 14.29, diff_pm_flash_deg = 77.238, diff_ugf_flash_mhz = 26.22, diff_pm_deg = 77.238, diff_ugf_mhz = 26.22, cm_pm_next_deg = 90.238, cm_ugf_next_mhz = 9.0476, cm_pm_flash_deg = 86.853, cm_ugf_flash_mhz = 18.984, cm_pm_deg = 86.853, cm_ugf_mhz = 18.984, dc_gain_db = 79.845, gain_015_db = 79.603, gain_030_db = 78.575
 
 ### ota3_loop at ff_hot_1v7_rc_low
 
@@ -144,7 +144,7 @@ Printed (5 CPU s): supply_next_ua = 86.436, input_gm_next_ms = 0.24127, cmref_ne
 | pm_ota3 | diff_pm_deg | 79.34 | deg | at least 60 | pass | signoff |
 | pm_cmfb3 | cm_pm_deg | 86.53 | deg | at least 60 | pass | signoff |
 
-Printed (4 CPU s): supply_next_ua = 145.57, input_gm_next_ms = 0.27225, cmref_next_v = 0.65902, output_cm_next_v = 0.90805, supply_flash_ua = 145.57, input_gm_flash_ms = 0.27225, cmref_flash_v = 0.65902, output_cm_flash_v = 0.90805, diff_pm_next_deg = 85.629, diff_ugf_next_mhz = 18.353, diff_pm_flash_deg = 79.34, diff_ugf_flash_mhz = 34.117, diff_pm_deg = 79.34, diff_ugf_mhz = 18.353, dc_gain_db = 76.142, cm_pm_next_deg = 89.62, cm_ugf_next_mhz = 14.506, cm_pm_flash_deg = 86.53, cm_ugf_flash_mhz = 30.458, cm_pm_deg = 86.53, cm_ugf_mhz = 14.506, gain_015_db = 75.523, gain_030_db = 71.238
+Printed (4 CPU s): supply_next_ua = 145.57, input_gm_next_ms = 0.27225, cmref_next_v = 0.65902, output_cm_next_v = 0.90805, supply_flash_ua = 145.57, input_gm_flash_ms = 0.27225, cmref_flash_v = 0.65902, output_cm_flash_v = 0.90805, diff_pm_next_deg = 85.629, diff_ugf_next_mhz = 18.353, diff_pm_flash_deg = 79.34, diff_ugf_flash_mhz = 34.117, diff_pm_deg = 79.34, diff_ugf_mhz = 34.117, cm_pm_next_deg = 89.62, cm_ugf_next_mhz = 14.506, cm_pm_flash_deg = 86.53, cm_ugf_flash_mhz = 30.458, cm_pm_deg = 86.53, cm_ugf_mhz = 30.458, dc_gain_db = 76.142, gain_015_db = 75.523, gain_030_db = 71.238
 
 ### ota3_loop at ss_cold_1v7_rc_low
 
@@ -153,7 +153,7 @@ Printed (4 CPU s): supply_next_ua = 145.57, input_gm_next_ms = 0.27225, cmref_ne
 | pm_ota3 | diff_pm_deg | 77.417 | deg | at least 60 | pass | signoff |
 | pm_cmfb3 | cm_pm_deg | 86.477 | deg | at least 60 | pass | signoff |
 
-Printed (5 CPU s): supply_next_ua = 112.05, input_gm_next_ms = 0.28871, cmref_next_v = 0.71364, output_cm_next_v = 0.90584, supply_flash_ua = 112.05, input_gm_flash_ms = 0.28871, cmref_flash_v = 0.71364, output_cm_flash_v = 0.90584, diff_pm_next_deg = 85.913, diff_ugf_next_mhz = 19.313, diff_pm_flash_deg = 77.417, diff_ugf_flash_mhz = 35.498, diff_pm_deg = 77.417, diff_ugf_mhz = 19.313, dc_gain_db = 79.838, cm_pm_next_deg = 90.437, cm_ugf_next_mhz = 12.502, cm_pm_flash_deg = 86.477, cm_ugf_flash_mhz = 26.102, cm_pm_deg = 86.477, cm_ugf_mhz = 12.502, gain_015_db = 79.538, gain_030_db = 78.208
+Printed (4 CPU s): supply_next_ua = 112.05, input_gm_next_ms = 0.28871, cmref_next_v = 0.71364, output_cm_next_v = 0.90584, supply_flash_ua = 112.05, input_gm_flash_ms = 0.28871, cmref_flash_v = 0.71364, output_cm_flash_v = 0.90584, diff_pm_next_deg = 85.913, diff_ugf_next_mhz = 19.313, diff_pm_flash_deg = 77.417, diff_ugf_flash_mhz = 35.498, diff_pm_deg = 77.417, diff_ugf_mhz = 35.498, cm_pm_next_deg = 90.437, cm_ugf_next_mhz = 12.502, cm_pm_flash_deg = 86.477, cm_ugf_flash_mhz = 26.102, cm_pm_deg = 86.477, cm_ugf_mhz = 26.102, dc_gain_db = 79.838, gain_015_db = 79.538, gain_030_db = 78.208
 
 ### ota3_loop at ff_hot_1v9_rc_high
 
@@ -162,7 +162,7 @@ Printed (5 CPU s): supply_next_ua = 112.05, input_gm_next_ms = 0.28871, cmref_ne
 | pm_ota3 | diff_pm_deg | 80.205 | deg | at least 60 | pass | signoff |
 | pm_cmfb3 | cm_pm_deg | 87.123 | deg | at least 60 | pass | signoff |
 
-Printed (4 CPU s): supply_next_ua = 95.267, input_gm_next_ms = 0.20409, cmref_next_v = 0.63465, output_cm_next_v = 0.90149, supply_flash_ua = 95.267, input_gm_flash_ms = 0.20409, cmref_flash_v = 0.63465, output_cm_flash_v = 0.90149, diff_pm_next_deg = 85.471, diff_ugf_next_mhz = 10.988, diff_pm_flash_deg = 80.205, diff_ugf_flash_mhz = 20.412, diff_pm_deg = 80.205, diff_ugf_mhz = 10.988, dc_gain_db = 77.306, cm_pm_next_deg = 89.368, cm_ugf_next_mhz = 9.1046, cm_pm_flash_deg = 87.123, cm_ugf_flash_mhz = 19.286, cm_pm_deg = 87.123, cm_ugf_mhz = 9.1046, gain_015_db = 77.087, gain_030_db = 76.155
+Printed (4 CPU s): supply_next_ua = 95.267, input_gm_next_ms = 0.20409, cmref_next_v = 0.63465, output_cm_next_v = 0.90149, supply_flash_ua = 95.267, input_gm_flash_ms = 0.20409, cmref_flash_v = 0.63465, output_cm_flash_v = 0.90149, diff_pm_next_deg = 85.471, diff_ugf_next_mhz = 10.988, diff_pm_flash_deg = 80.205, diff_ugf_flash_mhz = 20.412, diff_pm_deg = 80.205, diff_ugf_mhz = 20.412, cm_pm_next_deg = 89.368, cm_ugf_next_mhz = 9.1046, cm_pm_flash_deg = 87.123, cm_ugf_flash_mhz = 19.286, cm_pm_deg = 87.123, cm_ugf_mhz = 19.286, dc_gain_db = 77.306, gain_015_db = 77.087, gain_030_db = 76.155
 
 ### tbuf_loop at ss_cold_1v7_rc_typical
 
@@ -170,7 +170,7 @@ Printed (4 CPU s): supply_next_ua = 95.267, input_gm_next_ms = 0.20409, cmref_ne
 |---|---|---|---|---|---|---|
 | pm_tbuf | pm_deg | 80.591 | deg | at least 60 | pass | signoff |
 
-Printed (1 CPU s): gain_1hz_db = 97.217, unity_hz = 3.2491e+06, phase_at_unity = -99.409, pm_deg = 80.591, unity_mhz = 3.2492, dc_gain_db = 97.217, gain_min_db = 72.286
+Printed (2 CPU s): gain_1hz_db = 97.217, unity_hz = 3.2491e+06, phase_at_unity = -99.409, pm_deg = 80.591, unity_mhz = 3.2492, dc_gain_db = 97.217, gain_min_db = 72.286
 
 ### tbuf_loop at ff_hot_1v7_rc_low
 
@@ -178,7 +178,7 @@ Printed (1 CPU s): gain_1hz_db = 97.217, unity_hz = 3.2491e+06, phase_at_unity =
 |---|---|---|---|---|---|---|
 | pm_tbuf | pm_deg | 72.205 | deg | at least 60 | pass | signoff |
 
-Printed (1 CPU s): gain_1hz_db = 78.781, unity_hz = 4.2151e+06, phase_at_unity = -107.8, pm_deg = 72.205, unity_mhz = 4.2151, dc_gain_db = 78.781, gain_min_db = 70.349
+Printed (2 CPU s): gain_1hz_db = 78.781, unity_hz = 4.2151e+06, phase_at_unity = -107.8, pm_deg = 72.205, unity_mhz = 4.2151, dc_gain_db = 78.781, gain_min_db = 70.349
 
 ### tbuf_loop at ss_cold_1v7_rc_low
 
@@ -186,7 +186,7 @@ Printed (1 CPU s): gain_1hz_db = 78.781, unity_hz = 4.2151e+06, phase_at_unity =
 |---|---|---|---|---|---|---|
 | pm_tbuf | pm_deg | 76.754 | deg | at least 60 | pass | signoff |
 
-Printed (1 CPU s): gain_1hz_db = 98.834, unity_hz = 4.4907e+06, phase_at_unity = -103.25, pm_deg = 76.754, unity_mhz = 4.4907, dc_gain_db = 98.834, gain_min_db = 67.467
+Printed (2 CPU s): gain_1hz_db = 98.834, unity_hz = 4.4907e+06, phase_at_unity = -103.25, pm_deg = 76.754, unity_mhz = 4.4907, dc_gain_db = 98.834, gain_min_db = 67.467
 
 ### tbuf_loop at ff_hot_1v9_rc_high
 
@@ -194,7 +194,7 @@ Printed (1 CPU s): gain_1hz_db = 98.834, unity_hz = 4.4907e+06, phase_at_unity =
 |---|---|---|---|---|---|---|
 | pm_tbuf | pm_deg | 80.022 | deg | at least 60 | pass | signoff |
 
-Printed (1 CPU s): gain_1hz_db = 81.965, unity_hz = 2.3578e+06, phase_at_unity = -99.978, pm_deg = 80.022, unity_mhz = 2.3578, dc_gain_db = 81.965, gain_min_db = 74.362
+Printed (2 CPU s): gain_1hz_db = 81.965, unity_hz = 2.3578e+06, phase_at_unity = -99.978, pm_deg = 80.022, unity_mhz = 2.3578, dc_gain_db = 81.965, gain_min_db = 74.362
 
 ### bootstrap_stress at ss_cold_1v7_rc_typical
 
@@ -204,7 +204,7 @@ Printed (1 CPU s): gain_1hz_db = 81.965, unity_hz = 2.3578e+06, phase_at_unity =
 | bootstrap_vgd | max_vgd_v | 1.7744 | V | at most 1.95 | pass | signoff |
 | bootstrap_vds | max_vds_v | 1.7875 | V | at most 1.95 | pass | signoff |
 
-Printed (3 CPU s): drop_s_high = 0.010155, drop_f_high = 0.010155, drop_s_low = 0.0093057, drop_f_low = 0.0093057, gate_track = 1.5423, max_vgs_v = 1.7875, max_vgd_v = 1.7744, max_vds_v = 1.7875, ron_ohm = 101.55, boost_ratio = 0.90724
+Printed (4 CPU s): drop_s_high = 0.010155, drop_f_high = 0.010155, drop_s_low = 0.0093057, drop_f_low = 0.0093057, gate_track = 1.5423, max_vgs_v = 1.7875, max_vgd_v = 1.7744, max_vds_v = 1.7875, ron_ohm = 101.55, boost_ratio = 0.90724
 
 ### bootstrap_stress at ff_hot_1v7_rc_low
 
@@ -214,7 +214,7 @@ Printed (3 CPU s): drop_s_high = 0.010155, drop_f_high = 0.010155, drop_s_low = 
 | bootstrap_vgd | max_vgd_v | 1.7219 | V | at most 1.95 | pass | signoff |
 | bootstrap_vds | max_vds_v | 1.7209 | V | at most 1.95 | pass | signoff |
 
-Printed (3 CPU s): drop_s_high = 0.01143, drop_f_high = 0.01143, drop_s_low = 0.010811, drop_f_low = 0.010811, gate_track = 1.5095, max_vgs_v = 1.7176, max_vgd_v = 1.7219, max_vds_v = 1.7209, ron_ohm = 114.3, boost_ratio = 0.88796
+Printed (4 CPU s): drop_s_high = 0.01143, drop_f_high = 0.01143, drop_s_low = 0.010811, drop_f_low = 0.010811, gate_track = 1.5095, max_vgs_v = 1.7176, max_vgd_v = 1.7219, max_vds_v = 1.7209, ron_ohm = 114.3, boost_ratio = 0.88796
 
 ### bootstrap_stress at ss_cold_1v7_rc_low
 
@@ -234,7 +234,7 @@ Printed (4 CPU s): drop_s_high = 0.010379, drop_f_high = 0.010379, drop_s_low = 
 | bootstrap_vgd | max_vgd_v | 1.9209 | V | at most 1.95 | pass | signoff |
 | bootstrap_vds | max_vds_v | 1.92 | V | at most 1.95 | pass | signoff |
 
-Printed (3 CPU s): drop_s_high = 0.010031, drop_f_high = 0.010031, drop_s_low = 0.0096243, drop_f_low = 0.0096243, gate_track = 1.726, max_vgs_v = 1.9165, max_vgd_v = 1.9209, max_vds_v = 1.92, ron_ohm = 100.31, boost_ratio = 0.90842
+Printed (4 CPU s): drop_s_high = 0.010031, drop_f_high = 0.010031, drop_s_low = 0.0096243, drop_f_low = 0.0096243, gate_track = 1.726, max_vgs_v = 1.9165, max_vgd_v = 1.9209, max_vds_v = 1.92, ron_ohm = 100.31, boost_ratio = 0.90842
 
 ### powerup at ss_cold_1v7_rc_typical
 
@@ -242,7 +242,7 @@ Printed (3 CPU s): drop_s_high = 0.010031, drop_f_high = 0.010031, drop_s_low = 
 |---|---|---|---|---|---|---|
 | powerup_periods | periods | 10 | periods | at most 20 | pass | signoff |
 
-Printed (164 CPU s): residue_at = 0.057113 to 0.30464, settled_residue_v = 0.2999, periods = 10
+Printed (121 CPU s): residue_at = 0.058418 to 0.30328, settled_residue_v = 0.2999, periods = 10
 
 ### powerup at ff_hot_1v7_rc_low
 
@@ -250,7 +250,7 @@ Printed (164 CPU s): residue_at = 0.057113 to 0.30464, settled_residue_v = 0.299
 |---|---|---|---|---|---|---|
 | powerup_periods | periods | 4 | periods | at most 20 | pass | signoff |
 
-Printed (190 CPU s): residue_at = 0.058342 to 0.29987, settled_residue_v = 0.29986, periods = 4
+Printed (140 CPU s): residue_at = 0.057753 to 0.29988, settled_residue_v = 0.29986, periods = 4
 
 ### powerup at ss_cold_1v7_rc_low
 
@@ -258,7 +258,7 @@ Printed (190 CPU s): residue_at = 0.058342 to 0.29987, settled_residue_v = 0.299
 |---|---|---|---|---|---|---|
 | powerup_periods | periods | 9 | periods | at most 20 | pass | signoff |
 
-Printed (155 CPU s): residue_at = 0.06231 to 0.29991, settled_residue_v = 0.2999, periods = 9
+Printed (113 CPU s): residue_at = 0.062886 to 0.29991, settled_residue_v = 0.2999, periods = 9
 
 ### powerup at ff_hot_1v9_rc_high
 
@@ -266,120 +266,160 @@ Printed (155 CPU s): residue_at = 0.06231 to 0.29991, settled_residue_v = 0.2999
 |---|---|---|---|---|---|---|
 | powerup_periods | periods | 5 | periods | at most 20 | pass | signoff |
 
-Printed (171 CPU s): residue_at = 0.050948 to 0.32731, settled_residue_v = 0.29989, periods = 5
+Printed (129 CPU s): residue_at = 0.051603 to 0.32278, settled_residue_v = 0.29988, periods = 5
 
 ### mdac1_gain at ss_cold_1v7_rc_typical
 
 | Row | Figure | Value | Unit | Limit | Result | Judged by |
 |---|---|---|---|---|---|---|
-| stage1_gain_error | gain_error_pct | -0.0367 | % | at least -0.15 and at most 0.15 | pass | limits |
+| stage1_gain_error | gain_error_pct | -0.0383 | % | at least -0.15 and at most 0.15 | pass | limits |
 
-Printed (22 CPU s): vin_at = -0.3 to 0.3, vout_at = -0.59979 to 0.59979, gain_error_low_pct = -0.0367, gain_error_inner_pct = -0.0335, gain_error_high_pct = -0.0363, gain_error_pct = -0.0367
+Printed (21 CPU s): vin_at = -0.3 to 0.3, vout_at = -0.59978 to 0.59979, gain_error_low_pct = -0.0373, gain_error_inner_pct = -0.0335, gain_error_high_pct = -0.0383, gain_error_pct = -0.0383
 
 ### mdac1_gain at ff_hot_1v7_rc_low
 
 | Row | Figure | Value | Unit | Limit | Result | Judged by |
 |---|---|---|---|---|---|---|
-| stage1_gain_error | gain_error_pct | -0.0693 | % | at least -0.15 and at most 0.15 | pass | limits |
+| stage1_gain_error | gain_error_pct | -0.061 | % | at least -0.15 and at most 0.15 | pass | limits |
 
-Printed (22 CPU s): vin_at = -0.3 to 0.3, vout_at = -0.59966 to 0.59966, gain_error_low_pct = -0.0637, gain_error_inner_pct = -0.0467, gain_error_high_pct = -0.0693, gain_error_pct = -0.0693
+Printed (19 CPU s): vin_at = -0.3 to 0.3, vout_at = -0.59969 to 0.59968, gain_error_low_pct = -0.061, gain_error_inner_pct = -0.0442, gain_error_high_pct = -0.0593, gain_error_pct = -0.061
 
 ### mdac1_gain at ss_cold_1v7_rc_low
 
 | Row | Figure | Value | Unit | Limit | Result | Judged by |
 |---|---|---|---|---|---|---|
-| stage1_gain_error | gain_error_pct | -0.0417 | % | at least -0.15 and at most 0.15 | pass | limits |
+| stage1_gain_error | gain_error_pct | -0.038 | % | at least -0.15 and at most 0.15 | pass | limits |
 
-Printed (28 CPU s): vin_at = -0.3 to 0.3, vout_at = -0.59977 to 0.59978, gain_error_low_pct = -0.0417, gain_error_inner_pct = -0.0333, gain_error_high_pct = -0.04, gain_error_pct = -0.0417
+Printed (17 CPU s): vin_at = -0.3 to 0.3, vout_at = -0.59977 to 0.59979, gain_error_low_pct = -0.0373, gain_error_inner_pct = -0.038, gain_error_high_pct = -0.031, gain_error_pct = -0.038
 
 ### mdac1_gain at ff_hot_1v9_rc_high
 
 | Row | Figure | Value | Unit | Limit | Result | Judged by |
 |---|---|---|---|---|---|---|
-| stage1_gain_error | gain_error_pct | -0.0393 | % | at least -0.15 and at most 0.15 | pass | limits |
+| stage1_gain_error | gain_error_pct | -0.052 | % | at least -0.15 and at most 0.15 | pass | limits |
 
-Printed (23 CPU s): vin_at = -0.3 to 0.3, vout_at = -0.59978 to 0.59978, gain_error_low_pct = -0.0393, gain_error_inner_pct = -0.0353, gain_error_high_pct = -0.0347, gain_error_pct = -0.0393
+Printed (19 CPU s): vin_at = -0.3 to 0.3, vout_at = -0.59977 to 0.59973, gain_error_low_pct = -0.0377, gain_error_inner_pct = -0.038, gain_error_high_pct = -0.052, gain_error_pct = -0.052
 
 ### subadc at ss_cold_1v7_rc_typical
 
 | Row | Figure | Value | Unit | Limit | Result | Judged by |
 |---|---|---|---|---|---|---|
-| threshold_high | high_error_mv | -8.4961 | mV | at least -75 and at most 75 | pass | limits |
-| threshold_low | low_error_mv | 8.4961 | mV | at least -75 and at most 75 | pass | limits |
+| threshold_high | high_error_mv | -0.7919 | mV | at least -75 and at most 75 | pass | limits |
+| threshold_low | low_error_mv | -3.6995 | mV | at least -75 and at most 75 | pass | limits |
 
-Printed (8 CPU s): ladder_current_ua = 7.8952, high_error_mv = -8.4961, low_error_mv = 8.4961
+Printed (85 CPU s): settled = -0.19794 to 0.14996, strobe_time = 6.0217e-07 to 3.2022e-06, strobed = -0.19739 to 0.14936, decided = -1.0937e-05 to 1.7, ready_time = 6.0275e-07 to 3.203e-06, ladder_current_ua = 7.8952, strobe_residue_error_mv = -0.6037, decision_time_ns = 0.875, high_error_mv = -0.7919, low_error_mv = -3.6995
 
 ### subadc at ff_hot_1v7_rc_low
 
 | Row | Figure | Value | Unit | Limit | Result | Judged by |
 |---|---|---|---|---|---|---|
-| threshold_high | high_error_mv | -9.668 | mV | at least -75 and at most 75 | pass | limits |
-| threshold_low | low_error_mv | 9.668 | mV | at least -75 and at most 75 | pass | limits |
+| threshold_high | high_error_mv | -3.8049 | mV | at least -75 and at most 75 | pass | limits |
+| threshold_low | low_error_mv | 3.8146 | mV | at least -75 and at most 75 | pass | limits |
 
-Printed (8 CPU s): ladder_current_ua = 8.6486, high_error_mv = -9.668, low_error_mv = 9.668
+Printed (64 CPU s): settled = -0.14993 to 0.14992, strobe_time = 6.0165e-07 to 3.2016e-06, strobed = -0.1485 to 0.1486, decided = 4.3979e-07 to 1.7, ready_time = 6.0221e-07 to 3.2022e-06, ladder_current_ua = 8.6486, strobe_residue_error_mv = 1.4299, decision_time_ns = 0.5631, high_error_mv = -3.8049, low_error_mv = 3.8146
 
 ### subadc at ss_cold_1v7_rc_low
 
 | Row | Figure | Value | Unit | Limit | Result | Judged by |
 |---|---|---|---|---|---|---|
-| threshold_high | high_error_mv | -10.645 | mV | at least -75 and at most 75 | pass | limits |
-| threshold_low | low_error_mv | 10.645 | mV | at least -75 and at most 75 | pass | limits |
+| threshold_high | high_error_mv | -6.7984 | mV | at least -75 and at most 75 | pass | limits |
+| threshold_low | low_error_mv | 0.80355 | mV | at least -75 and at most 75 | pass | limits |
 
-Printed (9 CPU s): ladder_current_ua = 9.2515, high_error_mv = -10.645, low_error_mv = 10.645
+Printed (55 CPU s): settled = -0.14995 to 0.14996, strobe_time = 6.0217e-07 to 3.2022e-06, strobed = -0.14938 to 0.14922, decided = -2.0234e-05 to 1.7, ready_time = 6.0275e-07 to 3.2029e-06, ladder_current_ua = 9.2515, strobe_residue_error_mv = -1.3098, decision_time_ns = 0.947, high_error_mv = -6.7984, low_error_mv = 0.80355
 
 ### subadc at ff_hot_1v9_rc_high
 
 | Row | Figure | Value | Unit | Limit | Result | Judged by |
 |---|---|---|---|---|---|---|
-| threshold_high | high_error_mv | -5.957 | mV | at least -75 and at most 75 | pass | limits |
-| threshold_low | low_error_mv | 5.957 | mV | at least -75 and at most 75 | pass | limits |
+| threshold_high | high_error_mv | 6.6937 | mV | at least -75 and at most 75 | pass | limits |
+| threshold_low | low_error_mv | -3.6907 | mV | at least -75 and at most 75 | pass | limits |
 
-Printed (8 CPU s): ladder_current_ua = 6.4861, high_error_mv = -5.957, low_error_mv = 5.957
+Printed (52 CPU s): settled = -0.19793 to 0.19792, strobe_time = 6.0141e-07 to 3.2015e-06, strobed = -0.19633 to 0.19628, decided = -3.096e-07 to 1.9, ready_time = 6.0176e-07 to 3.202e-06, ladder_current_ua = 6.4862, strobe_residue_error_mv = 1.8741, decision_time_ns = 0.465, high_error_mv = 6.6937, low_error_mv = -3.6907
 
 ### testmode at ss_cold_1v7_rc_typical
 
 | Row | Figure | Value | Unit | Limit | Result | Judged by |
 |---|---|---|---|---|---|---|
-| testmode_gain | gain_gap_pct | -0.062 | % | at least -0.1 and at most 0.1 | pass | signoff |
+| testmode_gain | gain_gap_pct | -0.058 | % | at least -0.1 and at most 0.1 | pass | signoff |
 
-Printed (76 CPU s): vin_a = -0.15, vdirect_a = -0.30005, vtest_a = -0.29989, vin_b = 0.15, vdirect_b = 0.30012, vtest_b = 0.2999, gain_test = 1.9993, gain_direct = 2.0005, gain_gap_pct = -0.062
+Printed (46 CPU s): vin_a = -0.15, vdirect_a = -0.30004, vtest_a = -0.29989, vin_b = 0.15, vdirect_b = 0.3001, vtest_b = 0.29989, gain_test = 1.9993, gain_direct = 2.0004, gain_gap_pct = -0.058
 
 ### testmode at ff_hot_1v7_rc_low
 
 | Row | Figure | Value | Unit | Limit | Result | Judged by |
 |---|---|---|---|---|---|---|
-| testmode_gain | gain_gap_pct | -0.0255 | % | at least -0.1 and at most 0.1 | pass | signoff |
+| testmode_gain | gain_gap_pct | -0.0237 | % | at least -0.1 and at most 0.1 | pass | signoff |
 
-Printed (90 CPU s): vin_a = -0.15, vdirect_a = -0.29997, vtest_a = -0.2999, vin_b = 0.15, vdirect_b = 0.29998, vtest_b = 0.2999, gain_test = 1.9993, gain_direct = 1.9998, gain_gap_pct = -0.0255
+Printed (58 CPU s): vin_a = -0.15, vdirect_a = -0.29996, vtest_a = -0.2999, vin_b = 0.15, vdirect_b = 0.29998, vtest_b = 0.2999, gain_test = 1.9993, gain_direct = 1.9998, gain_gap_pct = -0.0237
 
 ### testmode at ss_cold_1v7_rc_low
 
 | Row | Figure | Value | Unit | Limit | Result | Judged by |
 |---|---|---|---|---|---|---|
-| testmode_gain | gain_gap_pct | -0.0363 | % | at least -0.1 and at most 0.1 | pass | signoff |
+| testmode_gain | gain_gap_pct | -0.0362 | % | at least -0.1 and at most 0.1 | pass | signoff |
 
-Printed (79 CPU s): vin_a = -0.15, vdirect_a = -0.29999, vtest_a = -0.2999, vin_b = 0.15, vdirect_b = 0.30002, vtest_b = 0.2999, gain_test = 1.9993, gain_direct = 2.0001, gain_gap_pct = -0.0363
+Printed (55 CPU s): vin_a = -0.15, vdirect_a = -0.29999, vtest_a = -0.2999, vin_b = 0.15, vdirect_b = 0.30002, vtest_b = 0.2999, gain_test = 1.9993, gain_direct = 2.0001, gain_gap_pct = -0.0362
 
 ### testmode at ff_hot_1v9_rc_high
 
 | Row | Figure | Value | Unit | Limit | Result | Judged by |
 |---|---|---|---|---|---|---|
-| testmode_gain | gain_gap_pct | -0.0487 | % | at least -0.1 and at most 0.1 | pass | signoff |
+| testmode_gain | gain_gap_pct | -0.0478 | % | at least -0.1 and at most 0.1 | pass | signoff |
 
-Printed (84 CPU s): vin_a = -0.15, vdirect_a = -0.30002, vtest_a = -0.29991, vin_b = 0.15, vdirect_b = 0.30009, vtest_b = 0.29991, gain_test = 1.9994, gain_direct = 2.0004, gain_gap_pct = -0.0487
+Printed (59 CPU s): vin_a = -0.15, vdirect_a = -0.3, vtest_a = -0.29991, vin_b = 0.15, vdirect_b = 0.3001, vtest_b = 0.29991, gain_test = 1.9994, gain_direct = 2.0004, gain_gap_pct = -0.0478
 
 ### clockgen_timing at ss_cold_1v7_rc_typical
 
-The run failed (1 CPU s): exit 2: SIGNOFF ERROR: there is no bench clockgen_timing; there are: ramp, sine, mdac1_gain, subadc, ota1_loop, ota2_loop, ota3_loop, tbuf_loop, bias_start, powerup, bootstrap_stress, testmode
+| Row | Figure | Value | Unit | Limit | Result | Judged by |
+|---|---|---|---|---|---|---|
+| clock_gap | gap_ns | missing | ns | at least 1 | pass | signoff |
+| top_lead_1 | top_lead_1_ns | 1.9015 | ns | at least 1 | pass | signoff |
+| top_lead_2 | top_lead_2_ns | 1.9431 | ns | at least 1 | pass | signoff |
+| strobe_after_top_1 | strobe_after_top_1_ns | 0.6266 | ns | at least 0.1 | pass | signoff |
+| strobe_after_top_2 | strobe_after_top_2_ns | 0.6205 | ns | at least 0.1 | pass | signoff |
+| strobe_lead_1 | strobe_lead_1_ns | 1.0883 | ns | at least 0.7 | pass | signoff |
+| strobe_lead_2 | strobe_lead_2_ns | missing | ns | at least 0.7 | pass | signoff |
+
+Printed (64 CPU s): top1_n = 3.0133e-07, top1_p = 3.0159e-07, bottom1_n = 3.035e-07, bottom1_p = 3.0349e-07, bottom1_end = 3.0366e-07, strobe1_start = 3.0221e-07, strobe1_mid = 3.024e-07, top2_n = 4.0132e-07, top2_p = 4.0156e-07, bottom2_n = 4.0351e-07, bottom2_p = 4.0351e-07, bottom2_end = 4.0367e-07, strobe2_start = 4.0218e-07, strobe2_mid = 4.0235e-07, next2_n = 3.0643e-07, next2_p = 3.0606e-07, late1_n = 3.0366e-07, late1_p = 3.0395e-07, next1_n = 4.0643e-07, next1_p = 4.0605e-07, late2_n = 4.0367e-07, late2_p = 4.0398e-07, bottom1_fall = 3.6997e-10, top2_rise = 1.0415e-09, strobe2_rise = 4.1677e-10, top_lead_1_ns = 1.9015, top_lead_2_ns = 1.9431, strobe_after_top_1_ns = 0.6266, strobe_after_top_2_ns = 0.6205, strobe_lead_1_ns = 1.0883, and 10 more that signoff sim does not list
 
 ### clockgen_timing at ff_hot_1v7_rc_low
 
-The run failed (1 CPU s): exit 2: SIGNOFF ERROR: there is no bench clockgen_timing; there are: ramp, sine, mdac1_gain, subadc, ota1_loop, ota2_loop, ota3_loop, tbuf_loop, bias_start, powerup, bootstrap_stress, testmode
+| Row | Figure | Value | Unit | Limit | Result | Judged by |
+|---|---|---|---|---|---|---|
+| clock_gap | gap_ns | missing | ns | at least 1 | pass | signoff |
+| top_lead_1 | top_lead_1_ns | 1.3533 | ns | at least 1 | pass | signoff |
+| top_lead_2 | top_lead_2_ns | 1.3977 | ns | at least 1 | pass | signoff |
+| strobe_after_top_1 | strobe_after_top_1_ns | 0.3359 | ns | at least 0.1 | pass | signoff |
+| strobe_after_top_2 | strobe_after_top_2_ns | 0.3335 | ns | at least 0.1 | pass | signoff |
+| strobe_lead_1 | strobe_lead_1_ns | 0.8878 | ns | at least 0.7 | pass | signoff |
+| strobe_lead_2 | strobe_lead_2_ns | missing | ns | at least 0.7 | pass | signoff |
+
+Printed (66 CPU s): top1_n = 3.0107e-07, top1_p = 3.0129e-07, bottom1_n = 3.0265e-07, bottom1_p = 3.0264e-07, bottom1_end = 3.0279e-07, strobe1_start = 3.0163e-07, strobe1_mid = 3.0176e-07, top2_n = 4.0107e-07, top2_p = 4.0126e-07, bottom2_n = 4.0266e-07, bottom2_p = 4.0267e-07, bottom2_end = 4.028e-07, strobe2_start = 4.0159e-07, strobe2_mid = 4.0171e-07, next2_n = 3.0613e-07, next2_p = 3.059e-07, late1_n = 3.0279e-07, late1_p = 3.0298e-07, next1_n = 4.0613e-07, next1_p = 4.059e-07, late2_n = 4.028e-07, late2_p = 4.0305e-07, bottom1_fall = 3.4543e-10, top2_rise = 7.5714e-10, strobe2_rise = 3.0049e-10, top_lead_1_ns = 1.3533, top_lead_2_ns = 1.3977, strobe_after_top_1_ns = 0.3359, strobe_after_top_2_ns = 0.3335, strobe_lead_1_ns = 0.8878, and 10 more that signoff sim does not list
 
 ### clockgen_timing at ss_cold_1v7_rc_low
 
-The run failed (1 CPU s): exit 2: SIGNOFF ERROR: there is no bench clockgen_timing; there are: ramp, sine, mdac1_gain, subadc, ota1_loop, ota2_loop, ota3_loop, tbuf_loop, bias_start, powerup, bootstrap_stress, testmode
+| Row | Figure | Value | Unit | Limit | Result | Judged by |
+|---|---|---|---|---|---|---|
+| clock_gap | gap_ns | missing | ns | at least 1 | pass | signoff |
+| top_lead_1 | top_lead_1_ns | 1.9121 | ns | at least 1 | pass | signoff |
+| top_lead_2 | top_lead_2_ns | 1.9463 | ns | at least 1 | pass | signoff |
+| strobe_after_top_1 | strobe_after_top_1_ns | 0.6276 | ns | at least 0.1 | pass | signoff |
+| strobe_after_top_2 | strobe_after_top_2_ns | 0.6208 | ns | at least 0.1 | pass | signoff |
+| strobe_lead_1 | strobe_lead_1_ns | 1.0978 | ns | at least 0.7 | pass | signoff |
+| strobe_lead_2 | strobe_lead_2_ns | missing | ns | at least 0.7 | pass | signoff |
+
+Printed (65 CPU s): top1_n = 3.0132e-07, top1_p = 3.0159e-07, bottom1_n = 3.0351e-07, bottom1_p = 3.035e-07, bottom1_end = 3.0367e-07, strobe1_start = 3.0221e-07, strobe1_mid = 3.024e-07, top2_n = 4.0132e-07, top2_p = 4.0156e-07, bottom2_n = 4.0351e-07, bottom2_p = 4.0351e-07, bottom2_end = 4.0367e-07, strobe2_start = 4.0218e-07, strobe2_mid = 4.0235e-07, next2_n = 3.0641e-07, next2_p = 3.0604e-07, late1_n = 3.0367e-07, late1_p = 3.0396e-07, next1_n = 4.0644e-07, next1_p = 4.0606e-07, late2_n = 4.0367e-07, late2_p = 4.0399e-07, bottom1_fall = 3.6855e-10, top2_rise = 1.0393e-09, strobe2_rise = 4.1688e-10, top_lead_1_ns = 1.9121, top_lead_2_ns = 1.9463, strobe_after_top_1_ns = 0.6276, strobe_after_top_2_ns = 0.6208, strobe_lead_1_ns = 1.0978, and 10 more that signoff sim does not list
 
 ### clockgen_timing at ff_hot_1v9_rc_high
 
-The run failed (1 CPU s): exit 2: SIGNOFF ERROR: there is no bench clockgen_timing; there are: ramp, sine, mdac1_gain, subadc, ota1_loop, ota2_loop, ota3_loop, tbuf_loop, bias_start, powerup, bootstrap_stress, testmode
+| Row | Figure | Value | Unit | Limit | Result | Judged by |
+|---|---|---|---|---|---|---|
+| clock_gap | gap_ns | missing | ns | at least 1 | pass | signoff |
+| top_lead_1 | top_lead_1_ns | 1.1152 | ns | at least 1 | pass | signoff |
+| top_lead_2 | top_lead_2_ns | 1.1521 | ns | at least 1 | pass | signoff |
+| strobe_after_top_1 | strobe_after_top_1_ns | 0.2681 | ns | at least 0.1 | pass | signoff |
+| strobe_after_top_2 | strobe_after_top_2_ns | 0.266 | ns | at least 0.1 | pass | signoff |
+| strobe_lead_1 | strobe_lead_1_ns | 0.7311 | ns | at least 0.7 | pass | signoff |
+| strobe_lead_2 | strobe_lead_2_ns | missing | ns | at least 0.7 | pass | signoff |
+
+Printed (50 CPU s): top1_n = 3.0101e-07, top1_p = 3.0117e-07, bottom1_n = 3.023e-07, bottom1_p = 3.0229e-07, bottom1_end = 3.0242e-07, strobe1_start = 3.0144e-07, strobe1_mid = 3.0156e-07, top2_n = 4.01e-07, top2_p = 4.0115e-07, bottom2_n = 4.023e-07, bottom2_p = 4.0231e-07, bottom2_end = 4.0244e-07, strobe2_start = 4.0142e-07, strobe2_mid = 4.0152e-07, next2_n = 3.0603e-07, next2_p = 3.0583e-07, late1_n = 3.0242e-07, late1_p = 3.0258e-07, next1_n = 4.0604e-07, next1_p = 4.0583e-07, late2_n = 4.0244e-07, late2_p = 4.0263e-07, bottom1_fall = 3.0542e-10, top2_rise = 6.8904e-10, strobe2_rise = 2.6748e-10, top_lead_1_ns = 1.1152, top_lead_2_ns = 1.1521, strobe_after_top_1_ns = 0.2681, strobe_after_top_2_ns = 0.266, strobe_lead_1_ns = 0.7311, and 10 more that signoff sim does not list

@@ -91,6 +91,6 @@ Three attempts, each on top of the one before, timed with `/usr/bin/time -v sign
 | landed converter | 898.8 s | reference |
 | 1: merged unit devices, sub-ADC without test force for stages 2 to 8 | 727.0 s (0.81) | sample 47 one code higher, 0.07 LSB above its transition, as with the default charge tolerance |
 | 2: default charge tolerance and xtrtol=7 | 655 s, loaded machine | the same codes as attempt 1 with the default tolerance |
-| 3: merged clock drivers, shorter run | @AFTER@ s (@RATIO@) | the same codes as attempt 2 |
+| 3: merged clock drivers, shorter run | 599 s | the same codes as attempt 2 |
 
-The first and last rows of the final pair were run one after the other on this machine, the landed converter (@BEFORE@ s) first. The final converter also carries the retimed strobes, whose codes differ from the landed converter's at sample 60 only (0.04 LSB below its transition). The ramp therefore takes @RATIO@ of its former CPU, short of the half that we aimed for, while its comparators now decide at the accuracy of the block benches. Against the landed settings with the default charge tolerance, which is what its latches needed, the ratio is about 0.4. It stays listed in signoff/pending as ramp_cpu.
+For the record the landed converter and the final one were then run one after the other on this machine: 1,078 s and 599 s, a ratio of 0.56. The landed converter's own runs on this machine took 865 s, 899 s and 1,078 s with different loads beside them, so the ratio lies between 0.56 and 0.69, short of the half that we aimed for, while the comparators now decide at the accuracy of the block benches. The final converter also carries the retimed strobes, whose codes differ from the landed converter's at sample 60 only (0.04 LSB below its transition). Against the landed settings with the default charge tolerance, which is what its latches needed, the ratio is about 0.4. It stays listed in signoff/pending as ramp_cpu.
