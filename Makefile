@@ -2,9 +2,14 @@ SHELL := /bin/bash
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/adc.toml
+MDAC1_CONFIG := signoff/mdac1.toml
 JOBS ?= $(shell nproc)
+# the MDAC's configuration runs beside the converter's on a quarter of the cores
+MDAC1_JOBS := $(shell echo $$(( $(JOBS) / 4 > 0 ? $(JOBS) / 4 : 1 )))
+ADC_JOBS := $(shell echo $$(( $(JOBS) - $(MDAC1_JOBS) > 0 ? $(JOBS) - $(MDAC1_JOBS) : 1 )))
+PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all rtl gmid run test check signoff pending crossings clean
+.PHONY: all rtl gds picture gmid run test check signoff pending crossings clean
 
 all: run
 
@@ -15,6 +20,17 @@ build/rtl/adc_logic.vvp: rtl/adc_logic.sv
 
 rtl: build/rtl/adc_logic.vvp
 
+# STAGE-1 MDAC LAYOUT
+# built in every run from its script, never committed
+build/gds/adc_mdac1.gds: layout/adc_mdac1.py
+	$(PYTHON) layout/adc_mdac1.py $@
+
+gds: build/gds/adc_mdac1.gds
+
+# the datasheet's picture of the layout, committed with its generator
+picture: build/gds/adc_mdac1.gds
+	$(PYTHON_EXE) layout/render.py $< doc/adc_mdac1_layout.png
+
 # GM/ID TABLES
 gmid:
 	@mkdir -p build/gmid
@@ -22,7 +38,7 @@ gmid:
 	$(PYTHON) gmid/tables.py build/gmid
 
 # CONVERTER AT TYPICAL
-run: rtl
+run: rtl gds
 	$(SIGNOFF) sim $(CONFIG) ramp --corner tt
 	@$(PYTHON) -m adcmeas.show build/signoff/adc.sim.ramp/spec/ramp/tt/samples.txt
 
@@ -32,11 +48,15 @@ test:
 
 # The verdict is read after the open items are printed, so that CI always
 # shows them. Only SIGNOFF PASS is signed off; OPEN means every miss is listed.
-signoff: rtl
+# The two configurations run side by side and share the cores.
+signoff: rtl gds
 	@mkdir -p build
-	$(SIGNOFF) run $(CONFIG) -j $(JOBS) | tee build/signoff.log; true
+	$(SIGNOFF) run $(MDAC1_CONFIG) -j $(MDAC1_JOBS) > build/signoff-mdac1.log 2>&1 & \
+	$(SIGNOFF) run $(CONFIG) -j $(ADC_JOBS) | tee build/signoff.log; \
+	wait; cat build/signoff-mdac1.log; true
 	@$(MAKE) --no-print-directory pending
 	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'
+	@tail -n 1 build/signoff-mdac1.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'
 
 pending:
 	@echo "Open items (signoff/pending):"

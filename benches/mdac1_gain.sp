@@ -5,6 +5,18 @@ mdac1_gain: stage-1 residue gain with forced decisions, loaded by stage 2
 .include spice/adc_subadc.spice
 .include spice/adc_subadc_plain.spice
 
+* LEAF BLOCKS
+* The MDAC's own configuration lists stage 1 alone, so the deck brings every
+* other block; the converter's configuration drops the copies of its cells.
+.include spice/adc_bias.spice
+.include spice/adc_ladder.spice
+.include spice/adc_clockgen.spice
+.include spice/adc_latch.spice
+.include spice/adc_bootstrap.spice
+.include spice/adc_ota1.spice
+.include spice/adc_ota2.spice
+.include spice/adc_cmfb.spice
+
 .param period=200n
 
 .include benches/include/stage1.inc

@@ -165,6 +165,32 @@ def mim(cell, w, l, x, y):
 
 
 # TOP CELL
+def place(top, block, x, y, mirror=False):
+    """Place a block with its lower left corner at (x, y), mirrored left to
+    right if asked, and return its pins moved with it."""
+    cell, pins = block
+    (bx0, by0), (bx1, by1) = cell.bounding_box()
+    if mirror:
+        top.add(gdstk.Reference(cell, (x + bx1, y - by0), rotation=3.141592653589793, x_reflection=True))
+        move = lambda px, py: (x + bx1 - px, y - by0 + py)
+    else:
+        top.add(gdstk.Reference(cell, (x - bx0, y - by0)))
+        move = lambda px, py: (x - bx0 + px, y - by0 + py)
+    placed = {}
+    for net, boxes in pins.items():
+        for layer, (x0, y0, x1, y1) in boxes:
+            (ax, ay), (bx, by) = move(x0, y0), move(x1, y1)
+            placed.setdefault(net, []).append((layer, (min(ax, bx), min(ay, by), max(ax, bx), max(ay, by))))
+    return placed
+
+
+def wire(cell, layer, points, width):
+    """A Manhattan wire through the points, as rectangles on one layer."""
+    h = width / 2
+    for (xa, ya), (xb, yb) in zip(points, points[1:]):
+        rect(cell, layer, min(xa, xb) - h, min(ya, yb) - h, max(xa, xb) + h, max(ya, yb) + h)
+
+
 def main(out):
     lib = gdstk.Library("adc_mdac1")
     top = lib.new_cell("adc_mdac1")
