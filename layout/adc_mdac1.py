@@ -156,6 +156,164 @@ def mim(cell, w, l, x, y):
 
 
 # CAPACITOR ARRAY
+UNIT = 11.0
+PLATE = UNIT + 0.4
+GAP_X = 3.6  # fits a 1.3 um avss met3 shield 1.35 um from the capm on either side
+GAP_Y = 2.4
+PITCH_X = PLATE + GAP_X
+PITCH_Y = PLATE + GAP_Y
+ARRAY_X0 = 4.0
+ARRAY_Y0 = 5.0
+CAPM_CLEAR = 1.35  # foreign met3 to capm (capm.11, capm.2b)
+
+# Latin square, top row first: every group once in each row and column
+GROUPS = {"A": ("csp", "sump"), "B": ("cfp", "sump"), "C": ("csn", "sumn"), "D": ("cfn", "sumn")}
+LATIN = ["ABCD", "CDAB", "BADC", "DCBA"]
+
+# bottom-plate track centres above the plate's lower edge, mirrored in pairs
+TRACK = {"csp": 1.65, "cfp": 9.75, "csn": 4.35, "cfn": 7.05}
+
+
+def plate_origin(column, row):
+    return ARRAY_X0 + column * PITCH_X, ARRAY_Y0 + row * PITCH_Y
+
+
+def gap_x(k):
+    """x range of the vertical channel right of grid column k."""
+    x0 = ARRAY_X0 + k * PITCH_X + PLATE
+    return x0, x0 + GAP_X
+
+
+def gap_y(k):
+    """y range of the horizontal channel above grid row k."""
+    y0 = ARRAY_Y0 + k * PITCH_Y + PLATE
+    return y0, y0 + GAP_Y
+
+
+def dummy_tie(cell, x0, y0, x1, y1, top_x0, top_x1):
+    """Both plates of a dummy onto an avss met3 tab (x0..x1) through via3."""
+    rect(cell, "m3", x0, y0, x1, y1)
+    via(cell, "m3", "m4", max(x0, top_x0), y0, min(x1, top_x1), y1)
+    rect(cell, "m4", top_x0, y0, top_x1, y1)
+
+
+def draw_array(lib):
+    cell = lib.new_cell("adc_mdac1_array")
+    width = 2 * ARRAY_X0 + 6 * PITCH_X - GAP_X
+    plates_top = ARRAY_Y0 + 5 * PITCH_Y + PLATE
+    rail_y0 = plates_top + CAPM_CLEAR - 0.2
+    height = rail_y0 + 1.5
+    plane_y1 = ARRAY_Y0 + 0.2 - CAPM_CLEAR
+    middle = width / 2
+    pins = {net: [] for net in ("csp", "cfp", "csn", "cfn", "sump", "sumn", "avss")}
+
+    # UNITS
+    for row in range(6):
+        for column in range(6):
+            x, y = plate_origin(column, row)
+            mim(cell, UNIT, UNIT, x + 0.2, y + 0.2)
+
+    # AVSS RAILS AND CHANNEL SHIELDS
+    rect(cell, "m3", 0, 0, width, plane_y1)
+    via(cell, "m3", "m4", 0, rail_y0, width, height)
+    shield = {}
+    for k in (0, 4):
+        g0, g1 = gap_x(k)
+        shield[k] = (g0 + CAPM_CLEAR - 0.2, g1 - CAPM_CLEAR + 0.2)
+        rect(cell, "m3", shield[k][0], 0, shield[k][1], height)
+    pins["avss"].append(("m3", (0, 0, width, plane_y1)))
+    pins["avss"].append(("m4", (0, rail_y0, width, height)))
+
+    # DUMMY RING
+    # Dummies next to a shielded channel tie onto its shield. The others are
+    # bridged to their neighbours in the row across the free channels.
+    band = (4.7, 6.7)
+    for row in range(6):
+        for column in range(6):
+            if 0 < row < 5 and 0 < column < 5:
+                continue
+            x, y = plate_origin(column, row)
+            y0, y1 = y + band[0], y + band[1]
+            if column in (0, 4):
+                g0, _ = gap_x(column)
+                dummy_tie(cell, g0, y0, shield[column][0], y1, x + PLATE - 1.0, g0 + 1.0)
+            if column in (1, 5):
+                _, g1 = gap_x(column - 1)
+                dummy_tie(cell, shield[column - 1][1], y0, g1, y1, g1 - 1.0, x + 1.0)
+            if row in (0, 5) and column in (1, 2, 3):
+                g0, g1 = gap_x(column)
+                dummy_tie(cell, g0, y0, g1, y1, g0 - 1.0, g1 + 1.0)
+
+    # UNIT STUBS
+    # Every unit has the same bottom-plate tab (left side, via2 to its met2
+    # track) and the same met4 top-plate stub into the channel above or below.
+    # Every track spans the whole array, so each net passes the same channels
+    # in every row whatever the column of its unit.
+    ends = {"cfp": (0, width - 3.0), "csp": (1.5, width - 3.0),
+            "csn": (3.0, width - 1.5), "cfn": (3.0, width)}
+    spine = {k: sum(gap_x(k)) / 2 for k in (0, 4)}
+    for r, line in enumerate(LATIN):
+        row = 4 - r
+        for c, group in enumerate(line):
+            column = c + 1
+            bottom, top = GROUPS[group]
+            x, y = plate_origin(column, row)
+            ty = y + TRACK[bottom]
+            via(cell, "m2", "m3", x - 0.6, ty - 0.5, x, ty + 0.5)
+            rect(cell, "m2", ends[bottom][0], ty - 0.5, ends[bottom][1], ty + 0.5)
+            up = (r % 2 == 0) == (top == "sump")
+            cx = x + PLATE / 2
+            if up:
+                hy = sum(gap_y(row)) / 2
+                rect(cell, "m4", cx - 1.0, y + PLATE - 1.0, cx + 1.0, hy + 0.3)
+            else:
+                hy = sum(gap_y(row - 1)) / 2
+                rect(cell, "m4", cx - 1.0, hy - 0.3, cx + 1.0, y + 1.0)
+
+    # TOP-PLATE SEGMENTS AND SPINES
+    # Channels above core rows alternate sump, sumn, sump, sumn, sump from the
+    # top. Sump joins on the left spine and sumn on the right one.
+    run_y = (2.4, 3.0)
+    left_core = plate_origin(1, 0)[0]
+    right_core = plate_origin(4, 0)[0] + PLATE
+    for j in range(5):
+        hy = sum(gap_y(4 - j)) / 2
+        if j % 2 == 0:
+            rect(cell, "m4", spine[0] - 0.3, hy - 0.3, right_core, hy + 0.3)
+        else:
+            rect(cell, "m4", left_core, hy - 0.3, spine[4] + 0.3, hy + 0.3)
+    top_sump = sum(gap_y(4)) / 2 + 0.3
+    top_sumn = sum(gap_y(3)) / 2 + 0.3
+    rect(cell, "m4", spine[0] - 0.3, run_y[0], spine[0] + 0.3, top_sump)
+    rect(cell, "m4", spine[4] - 0.3, run_y[0], spine[4] + 0.3, top_sumn)
+
+    # SUMMING-NODE PINS
+    rect(cell, "m4", spine[0] - 0.3, run_y[0], middle - 1.2, run_y[1])
+    rect(cell, "m4", middle + 1.2, run_y[0], spine[4] + 0.3, run_y[1])
+    pins["sump"].append(("m4", rect(cell, "m4", middle - 1.8, 0, middle - 1.2, run_y[1])))
+    pins["sumn"].append(("m4", rect(cell, "m4", middle + 1.2, 0, middle + 1.8, run_y[1])))
+    for x0, x1, y1 in ((middle - 0.6, middle + 0.6, 4.0), (middle - 3.0, middle - 2.4, 1.8),
+                       (middle + 2.4, middle + 3.0, 1.8)):
+        via(cell, "m3", "m4", x0, 0, x1, y1)
+        pins["avss"].append(("m4", (x0, 0, x1, y1)))
+
+    # BOTTOM-PLATE COLLECTORS
+    # Outer collectors (cfp, cfn) are the pins. csp and csn leave on met2 below them.
+    rows = [plate_origin(0, row)[1] for row in (1, 4)]
+    for net, x0, x1 in (("cfp", 0, 1.0), ("csp", 1.5, 2.5), ("csn", width - 2.5, width - 1.5),
+                        ("cfn", width - 1.0, width)):
+        y0, y1 = rows[0] + TRACK[net] - 0.5, rows[1] + TRACK[net] + 0.5
+        rect(cell, "m3", x0, y0, x1, y1)
+        for row in range(1, 5):
+            ty = plate_origin(0, row)[1] + TRACK[net]
+            via(cell, "m2", "m3", x0, ty - 0.5, x1, ty + 0.5)
+        ty = rows[0] + TRACK[net]
+        if net in ("cfp", "cfn"):
+            pins[net].append(("m3", (x0, ty - 0.5, x1, ty + 0.5)))
+        else:
+            edge = 0 if net == "csp" else width
+            pins[net].append(("m2", rect(cell, "m2", edge, ty - 0.5, x0 if net == "csn" else x1, ty + 0.5)))
+    return cell, pins
 
 
 # OTA1 AND CMFB
