@@ -221,8 +221,8 @@ def draw_array(lib):
         g0, g1 = gap_x(k)
         shield[k] = (g0 + CAPM_CLEAR - 0.2, g1 - CAPM_CLEAR + 0.2)
         rect(cell, "m3", shield[k][0], 0, shield[k][1], height)
-    pins["avss"].append(("m3", (0, 0, width, plane_y1)))
-    pins["avss"].append(("m4", (0, rail_y0, width, height)))
+    pins["avss"].append(("m3", (0, 0, width, snap(plane_y1))))
+    pins["avss"].append(("m4", (0, snap(rail_y0), width, snap(height))))
 
     # DUMMY RING
     # Dummies next to a shielded channel tie onto its shield. The others are
@@ -295,7 +295,7 @@ def draw_array(lib):
     for x0, x1, y1 in ((middle - 0.6, middle + 0.6, 4.0), (middle - 3.0, middle - 2.4, 1.8),
                        (middle + 2.4, middle + 3.0, 1.8)):
         via(cell, "m3", "m4", x0, 0, x1, y1)
-        pins["avss"].append(("m4", (x0, 0, x1, y1)))
+        pins["avss"].append(("m4", (snap(x0), 0, snap(x1), y1)))
 
     # BOTTOM-PLATE COLLECTORS
     # Outer collectors (cfp, cfn) are the pins. csp and csn leave on met2 below them.
@@ -309,10 +309,133 @@ def draw_array(lib):
             via(cell, "m2", "m3", x0, ty - 0.5, x1, ty + 0.5)
         ty = rows[0] + TRACK[net]
         if net in ("cfp", "cfn"):
-            pins[net].append(("m3", (x0, ty - 0.5, x1, ty + 0.5)))
+            pins[net].append(("m3", (snap(x0), snap(ty - 0.5), snap(x1), snap(ty + 0.5))))
         else:
             edge = 0 if net == "csp" else width
             pins[net].append(("m2", rect(cell, "m2", edge, ty - 0.5, x0 if net == "csn" else x1, ty + 0.5)))
+    return cell, pins
+
+
+# CMFB
+# Eight transmission gates in two rows under one nwell, the four MIMs beside
+# them (plus side left, minus side right), and six met3 track levels above.
+SWITCH_PITCH = 2.0
+NFET_Y = 2.6
+PFET_Y = 5.4
+TRACK_Y = 8.5
+TRACK_PITCH = 0.9
+LEVEL = {"vcm": 0, "out_p": 1, "out_n": 1, "cm_p": 2, "cm_n": 2,
+         "outp": 3, "outn": 3, "cmref": 4, "cmc": 5}
+# left and right terminal of each gate and its clock, left to right
+GATES = [("outp", "out_p", "t"), ("cmc", "cm_p", "t"), ("out_p", "vcm", "r"), ("cmref", "cm_p", "r"),
+         ("cmref", "cm_n", "r"), ("vcm", "out_n", "r"), ("cm_n", "cmc", "t"), ("out_n", "outn", "t")]
+SENSE = 6.92
+REFRESH = 4.85
+
+
+def track(net):
+    y = TRACK_Y + LEVEL[net] * TRACK_PITCH
+    return y, y + 0.5
+
+
+def gate_buses(cell, devices, y, clock_upper, clock_lower):
+    """Upper m1 bus under the gates of one clock (contiguous columns), lower
+    m1 bus for the other; returns their boxes."""
+    upper = [d["gate"] for d, clock in devices if clock == clock_upper]
+    upper_box = rect(cell, "m1", min(g[0] for g in upper), y - 0.87, max(g[2] for g in upper), y - 0.53)
+    lower = [d["gate"] for d, clock in devices]
+    lower_box = rect(cell, "m1", min(g[0] for g in lower), y - 1.35, max(g[2] for g in lower), y - 1.01)
+    for d, clock in devices:
+        if clock == clock_lower:
+            g = d["gate"]
+            rect(cell, "m1", g[0], y - 1.01, g[2], g[1])
+    return upper_box, lower_box
+
+
+def draw_cmfb(lib):
+    cell = lib.new_cell("adc_cmfb")
+    sense_plate = SENSE + 0.4
+    refresh_plate = REFRESH + 0.4
+    x0 = sense_plate + 1.5 + refresh_plate + 3.2
+    x_last = x0 + 7 * SWITCH_PITCH
+    width = x0 + x_last + 0.93
+    height = track("cmc")[1]
+    pins = {}
+
+    # SWITCHES
+    nfets, pfets = [], []
+    for k, (_, _, clock) in enumerate(GATES):
+        x = x0 + k * SWITCH_PITCH
+        nfets.append((mos(cell, "nfet_01v8_lvt", 1, 0.35, 1, x, NFET_Y), "p" + clock))
+        pfets.append((mos(cell, "pfet_01v8_lvt", 1, 0.35, 1, x, PFET_Y, well=False), "p" + clock + "b"))
+    rect(cell, "nwell", x0 - 1.7, PFET_Y - 1.0, x_last + 0.93 + 1.7, PFET_Y + 2.2)
+    ptap = tap(cell, "p", x0 - 1.5, 0.6, x_last + 2.43, 1.1)
+    ntap = tap(cell, "n", x0 - 1.5, PFET_Y + 1.5, x_last + 2.43, PFET_Y + 2.0)
+
+    # TERMINALS
+    # Each terminal rises on met2 from the nfet, through the pfet, to its track.
+    reach = {}
+    for k, (left, right, _) in enumerate(GATES):
+        for net, sd_n, sd_p in ((left, nfets[k][0]["sd"][0], pfets[k][0]["sd"][0]),
+                                (right, nfets[k][0]["sd"][1], pfets[k][0]["sd"][1])):
+            xc = (sd_n[0] + sd_n[2]) / 2
+            for yd in (NFET_Y, PFET_Y):
+                via(cell, "m1", "m2", xc - 0.16, yd + 0.9, xc + 0.16, yd + 1.22)
+            y0, y1 = track(net)
+            rect(cell, "m2", xc - 0.185, NFET_Y + 0.9, xc + 0.185, y1)
+            via(cell, "m2", "m3", xc - 0.185, y0, xc + 0.185, y1)
+            reach.setdefault(net, []).append(xc)
+
+    # CLOCKS AND SUPPLIES
+    gaps = [x0 + k * SWITCH_PITCH + 1.465 for k in range(7)]
+    n_upper, n_lower = gate_buses(cell, nfets, NFET_Y, "pr", "pt")
+    p_upper, p_lower = gate_buses(cell, pfets, PFET_Y, "prb", "ptb")
+    drops = [("pt", gaps[0], n_lower), ("pr", gaps[2], n_upper), ("prb", gaps[4], p_upper),
+             ("ptb", gaps[6], p_lower), ("avdd", x0 - 1.0, ntap), ("avss", x_last + 1.93, ptap)]
+    for net, xd, box in drops:
+        via(cell, "m1", "m2", xd - 0.25, box[1], xd + 0.25, box[3])
+        pins[net] = [("m2", rect(cell, "m2", xd - 0.25, 0, xd + 0.25, box[3]))]
+    y0, y1 = track("vcm")
+    pins["vcm"] = [("m3", rect(cell, "m3", gaps[3] - 0.25, 0, gaps[3] + 0.25, y1))]
+
+    # CAPACITORS
+    # Top plates rise on met4 to their tracks. Bottom plates leave through a
+    # met3 tab with via3 above the plate, since a met3 tab would cross tracks.
+    caps = [(0.0, SENSE, "outp", "cmc", 4.5, 1.2, False), (0.0, SENSE, "outn", "cmc", 4.5, 1.2, True),
+            (sense_plate + 1.5, REFRESH, "out_p", "cm_p", 3.7, 0.9, False),
+            (sense_plate + 1.5, REFRESH, "out_n", "cm_n", 3.7, 0.9, True)]
+    for xp, size, top_net, bottom_net, top_dx, tab_dx, mirror in caps:
+        plate = size + 0.4
+        xa = width - xp - plate if mirror else xp
+        top_x = xa + plate - top_dx - 0.6 if mirror else xa + top_dx
+        tab_x = xa + plate - tab_dx - 0.6 if mirror else xa + tab_dx
+        mim(cell, size, size, xa + 0.2, 0.2)
+        y0, y1 = track(top_net)
+        rect(cell, "m4", top_x, plate - 1.5, top_x + 0.6, y1)
+        via(cell, "m3", "m4", top_x, y0, top_x + 0.6, y1)
+        reach[top_net].append(top_x + 0.3)
+        # via3 0.1 above the plate keeps its met4 0.4 from the wide top plate (met4.5b)
+        rect(cell, "m3", tab_x - 0.2, plate - 0.1, tab_x + 0.8, plate + 0.9)
+        via(cell, "m3", "m4", tab_x - 0.2, plate + 0.1, tab_x + 0.8, plate + 0.9)
+        y0, y1 = track(bottom_net)
+        rect(cell, "m4", tab_x, plate + 0.1, tab_x + 0.6, y1)
+        via(cell, "m3", "m4", tab_x, y0, tab_x + 0.6, y1)
+        reach[bottom_net].append(tab_x + 0.3)
+
+    # TRACKS
+    for net, xs in reach.items():
+        y0, y1 = track(net)
+        xa, xb = min(xs) - 0.3, max(xs) + 0.3
+        if net == "outp":
+            xa = 0
+        if net == "outn":
+            xb = width
+        box = rect(cell, "m3", xa, y0, xb, y1)
+        if net in ("outp", "outn", "cmc"):
+            pins[net] = [("m3", box)]
+    y0, _ = track("cmref")
+    pins["cmref"] = [("m2", rect(cell, "m2", gaps[3] - 0.25, y0, gaps[3] + 0.25, height))]
+    via(cell, "m2", "m3", gaps[3] - 0.25, y0, gaps[3] + 0.25, y0 + 0.5)
     return cell, pins
 
 
