@@ -324,11 +324,13 @@ NFET_Y = 2.6
 PFET_Y = 5.4
 TRACK_Y = 8.5
 TRACK_PITCH = 0.9
-LEVEL = {"vcm": 0, "out_p": 1, "out_n": 1, "cm_p": 2, "cm_n": 2,
+LEVEL = {"vcm": 0, "refresh_out_p": 1, "refresh_out_n": 1, "refresh_cm_p": 2, "refresh_cm_n": 2,
          "outp": 3, "outn": 3, "cmref": 4, "cmc": 5}
-# left and right terminal of each gate and its clock, left to right
-GATES = [("outp", "out_p", "t"), ("cmc", "cm_p", "t"), ("out_p", "vcm", "r"), ("cmref", "cm_p", "r"),
-         ("cmref", "cm_n", "r"), ("vcm", "out_n", "r"), ("cm_n", "cmc", "t"), ("out_n", "outn", "t")]
+# left and right terminal of each gate and its nfet clock, left to right
+GATES = [("outp", "refresh_out_p", "pt"), ("cmc", "refresh_cm_p", "pt"),
+         ("refresh_out_p", "vcm", "pr"), ("cmref", "refresh_cm_p", "pr"),
+         ("cmref", "refresh_cm_n", "pr"), ("vcm", "refresh_out_n", "pr"),
+         ("refresh_cm_n", "cmc", "pt"), ("refresh_out_n", "outn", "pt")]
 SENSE = 6.92
 REFRESH = 4.85
 
@@ -366,8 +368,8 @@ def draw_cmfb(lib):
     nfets, pfets = [], []
     for k, (_, _, clock) in enumerate(GATES):
         x = x0 + k * SWITCH_PITCH
-        nfets.append((mos(cell, "nfet_01v8_lvt", 1, 0.35, 1, x, NFET_Y), "p" + clock))
-        pfets.append((mos(cell, "pfet_01v8_lvt", 1, 0.35, 1, x, PFET_Y, well=False), "p" + clock + "b"))
+        nfets.append((mos(cell, "nfet_01v8_lvt", 1, 0.35, 1, x, NFET_Y), clock))
+        pfets.append((mos(cell, "pfet_01v8_lvt", 1, 0.35, 1, x, PFET_Y, well=False), clock + "b"))
     rect(cell, "nwell", x0 - 1.7, PFET_Y - 1.0, x_last + 0.93 + 1.7, PFET_Y + 2.2)
     ptap = tap(cell, "p", x0 - 1.5, 0.6, x_last + 2.43, 1.1)
     ntap = tap(cell, "n", x0 - 1.5, PFET_Y + 1.5, x_last + 2.43, PFET_Y + 2.0)
@@ -376,9 +378,8 @@ def draw_cmfb(lib):
     # Each terminal rises on met2 from the nfet, through the pfet, to its track.
     reach = {}
     for k, (left, right, _) in enumerate(GATES):
-        for net, sd_n, sd_p in ((left, nfets[k][0]["sd"][0], pfets[k][0]["sd"][0]),
-                                (right, nfets[k][0]["sd"][1], pfets[k][0]["sd"][1])):
-            xc = (sd_n[0] + sd_n[2]) / 2
+        for net, sd in zip((left, right), nfets[k][0]["sd"]):
+            xc = (sd[0] + sd[2]) / 2
             for yd in (NFET_Y, PFET_Y):
                 via(cell, "m1", "m2", xc - 0.16, yd + 0.9, xc + 0.16, yd + 1.22)
             y0, y1 = track(net)
@@ -402,8 +403,8 @@ def draw_cmfb(lib):
     # Top plates rise on met4 to their tracks. Bottom plates leave through a
     # met3 tab with via3 above the plate, since a met3 tab would cross tracks.
     caps = [(0.0, SENSE, "outp", "cmc", 4.5, 1.2, False), (0.0, SENSE, "outn", "cmc", 4.5, 1.2, True),
-            (sense_plate + 1.5, REFRESH, "out_p", "cm_p", 3.7, 0.9, False),
-            (sense_plate + 1.5, REFRESH, "out_n", "cm_n", 3.7, 0.9, True)]
+            (sense_plate + 1.5, REFRESH, "refresh_out_p", "refresh_cm_p", 3.7, 0.9, False),
+            (sense_plate + 1.5, REFRESH, "refresh_out_n", "refresh_cm_n", 3.7, 0.9, True)]
     for xp, size, top_net, bottom_net, top_dx, tab_dx, mirror in caps:
         plate = size + 0.4
         xa = width - xp - plate if mirror else xp
