@@ -282,10 +282,11 @@ def draw_array(lib):
             rect(cell, "m4", spine[0] - 0.3, hy - 0.3, right_core, hy + 0.3)
         else:
             rect(cell, "m4", left_core, hy - 0.3, spine[4] + 0.3, hy + 0.3)
-    top_sump = sum(gap_y(4)) / 2 + 0.3
-    top_sumn = sum(gap_y(3)) / 2 + 0.3
-    rect(cell, "m4", spine[0] - 0.3, run_y[0], spine[0] + 0.3, top_sump)
-    rect(cell, "m4", spine[4] - 0.3, run_y[0], spine[4] + 0.3, top_sumn)
+    # Both spines run to the top channel, so that every core unit beside them
+    # sees the same length of spine whatever its group.
+    spine_top = sum(gap_y(4)) / 2 + 0.3
+    for k in (0, 4):
+        rect(cell, "m4", spine[k] - 0.3, run_y[0], spine[k] + 0.3, spine_top)
 
     # SUMMING-NODE PINS
     rect(cell, "m4", spine[0] - 0.3, run_y[0], middle - 1.2, run_y[1])
