@@ -156,6 +156,289 @@ def mim(cell, w, l, x, y):
 
 
 # CAPACITOR ARRAY
+UNIT = 11.0
+PLATE = UNIT + 0.4
+GAP_X = 3.6  # fits a 1.3 um avss met3 shield 1.35 um from the capm on either side
+GAP_Y = 2.4
+PITCH_X = PLATE + GAP_X
+PITCH_Y = PLATE + GAP_Y
+ARRAY_X0 = 4.0
+ARRAY_Y0 = 5.0
+CAPM_CLEAR = 1.35  # foreign met3 to capm (capm.11, capm.2b)
+
+# Latin square, top row first: every group once in each row and column
+GROUPS = {"A": ("csp", "sump"), "B": ("cfp", "sump"), "C": ("csn", "sumn"), "D": ("cfn", "sumn")}
+LATIN = ["ABCD", "CDAB", "BADC", "DCBA"]
+
+# bottom-plate track centres above the plate's lower edge, mirrored in pairs
+TRACK = {"csp": 1.65, "cfp": 9.75, "csn": 4.35, "cfn": 7.05}
+
+
+def plate_origin(column, row):
+    return ARRAY_X0 + column * PITCH_X, ARRAY_Y0 + row * PITCH_Y
+
+
+def gap_x(k):
+    """x range of the vertical channel right of grid column k."""
+    x0 = ARRAY_X0 + k * PITCH_X + PLATE
+    return x0, x0 + GAP_X
+
+
+def gap_y(k):
+    """y range of the horizontal channel above grid row k."""
+    y0 = ARRAY_Y0 + k * PITCH_Y + PLATE
+    return y0, y0 + GAP_Y
+
+
+def dummy_tie(cell, x0, y0, x1, y1, top_x0, top_x1):
+    """Both plates of a dummy onto an avss met3 tab (x0..x1) through via3."""
+    rect(cell, "m3", x0, y0, x1, y1)
+    via(cell, "m3", "m4", max(x0, top_x0), y0, min(x1, top_x1), y1)
+    rect(cell, "m4", top_x0, y0, top_x1, y1)
+
+
+def draw_array(lib):
+    cell = lib.new_cell("adc_mdac1_array")
+    width = 2 * ARRAY_X0 + 6 * PITCH_X - GAP_X
+    plates_top = ARRAY_Y0 + 5 * PITCH_Y + PLATE
+    rail_y0 = plates_top + CAPM_CLEAR - 0.2
+    height = rail_y0 + 1.5
+    plane_y1 = ARRAY_Y0 + 0.2 - CAPM_CLEAR
+    middle = width / 2
+    pins = {net: [] for net in ("csp", "cfp", "csn", "cfn", "sump", "sumn", "avss")}
+
+    # UNITS
+    for row in range(6):
+        for column in range(6):
+            x, y = plate_origin(column, row)
+            mim(cell, UNIT, UNIT, x + 0.2, y + 0.2)
+
+    # AVSS RAILS AND CHANNEL SHIELDS
+    rect(cell, "m3", 0, 0, width, plane_y1)
+    via(cell, "m3", "m4", 0, rail_y0, width, height)
+    shield = {}
+    for k in (0, 4):
+        g0, g1 = gap_x(k)
+        shield[k] = (g0 + CAPM_CLEAR - 0.2, g1 - CAPM_CLEAR + 0.2)
+        rect(cell, "m3", shield[k][0], 0, shield[k][1], height)
+    pins["avss"].append(("m3", (0, 0, width, snap(plane_y1))))
+    pins["avss"].append(("m4", (0, snap(rail_y0), width, snap(height))))
+
+    # DUMMY RING
+    # Dummies next to a shielded channel tie onto its shield. The others are
+    # bridged to their neighbours in the row across the free channels.
+    band = (4.7, 6.7)
+    for row in range(6):
+        for column in range(6):
+            if 0 < row < 5 and 0 < column < 5:
+                continue
+            x, y = plate_origin(column, row)
+            y0, y1 = y + band[0], y + band[1]
+            if column in (0, 4):
+                g0, _ = gap_x(column)
+                dummy_tie(cell, g0, y0, shield[column][0], y1, x + PLATE - 1.0, g0 + 1.0)
+            if column in (1, 5):
+                _, g1 = gap_x(column - 1)
+                dummy_tie(cell, shield[column - 1][1], y0, g1, y1, g1 - 1.0, x + 1.0)
+            if row in (0, 5) and column in (1, 2, 3):
+                g0, g1 = gap_x(column)
+                dummy_tie(cell, g0, y0, g1, y1, g0 - 1.0, g1 + 1.0)
+
+    # UNIT STUBS
+    # Every unit has the same bottom-plate tab (left side, via2 to its met2
+    # track) and the same met4 top-plate stub into the channel above or below.
+    # Every track spans the whole array, so each net passes the same channels
+    # in every row whatever the column of its unit.
+    ends = {"cfp": (0, width - 3.0), "csp": (1.5, width - 3.0),
+            "csn": (3.0, width - 1.5), "cfn": (3.0, width)}
+    spine = {k: sum(gap_x(k)) / 2 for k in (0, 4)}
+    for r, line in enumerate(LATIN):
+        row = 4 - r
+        for c, group in enumerate(line):
+            column = c + 1
+            bottom, top = GROUPS[group]
+            x, y = plate_origin(column, row)
+            ty = y + TRACK[bottom]
+            via(cell, "m2", "m3", x - 0.6, ty - 0.5, x, ty + 0.5)
+            rect(cell, "m2", ends[bottom][0], ty - 0.5, ends[bottom][1], ty + 0.5)
+            up = (r % 2 == 0) == (top == "sump")
+            cx = x + PLATE / 2
+            if up:
+                hy = sum(gap_y(row)) / 2
+                rect(cell, "m4", cx - 1.0, y + PLATE - 1.0, cx + 1.0, hy + 0.3)
+            else:
+                hy = sum(gap_y(row - 1)) / 2
+                rect(cell, "m4", cx - 1.0, hy - 0.3, cx + 1.0, y + 1.0)
+
+    # TOP-PLATE SEGMENTS AND SPINES
+    # Channels above core rows alternate sump, sumn, sump, sumn, sump from the
+    # top. Sump joins on the left spine and sumn on the right one.
+    run_y = (2.4, 3.0)
+    left_core = plate_origin(1, 0)[0]
+    right_core = plate_origin(4, 0)[0] + PLATE
+    for j in range(5):
+        hy = sum(gap_y(4 - j)) / 2
+        if j % 2 == 0:
+            rect(cell, "m4", spine[0] - 0.3, hy - 0.3, right_core, hy + 0.3)
+        else:
+            rect(cell, "m4", left_core, hy - 0.3, spine[4] + 0.3, hy + 0.3)
+    # Both spines run to the top channel, so that every core unit beside them
+    # sees the same length of spine whatever its group.
+    spine_top = sum(gap_y(4)) / 2 + 0.3
+    for k in (0, 4):
+        rect(cell, "m4", spine[k] - 0.3, run_y[0], spine[k] + 0.3, spine_top)
+
+    # SUMMING-NODE PINS
+    rect(cell, "m4", spine[0] - 0.3, run_y[0], middle - 1.2, run_y[1])
+    rect(cell, "m4", middle + 1.2, run_y[0], spine[4] + 0.3, run_y[1])
+    pins["sump"].append(("m4", rect(cell, "m4", middle - 1.8, 0, middle - 1.2, run_y[1])))
+    pins["sumn"].append(("m4", rect(cell, "m4", middle + 1.2, 0, middle + 1.8, run_y[1])))
+    for x0, x1, y1 in ((middle - 0.6, middle + 0.6, 4.0), (middle - 3.0, middle - 2.4, 1.8),
+                       (middle + 2.4, middle + 3.0, 1.8)):
+        via(cell, "m3", "m4", x0, 0, x1, y1)
+        pins["avss"].append(("m4", (snap(x0), 0, snap(x1), y1)))
+
+    # BOTTOM-PLATE COLLECTORS
+    # Outer collectors (cfp, cfn) are the pins. csp and csn leave on met2 below them.
+    rows = [plate_origin(0, row)[1] for row in (1, 4)]
+    for net, x0, x1 in (("cfp", 0, 1.0), ("csp", 1.5, 2.5), ("csn", width - 2.5, width - 1.5),
+                        ("cfn", width - 1.0, width)):
+        y0, y1 = rows[0] + TRACK[net] - 0.5, rows[1] + TRACK[net] + 0.5
+        rect(cell, "m3", x0, y0, x1, y1)
+        for row in range(1, 5):
+            ty = plate_origin(0, row)[1] + TRACK[net]
+            via(cell, "m2", "m3", x0, ty - 0.5, x1, ty + 0.5)
+        ty = rows[0] + TRACK[net]
+        if net in ("cfp", "cfn"):
+            pins[net].append(("m3", (snap(x0), snap(ty - 0.5), snap(x1), snap(ty + 0.5))))
+        else:
+            edge = 0 if net == "csp" else width
+            pins[net].append(("m2", rect(cell, "m2", edge, ty - 0.5, x0 if net == "csn" else x1, ty + 0.5)))
+    return cell, pins
+
+
+# CMFB
+# Eight transmission gates in two rows under one nwell, the four MIMs beside
+# them (plus side left, minus side right), and six met3 track levels above.
+SWITCH_PITCH = 2.0
+NFET_Y = 2.6
+PFET_Y = 5.4
+TRACK_Y = 8.5
+TRACK_PITCH = 0.9
+LEVEL = {"vcm": 0, "refresh_out_p": 1, "refresh_out_n": 1, "refresh_cm_p": 2, "refresh_cm_n": 2,
+         "outp": 3, "outn": 3, "cmref": 4, "cmc": 5}
+# left and right terminal of each gate and its nfet clock, left to right
+GATES = [("outp", "refresh_out_p", "pt"), ("cmc", "refresh_cm_p", "pt"),
+         ("refresh_out_p", "vcm", "pr"), ("cmref", "refresh_cm_p", "pr"),
+         ("cmref", "refresh_cm_n", "pr"), ("vcm", "refresh_out_n", "pr"),
+         ("refresh_cm_n", "cmc", "pt"), ("refresh_out_n", "outn", "pt")]
+SENSE = 6.92
+REFRESH = 4.85
+
+
+def track(net):
+    y = TRACK_Y + LEVEL[net] * TRACK_PITCH
+    return y, y + 0.5
+
+
+def gate_buses(cell, devices, y, clock_upper, clock_lower):
+    """Upper m1 bus under the gates of one clock (contiguous columns), lower
+    m1 bus for the other; returns their boxes."""
+    upper = [d["gate"] for d, clock in devices if clock == clock_upper]
+    upper_box = rect(cell, "m1", min(g[0] for g in upper), y - 0.87, max(g[2] for g in upper), y - 0.53)
+    lower = [d["gate"] for d, clock in devices]
+    lower_box = rect(cell, "m1", min(g[0] for g in lower), y - 1.35, max(g[2] for g in lower), y - 1.01)
+    for d, clock in devices:
+        if clock == clock_lower:
+            g = d["gate"]
+            rect(cell, "m1", g[0], y - 1.01, g[2], g[1])
+    return upper_box, lower_box
+
+
+def draw_cmfb(lib):
+    cell = lib.new_cell("adc_cmfb")
+    sense_plate = SENSE + 0.4
+    refresh_plate = REFRESH + 0.4
+    x0 = sense_plate + 1.5 + refresh_plate + 3.2
+    x_last = x0 + 7 * SWITCH_PITCH
+    width = x0 + x_last + 0.93
+    height = track("cmc")[1]
+    pins = {}
+
+    # SWITCHES
+    nfets, pfets = [], []
+    for k, (_, _, clock) in enumerate(GATES):
+        x = x0 + k * SWITCH_PITCH
+        nfets.append((mos(cell, "nfet_01v8_lvt", 1, 0.35, 1, x, NFET_Y), clock))
+        pfets.append((mos(cell, "pfet_01v8_lvt", 1, 0.35, 1, x, PFET_Y, well=False), clock + "b"))
+    rect(cell, "nwell", x0 - 1.7, PFET_Y - 1.0, x_last + 0.93 + 1.7, PFET_Y + 2.2)
+    ptap = tap(cell, "p", x0 - 1.5, 0.6, x_last + 2.43, 1.1)
+    ntap = tap(cell, "n", x0 - 1.5, PFET_Y + 1.5, x_last + 2.43, PFET_Y + 2.0)
+
+    # TERMINALS
+    # Each terminal rises on met2 from the nfet, through the pfet, to its track.
+    reach = {}
+    for k, (left, right, _) in enumerate(GATES):
+        for net, sd in zip((left, right), nfets[k][0]["sd"]):
+            xc = (sd[0] + sd[2]) / 2
+            for yd in (NFET_Y, PFET_Y):
+                via(cell, "m1", "m2", xc - 0.16, yd + 0.9, xc + 0.16, yd + 1.22)
+            y0, y1 = track(net)
+            rect(cell, "m2", xc - 0.185, NFET_Y + 0.9, xc + 0.185, y1)
+            via(cell, "m2", "m3", xc - 0.185, y0, xc + 0.185, y1)
+            reach.setdefault(net, []).append(xc)
+
+    # CLOCKS AND SUPPLIES
+    gaps = [x0 + k * SWITCH_PITCH + 1.465 for k in range(7)]
+    n_upper, n_lower = gate_buses(cell, nfets, NFET_Y, "pr", "pt")
+    p_upper, p_lower = gate_buses(cell, pfets, PFET_Y, "prb", "ptb")
+    drops = [("pt", gaps[0], n_lower), ("pr", gaps[2], n_upper), ("prb", gaps[4], p_upper),
+             ("ptb", gaps[6], p_lower), ("avdd", x0 - 1.0, ntap), ("avss", x_last + 1.93, ptap)]
+    for net, xd, box in drops:
+        via(cell, "m1", "m2", xd - 0.25, box[1], xd + 0.25, box[3])
+        pins[net] = [("m2", rect(cell, "m2", xd - 0.25, 0, xd + 0.25, box[3]))]
+    y0, y1 = track("vcm")
+    pins["vcm"] = [("m3", rect(cell, "m3", gaps[3] - 0.25, 0, gaps[3] + 0.25, y1))]
+
+    # CAPACITORS
+    # Top plates rise on met4 to their tracks. Bottom plates leave through a
+    # met3 tab with via3 above the plate, since a met3 tab would cross tracks.
+    caps = [(0.0, SENSE, "outp", "cmc", 4.5, 1.2, False), (0.0, SENSE, "outn", "cmc", 4.5, 1.2, True),
+            (sense_plate + 1.5, REFRESH, "refresh_out_p", "refresh_cm_p", 3.7, 0.9, False),
+            (sense_plate + 1.5, REFRESH, "refresh_out_n", "refresh_cm_n", 3.7, 0.9, True)]
+    for xp, size, top_net, bottom_net, top_dx, tab_dx, mirror in caps:
+        plate = size + 0.4
+        xa = width - xp - plate if mirror else xp
+        top_x = xa + plate - top_dx - 0.6 if mirror else xa + top_dx
+        tab_x = xa + plate - tab_dx - 0.6 if mirror else xa + tab_dx
+        mim(cell, size, size, xa + 0.2, 0.2)
+        y0, y1 = track(top_net)
+        rect(cell, "m4", top_x, plate - 1.5, top_x + 0.6, y1)
+        via(cell, "m3", "m4", top_x, y0, top_x + 0.6, y1)
+        reach[top_net].append(top_x + 0.3)
+        # via3 0.1 above the plate keeps its met4 0.4 from the wide top plate (met4.5b)
+        rect(cell, "m3", tab_x - 0.2, plate - 0.1, tab_x + 0.8, plate + 0.9)
+        via(cell, "m3", "m4", tab_x - 0.2, plate + 0.1, tab_x + 0.8, plate + 0.9)
+        y0, y1 = track(bottom_net)
+        rect(cell, "m4", tab_x, plate + 0.1, tab_x + 0.6, y1)
+        via(cell, "m3", "m4", tab_x, y0, tab_x + 0.6, y1)
+        reach[bottom_net].append(tab_x + 0.3)
+
+    # TRACKS
+    for net, xs in reach.items():
+        y0, y1 = track(net)
+        xa, xb = min(xs) - 0.3, max(xs) + 0.3
+        if net == "outp":
+            xa = 0
+        if net == "outn":
+            xb = width
+        box = rect(cell, "m3", xa, y0, xb, y1)
+        if net in ("outp", "outn", "cmc"):
+            pins[net] = [("m3", box)]
+    y0, _ = track("cmref")
+    pins["cmref"] = [("m2", rect(cell, "m2", gaps[3] - 0.25, y0, gaps[3] + 0.25, height))]
+    via(cell, "m2", "m3", gaps[3] - 0.25, y0, gaps[3] + 0.25, y0 + 0.5)
+    return cell, pins
 
 
 # OTA1 AND CMFB
