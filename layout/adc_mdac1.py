@@ -162,6 +162,135 @@ def mim(cell, w, l, x, y):
 
 
 # SWITCHES AND BOOTSTRAP
+def tie(cell, stripe, yc, hi="m2"):
+    """A via stack from a met1 stripe up to hi, centred on the stripe at yc."""
+    x0, _, x1, _ = stripe
+    xc = (x0 + x1) / 2
+    s = 0.32 if hi == "m2" else 0.4
+    via(cell, "m1", hi, xc - s / 2, yc - s / 2, xc + s / 2, yc + s / 2)
+    return (xc - s / 2, yc - s / 2, xc + s / 2, yc + s / 2)
+
+
+def bus(cell, stripes, yc, x0, x1, height=0.5):
+    """A horizontal met2 bus from x0 to x1 tied to each stripe."""
+    for stripe in stripes:
+        tie(cell, stripe, yc)
+    return rect(cell, "m2", x0, yc - height / 2, x1, yc + height / 2)
+
+
+def centre(box):
+    return ((box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
+
+
+def draw_reset(lib):
+    cell = lib.new_cell("adc_mdac1_reset")
+    width, height = 14.8, 11.8
+    yn, yp = 1.45, 6.6
+    pins = {}
+
+    def pin(net, layer, box):
+        pins.setdefault(net, []).append((layer, box))
+
+    # RAILS AND TAPS
+    tap(cell, "p", 0.3, 0.15, width - 0.3, 0.55)
+    via(cell, "m1", "m2", 0.3, 0.15, width - 0.3, 0.55)
+    pin("avss", "m2", rect(cell, "m2", 0, 0.15, width, 0.55))
+    tap(cell, "n", 1.1, 11.1, width - 1.1, 11.6)
+    via(cell, "m1", "m2", 1.1, 11.1, width - 1.1, 11.6)
+    pin("avdd", "m2", rect(cell, "m2", 0, 11.1, width, 11.6))
+    rect(cell, "nwell", 0.9, yp - 0.78, width - 0.9, 11.78)
+
+    # SUMMING NODES AND SHIELDS
+    sump = rect(cell, "m4", 5.5, 0, 6.5, height)
+    sumn = rect(cell, "m4", width - 6.5, 0, width - 5.5, height)
+    pin("sump", "m4", sump)
+    pin("sumn", "m4", sumn)
+    for x0, x1 in ((4.6, 5.1), (6.9, width - 6.9), (width - 5.1, width - 4.6)):
+        via(cell, "m2", "m4", x0, 0.15, x1, 0.55)
+        rect(cell, "m3", x0, 0.05, x1, 0.65)
+        pin("avss", "m4", rect(cell, "m4", x0, 0, x1, height))
+
+    # SWITCH PAIRS
+    gates = {"n": [], "p": []}
+    vcm = {"n": [], "p": []}
+    for wire, mirror in ((sump, False), (sumn, True)):
+        for kind, nf, y0 in (("nfet_01v8_lvt", 2, yn), ("pfet_01v8_lvt", 4, yp)):
+            size = nf * 0.35 + (nf + 1) * SD
+            x = width - 1.3 - size if mirror else 1.3
+            device = mos(cell, kind, 4, 0.35, nf, x, y0, well=False)
+            side = kind[0]
+            gates[side].append(device["gate"])
+            vcm[side].extend(device["sd"][0::2])
+            drains = device["sd"][1::2]
+            ys = y0 + 0.35
+            for stripe in drains:
+                tie(cell, stripe, ys)
+            if mirror:
+                rect(cell, "m2", wire[0], ys - 0.2, drains[-1][2] + 0.015, ys + 0.2)
+            else:
+                rect(cell, "m2", drains[0][0] - 0.015, ys - 0.2, wire[2], ys + 0.2)
+            via(cell, "m2", "m4", wire[0] + 0.05, ys - 0.2, wire[2] - 0.05, ys + 0.2)
+    for side, y0 in (("n", yn), ("p", yp)):
+        for gate in gates[side]:
+            tie(cell, gate, y0 - 0.415)
+        pin("phs" if side == "n" else "phsb", "m2", rect(cell, "m2", 0, y0 - 0.665, width, y0 - 0.165))
+        yc = y0 + 4 - 0.25
+        pin("vcm", "m2", bus(cell, vcm[side], yc, 0, width))
+
+    # VCM SPINE
+    rect(cell, "m3", 0.3, yn + 3.55, 0.7, yp + 3.95)
+    via(cell, "m2", "m3", 0.3, yn + 3.55, 0.7, yn + 3.95)
+    via(cell, "m2", "m3", 0.3, yp + 3.55, 0.7, yp + 3.95)
+    return cell, pins
+
+
+
+
+def draw_outshort(lib):
+    cell = lib.new_cell("adc_mdac1_outshort")
+    width, x = 5.4, 1.8
+    yn, yp = 1.45, 6.6
+    pins = {}
+
+    def pin(net, layer, box):
+        pins.setdefault(net, []).append((layer, box))
+
+    # RAILS AND TAPS
+    tap(cell, "p", 0.3, 0.15, width - 0.3, 0.55)
+    via(cell, "m1", "m2", 0.3, 0.15, width - 0.3, 0.55)
+    pin("avss", "m2", rect(cell, "m2", 0, 0, width, 0.55))
+    tap(cell, "n", 1.3, 15.1, 5.0, 15.6)
+    tap(cell, "n", 3.3, yp, 3.7, 15.1)
+    rect(cell, "nwell", 1.1, yp - 0.78, 5.2, 15.78)
+    via(cell, "m1", "m3", 4.5, 15.1, 5.0, 15.6)
+    pin("avdd", "m3", rect(cell, "m3", 4.5, 0, 5.0, 15.6))
+
+    # SWITCH PAIR
+    n = mos(cell, "nfet_01v8_lvt", 4, 0.35, 1, x, yn)
+    p = mos(cell, "pfet_01v8_lvt", 8, 0.35, 1, x, yp, well=False)
+    for device, w in ((n, 4), (p, 8)):
+        for stripe in device["sd"]:
+            for k in range(int(w)):
+                tie(cell, stripe, stripe[1] + 0.5 + k)
+    outp, outn = n["sd"][0], n["sd"][1]
+    xp, xn = centre(outp)[0], centre(outn)[0]
+    rect(cell, "m2", xp - 0.16, yn + 0.34, xp + 0.16, yp + 7.66)
+    rect(cell, "m2", xn - 0.16, yn + 0.34, xn + 0.16, yp + 7.66)
+    pin("outp", "m2", rect(cell, "m2", 0, 7.6, xp + 0.16, 8.1))
+    pin("outn", "m2", rect(cell, "m2", xn - 0.16, 7.6, width, 8.1))
+
+    # GATES OUT TO THE BOTTOM EDGE
+    # The gate strips are carried sideways on met1 so that the drain wires
+    # can pass over the gates between the two stripes.
+    g = n["gate"]
+    rect(cell, "m1", 0.4, g[1], g[2], g[3])
+    via(cell, "m1", "m3", 0.4, g[1] - 0.085, 0.9, g[3] + 0.085)
+    pin("phs", "m3", rect(cell, "m3", 0.4, 0, 0.9, g[3] + 0.085))
+    g = p["gate"]
+    rect(cell, "m1", g[0], g[1], 4.1, g[3])
+    via(cell, "m1", "m3", 3.6, g[1] - 0.085, 4.1, g[3] + 0.085)
+    pin("phsb", "m3", rect(cell, "m3", 3.6, 0, 4.1, g[3] + 0.085))
+    return cell, pins
 
 
 # TOP CELL
