@@ -182,6 +182,67 @@ def centre(box):
     return ((box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
 
 
+def draw_dacflip(lib):
+    cell = lib.new_cell("adc_mdac1_dacflip")
+    width, xn, xp = 10.4, 3.2, 5.4
+    rows = (("rdn", "dn", "dnb", 1.6), ("vcm", "dz", "dzb", 6.3), ("rdp", "dp", "dpb", 11.0))
+    yf = 15.7
+    top = yf + 6.0
+    pins = {}
+
+    def pin(net, layer, box):
+        pins.setdefault(net, []).append((layer, box))
+
+    # RAILS AND TAPS
+    pin("avss", "m3", rect(cell, "m3", 0, 0, 0.6, top))
+    pin("avdd", "m3", rect(cell, "m3", 0.9, 0, 1.5, top))
+    tap(cell, "p", 0.15, 0.3, 0.55, top - 0.2)
+    for y in [row[3] + 0.8 for row in rows] + [yf + 1.5]:
+        via(cell, "m1", "m3", 0.15, y, 0.55, y + 1.0)
+    tap(cell, "n", 8.65, 1.0, 9.15, top - 0.2)
+    rect(cell, "nwell", 5.15, 0.82, 9.33, top - 0.02)
+    via(cell, "m1", "m3", 8.65, top - 0.7, 9.15, top - 0.2)
+    rect(cell, "m3", 0.9, top - 0.7, 9.15, top - 0.2)
+    rect(cell, "lvtn", xn - 0.18, rows[0][3] - 0.18, xp + 2.85 + 0.18, yf + 5.18)
+
+    def pair(w, y0, gate, gateb):
+        """nfet of two fingers and pfet of four, gate lines out to the left edge"""
+        n = mos(cell, "nfet_01v8_lvt", w, 0.35, 2, xn, y0)
+        p = mos(cell, "pfet_01v8_lvt", w, 0.35, 4, xp, y0, well=False)
+        g = n["gate"]
+        tie(cell, g, y0 - 0.415)
+        pin(gate, "m2", rect(cell, "m2", 0, y0 - 0.665, g[2], y0 - 0.165))
+        g = p["gate"]
+        xg = tie(cell, g, y0 - 0.415)
+        rect(cell, "m2", xg[0], y0 - 1.4, xg[2], xg[3])
+        pin(gateb, "m2", rect(cell, "m2", 0, y0 - 1.4, xg[2], y0 - 0.9))
+        return n["sd"], p["sd"]
+
+    # DAC SWITCHES
+    # Every row puts its reference on the outer stripes and cs on the inner
+    # ones; cs is gathered by a met3 spine along the right edge.
+    for ref, gate, gateb, y0 in rows:
+        nsd, psd = pair(3, y0, gate, gateb)
+        outer = nsd[0::2] + psd[0::2]
+        inner = nsd[1::2] + psd[1::2]
+        pin(ref, "m2", bus(cell, outer, y0 + 2.75, 0, outer[-1][2] + 0.015))
+        bus(cell, inner, y0 + 0.25, inner[0][0] - 0.015, width)
+        via(cell, "m2", "m3", 9.6, y0 + 0.05, width, y0 + 0.45)
+    pin("cs", "m3", rect(cell, "m3", 9.6, rows[0][3], width, rows[-1][3] + 0.5))
+
+    # FLIP SWITCH
+    # The flip row is kept at the top so that cf and out stay far from the
+    # summing-node pins at the bottom of the array.
+    nsd, psd = pair(5, yf, "phdb", "phd")
+    outer = nsd[0::2] + psd[0::2]
+    inner = nsd[1::2] + psd[1::2]
+    bus(cell, outer, yf + 4.75, 1.8, outer[-1][2] + 0.015)
+    via(cell, "m2", "m3", 1.8, yf + 4.55, 2.6, yf + 4.95)
+    pin("out", "m3", rect(cell, "m3", 1.8, 0, 2.6, yf + 5.0))
+    pin("cf", "m2", bus(cell, inner, yf + 0.25, inner[0][0] - 0.015, width))
+    return cell, pins
+
+
 def draw_reset(lib):
     cell = lib.new_cell("adc_mdac1_reset")
     width, height = 14.8, 11.8
