@@ -182,6 +182,162 @@ def centre(box):
     return ((box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
 
 
+def draw_bootstrap(lib):
+    cell = lib.new_cell("adc_mdac1_bootstrap")
+    y1, y2, y3 = 1.5, 5.6, 9.6
+    pins = {}
+
+    def pin(net, layer, box):
+        pins.setdefault(net, []).append((layer, box))
+
+    def jump(x, y):
+        via(cell, "m2", "m3", x, y, x + 0.4, y + 0.4)
+
+    # BOOST CAPACITOR
+    cap = mim(cell, 16, 16, 12.2, 0.5)
+    height = cap["bot"][3]
+
+    # RAILS AND TAPS
+    pin("avss", "m3", rect(cell, "m3", 0, 0, 0.6, height))
+    pin("avdd", "m3", rect(cell, "m3", 0.9, 0, 1.5, height))
+    tap(cell, "p", 0.15, 0.15, 0.55, height - 0.2)
+    for y in (3.0, 6.5, 12.0):
+        via(cell, "m1", "m3", 0.15, y, 0.55, y + 1.0)
+    tap(cell, "p", 5.9, 0.15, 10.8, 0.55)
+    tap(cell, "p", 10.4, 0.55, 10.8, 11.5)
+    tap(cell, "p", 0.55, 8.2, 7.0, 8.6)
+    via(cell, "m1", "m2", 0.15, 0.15, 0.55, 0.55)
+    via(cell, "m1", "m2", 5.9, 0.15, 8.4, 0.55)
+    pin("avss", "m2", rect(cell, "m2", 0, 0.15, 8.4, 0.55))
+
+    # TRACK DEVICES IN THE WELL ON TOP
+    # xtop and xchg have their body on the capacitor's top plate, so they sit
+    # in an nwell of their own, tapped to top and 1.27 um clear of the avdd well.
+    xtop = mos(cell, "pfet_01v8_lvt", 2, 0.35, 1, 2.6, y1, well=False)
+    xchg = mos(cell, "pfet_01v8", 2, 0.5, 1, 4.23, y1, well=False)
+    rect(cell, "nwell", 2.3, y1 - 0.78, 5.61, 4.58)
+    tap(cell, "n", 2.6, 3.9, 5.31, 4.4)
+    for stripe in (xtop["sd"][0], xchg["sd"][1]):
+        rect(cell, "m1", stripe[0], stripe[3], stripe[2], 3.9)
+    via(cell, "m1", "m4", 4.81, 3.9, 5.31, 4.4)
+    rect(cell, "m4", 4.81, 3.9, cap["top"][0] + 0.5, 4.4)
+
+    # SWITCH ROW
+    hold = mos(cell, "nfet_01v8", 1, 0.15, 1, 6.0, y1)
+    track = mos(cell, "nfet_01v8", 2, 0.15, 2, 7.13, y1)
+    switch = mos(cell, "nfet_01v8", 10, 0.15, 2, 8.8, y1)
+    rect(cell, "nsdm", 5.875, y1 - 0.125, 10.095, y1 + 2.125)
+
+    # GATE
+    # One met1 line joins the gates under the row; the two drains reach it
+    # through a short met3 column, clear of every other wire.
+    rect(cell, "m1", xchg["gate"][0], xchg["gate"][1], switch["gate"][2], xchg["gate"][3])
+    gx = centre(xchg["gate"])[0]
+    tie(cell, xchg["gate"], 1.085)
+    drain = xtop["sd"][1]
+    tie(cell, drain, 1.66)
+    rect(cell, "m2", drain[0] - 0.015, 0.925, gx + 0.16, 1.245)
+    rect(cell, "m2", drain[0] - 0.015, 0.925, drain[2] + 0.015, 1.82)
+    rect(cell, "m2", 2.0, 1.5, drain[2] + 0.015, 1.82)
+    jump(2.0, 1.6)
+    rect(cell, "m3", 2.0, 1.6, 2.4, 6.4)
+
+    # SUPPLY TO XCHG
+    tie(cell, xchg["sd"][0], 2.5)
+    rect(cell, "m2", 0.9, 2.34, xchg["sd"][0][2] + 0.015, 2.66)
+    jump(1.0, 2.3)
+
+    # VIN AND THE SAMPLING SWITCH OUTPUTS
+    bus(cell, [track["sd"][1], switch["sd"][1]], 3.2, centre(track["sd"][1])[0] - 0.16,
+        centre(switch["sd"][1])[0] + 0.16, 0.32)
+    xv = centre(switch["sd"][1])[0]
+    for k in range(6):
+        tie(cell, switch["sd"][1], 4.7 + 1.5 * k)
+    rect(cell, "m2", xv - 0.16, 3.04, xv + 0.16, 11.7)
+    pin("vin", "m2", rect(cell, "m2", xv - 0.25, 11.7, xv + 0.25, height))
+    for net, stripe in (("outs", switch["sd"][0]), ("outf", switch["sd"][2])):
+        tie(cell, stripe, 1.66)
+        xs = centre(stripe)[0]
+        pin(net, "m2", rect(cell, "m2", xs - 0.25, 0, xs + 0.25, 1.82))
+
+    # BOTTOM PLATE
+    bus(cell, [hold["sd"][1], track["sd"][0], track["sd"][2]], 2.25,
+        centre(hold["sd"][1])[0] - 0.16, 8.4, 0.4)
+    jump(8.0, 2.05)
+    rect(cell, "m3", 8.0, 2.05, cap["bot"][0], 2.45)
+
+    # GP NODE
+    g = xtop["gate"]
+    rect(cell, "m1", 2.0, g[1], g[2], g[3])
+    via(cell, "m1", "m3", 2.0, g[1] - 0.085, 2.4, g[3] + 0.085)
+    rect(cell, "m3", 2.0, g[1] - 0.085, 6.05, g[3] + 0.085)
+    tie(cell, hold["sd"][0], 1.66)
+    rect(cell, "m2", 5.65, 1.5, centre(hold["sd"][0])[0] + 0.16, 1.82)
+    jump(5.65, 1.5)
+    rect(cell, "m3", 5.65, g[1] - 0.085, 6.05, 10.3)
+
+    # DISCHARGE AND KICK ROW
+    series = mos(cell, "nfet_01v8", 2, 0.15, 1, 2.6, y2)
+    lower = mos(cell, "nfet_01v8", 2, 0.15, 3, 3.83, y2)
+    kick = mos(cell, "nfet_01v8", 1, 0.15, 1, 6.2, y2)
+    rect(cell, "nsdm", 2.475, y2 - 0.125, 5.565, y2 + 2.125)
+    tie(cell, series["sd"][0], 6.2)
+    rect(cell, "m2", 2.0, 6.04, centre(series["sd"][0])[0] + 0.16, 6.36)
+    jump(2.0, 6.0)
+    bus(cell, [series["sd"][1], lower["sd"][0]], 7.3, centre(series["sd"][1])[0] - 0.16,
+        centre(lower["sd"][0])[0] + 0.16, 0.32)
+    bus(cell, [lower["sd"][1], lower["sd"][3], kick["sd"][0]], 5.85,
+        centre(lower["sd"][1])[0] - 0.16, 8.4, 0.4)
+    jump(8.0, 5.65)
+    rect(cell, "m3", 8.0, 2.05, 8.4, 6.05)
+    stripe = lower["sd"][2]
+    rect(cell, "m1", stripe[0], stripe[3], stripe[2], 8.2)
+    tie(cell, kick["sd"][1], 6.35)
+    rect(cell, "m2", 5.65, 6.19, centre(kick["sd"][1])[0] + 0.16, 6.51)
+    rect(cell, "m2", 5.65, 6.19, 6.05, 7.1)
+    jump(5.65, 6.7)
+
+    # GATE OF THE SERIES DEVICE TO AVDD
+    g = series["gate"]
+    rect(cell, "m1", 1.0, g[1], g[2], g[3])
+    rect(cell, "m1", 1.0, 4.2, 1.4, g[3])
+    via(cell, "m1", "m3", 0.95, 4.2, 1.45, 4.6)
+
+    # PHB
+    g = lower["gate"]
+    tie(cell, g, 5.185)
+    pin("phb", "m2", rect(cell, "m2", 0, 4.935, centre(g)[0] + 0.16, 5.435))
+
+    # GP PULL-UP IN THE AVDD WELL
+    up = mos(cell, "pfet_01v8_lvt", 1, 0.35, 1, 2.6, y3, well=False)
+    cascode = mos(cell, "pfet_01v8_lvt", 1, 0.35, 1, 4.13, y3, well=False)
+    rect(cell, "lvtn", 2.42, y3 - 0.18, 5.24, y3 + 1.18)
+    rect(cell, "psdm", 2.475, y3 - 0.125, 5.185, y3 + 1.125)
+    rect(cell, "nwell", 2.3, 8.8, 5.5, 11.6)
+    tap(cell, "n", 2.6, 11.0, 5.06, 11.4)
+    stripe = up["sd"][0]
+    rect(cell, "m1", stripe[0], stripe[3], stripe[2], 11.0)
+    rect(cell, "m1", 0.95, 11.0, 2.6, 11.4)
+    via(cell, "m1", "m3", 0.95, 11.0, 1.45, 11.4)
+    bus(cell, [up["sd"][1], cascode["sd"][0]], y3 + 0.5, centre(up["sd"][1])[0] - 0.16,
+        centre(cascode["sd"][0])[0] + 0.16, 0.32)
+    tie(cell, cascode["sd"][1], y3 + 0.5)
+    rect(cell, "m2", centre(cascode["sd"][1])[0] - 0.16, y3 + 0.34, 6.05, y3 + 0.66)
+    jump(5.65, y3 + 0.3)
+    g = cascode["gate"]
+    rect(cell, "m1", g[0], 8.6, g[2], g[3])
+
+    # PH
+    tie(cell, up["gate"], 9.185)
+    pin("ph", "m2", rect(cell, "m2", 0, 8.935, 7.6, 9.435))
+    jump(7.2, 8.985)
+    g = kick["gate"]
+    rect(cell, "m1", g[0], g[1], 7.6, g[3])
+    via(cell, "m1", "m3", 7.2, g[1] - 0.085, 7.6, g[3] + 0.085)
+    rect(cell, "m3", 7.2, g[1] - 0.085, 7.6, 9.385)
+    return cell, pins
+
+
 def draw_dacflip(lib):
     cell = lib.new_cell("adc_mdac1_dacflip")
     width, xn, xp = 10.4, 3.2, 5.4
