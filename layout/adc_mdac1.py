@@ -340,10 +340,10 @@ def draw_bootstrap(lib):
 
 def draw_dacflip(lib):
     cell = lib.new_cell("adc_mdac1_dacflip")
-    width, xn, xp = 10.4, 3.2, 5.4
-    rows = (("rdn", "dn", "dnb", 1.6), ("vcm", "dz", "dzb", 6.3), ("rdp", "dp", "dpb", 11.0))
-    yf = 15.7
-    top = yf + 6.0
+    width, xn, xp = 8.5, 3.2, 4.8
+    rows = (("rdn", "dn", "dnb", 1.6), ("vcm", "dz", "dzb", 14.8), ("rdp", "dp", "dpb", 28.0))
+    yf = 41.2
+    top = yf + 11.1
     pins = {}
 
     def pin(net, layer, box):
@@ -353,18 +353,22 @@ def draw_dacflip(lib):
     pin("avss", "m3", rect(cell, "m3", 0, 0, 0.6, top))
     pin("avdd", "m3", rect(cell, "m3", 0.9, 0, 1.5, top))
     tap(cell, "p", 0.15, 0.3, 0.55, top - 0.2)
-    for y in [row[3] + 0.8 for row in rows] + [yf + 1.5]:
-        via(cell, "m1", "m3", 0.15, y, 0.55, y + 1.0)
-    tap(cell, "n", 8.65, 1.0, 9.15, top - 0.2)
-    rect(cell, "nwell", 5.15, 0.82, 9.33, top - 0.02)
-    via(cell, "m1", "m3", 8.65, top - 0.7, 9.15, top - 0.2)
-    rect(cell, "m3", 0.9, top - 0.7, 9.15, top - 0.2)
-    rect(cell, "lvtn", xn - 0.18, rows[0][3] - 0.18, xp + 2.85 + 0.18, yf + 5.18)
+    for y0 in [row[3] for row in rows] + [yf]:
+        for y in (y0 + 1.0, y0 + 8.0):
+            via(cell, "m1", "m3", 0.15, y, 0.55, y + 1.0)
+    tap(cell, "n", 6.77, 1.0, 7.27, top - 0.2)
+    rect(cell, "nwell", 4.51, 0.82, 7.45, top - 0.02)
+    via(cell, "m1", "m3", 6.77, top - 0.7, 7.27, top - 0.2)
+    rect(cell, "m3", 0.9, top - 0.7, 7.27, top - 0.2)
+    rect(cell, "lvtn", xn - 0.18, rows[0][3] - 0.18, xp + 1.57 + 0.18, yf + 10.18)
 
-    def pair(w, y0, gate, gateb):
-        """nfet of two fingers and pfet of four, gate lines out to the left edge"""
-        n = mos(cell, "nfet_01v8_lvt", w, 0.35, 2, xn, y0)
-        p = mos(cell, "pfet_01v8_lvt", w, 0.35, 4, xp, y0, well=False)
+    # Every finger is as wide as its whole device, or in the same model bin
+    # (the flip pfet), so that the extracted switches keep the schematic's
+    # on-resistance at mid-rail.
+    def pair(wn, wp, nfp, y0, gate, gateb):
+        """one-finger nfet beside a pfet, gate lines out to the left edge"""
+        n = mos(cell, "nfet_01v8_lvt", wn, 0.35, 1, xn, y0)
+        p = mos(cell, "pfet_01v8_lvt", wp, 0.35, nfp, xp, y0, well=False)
         g = n["gate"]
         tie(cell, g, y0 - 0.415)
         pin(gate, "m2", rect(cell, "m2", 0, y0 - 0.665, g[2], y0 - 0.165))
@@ -375,34 +379,34 @@ def draw_dacflip(lib):
         return n["sd"], p["sd"]
 
     # DAC SWITCHES
-    # Every row puts its reference on the outer stripes and cs on the inner
+    # Each row has its reference on the outer stripes and cs on the inner
     # ones; cs is gathered by a met3 spine along the right edge.
     for ref, gate, gateb, y0 in rows:
-        nsd, psd = pair(3, y0, gate, gateb)
+        nsd, psd = pair(6, 12, 1, y0, gate, gateb)
         outer = nsd[0::2] + psd[0::2]
         inner = nsd[1::2] + psd[1::2]
-        pin(ref, "m2", bus(cell, outer, y0 + 2.75, 0, outer[-1][2] + 0.015))
+        pin(ref, "m2", bus(cell, outer, y0 + 5.75, 0, outer[-1][2] + 0.015))
         bus(cell, inner, y0 + 0.25, inner[0][0] - 0.015, width)
-        via(cell, "m2", "m3", 9.6, y0 + 0.05, width, y0 + 0.45)
-    pin("cs", "m3", rect(cell, "m3", 9.6, rows[0][3], width, rows[-1][3] + 0.5))
+        via(cell, "m2", "m3", 7.7, y0 + 0.05, width, y0 + 0.45)
+    pin("cs", "m3", rect(cell, "m3", 7.7, rows[0][3], width, rows[-1][3] + 0.5))
 
     # FLIP SWITCH
     # The flip row is kept at the top so that cf and out stay far from the
     # summing-node pins at the bottom of the array.
-    nsd, psd = pair(5, yf, "phdb", "phd")
+    nsd, psd = pair(10, 10, 2, yf, "phdb", "phd")
     outer = nsd[0::2] + psd[0::2]
     inner = nsd[1::2] + psd[1::2]
-    bus(cell, outer, yf + 4.75, 1.8, outer[-1][2] + 0.015)
-    via(cell, "m2", "m3", 1.8, yf + 4.55, 2.6, yf + 4.95)
-    pin("out", "m3", rect(cell, "m3", 1.8, 0, 2.6, yf + 5.0))
+    bus(cell, outer, yf + 9.75, 2.1, outer[-1][2] + 0.015)
+    via(cell, "m2", "m3", 2.1, yf + 9.55, 2.7, yf + 9.95)
+    pin("out", "m3", rect(cell, "m3", 2.1, 0, 2.7, yf + 10.0))
     pin("cf", "m2", bus(cell, inner, yf + 0.25, inner[0][0] - 0.015, width))
     return cell, pins
 
 
 def draw_reset(lib):
     cell = lib.new_cell("adc_mdac1_reset")
-    width, height = 14.8, 11.8
-    yn, yp = 1.45, 6.6
+    width, height = 14.8, 19.8
+    w, yn, yp = 8, 1.45, 10.6
     pins = {}
 
     def pin(net, layer, box):
@@ -412,10 +416,13 @@ def draw_reset(lib):
     tap(cell, "p", 0.3, 0.15, width - 0.3, 0.55)
     via(cell, "m1", "m2", 0.3, 0.15, width - 0.3, 0.55)
     pin("avss", "m2", rect(cell, "m2", 0, 0.15, width, 0.55))
-    tap(cell, "n", 1.1, 11.1, width - 1.1, 11.6)
-    via(cell, "m1", "m2", 1.1, 11.1, width - 1.1, 11.6)
-    pin("avdd", "m2", rect(cell, "m2", 0, 11.1, width, 11.6))
-    rect(cell, "nwell", 0.9, yp - 0.78, width - 0.9, 11.78)
+    tap(cell, "n", 0.5, yp + w + 0.5, width - 0.5, yp + w + 1.0)
+    via(cell, "m1", "m2", 0.5, yp + w + 0.5, width - 0.5, yp + w + 1.0)
+    pin("avdd", "m2", rect(cell, "m2", 0, yp + w + 0.5, width, yp + w + 1.0))
+    rect(cell, "nwell", 0.3, yp - 0.78, width - 0.3, yp + w + 1.18)
+    for x0 in (0.5, width - 0.9):
+        tap(cell, "p", x0, 0.55, x0 + 0.4, yn + w)
+        tap(cell, "n", x0, yp, x0 + 0.4, yp + w + 0.5)
 
     # SUMMING NODES AND SHIELDS
     sump = rect(cell, "m4", 5.5, 0, 6.5, height)
@@ -428,39 +435,39 @@ def draw_reset(lib):
         pin("avss", "m4", rect(cell, "m4", x0, 0, x1, height))
 
     # SWITCH PAIRS
+    # One-finger nfet and a two-finger pfet keep each finger in the model bin
+    # of the whole device. The minus side mirrors the nets of the plus side.
     gates = {"n": [], "p": []}
     vcm = {"n": [], "p": []}
     for wire, mirror in ((sump, False), (sumn, True)):
-        for kind, nf, y0 in (("nfet_01v8_lvt", 2, yn), ("pfet_01v8_lvt", 4, yp)):
+        for kind, nf, y0 in (("nfet_01v8_lvt", 1, yn), ("pfet_01v8_lvt", 2, yp)):
             size = nf * 0.35 + (nf + 1) * SD
             x = width - 1.3 - size if mirror else 1.3
-            device = mos(cell, kind, 4, 0.35, nf, x, y0, well=False)
+            device = mos(cell, kind, w, 0.35, nf, x, y0, well=False)
             side = kind[0]
             gates[side].append(device["gate"])
-            vcm[side].extend(device["sd"][0::2])
-            drains = device["sd"][1::2]
+            sd = device["sd"][::-1] if mirror else device["sd"]
+            vcm[side].extend(sd[0::2])
+            drains = sd[1::2]
             ys = y0 + 0.35
             for stripe in drains:
                 tie(cell, stripe, ys)
             if mirror:
-                rect(cell, "m2", wire[0], ys - 0.2, drains[-1][2] + 0.015, ys + 0.2)
+                rect(cell, "m2", wire[0], ys - 0.2, max(d[2] for d in drains) + 0.015, ys + 0.2)
             else:
-                rect(cell, "m2", drains[0][0] - 0.015, ys - 0.2, wire[2], ys + 0.2)
+                rect(cell, "m2", min(d[0] for d in drains) - 0.015, ys - 0.2, wire[2], ys + 0.2)
             via(cell, "m2", "m4", wire[0] + 0.05, ys - 0.2, wire[2] - 0.05, ys + 0.2)
     for side, y0 in (("n", yn), ("p", yp)):
         for gate in gates[side]:
             tie(cell, gate, y0 - 0.415)
         pin("phs" if side == "n" else "phsb", "m2", rect(cell, "m2", 0, y0 - 0.665, width, y0 - 0.165))
-        yc = y0 + 4 - 0.25
-        pin("vcm", "m2", bus(cell, vcm[side], yc, 0, width))
+        pin("vcm", "m2", bus(cell, vcm[side], y0 + w - 0.25, 0, width))
 
     # VCM SPINE
-    rect(cell, "m3", 0.3, yn + 3.55, 0.7, yp + 3.95)
-    via(cell, "m2", "m3", 0.3, yn + 3.55, 0.7, yn + 3.95)
-    via(cell, "m2", "m3", 0.3, yp + 3.55, 0.7, yp + 3.95)
+    rect(cell, "m3", 0.3, yn + w - 0.45, 0.7, yp + w - 0.05)
+    via(cell, "m2", "m3", 0.3, yn + w - 0.45, 0.7, yn + w - 0.05)
+    via(cell, "m2", "m3", 0.3, yp + w - 0.45, 0.7, yp + w - 0.05)
     return cell, pins
-
-
 
 
 def draw_outshort(lib):
@@ -478,6 +485,7 @@ def draw_outshort(lib):
     pin("avss", "m2", rect(cell, "m2", 0, 0, width, 0.55))
     tap(cell, "n", 1.3, 15.1, 5.0, 15.6)
     tap(cell, "n", 3.3, yp, 3.7, 15.1)
+    tap(cell, "p", 3.3, 0.55, 3.7, yn + 4)
     rect(cell, "nwell", 1.1, yp - 0.78, 5.2, 15.78)
     via(cell, "m1", "m3", 4.5, 15.1, 5.0, 15.6)
     pin("avdd", "m3", rect(cell, "m3", 4.5, 0, 5.0, 15.6))
