@@ -208,7 +208,7 @@ def draw_bootstrap(lib):
     tap(cell, "p", 0.55, 8.2, 7.0, 8.6)
     via(cell, "m1", "m2", 0.15, 0.15, 0.55, 0.55)
     via(cell, "m1", "m2", 5.9, 0.15, 8.4, 0.55)
-    pin("avss", "m2", rect(cell, "m2", 0, 0.15, 8.4, 0.55))
+    rect(cell, "m2", 0, 0.15, 8.4, 0.55)
 
     # TRACK DEVICES IN THE WELL ON TOP
     # xtop and xchg have their body on the capacitor's top plate, so they sit
@@ -229,8 +229,8 @@ def draw_bootstrap(lib):
     rect(cell, "nsdm", 5.875, y1 - 0.125, 10.095, y1 + 2.125)
 
     # GATE
-    # One met1 line joins the gates under the row; the two drains reach it
-    # through a short met3 column, clear of every other wire.
+    # One met1 line under the row joins the gates. The xtop drain reaches it
+    # on met2 and the discharge drain through a short met3 column.
     rect(cell, "m1", xchg["gate"][0], xchg["gate"][1], switch["gate"][2], xchg["gate"][3])
     gx = centre(xchg["gate"])[0]
     tie(cell, xchg["gate"], 1.085)
@@ -415,7 +415,7 @@ def draw_reset(lib):
     # RAILS AND TAPS
     tap(cell, "p", 0.3, 0.15, width - 0.3, 0.55)
     via(cell, "m1", "m2", 0.3, 0.15, width - 0.3, 0.55)
-    pin("avss", "m2", rect(cell, "m2", 0, 0.15, width, 0.55))
+    pin("avss", "m2", rect(cell, "m2", 0, 0.05, width, 0.55))
     tap(cell, "n", 0.5, yp + w + 0.5, width - 0.5, yp + w + 1.0)
     via(cell, "m1", "m2", 0.5, yp + w + 0.5, width - 0.5, yp + w + 1.0)
     pin("avdd", "m2", rect(cell, "m2", 0, yp + w + 0.5, width, yp + w + 1.0))
