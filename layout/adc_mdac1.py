@@ -445,6 +445,360 @@ def draw_cmfb(lib):
 
 
 # SWITCHES AND BOOTSTRAP
+def tie(cell, stripe, yc, hi="m2"):
+    """A via stack from a met1 stripe up to hi, centred on the stripe at yc."""
+    x0, _, x1, _ = stripe
+    xc = (x0 + x1) / 2
+    s = 0.32 if hi == "m2" else 0.4
+    via(cell, "m1", hi, xc - s / 2, yc - s / 2, xc + s / 2, yc + s / 2)
+    return (xc - s / 2, yc - s / 2, xc + s / 2, yc + s / 2)
+
+
+def bus(cell, stripes, yc, x0, x1, height=0.5):
+    """A horizontal met2 bus from x0 to x1 tied to each stripe."""
+    for stripe in stripes:
+        tie(cell, stripe, yc)
+    return rect(cell, "m2", x0, yc - height / 2, x1, yc + height / 2)
+
+
+def centre(box):
+    return ((box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
+
+
+def draw_bootstrap(lib):
+    cell = lib.new_cell("adc_mdac1_bootstrap")
+    y1, y2, y3 = 1.5, 5.6, 9.6
+    pins = {}
+
+    def pin(net, layer, box):
+        pins.setdefault(net, []).append((layer, box))
+
+    def jump(x, y):
+        via(cell, "m2", "m3", x, y, x + 0.4, y + 0.4)
+
+    # BOOST CAPACITOR
+    cap = mim(cell, 16, 16, 12.2, 0.5)
+    height = cap["bot"][3]
+
+    # RAILS AND TAPS
+    pin("avss", "m3", rect(cell, "m3", 0, 0, 0.6, height))
+    pin("avdd", "m3", rect(cell, "m3", 0.9, 0, 1.5, height))
+    tap(cell, "p", 0.15, 0.15, 0.55, height - 0.2)
+    for y in (3.0, 6.5, 12.0):
+        via(cell, "m1", "m3", 0.15, y, 0.55, y + 1.0)
+    tap(cell, "p", 5.9, 0.15, 10.8, 0.55)
+    tap(cell, "p", 10.4, 0.55, 10.8, 11.5)
+    tap(cell, "p", 0.55, 8.2, 7.0, 8.6)
+    via(cell, "m1", "m2", 0.15, 0.15, 0.55, 0.55)
+    via(cell, "m1", "m2", 5.9, 0.15, 8.4, 0.55)
+    rect(cell, "m2", 0, 0.15, 8.4, 0.55)
+
+    # TRACK DEVICES IN THE WELL ON TOP
+    # xtop and xchg have their body on the capacitor's top plate, so they sit
+    # in an nwell of their own, tapped to top and 1.27 um clear of the avdd well.
+    xtop = mos(cell, "pfet_01v8_lvt", 2, 0.35, 1, 2.6, y1, well=False)
+    xchg = mos(cell, "pfet_01v8", 2, 0.5, 1, 4.23, y1, well=False)
+    rect(cell, "nwell", 2.3, y1 - 0.78, 5.61, 4.58)
+    tap(cell, "n", 2.6, 3.9, 5.31, 4.4)
+    for stripe in (xtop["sd"][0], xchg["sd"][1]):
+        rect(cell, "m1", stripe[0], stripe[3], stripe[2], 3.9)
+    via(cell, "m1", "m4", 4.81, 3.9, 5.31, 4.4)
+    rect(cell, "m4", 4.81, 3.9, cap["top"][0] + 0.5, 4.4)
+
+    # SWITCH ROW
+    hold = mos(cell, "nfet_01v8", 1, 0.15, 1, 6.0, y1)
+    track = mos(cell, "nfet_01v8", 2, 0.15, 2, 7.13, y1)
+    switch = mos(cell, "nfet_01v8", 10, 0.15, 2, 8.8, y1)
+    rect(cell, "nsdm", 5.875, y1 - 0.125, 10.095, y1 + 2.125)
+
+    # GATE
+    # One met1 line under the row joins the gates. The xtop drain reaches it
+    # on met2 and the discharge drain through a short met3 column.
+    rect(cell, "m1", xchg["gate"][0], xchg["gate"][1], switch["gate"][2], xchg["gate"][3])
+    gx = centre(xchg["gate"])[0]
+    tie(cell, xchg["gate"], 1.085)
+    drain = xtop["sd"][1]
+    tie(cell, drain, 1.66)
+    rect(cell, "m2", drain[0] - 0.015, 0.925, gx + 0.16, 1.245)
+    rect(cell, "m2", drain[0] - 0.015, 0.925, drain[2] + 0.015, 1.82)
+    rect(cell, "m2", 2.0, 1.5, drain[2] + 0.015, 1.82)
+    jump(2.0, 1.6)
+    rect(cell, "m3", 2.0, 1.6, 2.4, 6.4)
+
+    # SUPPLY TO XCHG
+    tie(cell, xchg["sd"][0], 2.5)
+    rect(cell, "m2", 0.9, 2.34, xchg["sd"][0][2] + 0.015, 2.66)
+    jump(1.0, 2.3)
+
+    # VIN AND THE SAMPLING SWITCH OUTPUTS
+    bus(cell, [track["sd"][1], switch["sd"][1]], 3.2, centre(track["sd"][1])[0] - 0.16,
+        centre(switch["sd"][1])[0] + 0.16, 0.32)
+    xv = centre(switch["sd"][1])[0]
+    for k in range(6):
+        tie(cell, switch["sd"][1], 4.7 + 1.5 * k)
+    rect(cell, "m2", xv - 0.16, 3.04, xv + 0.16, 11.7)
+    pin("vin", "m2", rect(cell, "m2", xv - 0.25, 11.7, xv + 0.25, height))
+    for net, stripe in (("outs", switch["sd"][0]), ("outf", switch["sd"][2])):
+        tie(cell, stripe, 1.66)
+        xs = centre(stripe)[0]
+        pin(net, "m2", rect(cell, "m2", xs - 0.25, 0, xs + 0.25, 1.82))
+
+    # BOTTOM PLATE
+    bus(cell, [hold["sd"][1], track["sd"][0], track["sd"][2]], 2.25,
+        centre(hold["sd"][1])[0] - 0.16, 8.4, 0.4)
+    jump(8.0, 2.05)
+    rect(cell, "m3", 8.0, 2.05, cap["bot"][0], 2.45)
+
+    # GP NODE
+    g = xtop["gate"]
+    rect(cell, "m1", 2.0, g[1], g[2], g[3])
+    via(cell, "m1", "m3", 2.0, g[1] - 0.085, 2.4, g[3] + 0.085)
+    rect(cell, "m3", 2.0, g[1] - 0.085, 6.05, g[3] + 0.085)
+    tie(cell, hold["sd"][0], 1.66)
+    rect(cell, "m2", 5.65, 1.5, centre(hold["sd"][0])[0] + 0.16, 1.82)
+    jump(5.65, 1.5)
+    rect(cell, "m3", 5.65, g[1] - 0.085, 6.05, 10.3)
+
+    # DISCHARGE AND KICK ROW
+    series = mos(cell, "nfet_01v8", 2, 0.15, 1, 2.6, y2)
+    lower = mos(cell, "nfet_01v8", 2, 0.15, 3, 3.83, y2)
+    kick = mos(cell, "nfet_01v8", 1, 0.15, 1, 6.2, y2)
+    rect(cell, "nsdm", 2.475, y2 - 0.125, 5.565, y2 + 2.125)
+    tie(cell, series["sd"][0], 6.2)
+    rect(cell, "m2", 2.0, 6.04, centre(series["sd"][0])[0] + 0.16, 6.36)
+    jump(2.0, 6.0)
+    bus(cell, [series["sd"][1], lower["sd"][0]], 7.3, centre(series["sd"][1])[0] - 0.16,
+        centre(lower["sd"][0])[0] + 0.16, 0.32)
+    bus(cell, [lower["sd"][1], lower["sd"][3], kick["sd"][0]], 5.85,
+        centre(lower["sd"][1])[0] - 0.16, 8.4, 0.4)
+    jump(8.0, 5.65)
+    rect(cell, "m3", 8.0, 2.05, 8.4, 6.05)
+    stripe = lower["sd"][2]
+    rect(cell, "m1", stripe[0], stripe[3], stripe[2], 8.2)
+    tie(cell, kick["sd"][1], 6.35)
+    rect(cell, "m2", 5.65, 6.19, centre(kick["sd"][1])[0] + 0.16, 6.51)
+    rect(cell, "m2", 5.65, 6.19, 6.05, 7.1)
+    jump(5.65, 6.7)
+
+    # GATE OF THE SERIES DEVICE TO AVDD
+    g = series["gate"]
+    rect(cell, "m1", 1.0, g[1], g[2], g[3])
+    rect(cell, "m1", 1.0, 4.2, 1.4, g[3])
+    via(cell, "m1", "m3", 0.95, 4.2, 1.45, 4.6)
+
+    # PHB
+    g = lower["gate"]
+    tie(cell, g, 5.185)
+    pin("phb", "m2", rect(cell, "m2", 0, 4.935, centre(g)[0] + 0.16, 5.435))
+
+    # GP PULL-UP IN THE AVDD WELL
+    up = mos(cell, "pfet_01v8_lvt", 1, 0.35, 1, 2.6, y3, well=False)
+    cascode = mos(cell, "pfet_01v8_lvt", 1, 0.35, 1, 4.13, y3, well=False)
+    rect(cell, "lvtn", 2.42, y3 - 0.18, 5.24, y3 + 1.18)
+    rect(cell, "psdm", 2.475, y3 - 0.125, 5.185, y3 + 1.125)
+    rect(cell, "nwell", 2.3, 8.8, 5.5, 11.6)
+    tap(cell, "n", 2.6, 11.0, 5.06, 11.4)
+    stripe = up["sd"][0]
+    rect(cell, "m1", stripe[0], stripe[3], stripe[2], 11.0)
+    rect(cell, "m1", 0.95, 11.0, 2.6, 11.4)
+    via(cell, "m1", "m3", 0.95, 11.0, 1.45, 11.4)
+    bus(cell, [up["sd"][1], cascode["sd"][0]], y3 + 0.5, centre(up["sd"][1])[0] - 0.16,
+        centre(cascode["sd"][0])[0] + 0.16, 0.32)
+    tie(cell, cascode["sd"][1], y3 + 0.5)
+    rect(cell, "m2", centre(cascode["sd"][1])[0] - 0.16, y3 + 0.34, 6.05, y3 + 0.66)
+    jump(5.65, y3 + 0.3)
+    g = cascode["gate"]
+    rect(cell, "m1", g[0], 8.6, g[2], g[3])
+
+    # PH
+    tie(cell, up["gate"], 9.185)
+    pin("ph", "m2", rect(cell, "m2", 0, 8.935, 7.6, 9.435))
+    jump(7.2, 8.985)
+    g = kick["gate"]
+    rect(cell, "m1", g[0], g[1], 7.6, g[3])
+    via(cell, "m1", "m3", 7.2, g[1] - 0.085, 7.6, g[3] + 0.085)
+    rect(cell, "m3", 7.2, g[1] - 0.085, 7.6, 9.385)
+    return cell, pins
+
+
+def draw_dacflip(lib):
+    cell = lib.new_cell("adc_mdac1_dacflip")
+    width, xn, xp = 8.5, 3.2, 4.8
+    rows = (("rdn", "dn", "dnb", 1.6), ("vcm", "dz", "dzb", 14.8), ("rdp", "dp", "dpb", 28.0))
+    yf = 41.2
+    top = yf + 11.1
+    pins = {}
+
+    def pin(net, layer, box):
+        pins.setdefault(net, []).append((layer, box))
+
+    # RAILS AND TAPS
+    pin("avss", "m3", rect(cell, "m3", 0, 0, 0.6, top))
+    pin("avdd", "m3", rect(cell, "m3", 0.9, 0, 1.5, top))
+    tap(cell, "p", 0.15, 0.3, 0.55, top - 0.2)
+    for y0 in [row[3] for row in rows] + [yf]:
+        for y in (y0 + 1.0, y0 + 8.0):
+            via(cell, "m1", "m3", 0.15, y, 0.55, y + 1.0)
+    tap(cell, "n", 6.77, 1.0, 7.27, top - 0.2)
+    rect(cell, "nwell", 4.51, 0.82, 7.45, top - 0.02)
+    via(cell, "m1", "m3", 6.77, top - 0.7, 7.27, top - 0.2)
+    rect(cell, "m3", 0.9, top - 0.7, 7.27, top - 0.2)
+    rect(cell, "lvtn", xn - 0.18, rows[0][3] - 0.18, xp + 1.57 + 0.18, yf + 10.18)
+
+    # Every finger is as wide as its whole device, or in the same model bin
+    # (the flip pfet), so that the extracted switches keep the schematic's
+    # on-resistance at mid-rail.
+    def pair(wn, wp, nfp, y0, gate, gateb):
+        """one-finger nfet beside a pfet, gate lines out to the left edge"""
+        n = mos(cell, "nfet_01v8_lvt", wn, 0.35, 1, xn, y0)
+        p = mos(cell, "pfet_01v8_lvt", wp, 0.35, nfp, xp, y0, well=False)
+        g = n["gate"]
+        tie(cell, g, y0 - 0.415)
+        pin(gate, "m2", rect(cell, "m2", 0, y0 - 0.665, g[2], y0 - 0.165))
+        g = p["gate"]
+        xg = tie(cell, g, y0 - 0.415)
+        rect(cell, "m2", xg[0], y0 - 1.4, xg[2], xg[3])
+        pin(gateb, "m2", rect(cell, "m2", 0, y0 - 1.4, xg[2], y0 - 0.9))
+        return n["sd"], p["sd"]
+
+    # DAC SWITCHES
+    # Each row has its reference on the outer stripes and cs on the inner
+    # ones; cs is gathered by a met3 spine along the right edge.
+    for ref, gate, gateb, y0 in rows:
+        nsd, psd = pair(6, 12, 1, y0, gate, gateb)
+        outer = nsd[0::2] + psd[0::2]
+        inner = nsd[1::2] + psd[1::2]
+        pin(ref, "m2", bus(cell, outer, y0 + 5.75, 0, outer[-1][2] + 0.015))
+        bus(cell, inner, y0 + 0.25, inner[0][0] - 0.015, width)
+        via(cell, "m2", "m3", 7.7, y0 + 0.05, width, y0 + 0.45)
+    pin("cs", "m3", rect(cell, "m3", 7.7, rows[0][3], width, rows[-1][3] + 0.5))
+
+    # FLIP SWITCH
+    # The flip row is kept at the top so that cf and out stay far from the
+    # summing-node pins at the bottom of the array.
+    nsd, psd = pair(10, 10, 2, yf, "phdb", "phd")
+    outer = nsd[0::2] + psd[0::2]
+    inner = nsd[1::2] + psd[1::2]
+    bus(cell, outer, yf + 9.75, 2.1, outer[-1][2] + 0.015)
+    via(cell, "m2", "m3", 2.1, yf + 9.55, 2.7, yf + 9.95)
+    pin("out", "m3", rect(cell, "m3", 2.1, 0, 2.7, yf + 10.0))
+    pin("cf", "m2", bus(cell, inner, yf + 0.25, inner[0][0] - 0.015, width))
+    return cell, pins
+
+
+def draw_reset(lib):
+    cell = lib.new_cell("adc_mdac1_reset")
+    width, height = 14.8, 19.8
+    w, yn, yp = 8, 1.45, 10.6
+    pins = {}
+
+    def pin(net, layer, box):
+        pins.setdefault(net, []).append((layer, box))
+
+    # RAILS AND TAPS
+    tap(cell, "p", 0.3, 0.15, width - 0.3, 0.55)
+    via(cell, "m1", "m2", 0.3, 0.15, width - 0.3, 0.55)
+    pin("avss", "m2", rect(cell, "m2", 0, 0.05, width, 0.55))
+    tap(cell, "n", 0.5, yp + w + 0.5, width - 0.5, yp + w + 1.0)
+    via(cell, "m1", "m2", 0.5, yp + w + 0.5, width - 0.5, yp + w + 1.0)
+    pin("avdd", "m2", rect(cell, "m2", 0, yp + w + 0.5, width, yp + w + 1.0))
+    rect(cell, "nwell", 0.3, yp - 0.78, width - 0.3, yp + w + 1.18)
+    for x0 in (0.5, width - 0.9):
+        tap(cell, "p", x0, 0.55, x0 + 0.4, yn + w)
+        tap(cell, "n", x0, yp, x0 + 0.4, yp + w + 0.5)
+
+    # SUMMING NODES AND SHIELDS
+    sump = rect(cell, "m4", 5.5, 0, 6.5, height)
+    sumn = rect(cell, "m4", width - 6.5, 0, width - 5.5, height)
+    pin("sump", "m4", sump)
+    pin("sumn", "m4", sumn)
+    for x0, x1 in ((4.6, 5.1), (6.9, width - 6.9), (width - 5.1, width - 4.6)):
+        via(cell, "m2", "m4", x0, 0.15, x1, 0.55)
+        rect(cell, "m3", x0, 0.05, x1, 0.65)
+        pin("avss", "m4", rect(cell, "m4", x0, 0, x1, height))
+
+    # SWITCH PAIRS
+    # One-finger nfet and a two-finger pfet keep each finger in the model bin
+    # of the whole device. The minus side mirrors the nets of the plus side.
+    gates = {"n": [], "p": []}
+    vcm = {"n": [], "p": []}
+    for wire, mirror in ((sump, False), (sumn, True)):
+        for kind, nf, y0 in (("nfet_01v8_lvt", 1, yn), ("pfet_01v8_lvt", 2, yp)):
+            size = nf * 0.35 + (nf + 1) * SD
+            x = width - 1.3 - size if mirror else 1.3
+            device = mos(cell, kind, w, 0.35, nf, x, y0, well=False)
+            side = kind[0]
+            gates[side].append(device["gate"])
+            sd = device["sd"][::-1] if mirror else device["sd"]
+            vcm[side].extend(sd[0::2])
+            drains = sd[1::2]
+            ys = y0 + 0.35
+            for stripe in drains:
+                tie(cell, stripe, ys)
+            if mirror:
+                rect(cell, "m2", wire[0], ys - 0.2, max(d[2] for d in drains) + 0.015, ys + 0.2)
+            else:
+                rect(cell, "m2", min(d[0] for d in drains) - 0.015, ys - 0.2, wire[2], ys + 0.2)
+            via(cell, "m2", "m4", wire[0] + 0.05, ys - 0.2, wire[2] - 0.05, ys + 0.2)
+    for side, y0 in (("n", yn), ("p", yp)):
+        for gate in gates[side]:
+            tie(cell, gate, y0 - 0.415)
+        pin("phs" if side == "n" else "phsb", "m2", rect(cell, "m2", 0, y0 - 0.665, width, y0 - 0.165))
+        pin("vcm", "m2", bus(cell, vcm[side], y0 + w - 0.25, 0, width))
+
+    # VCM SPINE
+    rect(cell, "m3", 0.3, yn + w - 0.45, 0.7, yp + w - 0.05)
+    via(cell, "m2", "m3", 0.3, yn + w - 0.45, 0.7, yn + w - 0.05)
+    via(cell, "m2", "m3", 0.3, yp + w - 0.45, 0.7, yp + w - 0.05)
+    return cell, pins
+
+
+def draw_outshort(lib):
+    cell = lib.new_cell("adc_mdac1_outshort")
+    width, x = 5.4, 1.8
+    yn, yp = 1.45, 6.6
+    pins = {}
+
+    def pin(net, layer, box):
+        pins.setdefault(net, []).append((layer, box))
+
+    # RAILS AND TAPS
+    tap(cell, "p", 0.3, 0.15, width - 0.3, 0.55)
+    via(cell, "m1", "m2", 0.3, 0.15, width - 0.3, 0.55)
+    pin("avss", "m2", rect(cell, "m2", 0, 0, width, 0.55))
+    tap(cell, "n", 1.3, 15.1, 5.0, 15.6)
+    tap(cell, "n", 3.3, yp, 3.7, 15.1)
+    tap(cell, "p", 3.3, 0.55, 3.7, yn + 4)
+    rect(cell, "nwell", 1.1, yp - 0.78, 5.2, 15.78)
+    via(cell, "m1", "m3", 4.5, 15.1, 5.0, 15.6)
+    pin("avdd", "m3", rect(cell, "m3", 4.5, 0, 5.0, 15.6))
+
+    # SWITCH PAIR
+    n = mos(cell, "nfet_01v8_lvt", 4, 0.35, 1, x, yn)
+    p = mos(cell, "pfet_01v8_lvt", 8, 0.35, 1, x, yp, well=False)
+    for device, w in ((n, 4), (p, 8)):
+        for stripe in device["sd"]:
+            for k in range(int(w)):
+                tie(cell, stripe, stripe[1] + 0.5 + k)
+    outp, outn = n["sd"][0], n["sd"][1]
+    xp, xn = centre(outp)[0], centre(outn)[0]
+    rect(cell, "m2", xp - 0.16, yn + 0.34, xp + 0.16, yp + 7.66)
+    rect(cell, "m2", xn - 0.16, yn + 0.34, xn + 0.16, yp + 7.66)
+    pin("outp", "m2", rect(cell, "m2", 0, 7.6, xp + 0.16, 8.1))
+    pin("outn", "m2", rect(cell, "m2", xn - 0.16, 7.6, width, 8.1))
+
+    # GATES OUT TO THE BOTTOM EDGE
+    # The gate strips are carried sideways on met1 so that the drain wires
+    # can pass over the gates between the two stripes.
+    g = n["gate"]
+    rect(cell, "m1", 0.4, g[1], g[2], g[3])
+    via(cell, "m1", "m3", 0.4, g[1] - 0.085, 0.9, g[3] + 0.085)
+    pin("phs", "m3", rect(cell, "m3", 0.4, 0, 0.9, g[3] + 0.085))
+    g = p["gate"]
+    rect(cell, "m1", g[0], g[1], 4.1, g[3])
+    via(cell, "m1", "m3", 3.6, g[1] - 0.085, 4.1, g[3] + 0.085)
+    pin("phsb", "m3", rect(cell, "m3", 3.6, 0, 4.1, g[3] + 0.085))
+    return cell, pins
 
 
 # TOP CELL
