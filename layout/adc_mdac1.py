@@ -167,6 +167,11 @@ def ota_span(l, nf):
     return nf * l + (nf + 1) * SD
 
 
+def ota_side(k):
+    """0 or 1 for the k-th unit of two interleaved sides, in ABBA order."""
+    return (k + 1) // 2 % 2
+
+
 def ota_centre(box):
     return (box[0] + box[2]) / 2
 
@@ -251,7 +256,8 @@ def draw_ota1(lib):
     # Fingers stay in the width bin of the schematic's device (7 um and up
     # for every wide device), so the extracted fingers simulate as the units.
     # A row takes its diffusion height plus 2.1 um (tap above, gate strip
-    # below), and more where the well changes.
+    # below), and more where the well changes. The units of the two sides
+    # alternate in ABBA order in every row, so both sides share one centroid.
     x9 = 5.0
     xsrc = x9 + ota_span(3, 1) + OTA_GAP
     x13 = xsrc + ota_span(3, 17) + OTA_GAP
@@ -292,7 +298,7 @@ def draw_ota1(lib):
     rect(cell, "nwell", 1.5, y_pcas - 1.9, width - 1.5, y_src[2] + 18 + tap_gap + 0.6 + 0.3)
 
     # COMMON-MODE SINKS
-    nets = ["avss" if i % 2 == 0 else ("sink_n", "sink_p")[(i // 2) % 2] for i in range(17)]
+    nets = ["avss" if i % 2 == 0 else ("sink_n", "sink_p")[ota_side(i // 2)] for i in range(17)]
     x_sinks = cx - ota_span(1, 16) / 2
     x21 = x_replica_sink - SD / 2
     s, g = ota_row(cell, y_sink, [
@@ -301,8 +307,8 @@ def draw_ota1(lib):
     ])
     tap_sink = tap(cell, "p", 0.5, y_sink + w_sink + tap_gap, width - 0.5, y_sink + w_sink + tap_gap + 0.6)
     ota_to_tap(cell, s["avss"], tap_sink[1])
-    sink_n = ota_strap(cell, s["sink_n"], y_sink + 0.1, y_sink + 0.85)
-    sink_p = ota_strap(cell, s["sink_p"], y_sink + 1.15, y_sink + 1.9)
+    sink_n = ota_strap(cell, s["sink_n"], y_sink + 0.1, y_sink + 0.85, [x_sink_n - OTA_COL])
+    sink_p = ota_strap(cell, s["sink_p"], y_sink + 1.15, y_sink + 1.9, [x_sink_p + OTA_COL])
     cmc = ota_bar(cell, g["cmc"])
     cmref_gate = ota_bar(cell, g["cmref"], [x_cmref + OTA_COL])
     replica_sink = ota_stack(cell, s["replica_sink"][0], y_sink + 0.1, y_sink + 0.9)
@@ -313,7 +319,7 @@ def draw_ota1(lib):
     parts = []
     x = cx - (4 * ota_span(1, 2) + 3 * OTA_GAP) / 2
     for k in range(4):
-        side = ("outn", "sink_n") if k % 2 == 0 else ("outp", "sink_p")
+        side = (("outn", "sink_n"), ("outp", "sink_p"))[ota_side(k)]
         parts.append((nch, 12, 1, x, [side[1], side[0], side[1]], "ncasc"))
         x += ota_span(1, 2) + OTA_GAP
     x20 = x_cmref - 1 - SD - SD / 2
@@ -328,8 +334,8 @@ def draw_ota1(lib):
     tap_ncas = tap(cell, "p", 0.5, y_ncas + w_ncas + tap_gap, width - 0.5, y_ncas + w_ncas + tap_gap + 0.6)
     ota_to_tap(cell, s["avss"], tap_ncas[1])
     y = y_ncas
-    n_sink_n = ota_strap(cell, s["sink_n"], y + 0.5, y + 1.5)
-    n_sink_p = ota_strap(cell, s["sink_p"], y + 2.5, y + 3.5)
+    n_sink_n = ota_strap(cell, s["sink_n"], y + 0.5, y + 1.5, [x_sink_n - OTA_COL])
+    n_sink_p = ota_strap(cell, s["sink_p"], y + 2.5, y + 3.5, [x_sink_p + OTA_COL])
     n_outn = ota_strap(cell, s["outn"], y + 6.0, y + 7.5, [x_outn + OTA_COL])
     n_outp = ota_strap(cell, s["outp"], y + 9.0, y + 10.5, [x_outp - OTA_COL])
     ota_strap(cell, s["ncasc_drop"], y + 0.3, y + 1.0)
@@ -355,7 +361,7 @@ def draw_ota1(lib):
     parts = []
     x = cx - (8 * ota_span(0.75, 2) + 7 * OTA_GAP) / 2
     for k in range(8):
-        side = ("fold_n", "outn") if k % 2 == 0 else ("fold_p", "outp")
+        side = (("fold_n", "outn"), ("fold_p", "outp"))[ota_side(k)]
         parts.append((pch, 13.75, 0.75, x, [side[0], side[1], side[0]], "pcasc"))
         x += ota_span(0.75, 2) + OTA_GAP
     x19 = x_replica_fold - SD / 2
@@ -385,13 +391,11 @@ def draw_ota1(lib):
     pins["cmref"] = [("m3", (x_cmref - OTA_COL, 0, x_cmref + OTA_COL, cmref_gate[1]))]
 
     # FOLDING SOURCES
-    # Each 54 um unit is one finger in each of the three rows; the rows swap
-    # the two sides so that both sides have the same centroid.
+    # Each 54 um unit is one finger in each of the three rows.
     fold_straps = {"fold_n": [p_fold_n], "fold_p": [p_fold_p]}
     src_gates, src_ncasc, src_replica = [], [], []
-    for k, y in enumerate(y_src):
-        sides = ("fold_n", "fold_p") if k % 2 == 0 else ("fold_p", "fold_n")
-        nets = ["avdd" if i % 2 == 0 else sides[(i // 2) % 2] for i in range(17)] + ["replica_fold"]
+    for y in y_src:
+        nets = ["avdd" if i % 2 == 0 else ("fold_n", "fold_p")[ota_side(i // 2)] for i in range(17)] + ["replica_fold"]
         s, g = ota_row(cell, y, [
             (pch, 14.4, 3, x9, ["avdd", "pbias"], "pbias"),
             (pch, 18, 3, xsrc, nets, "pbias"),
@@ -421,7 +425,7 @@ def draw_ota1(lib):
     tap_tail = tap(cell, "p", 0.5, y_tail + w_tail + tap_gap, width - 0.5, y_tail + w_tail + tap_gap + 0.6)
     ota_to_tap(cell, s["avss"], tap_tail[1])
     y = y_tail
-    t_tail = ota_strap(cell, s["tail"], y + 0.3, y + 1.1)
+    t_tail = ota_strap(cell, s["tail"], y + 0.3, y + 1.1, [x_tail - OTA_COL, x_tail + OTA_COL])
     ota_strap(cell, s["replica_tail"], y + 2.5, y + 3.2)
     t_pbias = ota_stack(cell, s["pbias"][0], y + 0.3, y + 1.1)
     t_pcasc = ota_stack(cell, s["pcasc"][0], y + 0.3, y + 1.1)
@@ -448,7 +452,7 @@ def draw_ota1(lib):
     s, g = ota_row(cell, y_in, parts, flip=True)
     ota_to_tap(cell, s["avss"], tap_tail[3])
     y = y_in
-    i_tail = ota_strap(cell, s["tail"], y + 0.3, y + 1.1)
+    i_tail = ota_strap(cell, s["tail"], y + 0.3, y + 1.1, [x_tail - OTA_COL, x_tail + OTA_COL])
     fold_straps["fold_n"].append(ota_strap(cell, s["fold_n"], y + 3.0, y + 4.0, [x_fold_n - OTA_COL]))
     fold_straps["fold_p"].append(ota_strap(cell, s["fold_p"], y + 5.0, y + 6.0, [x_fold_p + OTA_COL]))
     ota_column(cell, x_tail, t_tail[1], i_tail[3], [t_tail, i_tail])
