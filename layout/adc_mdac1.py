@@ -356,7 +356,7 @@ def gate_buses(cell, devices, y, clock_upper, clock_lower):
 
 
 def draw_cmfb(lib):
-    cell = lib.new_cell("adc_cmfb")
+    cell = lib.new_cell("adc_mdac1_cmfb")
     sense_plate = SENSE + 0.4
     refresh_plate = REFRESH + 0.4
     x0 = sense_plate + 1.5 + refresh_plate + 3.2
@@ -531,7 +531,7 @@ def ota_stack(cell, box, y0, y1):
 
 
 def draw_ota1(lib):
-    cell = lib.new_cell("adc_ota1")
+    cell = lib.new_cell("adc_mdac1_ota1")
     nch, lvt, pch = "nfet_01v8", "nfet_01v8_lvt", "pfet_01v8"
     pins = {}
 
@@ -1159,9 +1159,260 @@ def wire(cell, layer, points, width):
         rect(cell, layer, min(xa, xb) - h, min(ya, yb) - h, max(xa, xb) + h, max(ya, yb) + h)
 
 
+def hline(cell, layer, x0, x1, y, width=0.5):
+    return rect(cell, layer, x0, y - width / 2, x1, y + width / 2)
+
+
+def vline(cell, layer, x, y0, y1, width=0.5):
+    return rect(cell, layer, x - width / 2, y0, x + width / 2, y1)
+
+
+def centre(box):
+    return ((box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
+
+
+def pin_box(pins, net, layer=None, index=0):
+    boxes = [box for lay, box in pins[net] if layer is None or lay == layer]
+    return boxes[index]
+
+
+def jog(cell, lo, hi, x, y):
+    """A via stack of one cut a level, centred at (x, y)."""
+    via(cell, lo, hi, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+
+
+# FLOORPLAN
+# The array sits at the origin. The bootstraps are above it, the DAC and flip
+# switches beside it, and below it the top-plate reset, OTA1, the CMFB, the
+# output short and the channel that carries the ports across. Each side's
+# control lines run up in a bundle of met3 trunks beside its switches.
+GAP_SIDE = 5.0          # array to DAC and flip switches, room for the bootstrap outputs
+RESET_X = 39.8          # reset's summing-node pins over the array's, 0.3 um clear of its shields
+OTA_X = 9.71            # OTA1's inputs under the reset's
+CMFB_DX = 12.3
+TRUNK_PITCH = 1.0
+LEFT_NETS = ["phd", "phdb", "refp", "refn", "vcm", "dp", "dpb", "dz", "dzb", "dn", "dnb",
+             "phs", "phsb", "avdd", "avss"]
+RIGHT_NETS = ["phd", "phdb", "refp", "refn", "vcm", "dp", "dpb", "dz", "dzb", "dn", "dnb",
+              "avdd", "avss"]
+CHANNEL_NETS = ["avss", "avdd", "ibias", "pha", "phab", "phs", "phsb", "phd", "phdb",
+                "refp", "refn", "vcm", "dp", "dpb", "dz", "dzb", "dn", "dnb"]
+WIDE = {"avss": 1.5, "avdd": 1.5}
+
+
 def main(out):
     lib = gdstk.Library("adc_mdac1")
     top = lib.new_cell("adc_mdac1")
+    array, ota, cmfb = draw_array(lib), draw_ota1(lib), draw_cmfb(lib)
+    boot, dacflip = draw_bootstrap(lib), draw_dacflip(lib)
+    reset, outshort = draw_reset(lib), draw_outshort(lib)
+    size = lambda block: block[0].bounding_box()[1]
+    aw, ah = size(array)
+
+    # PLACEMENT
+    a = place(top, array, 0, 0)
+    rs = place(top, reset, RESET_X, -size(reset)[1])
+    ota_top = -size(reset)[1] - 2.0
+    ota_y = ota_top - size(ota)[1]
+    o = place(top, ota, OTA_X, ota_y)
+    cmfb_y = ota_y - 3.0 - size(cmfb)[1]
+    c = place(top, cmfb, OTA_X + CMFB_DX, cmfb_y)
+    short_y = cmfb_y - 3.0 - size(outshort)[1]
+    sh = place(top, outshort, 23.0, short_y)
+    dw = size(dacflip)[0]
+    dp_ = place(top, dacflip, -GAP_SIDE - dw, 0)
+    dn_ = place(top, dacflip, aw + GAP_SIDE, 0, mirror=True)
+    outs_x = -3.0
+    boot_x = outs_x - centre(pin_box(boot[1], "outs"))[0]
+    boot_y = ah + 2.0
+    bp = place(top, boot, boot_x, boot_y)
+    bw = size(boot)[0]
+    outs_xn = aw + 3.0
+    bn_x = outs_xn - (bw - centre(pin_box(boot[1], "outs"))[0])
+    bn = place(top, boot, bn_x, boot_y, mirror=True)
+
+    left_x0 = -GAP_SIDE - dw - 1.0
+    right_x0 = aw + GAP_SIDE + dw + 1.0
+    left, right = {}, {}
+    for trunks, nets, x, sign in ((left, LEFT_NETS, left_x0, -1), (right, RIGHT_NETS, right_x0, 1)):
+        for net in nets:
+            w = WIDE.get(net, 0.5)
+            x += sign * (w / 2 - 0.25)
+            trunks[net] = x
+            x += sign * (w / 2 - 0.25 + TRUNK_PITCH)
+    channel_top = short_y - 2.5
+    channel = {}
+    y = channel_top
+    for net in CHANNEL_NETS:
+        w = WIDE.get(net, 0.5)
+        y -= w / 2
+        channel[net] = y
+        y -= w / 2 + 0.5
+    x_min = min(left.values()) - 1.0
+    x_max = max(right.values()) + 1.0
+    for net, yc in channel.items():
+        hline(top, "m2", x_min, x_max, yc, WIDE.get(net, 0.5))
+        label(top, "m2", net, x_min + 0.3, yc)
+    trunk_top = boot_y + size(boot)[1]
+
+    def trunk(x, net, y_top):
+        w = WIDE.get(net, 0.5)
+        vline(top, "m3", x, channel[net] - WIDE.get(net, 0.5) / 2, y_top, w)
+        jog(top, "m2", "m3", x, channel[net])
+
+    for net, x in left.items():
+        trunk(x, net, trunk_top)
+    for net, x in right.items():
+        trunk(x, net, trunk_top)
+
+    def to_trunk(box, net, trunks, via_at_pin=None):
+        """A met2 stub from a pin on a block's outer edge to its trunk."""
+        x = trunks[net]
+        yc = (box[1] + box[3]) / 2
+        xe = box[0] if x < box[0] else box[2]
+        h = min(0.5, box[3] - box[1])
+        rect(top, "m2", x, yc - h / 2, xe if via_at_pin is None else via_at_pin, yc + h / 2)
+        jog(top, "m2", "m3", x, yc)
+        if via_at_pin is not None:
+            jog(top, "m2", "m3", via_at_pin, yc)
+
+    # DAC AND FLIP SWITCHES TO THEIR TRUNKS
+    sides = ((dp_, left, {"rdp": "refp", "rdn": "refn"}), (dn_, right, {"rdp": "refn", "rdn": "refp"}))
+    for pins, trunks, refs in sides:
+        for name in ("rdp", "rdn", "vcm", "dp", "dpb", "dz", "dzb", "dn", "dnb", "phd", "phdb"):
+            to_trunk(pin_box(pins, name), refs.get(name, name), trunks)
+        for net, ys in (("avss", (5.0, 47.0)), ("avdd", (6.0, 48.0))):
+            rail = pin_box(pins, net)
+            for yc in ys:
+                xr = (rail[0] + rail[2]) / 2
+                to_trunk((rail[0], yc - 0.25, rail[2], yc + 0.25), net, trunks, via_at_pin=xr)
+
+    # BOOTSTRAPS TO THEIR TRUNKS
+    # the supply stubs end on the rails' own via stacks (7.0 and 11.2 um up)
+    for pins, trunks in ((bp, left), (bn, right)):
+        to_trunk(pin_box(pins, "ph"), "phd", trunks)
+        to_trunk(pin_box(pins, "phb"), "phdb", trunks)
+        for net, yl in (("avss", 7.0), ("avdd", 11.2)):
+            rail = pin_box(pins, net)
+            xr = (rail[0] + rail[2]) / 2
+            x = trunks[net]
+            rect(top, "m2", min(x, xr), boot_y + yl - 0.25, max(x, xr), boot_y + yl + 0.25)
+            jog(top, "m2", "m3", x, boot_y + yl)
+
+    # RESET TO THE LEFT TRUNKS
+    for net in ("phs", "phsb", "avdd"):
+        to_trunk(pin_box(rs, net, "m2"), net, left)
+    for k in range(2):
+        to_trunk(pin_box(rs, "vcm", "m2", k), "vcm", left)
+    to_trunk(pin_box(rs, "avss", "m2"), "avss", left)
+
+    # SAMPLING OUTPUTS TO THE ARRAY
+    # Cs bottom plates on met2 rows, Cf bottom plates down met3 into the array's
+    # collectors, the bootstrap outputs dropping between the switches and the array.
+    for pins, boot_pins, out_s, sign in ((dp_, bp, "csp", 1), (dn_, bn, "csn", -1)):
+        out_f = "cfp" if out_s == "csp" else "cfn"
+        cs_col = pin_box(pins, "cs")
+        cs_pin = pin_box(a, out_s)
+        yc = centre(cs_pin)[1]
+        xs = (cs_col[0] + cs_col[2]) / 2
+        xa = cs_pin[2] - 0.3 if sign > 0 else cs_pin[0] + 0.3
+        hline(top, "m2", min(xs, xa), max(xs, xa), yc)
+        jog(top, "m2", "m3", xs, yc)
+        cf_pin = pin_box(pins, "cf")
+        collector = pin_box(a, out_f)
+        ycf = centre(cf_pin)[1]
+        xcol = (collector[0] + collector[2]) / 2
+        xe = cf_pin[2] if sign > 0 else cf_pin[0]
+        hline(top, "m2", min(xe, xcol), max(xe, xcol), ycf)
+        jog(top, "m2", "m3", xcol, ycf)
+        outs, outf = pin_box(boot_pins, "outs"), pin_box(boot_pins, "outf")
+        xs_b, xf_b = centre(outs)[0], centre(outf)[0]
+        for xb, box in ((xs_b, outs), (xf_b, outf)):
+            rect(top, "m2", box[0], boot_y - 1.2, box[2], boot_y + 0.3)
+            jog(top, "m2", "m3", xb, boot_y - 0.9)
+        vline(top, "m3", xs_b, yc - 0.25, boot_y - 0.65)
+        jog(top, "m2", "m3", xs_b, yc)
+        y_cf = 60.0
+        vline(top, "m3", xf_b, y_cf - 0.25, boot_y - 0.65)
+        hline(top, "m3", min(xf_b, xcol), max(xf_b, xcol), y_cf)
+
+    # SUMMING NODES TO OTA1
+    # straight down met3 from the reset's met4, in line with OTA1's inputs
+    for net, ota_net in (("sump", "inn"), ("sumn", "inp")):
+        rbox, obox = pin_box(rs, net, "m4"), pin_box(o, ota_net)
+        x0, x1 = max(rbox[0], obox[0]), min(rbox[2], obox[2])
+        xm = (x0 + x1) / 2
+        via(top, "m3", "m4", x0, rbox[1], x1, rbox[1] + 0.6)
+        rect(top, "m3", x0, ota_top - 0.1, x1, rbox[1] + 0.6)
+    for box in [b for lay, b in o["avss"] if lay == "m3" and b[3] > ota_top - 0.01 and b[1] > ota_top - 2]:
+        rect(top, "m3", box[0], box[3] - 0.1, box[2], ota_top + 1.0)
+
+    # OUTPUTS
+    # each side's output runs down the DAC switch cell's out column to the
+    # output short, picking up OTA1 and the CMFB on met2
+    short_y_out = centre(pin_box(sh, "outp"))[1]
+    for pins, net in ((dp_, "outp"), (dn_, "outn")):
+        col = pin_box(pins, "out")
+        xo = (col[0] + col[2]) / 2
+        vline(top, "m3", xo, short_y_out - 0.25, col[1] + 0.2, 0.6)
+        label(top, "m3", net, xo, -10.0)
+        obox = pin_box(o, net)
+        yo = centre(obox)[1]
+        xe = obox[0] if net == "outp" else obox[2]
+        rect(top, "m2", min(xo, xe), obox[1], max(xo, xe), obox[3])
+        jog(top, "m2", "m3", xo, yo)
+        cbox = pin_box(c, net)
+        yc = centre(cbox)[1]
+        xc = cbox[0] - 0.6 if net == "outp" else cbox[2] + 0.6
+        rect(top, "m3", xc, cbox[1], cbox[0] if net == "outp" else cbox[2], cbox[3])
+        jog(top, "m2", "m3", xc, yc)
+        hline(top, "m2", min(xo, xc), max(xo, xc), yc)
+        jog(top, "m2", "m3", xo, yc)
+        sbox = pin_box(sh, net)
+        xs = sbox[0] + 0.3 if net == "outp" else sbox[0] + 0.3
+        jog(top, "m2", "m4", xs, short_y_out)
+        jog(top, "m3", "m4", xo, short_y_out)
+        hline(top, "m4", min(xo, xs), max(xo, xs), short_y_out)
+
+    # CMFB TO OTA1
+    cmc_o, cmc_c = pin_box(o, "cmc"), pin_box(c, "cmc")
+    rect(top, "m3", cmc_o[0], cmc_c[3] - 0.3, cmc_o[2], cmc_o[1] + 0.3)
+    label(top, "m3", "cmc", *centre((cmc_o[0], cmc_c[3], cmc_o[2], cmc_o[1])))
+    ref_o, ref_c = pin_box(o, "cmref"), pin_box(c, "cmref")
+    yj = cmfb_y + size(cmfb)[1] + 1.5
+    rect(top, "m2", ref_c[0], ref_c[3] - 0.3, ref_c[2], yj + 0.25)
+    hline(top, "m2", ref_c[0], ref_o[2], yj)
+    jog(top, "m2", "m3", centre(ref_o)[0], yj)
+    vline(top, "m3", centre(ref_o)[0], yj, ref_o[1] + 0.3, 0.8)
+
+    # BOTTOM BLOCKS DOWN TO THE CHANNEL
+    def drop(box, net, layer):
+        xc = (box[0] + box[2]) / 2
+        if layer == "m2":
+            jog(top, "m2", "m3", xc, box[1] + 0.25)
+        vline(top, "m3", xc, channel[net] - 0.25, box[1] + 0.5)
+        jog(top, "m2", "m3", xc, channel[net])
+
+    for net in ("ibias", "avdd"):
+        for lay, box in o[net]:
+            drop(box, net, lay)
+    for lay, box in o["avss"]:
+        if lay == "m3" and box[3] - box[1] > 50:
+            drop(box, "avss", lay)
+    for net, port in (("vcm", "vcm"), ("pt", "pha"), ("pr", "phs"), ("prb", "phsb"),
+                      ("ptb", "phab"), ("avdd", "avdd"), ("avss", "avss")):
+        lay, box = c[net][0]
+        drop(box, port, lay)
+    for net in ("phs", "phsb", "avdd"):
+        lay, box = [p for p in sh[net] if p[0] == "m3"][0]
+        drop(box, net, lay)
+    rail = pin_box(sh, "avss")
+    drop((rail[0] + 1.5, rail[1], rail[0] + 2.0, rail[3]), "avss", "m2")
+
+    # PORTS
+    for pins, net in ((bp, "vinp"), (bn, "vinn")):
+        label(top, "m2", net, *centre(pin_box(pins, "vin")))
+
     os.makedirs(os.path.dirname(out), exist_ok=True)
     lib.write_gds(out)
 
