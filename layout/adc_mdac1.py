@@ -1191,12 +1191,13 @@ RESET_X = 39.8          # reset's summing-node pins over the array's, 0.3 um cle
 OTA_X = 9.71            # OTA1's inputs under the reset's
 CMFB_DX = 12.3
 TRUNK_PITCH = 1.0
-LEFT_NETS = ["phd", "phdb", "refp", "refn", "vcm", "dp", "dpb", "dz", "dzb", "dn", "dnb",
-             "phs", "phsb", "avdd", "avss"]
-RIGHT_NETS = ["phd", "phdb", "refp", "refn", "vcm", "dp", "dpb", "dz", "dzb", "dn", "dnb",
-              "avdd", "avss"]
-CHANNEL_NETS = ["avss", "avdd", "ibias", "pha", "phab", "phs", "phsb", "phd", "phdb",
-                "refp", "refn", "vcm", "dp", "dpb", "dz", "dzb", "dn", "dnb"]
+# The DAC and flip lines cross over the top, above the bootstraps, and the
+# supplies, the bias and the clocks of the blocks below OTA1 along the bottom,
+# so that no line runs farther than its pins.
+SIDE_NETS = ["phd", "phdb", "refp", "refn", "vcm", "dp", "dpb", "dz", "dzb", "dn", "dnb",
+             "avdd", "avss"]
+TOP_NETS = ["phd", "phdb", "refp", "refn", "vcm", "dp", "dpb", "dz", "dzb", "dn", "dnb"]
+BOTTOM_NETS = ["avss", "avdd", "ibias", "pha", "phab", "phs", "phsb", "vcm"]
 WIDE = {"avss": 1.5, "avdd": 1.5}
 
 
@@ -1234,36 +1235,27 @@ def main(out):
     left_x0 = -GAP_SIDE - dw - 1.0
     right_x0 = aw + GAP_SIDE + dw + 1.0
     left, right = {}, {}
-    for trunks, nets, x, sign in ((left, LEFT_NETS, left_x0, -1), (right, RIGHT_NETS, right_x0, 1)):
-        for net in nets:
+    for trunks, x, sign in ((left, left_x0, -1), (right, right_x0, 1)):
+        for net in SIDE_NETS:
             w = WIDE.get(net, 0.5)
             x += sign * (w / 2 - 0.25)
             trunks[net] = x
             x += sign * (w / 2 - 0.25 + TRUNK_PITCH)
-    channel_top = short_y - 2.5
-    channel = {}
-    y = channel_top
-    for net in CHANNEL_NETS:
-        w = WIDE.get(net, 0.5)
-        y -= w / 2
-        channel[net] = y
-        y -= w / 2 + 0.5
-    x_min = min(left.values()) - 1.0
-    x_max = max(right.values()) + 1.0
-    for net, yc in channel.items():
-        hline(top, "m2", x_min, x_max, yc, WIDE.get(net, 0.5))
-        label(top, "m2", net, x_min + 0.3, yc)
-    trunk_top = boot_y + size(boot)[1]
 
-    def trunk(x, net, y_top):
-        w = WIDE.get(net, 0.5)
-        vline(top, "m3", x, channel[net] - WIDE.get(net, 0.5) / 2, y_top, w)
-        jog(top, "m2", "m3", x, channel[net])
+    def lines(nets, y, step):
+        rows = {}
+        for net in nets:
+            w = WIDE.get(net, 0.5)
+            y += step * w / 2
+            rows[net] = y
+            y += step * (w / 2 + 0.5)
+        return rows
 
-    for net, x in left.items():
-        trunk(x, net, trunk_top)
-    for net, x in right.items():
-        trunk(x, net, trunk_top)
+    bottom = lines(BOTTOM_NETS, short_y - 2.5, -1)
+    overhead = lines(TOP_NETS, boot_y + size(boot)[1] + 1.5, 1)
+    # the summing-node reset's clocks come down beside OTA1 on their own trunks
+    local = {"phs": OTA_X - 6.0, "phsb": OTA_X - 5.0}
+    reach = {}
 
     def to_trunk(box, net, trunks, via_at_pin=None):
         """A met2 stub from a pin on a block's outer edge to its trunk."""
@@ -1275,6 +1267,7 @@ def main(out):
         jog(top, "m2", "m3", x, yc)
         if via_at_pin is not None:
             jog(top, "m2", "m3", via_at_pin, yc)
+        reach.setdefault(x, (net, []))[1].append(yc)
 
     # DAC AND FLIP SWITCHES TO THEIR TRUNKS
     sides = ((dp_, left, {"rdp": "refp", "rdn": "refn"}), (dn_, right, {"rdp": "refn", "rdn": "refp"}))
@@ -1298,9 +1291,12 @@ def main(out):
             x = trunks[net]
             rect(top, "m2", min(x, xr), boot_y + yl - 0.25, max(x, xr), boot_y + yl + 0.25)
             jog(top, "m2", "m3", x, boot_y + yl)
+            reach.setdefault(x, (net, []))[1].append(boot_y + yl)
 
-    # RESET TO THE LEFT TRUNKS
-    for net in ("phs", "phsb", "avdd"):
+    # RESET TO ITS TRUNKS
+    for net in ("phs", "phsb"):
+        to_trunk(pin_box(rs, net, "m2"), net, local)
+    for net in ("avdd",):
         to_trunk(pin_box(rs, net, "m2"), net, left)
     for k in range(2):
         to_trunk(pin_box(rs, "vcm", "m2", k), "vcm", left)
@@ -1386,12 +1382,15 @@ def main(out):
     vline(top, "m3", centre(ref_o)[0], yj, ref_o[1] + 0.3, 0.8)
 
     # BOTTOM BLOCKS DOWN TO THE CHANNEL
+    drops = {}
+
     def drop(box, net, layer):
         xc = (box[0] + box[2]) / 2
         if layer == "m2":
             jog(top, "m2", "m3", xc, box[1] + 0.25)
-        vline(top, "m3", xc, channel[net] - 0.25, box[1] + 0.5)
-        jog(top, "m2", "m3", xc, channel[net])
+        vline(top, "m3", xc, bottom[net] - 0.25, box[1] + 0.5)
+        jog(top, "m2", "m3", xc, bottom[net])
+        drops.setdefault(net, []).append(xc)
 
     for net in ("ibias", "avdd"):
         for lay, box in o[net]:
@@ -1408,6 +1407,28 @@ def main(out):
         drop(box, net, lay)
     rail = pin_box(sh, "avss")
     drop((rail[0] + 1.5, rail[1], rail[0] + 2.0, rail[3]), "avss", "m2")
+
+    # TRUNKS AND CROSSING LINES
+    # each trunk spans its own pins and the crossing lines that it joins
+    for x, (net, ys) in reach.items():
+        ends = list(ys)
+        if net in overhead:
+            ends.append(overhead[net])
+        if net in bottom and (net in SIDE_NETS or net in local):
+            ends.append(bottom[net])
+            drops.setdefault(net, []).append(x)
+        w = WIDE.get(net, 0.5)
+        vline(top, "m3", x, min(ends) - w / 2, max(ends) + w / 2, w)
+        for y in ends:
+            jog(top, "m2", "m3", x, y)
+    for net, y in overhead.items():
+        x0, x1 = left[net], right[net]
+        hline(top, "m2", x0 - 0.25, x1 + 0.25, y, WIDE.get(net, 0.5))
+        label(top, "m2", net, x0 + 0.5, y)
+    for net, y in bottom.items():
+        xs = drops[net]
+        hline(top, "m2", min(xs) - 0.25, max(xs) + 0.25, y, WIDE.get(net, 0.5))
+        label(top, "m2", net, (min(xs) + max(xs)) / 2, y)
 
     # PORTS
     for pins, net in ((bp, "vinp"), (bn, "vinn")):

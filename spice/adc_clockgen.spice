@@ -14,8 +14,8 @@ xpre1_n pre1 in1 dvss dvss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.
 xpre1_p pre1 in1 dvdd dvdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=4 mult=4
 xtop1a_n p1 pre1 dvss dvss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps=1.88 pd=1.88 m=8 mult=8
 xtop1a_p p1 pre1 dvdd dvdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=8 mult=8
-xtop_b1a_n p1b in1 dvss dvss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps=1.88 pd=1.88 m=8 mult=8
-xtop_b1a_p p1b in1 dvdd dvdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=8 mult=8
+xtop_b1a_n p1b in1 dvss dvss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps=1.88 pd=1.88 m=12 mult=12 ; twelve units carry the drawn stage 1's wiring, since the strobe follows this edge
+xtop_b1a_p p1b in1 dvdd dvdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=12 mult=12
 
 * PHASE 1 BOTTOM PLATE
 * Five delay cells hold the bottom plates closed until the strobed latches
