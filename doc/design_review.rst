@@ -8,8 +8,10 @@ from a second reading of the plan against the first landed files, also without
 simulation. Cases 13 and later came from runs of the landed converter (one bench
 rerun at ss_cold with its waveforms saved, and the clean-clone sign-off) and
 from a reading of the plans for the drawn stage 1 and the model. Every covering
-bench or run was made afterwards on the schematic, and the status column gives
-what it showed on the current design.
+bench or run was made afterwards, on the schematic for cases 1 to 21 and with
+the extracted stage-1 layout for cases 22 to 24. The status column gives what
+that run showed when the case was closed, and the README's table gives the
+figures of the current sign-off.
 
 .. list-table::
    :header-rows: 1
@@ -242,3 +244,47 @@ what it showed on the current design.
      - subadc at every corner, ramp and sine
      - thresholds within 7 mV of ideal without mismatch at ss_cold with the
        default tolerance
+   * - 22
+     - In a configuration of kind analog a row whose bench holds a listed cell
+       with no layout fails, and a deck that relies on the converter's cell
+       list meets unknown subcircuits there. Under a layout fault only nets
+       labelled in the top cell can be probed or set, and the benches set the
+       CMFB control node of stage 1.
+     - serious
+     - signoff/mdac1.toml lists adc_mdac1 alone, with the bootstrap, OTA1 and
+       CMFB files among its schematics for LVS. The mdac1_gain deck includes
+       every other leaf block itself. The layout labels cmc in its top cell
+       beside the 22 ports. The locked row names no corners, so signoff holds
+       it with its samples at tt, and an own row of the same configuration
+       holds the figure at all four corners.
+     - stage1_gain_error_extracted (tt, 12 samples) and the own row
+       stage1_gain_error_extracted_corners (four corners, 12 samples), in the
+       sign-off run of signoff/mdac1.toml
+     - see the README; both rows met, DRC clean in both decks, LVS 153
+       devices and 22 ports matched, and the planted layout fault caught by LVS
+   * - 23
+     - Capacitance from a stage-1 output to its own summing node adds to Cf and
+       lowers the gain by Cx/Cf. The schematic row read -0.096 % at ff_hot, so
+       0.54 fF of such coupling takes the whole margin.
+     - serious
+     - The routing share is 0.2 fF (0.02 %). The summing nodes leave the array
+       on met4 between avss shields and run straight down to OTA1, the outputs
+       run down the far sides of the layout, every Cs and Cf unit has the same
+       stub, every bottom-plate track spans the whole array, and the array was
+       extracted on its own before the rest was drawn.
+     - the extracted netlist of `signoff extract signoff/mdac1.toml adc_mdac1`
+       (outputs to summing nodes, bottom plates to summing nodes), and
+       stage1_gain_error_extracted
+     - no capacitance from either output to either summing node in the
+       extracted netlist; Cs and Cf units of a side carry equal stray to their
+       summing node (44.57 fF plus and 44.24 fF minus, four units each), so
+       the routing term is below 0.0001 %
+   * - 24
+     - The layout, the model and the faults add runs, and the plan's estimate
+       brings the sign-off to 230 to 290 CPU-minutes.
+     - moderate
+     - The threshold search bisects to 1.5 mV only, the layout fault is caught
+       by LVS in seconds, and the two configurations run side by side.
+     - the CPU time of each bench in each closing note
+     - see signoff/pending (signoff_cpu); the sign-off with the extracted stage
+       1 and both configurations is over the 120 CPU-minutes of the plan

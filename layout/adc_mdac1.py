@@ -1152,23 +1152,12 @@ def place(top, block, x, y, mirror=False):
     return placed
 
 
-def wire(cell, layer, points, width):
-    """A Manhattan wire through the points, as rectangles on one layer."""
-    h = width / 2
-    for (xa, ya), (xb, yb) in zip(points, points[1:]):
-        rect(cell, layer, min(xa, xb) - h, min(ya, yb) - h, max(xa, xb) + h, max(ya, yb) + h)
-
-
 def hline(cell, layer, x0, x1, y, width=0.5):
     return rect(cell, layer, x0, y - width / 2, x1, y + width / 2)
 
 
 def vline(cell, layer, x, y0, y1, width=0.5):
     return rect(cell, layer, x - width / 2, y0, x + width / 2, y1)
-
-
-def centre(box):
-    return ((box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
 
 
 def pin_box(pins, net, layer=None, index=0):
