@@ -441,7 +441,7 @@ def draw_cmfb(lib):
     return cell, pins
 
 
-# OTA1 AND CMFB
+# OTA1
 OTA_GAP = 0.8    # diffusion gap between transistors of a row, clears the implant and lvtn spacings
 OTA_COL = 0.4    # half width of a met3 column
 

@@ -28,74 +28,99 @@ Icarus Verilog.
 
 ## Results
 
-Every figure below comes from a schematic run (transistors with estimated wire
-loads, no layout yet) of `signoff run signoff/adc.toml`, the run that
-`make check` makes, on this revision's circuits (the run of 23 December 2026,
-SIGNOFF OPEN with every miss on signoff/pending). Nothing here comes from the
-model or an extracted layout yet. Only a last line of `SIGNOFF PASS` from
-`signoff run` is a sign-off; the run ends in `SIGNOFF OPEN` while the open
-items in signoff/pending stand.
+Every figure below comes from the run that `make check` makes on this
+revision's circuits, the run of 23 December 2026: `signoff run` on
+signoff/adc.toml (SIGNOFF OPEN, every miss on signoff/pending) and on
+signoff/mdac1.toml (SIGNOFF PASS), side by side on 8 cores. The stage-1 MDAC is
+drawn, and every bench that holds it (ramp, sine, mdac1_gain, subadc, testmode,
+powerup, clockgen_timing) simulates its extracted netlist with the other blocks
+as schematics and their estimated wire loads. These rows say "extracted stage
+1" below; the rest come from schematics alone. Nothing here comes from the
+model. Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off; the
+converter's run ends in `SIGNOFF OPEN` while the open items in signoff/pending
+stand.
 
 | Row | Limit | Figure, worst corner | Corners run | Bench | Source |
 |---|---|---|---|---|---|
-| ramp_codes | at most 2 LSB | 1 LSB at every corner | tt, ss_cold, ss_hot, ff_hot | ramp | schematic |
-| power | at most 4 mW at tt | 1.70 mW (test buffers off) | tt | ramp | schematic |
-| sine_enob | at least 9.0 bit at tt | 9.75 bit | tt | sine | schematic |
-| stage1_gain_error | within +-0.15 %, mean and 3 sigma of 12 samples | -0.095 % at ff_hot (worst of the three residue segments) | all four | mdac1_gain | schematic |
-| threshold_high | within +-75 mV, 3 sigma of 12 | -19.3 mV at ff_hot | all four | subadc (driven by the stage-1 MDAC) | schematic |
-| threshold_low | within +-75 mV, 3 sigma of 12 | -31.1 mV at ss_cold | all four | subadc (driven by the stage-1 MDAC) | schematic |
+| ramp_codes | at most 2 LSB | 1 LSB at every corner | tt, ss_cold, ss_hot, ff_hot | ramp | extracted stage 1 |
+| power | at most 4 mW at tt | 1.71 mW (test buffers off) | tt | ramp | extracted stage 1 |
+| sine_enob | at least 9.0 bit at tt | 9.86 bit | tt | sine | extracted stage 1 |
+| stage1_gain_error | within +-0.15 %, mean and 3 sigma of 12 samples | -0.088 % at ff_hot (worst of the three residue segments) | all four | mdac1_gain | extracted stage 1 |
+| stage1_gain_error_extracted (mdac1) | within +-0.15 %, mean and 3 sigma of 12 samples | -0.080 % | tt (the locked row names no corners) | mdac1_gain | extracted stage 1 |
+| stage1_gain_error_extracted_corners (mdac1, own row) | as the row above | -0.083 % at ff_hot | all four | mdac1_gain | extracted stage 1 |
+| threshold_high | within +-75 mV, 3 sigma of 12 | -38.8 mV at ss_cold | all four | subadc (driven by the stage-1 MDAC) | extracted stage 1 |
+| threshold_low | within +-75 mV, 3 sigma of 12 | +34.2 mV at ss_cold | all four | subadc (driven by the stage-1 MDAC) | extracted stage 1 |
 | pm_ota1, pm_cmfb1 | at least 60 degrees | 80.8 and 88.6 degrees at ff_hot | all four | ota1_loop | schematic |
 | pm_ota2, pm_cmfb2 | at least 60 degrees | 84.0 and 89.1 degrees at ff_hot | all four | ota2_loop | schematic |
 | pm_ota3, pm_cmfb3 | at least 60 degrees, next-stage and flash loads | 77.6 degrees at ss_cold and 86.5 degrees at ff_hot (flash load) | all four | ota3_loop | schematic |
 | pm_tbuf | at least 60 degrees | 72.3 degrees at ff_hot | all four | tbuf_loop | schematic |
 | bias_start | 0.97 to 1.03 at -20 and 85 C | 1.000 at every corner and temperature | all four, both temperatures | bias_start | schematic |
-| testmode_gain | within +-0.1 % | -0.058 % at tt | all four | testmode | schematic |
+| testmode_gain | within +-0.1 % | -0.060 % at ss_cold | all four | testmode | extracted stage 1 |
 | enob, model_agreement, enob_stretch, dnl_stretch | | not measured, the model is not built yet | | | |
 | logic_bench, logic_reset, flow_routed, slack_slow, slack_fast | | not measured, not built yet | | | |
 
+The layout of the stage-1 MDAC passes the kit's KLayout deck and Magic's full
+rules with nothing found, and netgen matches it to the schematic (153 devices
+and 22 ports). The planted layout fault (one Cf unit's bottom plate on the Cs
+net) is caught by LVS, and the planted bias fault by bias_start.
+
+| Layout figure | Value |
+|---|---|
+| Area of adc_mdac1 (bounding box) | 46,186 um2 (152 x 304 um) |
+| Wiring capacitance of the extraction (adc_mdac1.wiring_fF) | 2,919 fF, much of it the MIM capacitors' own perimeter stray (10.7 fF for each 11 x 11 um unit) |
+| Output to its own summing node | none extracted |
+| Bottom plates to their summing node beyond the units' own stray | 1.81 fF for each of Cs and Cf on the plus side, 1.48 fF on the minus side |
+
 Own rows, held at every corner by signoff/adc.toml in the same run:
 
-| Row | Limit | Figure, worst corner | Bench |
-|---|---|---|---|
-| bootstrap_vgs, bootstrap_vgd, bootstrap_vds | at most 1.95 V | 1.917, 1.921 and 1.920 V at ff_hot | bootstrap_stress |
-| powerup_periods | at most 20 periods after a 1 us supply ramp | 11 periods at ss_cold (4 at ff_hot) | powerup |
-| clock_gap | at least 1 ns | 2.09 ns at ss_cold | clockgen_timing |
-| top_lead_1, top_lead_2 | at least 1 ns | 1.12 and 1.15 ns at ff_hot | clockgen_timing |
-| strobe_after_top_1, strobe_after_top_2 | at least 0.1 ns | 0.27 ns at ff_hot | clockgen_timing |
-| strobe_lead_1, strobe_lead_2 | at least 0.7 ns | 0.73 and 0.77 ns at ff_hot | clockgen_timing |
+| Row | Limit | Figure, worst corner | Bench | Source |
+|---|---|---|---|---|
+| bootstrap_vgs, bootstrap_vgd, bootstrap_vds | at most 1.95 V | 1.917, 1.921 and 1.920 V at ff_hot | bootstrap_stress | schematic |
+| powerup_periods | at most 20 periods after a 1 us supply ramp | 13 periods at ff_hot (10 to 11 at the other corners) | powerup | extracted stage 1 |
+| clock_gap | at least 1 ns | 1.99 ns at ss_cold | clockgen_timing | extracted stage 1 |
+| top_lead_1, top_lead_2 | at least 1 ns | 1.20 and 1.14 ns at ff_hot | clockgen_timing | extracted stage 1 |
+| strobe_after_top_1, strobe_after_top_2 | at least 0.1 ns | 0.28 and 0.27 ns at ff_hot | clockgen_timing | extracted stage 1 |
+| strobe_lead_1, strobe_lead_2 | at least 0.7 ns | 0.81 and 0.77 ns at ff_hot | clockgen_timing | extracted stage 1 |
 
 Own figures that gate no row:
 
 | Figure | Value | Run |
 |---|---|---|
-| OTA1 DC gain over +-0.15 V and +-0.3 V a side | 75.6 and 73.0 dB at ss_hot, 75.6 and 73.6 dB at ff_hot | ota1_loop in the sign-off run |
-| Test buffer DC gain over inputs of 0.7 to 1.1 V | 71.0 dB at ff_hot (74 dB planned) | tbuf_loop in the sign-off run |
-| Residue error at the stage-2 strobe instant | within 2.4 mV over every sample | subadc in the sign-off run |
-| Stage-1 latch skew after the sampling edge | 0.38 ns (ff_hot) to 0.81 ns (ss_cold) | clockgen_timing in the sign-off run |
-| Bootstrap switch on-resistance | 95 to 132 ohm | bootstrap_stress in the sign-off run |
-| Ladder current from REFP | 8.65 uA at ff_hot | subadc |
-| Crossings of process, supply, temperature and passives | every row met, OTA1 and test-buffer gains as listed in signoff/pending | `make crossings`, doc/crossings.md |
-| CPU time of the ramp at tt | 1,078 s before and 599 s after the speed-up (ratio 0.56); an earlier run of the landed converter took 865 s (ratio 0.69) | `signoff sim`, before and after one run after the other on one machine, doc/notes (whole-converter simulation time) |
-| CPU time of the whole sign-off | 163 CPU minutes, 20.9 minutes on 8 cores (ramp 49, subadc 64, mdac1_gain 16, sine 12, powerup 10, the rest 12) | `signoff run -j 8` on this machine |
+| OTA1 DC gain over +-0.15 V and +-0.3 V a side | 75.6 and 73.0 dB at ss_hot, 75.6 and 73.6 dB at ff_hot | ota1_loop in the sign-off run, schematic |
+| Test buffer DC gain over inputs of 0.7 to 1.1 V | 71.0 dB at ff_hot (74 dB planned) | tbuf_loop in the sign-off run, schematic |
+| Residue error at the stage-2 strobe instant | within 2.7 mV over every sample | subadc in the sign-off run, extracted stage 1 |
+| Stage-1 latch skew after the sampling edge | 0.40 ns (ff_hot) to 0.80 ns (ss_cold) | clockgen_timing in the sign-off run, extracted stage 1 |
+| Bootstrap switch on-resistance | 95 to 132 ohm | bootstrap_stress in the sign-off run, schematic |
+| Ladder current from REFP | 8.64 uA at ff_hot | subadc in the sign-off run |
+| Crossings of process, supply, temperature and passives | every row met, OTA1 and test-buffer gains as listed in signoff/pending | `make crossings` on this revision (44 runs, 22.6 CPU minutes), doc/crossings.md |
+| CPU time of the ramp at tt | 491 and 574 s with stage 1 extracted, in two runs an hour apart; the landed converter took 767 s just before the second (ratio 0.75), and before the layout 1,078 s against 599 s (ratio 0.56) | `signoff sim signoff/adc.toml ramp --corner tt`, one run at a time on this machine, doc/notes (whole-converter simulation time) |
+| CPU time of the whole sign-off | 137 CPU minutes, 20.7 minutes on 8 cores (subadc 47, ramp 37, mdac1_gain 14 and 15 in the two configurations, sine 9, powerup 7, the rest 8) | `make signoff` on this machine |
 
 The ramp, power and sine figures come from single runs at each corner with
 fixed seeds. The mdac1_gain and subadc rows come from 12 fixed-seed mismatch
 samples at each corner. Every bench but powerup starts each switched-capacitor
 CMFB from set initial conditions; the powerup bench starts from zero supplies.
+The estimated wire loads of the core all stand for wires between blocks, so
+none was dropped when stage 1 was drawn; the extracted netlist adds the MDAC's
+own wiring to them.
 
 ## Use
 
 The project needs the `signoff` command, ngspice 45 with d_cosim and the Icarus
-shim, Icarus Verilog, the SKY130 PDK under `$PDK_ROOT` (sky130A), Python 3 with
-NumPy, and pytest for the tests (matplotlib for the datasheet plots).
+shim, Icarus Verilog, Magic and netgen (which signoff runs for DRC, LVS and
+extraction), the SKY130 PDK under `$PDK_ROOT` (sky130A), Python 3 with NumPy and
+gdstk, and pytest for the tests (matplotlib for the datasheet plots and the
+klayout module of `$PYTHON_EXE` for the layout picture).
 
 ```
-make          # builds the logic, runs the converter on the ramp at typical, prints its codes and figures
-make check    # the measurement tests, then signoff run on signoff/adc.toml, then the open items
+make          # builds the logic and the stage-1 layout, runs the converter on the ramp at typical, prints its codes and figures
+make check    # the measurement tests, then signoff run on signoff/adc.toml and signoff/mdac1.toml side by side, then the open items
 ```
 
-`make check` fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`. `SIGNOFF OPEN` means
-that every miss is on signoff/pending, which CI prints. Other targets are
+`make check` fails on `SIGNOFF FAIL` or `SIGNOFF ERROR` from either
+configuration. `SIGNOFF OPEN` means that every miss is on signoff/pending,
+which CI prints. Other targets are `make gds` (build/gds/adc_mdac1.gds from
+layout/adc_mdac1.py), `make picture` (doc/adc_mdac1_layout.png from that GDS),
 `make gmid` (the gm/ID tables in build/gmid), `make test`, and
 `make crossings`, which runs each block's shortest bench at the crossings of
 the ranges outside CI and rewrites doc/crossings.md.
@@ -129,7 +154,8 @@ row), so the codes are valid 20 periods after the supplies are up.
 | benches/ | ngspice decks, one a bench of signoff/adc.toml |
 | adcmeas/ | the measurements that the benches' post scripts make (code error, ENOB, gain error, test-mode gap, loop gain, power-up time) |
 | gmid/ | the gm/ID sweep and its table printer |
-| signoff/ | the configuration, the locked limits and the open items |
+| layout/ | the gdstk script of the stage-1 MDAC and the script of its picture |
+| signoff/ | the converter's and the stage-1 MDAC's configurations, their locked limits and the open items |
 | doc/ | design review cases, design notes, datasheet plots and their script |
 | tools/ | the crossings runner behind `make crossings` |
 | tests/ | tests of the measurement code, and the planted faults |

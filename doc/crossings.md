@@ -20,7 +20,7 @@ without samples, or at a corner outside the row's own list, is judged here again
 
 ## Summary
 
-44 runs, 0 failed, 0 rows missed, 22.9 CPU minutes.
+44 runs, 0 failed, 0 rows missed, 22.6 CPU minutes.
 
 ## Results
 
@@ -81,7 +81,7 @@ Printed (3 CPU s): supply_ua = 385.75, input_gm_ms = 1.0879, cmref_v = 0.69429, 
 | pm_ota1 | diff_pm_deg | 86.568 | deg | at least 60 | pass | signoff |
 | pm_cmfb1 | cm_pm_deg | 91.108 | deg | at least 60 | pass | signoff |
 
-Printed (4 CPU s): supply_ua = 310.51, input_gm_ms = 1.1531, cmref_v = 0.76143, output_cm_v = 0.90163, diff_pm_deg = 86.568, diff_ugf_mhz = 44.23, cm_pm_deg = 91.108, cm_ugf_mhz = 27.069, dc_gain_db = 77.31, gain_015_db = 77, gain_030_db = 75.535
+Printed (3 CPU s): supply_ua = 310.51, input_gm_ms = 1.1531, cmref_v = 0.76143, output_cm_v = 0.90163, diff_pm_deg = 86.568, diff_ugf_mhz = 44.23, cm_pm_deg = 91.108, cm_ugf_mhz = 27.069, dc_gain_db = 77.31, gain_015_db = 77, gain_030_db = 75.535
 
 ### ota1_loop at ff_hot_1v9_rc_high
 
@@ -144,7 +144,7 @@ Printed (5 CPU s): supply_next_ua = 86.436, input_gm_next_ms = 0.24127, cmref_ne
 | pm_ota3 | diff_pm_deg | 79.34 | deg | at least 60 | pass | signoff |
 | pm_cmfb3 | cm_pm_deg | 86.53 | deg | at least 60 | pass | signoff |
 
-Printed (4 CPU s): supply_next_ua = 145.57, input_gm_next_ms = 0.27225, cmref_next_v = 0.65902, output_cm_next_v = 0.90805, supply_flash_ua = 145.57, input_gm_flash_ms = 0.27225, cmref_flash_v = 0.65902, output_cm_flash_v = 0.90805, diff_pm_next_deg = 85.629, diff_ugf_next_mhz = 18.353, diff_pm_flash_deg = 79.34, diff_ugf_flash_mhz = 34.117, diff_pm_deg = 79.34, diff_ugf_mhz = 34.117, cm_pm_next_deg = 89.62, cm_ugf_next_mhz = 14.506, cm_pm_flash_deg = 86.53, cm_ugf_flash_mhz = 30.458, cm_pm_deg = 86.53, cm_ugf_mhz = 30.458, dc_gain_db = 76.142, gain_015_db = 75.523, gain_030_db = 71.238
+Printed (3 CPU s): supply_next_ua = 145.57, input_gm_next_ms = 0.27225, cmref_next_v = 0.65902, output_cm_next_v = 0.90805, supply_flash_ua = 145.57, input_gm_flash_ms = 0.27225, cmref_flash_v = 0.65902, output_cm_flash_v = 0.90805, diff_pm_next_deg = 85.629, diff_ugf_next_mhz = 18.353, diff_pm_flash_deg = 79.34, diff_ugf_flash_mhz = 34.117, diff_pm_deg = 79.34, diff_ugf_mhz = 34.117, cm_pm_next_deg = 89.62, cm_ugf_next_mhz = 14.506, cm_pm_flash_deg = 86.53, cm_ugf_flash_mhz = 30.458, cm_pm_deg = 86.53, cm_ugf_mhz = 30.458, dc_gain_db = 76.142, gain_015_db = 75.523, gain_030_db = 71.238
 
 ### ota3_loop at ss_cold_1v7_rc_low
 
@@ -242,15 +242,15 @@ Printed (4 CPU s): drop_s_high = 0.010031, drop_f_high = 0.010031, drop_s_low = 
 |---|---|---|---|---|---|---|
 | powerup_periods | periods | 10 | periods | at most 20 | pass | signoff |
 
-Printed (121 CPU s): residue_at = 0.058418 to 0.30328, settled_residue_v = 0.2999, periods = 10
+Printed (117 CPU s): residue_at = 0.067749 to 0.29993, settled_residue_v = 0.2999, periods = 10
 
 ### powerup at ff_hot_1v7_rc_low
 
 | Row | Figure | Value | Unit | Limit | Result | Judged by |
 |---|---|---|---|---|---|---|
-| powerup_periods | periods | 4 | periods | at most 20 | pass | signoff |
+| powerup_periods | periods | 13 | periods | at most 20 | pass | signoff |
 
-Printed (140 CPU s): residue_at = 0.057753 to 0.29988, settled_residue_v = 0.29986, periods = 4
+Printed (123 CPU s): residue_at = 0.069246 to 0.29992, settled_residue_v = 0.29991, periods = 13
 
 ### powerup at ss_cold_1v7_rc_low
 
@@ -258,168 +258,168 @@ Printed (140 CPU s): residue_at = 0.057753 to 0.29988, settled_residue_v = 0.299
 |---|---|---|---|---|---|---|
 | powerup_periods | periods | 9 | periods | at most 20 | pass | signoff |
 
-Printed (113 CPU s): residue_at = 0.062886 to 0.29991, settled_residue_v = 0.2999, periods = 9
+Printed (120 CPU s): residue_at = 0.072311 to 0.29992, settled_residue_v = 0.29991, periods = 9
 
 ### powerup at ff_hot_1v9_rc_high
 
 | Row | Figure | Value | Unit | Limit | Result | Judged by |
 |---|---|---|---|---|---|---|
-| powerup_periods | periods | 5 | periods | at most 20 | pass | signoff |
+| powerup_periods | periods | 11 | periods | at most 20 | pass | signoff |
 
-Printed (129 CPU s): residue_at = 0.051603 to 0.32278, settled_residue_v = 0.29988, periods = 5
+Printed (114 CPU s): residue_at = 0.06187 to 0.33294, settled_residue_v = 0.29991, periods = 11
 
 ### mdac1_gain at ss_cold_1v7_rc_typical
 
 | Row | Figure | Value | Unit | Limit | Result | Judged by |
 |---|---|---|---|---|---|---|
-| stage1_gain_error | gain_error_pct | -0.0383 | % | at least -0.15 and at most 0.15 | pass | limits |
+| stage1_gain_error | gain_error_pct | -0.05 | % | at least -0.15 and at most 0.15 | pass | limits |
 
-Printed (21 CPU s): vin_at = -0.3 to 0.3, vout_at = -0.59978 to 0.59979, gain_error_low_pct = -0.0373, gain_error_inner_pct = -0.0335, gain_error_high_pct = -0.0383, gain_error_pct = -0.0383
+Printed (20 CPU s): vin_at = -0.3 to 0.3, vout_at = -0.59967 to 0.59983, gain_error_low_pct = -0.05, gain_error_inner_pct = -0.037, gain_error_high_pct = -0.043, gain_error_pct = -0.05
 
 ### mdac1_gain at ff_hot_1v7_rc_low
 
 | Row | Figure | Value | Unit | Limit | Result | Judged by |
 |---|---|---|---|---|---|---|
-| stage1_gain_error | gain_error_pct | -0.061 | % | at least -0.15 and at most 0.15 | pass | limits |
+| stage1_gain_error | gain_error_pct | -0.066 | % | at least -0.15 and at most 0.15 | pass | limits |
 
-Printed (19 CPU s): vin_at = -0.3 to 0.3, vout_at = -0.59969 to 0.59968, gain_error_low_pct = -0.061, gain_error_inner_pct = -0.0442, gain_error_high_pct = -0.0593, gain_error_pct = -0.061
+Printed (18 CPU s): vin_at = -0.3 to 0.3, vout_at = -0.59965 to 0.59972, gain_error_low_pct = -0.0637, gain_error_inner_pct = -0.0388, gain_error_high_pct = -0.066, gain_error_pct = -0.066
 
 ### mdac1_gain at ss_cold_1v7_rc_low
 
 | Row | Figure | Value | Unit | Limit | Result | Judged by |
 |---|---|---|---|---|---|---|
-| stage1_gain_error | gain_error_pct | -0.038 | % | at least -0.15 and at most 0.15 | pass | limits |
+| stage1_gain_error | gain_error_pct | -0.0557 | % | at least -0.15 and at most 0.15 | pass | limits |
 
-Printed (17 CPU s): vin_at = -0.3 to 0.3, vout_at = -0.59977 to 0.59979, gain_error_low_pct = -0.0373, gain_error_inner_pct = -0.038, gain_error_high_pct = -0.031, gain_error_pct = -0.038
+Printed (19 CPU s): vin_at = -0.3 to 0.3, vout_at = -0.59959 to 0.59986, gain_error_low_pct = -0.0557, gain_error_inner_pct = -0.0417, gain_error_high_pct = -0.047, gain_error_pct = -0.0557
 
 ### mdac1_gain at ff_hot_1v9_rc_high
 
 | Row | Figure | Value | Unit | Limit | Result | Judged by |
 |---|---|---|---|---|---|---|
-| stage1_gain_error | gain_error_pct | -0.052 | % | at least -0.15 and at most 0.15 | pass | limits |
+| stage1_gain_error | gain_error_pct | -0.05 | % | at least -0.15 and at most 0.15 | pass | limits |
 
-Printed (19 CPU s): vin_at = -0.3 to 0.3, vout_at = -0.59977 to 0.59973, gain_error_low_pct = -0.0377, gain_error_inner_pct = -0.038, gain_error_high_pct = -0.052, gain_error_pct = -0.052
+Printed (20 CPU s): vin_at = -0.3 to 0.3, vout_at = -0.5998 to 0.59977, gain_error_low_pct = -0.05, gain_error_inner_pct = -0.0318, gain_error_high_pct = -0.032, gain_error_pct = -0.05
 
 ### subadc at ss_cold_1v7_rc_typical
 
 | Row | Figure | Value | Unit | Limit | Result | Judged by |
 |---|---|---|---|---|---|---|
-| threshold_high | high_error_mv | -0.7919 | mV | at least -75 and at most 75 | pass | limits |
-| threshold_low | low_error_mv | -3.6995 | mV | at least -75 and at most 75 | pass | limits |
+| threshold_high | high_error_mv | -24.751 | mV | at least -75 and at most 75 | pass | limits |
+| threshold_low | low_error_mv | -5.1842 | mV | at least -75 and at most 75 | pass | limits |
 
-Printed (85 CPU s): settled = -0.19794 to 0.14996, strobe_time = 6.0217e-07 to 3.2022e-06, strobed = -0.19739 to 0.14936, decided = -1.0937e-05 to 1.7, ready_time = 6.0275e-07 to 3.203e-06, ladder_current_ua = 7.8952, strobe_residue_error_mv = -0.6037, decision_time_ns = 0.875, high_error_mv = -0.7919, low_error_mv = -3.6995
+Printed (60 CPU s): settled = -0.19793 to 0.15006, strobe_time = 6.022e-07 to 3.2022e-06, strobed = -0.196 to 0.14841, decided = -2.0446e-05 to 1.7001, ready_time = 6.0275e-07 to 3.2028e-06, ladder_current_ua = 7.8952, strobe_residue_error_mv = 1.9262, decision_time_ns = 0.716, high_error_mv = -24.751, low_error_mv = -5.1842
 
 ### subadc at ff_hot_1v7_rc_low
 
 | Row | Figure | Value | Unit | Limit | Result | Judged by |
 |---|---|---|---|---|---|---|
-| threshold_high | high_error_mv | -3.8049 | mV | at least -75 and at most 75 | pass | limits |
-| threshold_low | low_error_mv | 3.8146 | mV | at least -75 and at most 75 | pass | limits |
+| threshold_high | high_error_mv | -8.2581 | mV | at least -75 and at most 75 | pass | limits |
+| threshold_low | low_error_mv | 9.8539 | mV | at least -75 and at most 75 | pass | limits |
 
-Printed (64 CPU s): settled = -0.14993 to 0.14992, strobe_time = 6.0165e-07 to 3.2016e-06, strobed = -0.1485 to 0.1486, decided = 4.3979e-07 to 1.7, ready_time = 6.0221e-07 to 3.2022e-06, ladder_current_ua = 8.6486, strobe_residue_error_mv = 1.4299, decision_time_ns = 0.5631, high_error_mv = -3.8049, low_error_mv = 3.8146
+Printed (70 CPU s): settled = -0.14987 to 0.14994, strobe_time = 6.0166e-07 to 3.2017e-06, strobed = -0.14835 to 0.14828, decided = -5.386e-06 to 1.7, ready_time = 6.0212e-07 to 3.2021e-06, ladder_current_ua = 8.6486, strobe_residue_error_mv = -1.6777, decision_time_ns = 0.577, high_error_mv = -8.2581, low_error_mv = 9.8539
 
 ### subadc at ss_cold_1v7_rc_low
 
 | Row | Figure | Value | Unit | Limit | Result | Judged by |
 |---|---|---|---|---|---|---|
-| threshold_high | high_error_mv | -6.7984 | mV | at least -75 and at most 75 | pass | limits |
-| threshold_low | low_error_mv | 0.80355 | mV | at least -75 and at most 75 | pass | limits |
+| threshold_high | high_error_mv | -3.7593 | mV | at least -75 and at most 75 | pass | limits |
+| threshold_low | low_error_mv | 20.321 | mV | at least -75 and at most 75 | pass | limits |
 
-Printed (55 CPU s): settled = -0.14995 to 0.14996, strobe_time = 6.0217e-07 to 3.2022e-06, strobed = -0.14938 to 0.14922, decided = -2.0234e-05 to 1.7, ready_time = 6.0275e-07 to 3.2029e-06, ladder_current_ua = 9.2515, strobe_residue_error_mv = -1.3098, decision_time_ns = 0.947, high_error_mv = -6.7984, low_error_mv = 0.80355
+Printed (80 CPU s): settled = -0.14991 to 0.15015, strobe_time = 6.022e-07 to 3.2022e-06, strobed = -0.14836 to 0.1484, decided = -1.6749e-05 to 1.7, ready_time = 6.0266e-07 to 3.2028e-06, ladder_current_ua = 9.2515, strobe_residue_error_mv = -1.7493, decision_time_ns = 1.221, high_error_mv = -3.7593, low_error_mv = 20.321
 
 ### subadc at ff_hot_1v9_rc_high
 
 | Row | Figure | Value | Unit | Limit | Result | Judged by |
 |---|---|---|---|---|---|---|
-| threshold_high | high_error_mv | 6.6937 | mV | at least -75 and at most 75 | pass | limits |
-| threshold_low | low_error_mv | -3.6907 | mV | at least -75 and at most 75 | pass | limits |
+| threshold_high | high_error_mv | 0.6517 | mV | at least -75 and at most 75 | pass | limits |
+| threshold_low | low_error_mv | 3.8367 | mV | at least -75 and at most 75 | pass | limits |
 
-Printed (52 CPU s): settled = -0.19793 to 0.19792, strobe_time = 6.0141e-07 to 3.2015e-06, strobed = -0.19633 to 0.19628, decided = -3.096e-07 to 1.9, ready_time = 6.0176e-07 to 3.202e-06, ladder_current_ua = 6.4862, strobe_residue_error_mv = 1.8741, decision_time_ns = 0.465, high_error_mv = 6.6937, low_error_mv = -3.6907
+Printed (63 CPU s): settled = -0.14993 to 0.19788, strobe_time = 6.0142e-07 to 3.2014e-06, strobed = -0.14902 to 0.19637, decided = -8.2323e-06 to 1.9, ready_time = 6.018e-07 to 3.2018e-06, ladder_current_ua = 6.4862, strobe_residue_error_mv = -1.7614, decision_time_ns = 0.432, high_error_mv = 0.6517, low_error_mv = 3.8367
 
 ### testmode at ss_cold_1v7_rc_typical
 
 | Row | Figure | Value | Unit | Limit | Result | Judged by |
 |---|---|---|---|---|---|---|
-| testmode_gain | gain_gap_pct | -0.058 | % | at least -0.1 and at most 0.1 | pass | signoff |
+| testmode_gain | gain_gap_pct | -0.0613 | % | at least -0.1 and at most 0.1 | pass | signoff |
 
-Printed (46 CPU s): vin_a = -0.15, vdirect_a = -0.30004, vtest_a = -0.29989, vin_b = 0.15, vdirect_b = 0.3001, vtest_b = 0.29989, gain_test = 1.9993, gain_direct = 2.0004, gain_gap_pct = -0.058
+Printed (54 CPU s): vin_a = -0.15, vdirect_a = -0.29994, vtest_a = -0.29978, vin_b = 0.15, vdirect_b = 0.30018, vtest_b = 0.29997, gain_test = 1.9992, gain_direct = 2.0004, gain_gap_pct = -0.0613
 
 ### testmode at ff_hot_1v7_rc_low
 
 | Row | Figure | Value | Unit | Limit | Result | Judged by |
 |---|---|---|---|---|---|---|
-| testmode_gain | gain_gap_pct | -0.0237 | % | at least -0.1 and at most 0.1 | pass | signoff |
+| testmode_gain | gain_gap_pct | -0.0235 | % | at least -0.1 and at most 0.1 | pass | signoff |
 
-Printed (58 CPU s): vin_a = -0.15, vdirect_a = -0.29996, vtest_a = -0.2999, vin_b = 0.15, vdirect_b = 0.29998, vtest_b = 0.2999, gain_test = 1.9993, gain_direct = 1.9998, gain_gap_pct = -0.0237
+Printed (56 CPU s): vin_a = -0.15, vdirect_a = -0.29994, vtest_a = -0.29987, vin_b = 0.15, vdirect_b = 0.3, vtest_b = 0.29993, gain_test = 1.9993, gain_direct = 1.9998, gain_gap_pct = -0.0235
 
 ### testmode at ss_cold_1v7_rc_low
 
 | Row | Figure | Value | Unit | Limit | Result | Judged by |
 |---|---|---|---|---|---|---|
-| testmode_gain | gain_gap_pct | -0.0362 | % | at least -0.1 and at most 0.1 | pass | signoff |
+| testmode_gain | gain_gap_pct | -0.0393 | % | at least -0.1 and at most 0.1 | pass | signoff |
 
-Printed (55 CPU s): vin_a = -0.15, vdirect_a = -0.29999, vtest_a = -0.2999, vin_b = 0.15, vdirect_b = 0.30002, vtest_b = 0.2999, gain_test = 1.9993, gain_direct = 2.0001, gain_gap_pct = -0.0362
+Printed (61 CPU s): vin_a = -0.15, vdirect_a = -0.29981, vtest_a = -0.29971, vin_b = 0.15, vdirect_b = 0.30017, vtest_b = 0.30003, gain_test = 1.9991, gain_direct = 1.9999, gain_gap_pct = -0.0393
 
 ### testmode at ff_hot_1v9_rc_high
 
 | Row | Figure | Value | Unit | Limit | Result | Judged by |
 |---|---|---|---|---|---|---|
-| testmode_gain | gain_gap_pct | -0.0478 | % | at least -0.1 and at most 0.1 | pass | signoff |
+| testmode_gain | gain_gap_pct | -0.0465 | % | at least -0.1 and at most 0.1 | pass | signoff |
 
-Printed (59 CPU s): vin_a = -0.15, vdirect_a = -0.3, vtest_a = -0.29991, vin_b = 0.15, vdirect_b = 0.3001, vtest_b = 0.29991, gain_test = 1.9994, gain_direct = 2.0004, gain_gap_pct = -0.0478
+Printed (63 CPU s): vin_a = -0.15, vdirect_a = -0.30006, vtest_a = -0.29998, vin_b = 0.15, vdirect_b = 0.30006, vtest_b = 0.29987, gain_test = 1.9995, gain_direct = 2.0004, gain_gap_pct = -0.0465
 
 ### clockgen_timing at ss_cold_1v7_rc_typical
 
 | Row | Figure | Value | Unit | Limit | Result | Judged by |
 |---|---|---|---|---|---|---|
 | clock_gap | gap_ns | missing | ns | at least 1 | pass | signoff |
-| top_lead_1 | top_lead_1_ns | 1.9015 | ns | at least 1 | pass | signoff |
-| top_lead_2 | top_lead_2_ns | 1.9431 | ns | at least 1 | pass | signoff |
-| strobe_after_top_1 | strobe_after_top_1_ns | 0.6266 | ns | at least 0.1 | pass | signoff |
-| strobe_after_top_2 | strobe_after_top_2_ns | 0.6205 | ns | at least 0.1 | pass | signoff |
-| strobe_lead_1 | strobe_lead_1_ns | 1.0883 | ns | at least 0.7 | pass | signoff |
+| top_lead_1 | top_lead_1_ns | 2.0241 | ns | at least 1 | pass | signoff |
+| top_lead_2 | top_lead_2_ns | 1.9305 | ns | at least 1 | pass | signoff |
+| strobe_after_top_1 | strobe_after_top_1_ns | 0.6101 | ns | at least 0.1 | pass | signoff |
+| strobe_after_top_2 | strobe_after_top_2_ns | 0.6219 | ns | at least 0.1 | pass | signoff |
+| strobe_lead_1 | strobe_lead_1_ns | 1.2274 | ns | at least 0.7 | pass | signoff |
 | strobe_lead_2 | strobe_lead_2_ns | missing | ns | at least 0.7 | pass | signoff |
 
-Printed (64 CPU s): top1_n = 3.0133e-07, top1_p = 3.0159e-07, bottom1_n = 3.035e-07, bottom1_p = 3.0349e-07, bottom1_end = 3.0366e-07, strobe1_start = 3.0221e-07, strobe1_mid = 3.024e-07, top2_n = 4.0132e-07, top2_p = 4.0156e-07, bottom2_n = 4.0351e-07, bottom2_p = 4.0351e-07, bottom2_end = 4.0367e-07, strobe2_start = 4.0218e-07, strobe2_mid = 4.0235e-07, next2_n = 3.0643e-07, next2_p = 3.0606e-07, late1_n = 3.0366e-07, late1_p = 3.0395e-07, next1_n = 4.0643e-07, next1_p = 4.0605e-07, late2_n = 4.0367e-07, late2_p = 4.0398e-07, bottom1_fall = 3.6997e-10, top2_rise = 1.0415e-09, strobe2_rise = 4.1677e-10, top_lead_1_ns = 1.9015, top_lead_2_ns = 1.9431, strobe_after_top_1_ns = 0.6266, strobe_after_top_2_ns = 0.6205, strobe_lead_1_ns = 1.0883, and 10 more that signoff sim does not list
+Printed (58 CPU s): top1_n = 3.0135e-07, top1_p = 3.0147e-07, bottom1_n = 3.0351e-07, bottom1_p = 3.035e-07, bottom1_end = 3.0369e-07, strobe1_start = 3.0208e-07, strobe1_mid = 3.0227e-07, top2_n = 4.0133e-07, top2_p = 4.0158e-07, bottom2_n = 4.0351e-07, bottom2_p = 4.0351e-07, bottom2_end = 4.0368e-07, strobe2_start = 4.022e-07, strobe2_mid = 4.0237e-07, next2_n = 3.0646e-07, next2_p = 3.0608e-07, late1_n = 3.0369e-07, late1_p = 3.0405e-07, next1_n = 4.0657e-07, next1_p = 4.0606e-07, late2_n = 4.0368e-07, late2_p = 4.0397e-07, bottom1_fall = 4.1554e-10, top2_rise = 1.0621e-09, strobe2_rise = 4.1463e-10, top_lead_1_ns = 2.0241, top_lead_2_ns = 1.9305, strobe_after_top_1_ns = 0.6101, strobe_after_top_2_ns = 0.6219, strobe_lead_1_ns = 1.2274, and 10 more that signoff sim does not list
 
 ### clockgen_timing at ff_hot_1v7_rc_low
 
 | Row | Figure | Value | Unit | Limit | Result | Judged by |
 |---|---|---|---|---|---|---|
 | clock_gap | gap_ns | missing | ns | at least 1 | pass | signoff |
-| top_lead_1 | top_lead_1_ns | 1.3533 | ns | at least 1 | pass | signoff |
-| top_lead_2 | top_lead_2_ns | 1.3977 | ns | at least 1 | pass | signoff |
-| strobe_after_top_1 | strobe_after_top_1_ns | 0.3359 | ns | at least 0.1 | pass | signoff |
-| strobe_after_top_2 | strobe_after_top_2_ns | 0.3335 | ns | at least 0.1 | pass | signoff |
-| strobe_lead_1 | strobe_lead_1_ns | 0.8878 | ns | at least 0.7 | pass | signoff |
+| top_lead_1 | top_lead_1_ns | 1.4711 | ns | at least 1 | pass | signoff |
+| top_lead_2 | top_lead_2_ns | 1.3879 | ns | at least 1 | pass | signoff |
+| strobe_after_top_1 | strobe_after_top_1_ns | 0.3457 | ns | at least 0.1 | pass | signoff |
+| strobe_after_top_2 | strobe_after_top_2_ns | 0.3333 | ns | at least 0.1 | pass | signoff |
+| strobe_lead_1 | strobe_lead_1_ns | 0.9958 | ns | at least 0.7 | pass | signoff |
 | strobe_lead_2 | strobe_lead_2_ns | missing | ns | at least 0.7 | pass | signoff |
 
-Printed (66 CPU s): top1_n = 3.0107e-07, top1_p = 3.0129e-07, bottom1_n = 3.0265e-07, bottom1_p = 3.0264e-07, bottom1_end = 3.0279e-07, strobe1_start = 3.0163e-07, strobe1_mid = 3.0176e-07, top2_n = 4.0107e-07, top2_p = 4.0126e-07, bottom2_n = 4.0266e-07, bottom2_p = 4.0267e-07, bottom2_end = 4.028e-07, strobe2_start = 4.0159e-07, strobe2_mid = 4.0171e-07, next2_n = 3.0613e-07, next2_p = 3.059e-07, late1_n = 3.0279e-07, late1_p = 3.0298e-07, next1_n = 4.0613e-07, next1_p = 4.059e-07, late2_n = 4.028e-07, late2_p = 4.0305e-07, bottom1_fall = 3.4543e-10, top2_rise = 7.5714e-10, strobe2_rise = 3.0049e-10, top_lead_1_ns = 1.3533, top_lead_2_ns = 1.3977, strobe_after_top_1_ns = 0.3359, strobe_after_top_2_ns = 0.3335, strobe_lead_1_ns = 0.8878, and 10 more that signoff sim does not list
+Printed (49 CPU s): top1_n = 3.0111e-07, top1_p = 3.012e-07, bottom1_n = 3.0267e-07, bottom1_p = 3.0268e-07, bottom1_end = 3.0283e-07, strobe1_start = 3.0155e-07, strobe1_mid = 3.0168e-07, top2_n = 4.0106e-07, top2_p = 4.0126e-07, bottom2_n = 4.0265e-07, bottom2_p = 4.0266e-07, bottom2_end = 4.0279e-07, strobe2_start = 4.016e-07, strobe2_mid = 4.0172e-07, next2_n = 3.0613e-07, next2_p = 3.059e-07, late1_n = 3.0283e-07, late1_p = 3.0308e-07, next1_n = 4.0622e-07, next1_p = 4.0589e-07, late2_n = 4.0279e-07, late2_p = 4.0304e-07, bottom1_fall = 3.8985e-10, top2_rise = 7.7202e-10, strobe2_rise = 3.005e-10, top_lead_1_ns = 1.4711, top_lead_2_ns = 1.3879, strobe_after_top_1_ns = 0.3457, strobe_after_top_2_ns = 0.3333, strobe_lead_1_ns = 0.9958, and 10 more that signoff sim does not list
 
 ### clockgen_timing at ss_cold_1v7_rc_low
 
 | Row | Figure | Value | Unit | Limit | Result | Judged by |
 |---|---|---|---|---|---|---|
 | clock_gap | gap_ns | missing | ns | at least 1 | pass | signoff |
-| top_lead_1 | top_lead_1_ns | 1.9121 | ns | at least 1 | pass | signoff |
-| top_lead_2 | top_lead_2_ns | 1.9463 | ns | at least 1 | pass | signoff |
-| strobe_after_top_1 | strobe_after_top_1_ns | 0.6276 | ns | at least 0.1 | pass | signoff |
-| strobe_after_top_2 | strobe_after_top_2_ns | 0.6208 | ns | at least 0.1 | pass | signoff |
-| strobe_lead_1 | strobe_lead_1_ns | 1.0978 | ns | at least 0.7 | pass | signoff |
+| top_lead_1 | top_lead_1_ns | 2.0329 | ns | at least 1 | pass | signoff |
+| top_lead_2 | top_lead_2_ns | 1.9317 | ns | at least 1 | pass | signoff |
+| strobe_after_top_1 | strobe_after_top_1_ns | 0.6089 | ns | at least 0.1 | pass | signoff |
+| strobe_after_top_2 | strobe_after_top_2_ns | 0.6223 | ns | at least 0.1 | pass | signoff |
+| strobe_lead_1 | strobe_lead_1_ns | 1.2373 | ns | at least 0.7 | pass | signoff |
 | strobe_lead_2 | strobe_lead_2_ns | missing | ns | at least 0.7 | pass | signoff |
 
-Printed (65 CPU s): top1_n = 3.0132e-07, top1_p = 3.0159e-07, bottom1_n = 3.0351e-07, bottom1_p = 3.035e-07, bottom1_end = 3.0367e-07, strobe1_start = 3.0221e-07, strobe1_mid = 3.024e-07, top2_n = 4.0132e-07, top2_p = 4.0156e-07, bottom2_n = 4.0351e-07, bottom2_p = 4.0351e-07, bottom2_end = 4.0367e-07, strobe2_start = 4.0218e-07, strobe2_mid = 4.0235e-07, next2_n = 3.0641e-07, next2_p = 3.0604e-07, late1_n = 3.0367e-07, late1_p = 3.0396e-07, next1_n = 4.0644e-07, next1_p = 4.0606e-07, late2_n = 4.0367e-07, late2_p = 4.0399e-07, bottom1_fall = 3.6855e-10, top2_rise = 1.0393e-09, strobe2_rise = 4.1688e-10, top_lead_1_ns = 1.9121, top_lead_2_ns = 1.9463, strobe_after_top_1_ns = 0.6276, strobe_after_top_2_ns = 0.6208, strobe_lead_1_ns = 1.0978, and 10 more that signoff sim does not list
+Printed (58 CPU s): top1_n = 3.0137e-07, top1_p = 3.0149e-07, bottom1_n = 3.0353e-07, bottom1_p = 3.0353e-07, bottom1_end = 3.0371e-07, strobe1_start = 3.021e-07, strobe1_mid = 3.0229e-07, top2_n = 4.0131e-07, top2_p = 4.0156e-07, bottom2_n = 4.0349e-07, bottom2_p = 4.035e-07, bottom2_end = 4.0366e-07, strobe2_start = 4.0218e-07, strobe2_mid = 4.0235e-07, next2_n = 3.0643e-07, next2_p = 3.0606e-07, late1_n = 3.0371e-07, late1_p = 3.041e-07, next1_n = 4.0657e-07, next1_p = 4.0605e-07, late2_n = 4.0366e-07, late2_p = 4.0398e-07, bottom1_fall = 4.2042e-10, top2_rise = 1.0614e-09, strobe2_rise = 4.1683e-10, top_lead_1_ns = 2.0329, top_lead_2_ns = 1.9317, strobe_after_top_1_ns = 0.6089, strobe_after_top_2_ns = 0.6223, strobe_lead_1_ns = 1.2373, and 10 more that signoff sim does not list
 
 ### clockgen_timing at ff_hot_1v9_rc_high
 
 | Row | Figure | Value | Unit | Limit | Result | Judged by |
 |---|---|---|---|---|---|---|
 | clock_gap | gap_ns | missing | ns | at least 1 | pass | signoff |
-| top_lead_1 | top_lead_1_ns | 1.1152 | ns | at least 1 | pass | signoff |
-| top_lead_2 | top_lead_2_ns | 1.1521 | ns | at least 1 | pass | signoff |
-| strobe_after_top_1 | strobe_after_top_1_ns | 0.2681 | ns | at least 0.1 | pass | signoff |
-| strobe_after_top_2 | strobe_after_top_2_ns | 0.266 | ns | at least 0.1 | pass | signoff |
-| strobe_lead_1 | strobe_lead_1_ns | 0.7311 | ns | at least 0.7 | pass | signoff |
+| top_lead_1 | top_lead_1_ns | 1.2116 | ns | at least 1 | pass | signoff |
+| top_lead_2 | top_lead_2_ns | 1.1393 | ns | at least 1 | pass | signoff |
+| strobe_after_top_1 | strobe_after_top_1_ns | 0.2837 | ns | at least 0.1 | pass | signoff |
+| strobe_after_top_2 | strobe_after_top_2_ns | 0.2662 | ns | at least 0.1 | pass | signoff |
+| strobe_lead_1 | strobe_lead_1_ns | 0.8118 | ns | at least 0.7 | pass | signoff |
 | strobe_lead_2 | strobe_lead_2_ns | missing | ns | at least 0.7 | pass | signoff |
 
-Printed (50 CPU s): top1_n = 3.0101e-07, top1_p = 3.0117e-07, bottom1_n = 3.023e-07, bottom1_p = 3.0229e-07, bottom1_end = 3.0242e-07, strobe1_start = 3.0144e-07, strobe1_mid = 3.0156e-07, top2_n = 4.01e-07, top2_p = 4.0115e-07, bottom2_n = 4.023e-07, bottom2_p = 4.0231e-07, bottom2_end = 4.0244e-07, strobe2_start = 4.0142e-07, strobe2_mid = 4.0152e-07, next2_n = 3.0603e-07, next2_p = 3.0583e-07, late1_n = 3.0242e-07, late1_p = 3.0258e-07, next1_n = 4.0604e-07, next1_p = 4.0583e-07, late2_n = 4.0244e-07, late2_p = 4.0263e-07, bottom1_fall = 3.0542e-10, top2_rise = 6.8904e-10, strobe2_rise = 2.6748e-10, top_lead_1_ns = 1.1152, top_lead_2_ns = 1.1521, strobe_after_top_1_ns = 0.2681, strobe_after_top_2_ns = 0.266, strobe_lead_1_ns = 0.7311, and 10 more that signoff sim does not list
+Printed (60 CPU s): top1_n = 3.0104e-07, top1_p = 3.011e-07, bottom1_n = 3.0231e-07, bottom1_p = 3.0231e-07, bottom1_end = 3.0245e-07, strobe1_start = 3.0139e-07, strobe1_mid = 3.015e-07, top2_n = 4.01e-07, top2_p = 4.0116e-07, bottom2_n = 4.023e-07, bottom2_p = 4.0231e-07, bottom2_end = 4.0243e-07, strobe2_start = 4.0142e-07, strobe2_mid = 4.0153e-07, next2_n = 3.0604e-07, next2_p = 3.0583e-07, late1_n = 3.0245e-07, late1_p = 3.0267e-07, next1_n = 4.0612e-07, next1_p = 4.0583e-07, late2_n = 4.0243e-07, late2_p = 4.0262e-07, bottom1_fall = 3.4506e-10, top2_rise = 7.0224e-10, strobe2_rise = 2.6755e-10, top_lead_1_ns = 1.2116, top_lead_2_ns = 1.1393, strobe_after_top_1_ns = 0.2837, strobe_after_top_2_ns = 0.2662, strobe_lead_1_ns = 0.8118, and 10 more that signoff sim does not list

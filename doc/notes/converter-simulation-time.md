@@ -94,3 +94,5 @@ Three attempts, each on top of the one before, timed with `/usr/bin/time -v sign
 | 3: merged clock drivers, shorter run | 599 s | the same codes as attempt 2 |
 
 For the record the landed converter and the final one were then run one after the other on this machine: 1,078 s and 599 s, a ratio of 0.56. The landed converter's own runs on this machine took 865 s, 899 s and 1,078 s with different loads beside them, so the ratio lies between 0.56 and 0.69, short of the half that we aimed for, while the comparators now decide at the accuracy of the block benches. The final converter also carries the retimed strobes, whose codes differ from the landed converter's at sample 60 only (0.04 LSB below its transition). Against the landed settings with the default charge tolerance, which is what its latches needed, the ratio is about 0.4. It stays listed in signoff/pending as ramp_cpu.
+
+With the stage-1 MDAC drawn and extracted, the ramp at tt took 491 s in one run and 574 s in another an hour later, and the landed converter took 767 s just before the second, a ratio of 0.75. The extracted stage 1 carries 206 transistors where its schematic has 131, because OTA1 and the switches are drawn as fingers in the bins of their devices.
