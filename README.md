@@ -94,7 +94,7 @@ Own figures that gate no row:
 | Ladder current from REFP | 8.64 uA at ff_hot | subadc in the sign-off run |
 | Crossings of process, supply, temperature and passives | every row met, OTA1 and test-buffer gains as listed in signoff/pending | `make crossings` on this revision (44 runs, 22.6 CPU minutes), doc/crossings.md |
 | CPU time of the ramp at tt | 491 and 574 s with stage 1 extracted, in two runs an hour apart; the landed converter took 767 s just before the second (ratio 0.75), and before the layout 1,078 s against 599 s (ratio 0.56) | `signoff sim signoff/adc.toml ramp --corner tt`, one run at a time on this machine, doc/notes (whole-converter simulation time) |
-| CPU time of the whole sign-off | 137 CPU minutes, 20.7 minutes on 8 cores (subadc 47, ramp 37, mdac1_gain 14 and 15 in the two configurations, sine 9, powerup 7, the rest 8) | `make signoff` on this machine |
+| CPU time of the whole sign-off | 137 CPU minutes, 20.7 minutes on 8 cores (subadc 47, ramp 37, mdac1_gain 14 and 15 in the two configurations, sine 9, powerup 7, the rest 8); 169 CPU minutes and 25.9 minutes under `.ci/run` on a clean clone of this revision, with the same figures | `make signoff` on this machine |
 
 The ramp, power and sine figures come from single runs at each corner with
 fixed seeds. The mdac1_gain and subadc rows come from 12 fixed-seed mismatch

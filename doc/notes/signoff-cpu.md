@@ -13,7 +13,7 @@ With the stage-1 MDAC drawn, `make signoff` runs signoff/adc.toml on six cores a
 | clockgen_timing, testmode | 8 | 42 to 55 s | 6.6 min |
 | the six short benches | 28 | under 3 s | 0.7 min |
 
-The times are those of each run folder (deck written to log closed), one thread a run. They vary by about 15% with the load of the other jobs: the same two configurations took 158 CPU minutes in a run with eight jobs at a time.
+The times are those of each run folder (deck written to log closed), one thread a run. They vary with the load of the machine: the same two configurations took 158 CPU minutes in an earlier run of the layout, and 169 CPU minutes (25.9 minutes) under `.ci/run` on a clean clone, with the same figures.
 
 We tried the following.
 
