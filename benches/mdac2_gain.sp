@@ -1,0 +1,124 @@
+mdac2_gain: stage-2 residue gain with forced decisions, loaded by stage 3
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include spice/adc_mdac2.spice
+.include spice/adc_mdac3.spice
+.include spice/adc_subadc.spice
+.include spice/adc_subadc_plain.spice
+.include spice/adc_bias.spice
+.include spice/adc_ladder.spice
+.include spice/adc_clockgen.spice
+.include spice/adc_latch.spice
+.include spice/adc_ota2.spice
+.include spice/adc_ota3.spice
+.include spice/adc_cmfb.spice
+
+.param period=200n
+
+* SUPPLIES
+vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {vdd}
+
+* REFERENCES
+* 10 ohm sources with 100 nF beside each pin
+vrefp refp_src 0 1.2
+rrefp refp_src refp 10
+crefp refp 0 100n
+vrefn refn_src 0 0.6
+rrefn refn_src refn 10
+crefn refn 0 100n
+vvcm vcm_src 0 0.9
+rvcm vcm_src vcm 10
+cvcm vcm 0 100n
+
+* BIAS, LADDER AND CLOCKS
+xbias avdd 0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ibt1 ibt2 adc_bias
+xladder refp refn t2 t3 t4 t5 t6 0 adc_ladder
+xclk phi1 phi2 p1 p1b p1d p1db s1 p2 p2b p2d p2db s2 clk dvdd 0 adc_clockgen
+
+* 50 ohm, 1 ns edges, 95 ns high, 5 ns gaps
+vphi1 phi1_src 0 pulse(0 {vdd} 5n 1n 1n 94n {period})
+rphi1 phi1_src phi1 50
+vphi2 phi2_src 0 pulse(0 {vdd} 105n 1n 1n 94n {period})
+rphi2 phi2_src phi2 50
+
+* STAGE 2 WITH FORCED DECISIONS
+* Stage 2 takes the sub-ADC with the test force, on its own phases, so that
+* d = 0 in every period and the residue is twice the input.
+vtest test 0 {vdd}
+vtdh tdh 0 0
+vtdl tdl 0 {vdd}
+xsub2 vinp vinn t5 t3 s2 p1 test tdh tdl h2 l2 dp2 dpb2 dz2 dzb2 dn2 dnb2 dvdd 0 adc_subadc
+xmdac2 vinp vinn out2p out2n p2 p2b p2d p2db p1 p1b dp2 dpb2 dz2 dzb2 dn2 dnb2 refp refn vcm ib2 avdd 0 adc_mdac2
+
+* STAGE 3 AS LOAD
+xsub3 out2p out2n t5 t3 s1 p2 h3 l3 dp3 dpb3 dz3 dzb3 dn3 dnb3 dvdd 0 adc_subadc_plain
+xmdac3 out2p out2n out3p out3n p1 p1b p1d p1db p2 p2b dp3 dpb3 dz3 dzb3 dn3 dnb3 refp refn vcm ib3 avdd 0 adc_mdac3
+
+* UNUSED BIAS OUTPUTS
+* each into a diode like an OTA's own, so the mirror sees its normal load
+xdio1 ib1 ib1 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xdio4 ib4 ib4 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xdio5 ib5 ib5 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xdio6 ib6 ib6 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xdio7 ib7 ib7 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xdio8 ib8 ib8 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
+
+* WIRE LOADS
+* the same estimates as in the core
+cwvinp vinp 0 80f
+cwvinn vinn 0 80f
+cwout2p out2p 0 40f
+cwout2n out2n 0 40f
+cwout3p out3p 0 40f
+cwout3n out3n 0 40f
+cwp1 p1 0 300f
+cwp1b p1b 0 300f
+cwp1d p1d 0 300f
+cwp1db p1db 0 300f
+cwp2 p2 0 300f
+cwp2b p2b 0 300f
+cwp2d p2d 0 300f
+cwp2db p2db 0 300f
+cws1 s1 0 200f
+cws2 s2 0 200f
+cwt3 t3 0 150f
+cwt5 t5 0 150f
+cwib2 ib2 0 50f
+cwib3 ib3 0 50f
+
+* CMFB START
+* each stage's outputs and control node start near their settled levels
+.ic v(xmdac2.cmc)=0.7 v(out2p)=0.9 v(out2n)=0.9
+.ic v(xmdac3.cmc)=0.7 v(out3p)=0.9 v(out3n)=0.9
+
+* INPUT
+* The stage-1 output that drives stage 2 stands as a 50 ohm source. One level
+* a period, changed in the gap after phase 1, for residues of -Vref, -Vref/2,
+* +Vref/2 and +Vref after two periods of warm-up.
+vinp inp_src 0 pwl(0 0.9 501n 0.9 502n 0.75 701n 0.75 702n 0.825 901n 0.825 902n 0.975 1101n 0.975 1102n 1.05)
+vinn inn_src 0 pwl(0 0.9 501n 0.9 502n 1.05 701n 1.05 702n 0.975 901n 0.975 902n 0.825 1101n 0.825 1102n 0.75)
+rinp inp_src vinp 50
+rinn inn_src vinn 50
+
+.control
+set num_threads=1
+save v(inp_src) v(inn_src) v(out2p) v(out2n)
+tran 0.1n 1300n 0 1n
+let vin = v(inp_src) - v(inn_src)
+let vout = v(out2p) - v(out2n)
+
+* LEVELS
+* each level is sampled as PHI2 falls and read at the end of the phase-1
+* amplify that follows
+echo "vin_v vout_v" > levels.txt
+let level = 2
+while level <= 5
+  let tsample = 200.5n + level*200n
+  let tread = 298n + level*200n
+  meas tran vin_at find vin at=$&tsample
+  meas tran vout_at find vout at=$&tread
+  echo "$&vin_at $&vout_at" >> levels.txt
+  let level = level + 1
+end
+.endc
+.end
