@@ -9,7 +9,7 @@ MDAC1_JOBS := $(shell echo $$(( $(JOBS) / 4 > 0 ? $(JOBS) / 4 : 1 )))
 ADC_JOBS := $(shell echo $$(( $(JOBS) - $(MDAC1_JOBS) > 0 ? $(JOBS) - $(MDAC1_JOBS) : 1 )))
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all rtl gds picture gmid run test check signoff pending crossings clean
+.PHONY: all rtl gds picture gmid run test check signoff pending crossings datasheet clean
 
 all: run
 
@@ -63,6 +63,16 @@ pending:
 	@cat signoff/pending
 
 check: test signoff
+
+# DATASHEET
+# Run after `make signoff`, whose run folder the plots read beside the
+# stage-1 gain runs made here with and without the layout.
+CORNER_LIST := tt,ss_cold,ss_hot,ff_hot
+
+datasheet: gds
+	$(SIGNOFF) sim $(MDAC1_CONFIG) mdac1_gain --schematic --corner $(CORNER_LIST) --out build/datasheet/mdac1_schematic -j $(JOBS)
+	$(SIGNOFF) sim $(MDAC1_CONFIG) mdac1_gain --corner $(CORNER_LIST) --out build/datasheet/mdac1_extracted -j $(JOBS)
+	$(PYTHON) doc/plots.py build/signoff/adc build/datasheet
 
 # CROSSINGS
 # Run by hand before the corners are closed, never in CI.
