@@ -6,6 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
+from adcmeas.samples import VREF
 from adcmeas.spectrum import enob_bits, sndr_db
 from model.measure import sine_linearity
 from model.parameters import load
@@ -21,7 +22,7 @@ SINE_DBFS = -0.5
 # CODE-DENSITY RECORD
 DENSITY_SAMPLES = 2 ** 18
 DENSITY_BIN = 2 ** 17 - 1        # prime, just below fs/2
-DENSITY_OVERDRIVE = 1.05         # of full scale, so that both end codes take the clipped tails
+DENSITY_OVERDRIVE = 1.1          # of full scale, so that both end codes take the clipped tails
 
 
 def coherent_sine(samples, cycles, amplitude_v):
@@ -40,14 +41,13 @@ def run(parameters, seed, folder):
     if not folder.is_dir():
         raise ValueError(f"{folder}: no run folder")
     rng = np.random.default_rng(seed)
-    full_scale_v = parameters.vref_v
 
-    amplitude_v = full_scale_v * 10 ** (SINE_DBFS / 20)
+    amplitude_v = VREF * 10 ** (SINE_DBFS / 20)
     vin, slope = coherent_sine(SINE_SAMPLES, SINE_BIN, amplitude_v)
     sine = convert(parameters, vin, slope, noise=True, rng=rng)
     sndr = sndr_db(sine.codes, SINE_BIN)
 
-    vin_density, slope_density = coherent_sine(DENSITY_SAMPLES, DENSITY_BIN, DENSITY_OVERDRIVE * full_scale_v)
+    vin_density, slope_density = coherent_sine(DENSITY_SAMPLES, DENSITY_BIN, DENSITY_OVERDRIVE * VREF)
     density = convert(parameters, vin_density, slope_density, noise=True, rng=rng)
     linearity = sine_linearity(density.codes)
 

@@ -1,4 +1,3 @@
-"""Code-density DNL and INL of a sine or ramp record."""
 from dataclasses import dataclass
 
 import numpy as np

@@ -1,4 +1,3 @@
-"""Parameters of the pipeline model, as measured on the blocks for one corner and mismatch draw."""
 import json
 import math
 from dataclasses import dataclass
@@ -88,9 +87,11 @@ def residue_curve(points, where):
     if not isinstance(points, (list, tuple)) or len(points) < MIN_RESIDUE_POINTS:
         raise ValueError(f"{where}: at least {MIN_RESIDUE_POINTS} points expected")
     curve = tuple(numbers(point, 2, f"{where}[{index}]") for index, point in enumerate(points))
+    for column, name in ((0, "inputs"), (1, "residues")):
+        values = [point[column] for point in curve]
+        if any(later <= earlier for earlier, later in zip(values, values[1:])):
+            raise ValueError(f"{where}: {name} do not rise")
     inputs = [vin for vin, _ in curve]
-    if any(later <= earlier for earlier, later in zip(inputs, inputs[1:])):
-        raise ValueError(f"{where}: inputs do not rise")
     if inputs[0] > -RESIDUE_SPAN_V + 1e-9 or inputs[-1] < RESIDUE_SPAN_V - 1e-9:
         raise ValueError(f"{where}: inputs span {inputs[0]} to {inputs[-1]} V, not -0.30 to +0.30 V")
     return curve

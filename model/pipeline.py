@@ -1,10 +1,8 @@
-"""Behavioural model of the eight 1.5-bit stages, the flash and the redundancy correction."""
 from dataclasses import dataclass
 
 import numpy as np
 
 BITS = 10
-FULL_CODE = 2 ** BITS - 1
 
 
 @dataclass
@@ -22,21 +20,29 @@ def decision(h, l):
     return np.where(h, 1, np.where(l, 0, -1))
 
 
+def along(inputs, outputs, x):
+    """Piecewise-linear curve through the points, extended past each end along its last segment."""
+    y = np.interp(x, inputs, outputs)
+    slope_low = (outputs[1] - outputs[0]) / (inputs[1] - inputs[0])
+    slope_high = (outputs[-1] - outputs[-2]) / (inputs[-1] - inputs[-2])
+    y = np.where(x < inputs[0], outputs[0] + slope_low * (x - inputs[0]), y)
+    return np.where(x > inputs[-1], outputs[-1] + slope_high * (x - inputs[-1]), y)
+
+
 def static_residue(stage, vin, d):
-    """The measured residue at decision 0, extended linearly past its ends, plus the DAC step of d."""
+    """Residue at decision d, read on the measured decision-0 curve at the input shifted by the DAC.
+
+    The DAC steps are measured at zero input, where a decision of +-1 drives the output to about
+    -+Vref. Adding them to the curve would apply the compression of a full-swing output to every
+    residue, so each step is turned into the input shift that moves the curve by the same amount.
+    The output then compresses with its own voltage. For a straight curve this is the same as
+    adding the step."""
     curve = np.asarray(stage.residue_v)
     inputs, outputs = curve[:, 0], curve[:, 1]
-    residue = np.interp(vin, inputs, outputs)
-
-    below = vin < inputs[0]
-    slope_low = (outputs[1] - outputs[0]) / (inputs[1] - inputs[0])
-    residue = np.where(below, outputs[0] + slope_low * (vin - inputs[0]), residue)
-    above = vin > inputs[-1]
-    slope_high = (outputs[-1] - outputs[-2]) / (inputs[-1] - inputs[-2])
-    residue = np.where(above, outputs[-1] + slope_high * (vin - inputs[-1]), residue)
-
-    step_down, step_up = stage.dac_step_v
-    return residue + np.where(d < 0, step_down, np.where(d > 0, step_up, 0.0))
+    at_zero = along(inputs, outputs, 0.0)
+    shifts = [along(outputs, inputs, at_zero + step) for step in stage.dac_step_v]
+    shift = np.where(d < 0, shifts[0], np.where(d > 0, shifts[1], 0.0))
+    return along(inputs, outputs, vin + shift)
 
 
 def settle(target, tau_ns, slew_v_per_ns, time_ns):

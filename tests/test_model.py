@@ -124,13 +124,17 @@ def infinite_tau(data):
     data["stages"][0]["tau_ns"] = math.inf
 
 
+def falling_residue_output(data):
+    data["stages"][0]["residue_v"][2][1] = 0.5
+
+
 def dac_steps_swapped(data):
     data["stages"][0]["dac_step_v"] = [-0.598, 0.598]
 
 
 @pytest.mark.parametrize("garble", [
     drop_top, drop_stage_key, seven_stages, nan_threshold, swapped_thresholds, swapped_flash,
-    string_number, boolean_number, short_residue, narrow_residue, falling_residue_input,
+    string_number, boolean_number, short_residue, narrow_residue, falling_residue_input, falling_residue_output,
     two_flash_latches, infinite_tau, dac_steps_swapped])
 def test_garbled_parameters_fail(garble):
     data = typical()
@@ -161,15 +165,41 @@ def test_settling_still_slewing():
     assert settle(np.array([0.5, -0.5]), 6.0, 0.05, 3.0) == pytest.approx([0.15, -0.15], abs=1e-12)
 
 
-def test_residue_adds_dac_step_and_extrapolates():
+def test_residue_extends_the_curve_past_its_ends():
     data = typical()
     data["stages"][0]["residue_v"] = [[-0.4, -0.7], [-0.3, -0.58], [0.0, 0.0], [0.3, 0.6], [0.4, 0.79]]
     stage = load(data).stages[0]
-    assert static_residue(stage, np.array([0.0]), np.array([1]))[0] == pytest.approx(-0.598)
-    assert static_residue(stage, np.array([0.0]), np.array([-1]))[0] == pytest.approx(0.598)
     assert static_residue(stage, np.array([0.15]), np.array([0]))[0] == pytest.approx(0.3)
     assert static_residue(stage, np.array([0.6]), np.array([0]))[0] == pytest.approx(0.79 + 0.2 * 1.9)
     assert static_residue(stage, np.array([-0.6]), np.array([0]))[0] == pytest.approx(-0.7 - 0.2 * 1.2)
+
+
+def test_residue_of_straight_stage_adds_the_dac_step():
+    data = typical()
+    data["stages"][0]["residue_v"] = [[v, 0.01 + 1.98 * v] for v in (-0.4, -0.2, 0.0, 0.2, 0.4)]
+    stage = load(data).stages[0]
+    vin = np.array([0.3, -0.25, 0.05])
+    expected = 0.01 + 1.98 * vin + np.array([-0.598, 0.598, 0.0])
+    assert static_residue(stage, vin, np.array([1, -1, 0])) == pytest.approx(expected, abs=1e-12)
+
+
+def compressing(u):
+    """Output against the ideal residue u of an amplifier whose gain falls 1% at full swing."""
+    return u * (1 - 0.01 * (u / VREF) ** 2)
+
+
+def test_residue_compresses_with_the_output_voltage():
+    # The steps are read at zero input, where the output swings to +-Vref and is compressed by 1%.
+    # Simply adding them to the curve would be 3 to 5 mV off near the thresholds.
+    data = typical()
+    grid = np.linspace(-0.31, 0.31, 63)
+    data["stages"][0]["residue_v"] = [[float(v), float(compressing(2 * v))] for v in grid]
+    data["stages"][0]["dac_step_v"] = [float(compressing(VREF)), float(compressing(-VREF))]
+    stage = load(data).stages[0]
+    vin = np.array([0.16, 0.3, 0.45, -0.16, -0.3, -0.45, 0.1])
+    d = np.array([1, 1, 1, -1, -1, -1, 0])
+    truth = compressing(2 * vin - d * VREF)
+    assert static_residue(stage, vin, d) == pytest.approx(truth, abs=0.1e-3)
 
 
 def test_skew_moves_stage1_decision_only():
