@@ -190,7 +190,7 @@ def compressing(u):
 
 def test_residue_compresses_with_the_output_voltage():
     # The steps are read at zero input, where the output swings to +-Vref and is compressed by 1%.
-    # Simply adding them to the curve would be 3 to 5 mV off near the thresholds.
+    # Simply adding them to the curve would put the residue 4.5 mV high just past a threshold.
     data = typical()
     grid = np.linspace(-0.31, 0.31, 63)
     data["stages"][0]["residue_v"] = [[float(v), float(compressing(2 * v))] for v in grid]
