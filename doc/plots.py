@@ -147,11 +147,12 @@ def worst_model_run(signoff_run):
 
 def model_linearity_plot(signoff_run):
     folder = worst_model_run(signoff_run)
-    table = np.array(read_table(one_file(folder, "linearity.txt"), ("code", "dnl_lsb", "inl_lsb"), "linearity"))
+    table = np.array(read_table(one_file(folder, "model_density.txt"),
+                                ("code", "hits", "dnl_lsb", "inl_lsb"), "code-density"))
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.2), sharex=True)
-    top.plot(table[:, 0], table[:, 1], linewidth=0.6)
+    top.plot(table[:, 0], table[:, 2], linewidth=0.6)
     top.set_ylabel("DNL (LSB)")
-    bottom.plot(table[:, 0], table[:, 2], linewidth=0.6)
+    bottom.plot(table[:, 0], table[:, 3], linewidth=0.6)
     bottom.set_ylabel("INL (LSB)")
     bottom.set_xlabel("code")
     top.set_title(f"Model DNL and INL, code density, worst draw ({folder.name})\n"
