@@ -62,5 +62,14 @@ end
 meas tran supply_avg avg supply from=500.5n to=13300.5n
 let power_mw = 1000*supply_avg
 echo "power_mw = $&power_mw"
+
+* split by supply: AVDD feeds the OTAs, bias, bootstrap and test buffers,
+* DVDD the latches, clock generator and decision cells
+let analog = -v(avdd)*i(vavdd)
+meas tran analog_avg avg analog from=500.5n to=13300.5n
+let analog_mw = 1000*analog_avg
+let digital_mw = power_mw - analog_mw
+echo "analog_mw = $&analog_mw"
+echo "digital_mw = $&digital_mw"
 .endc
 .end
