@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# Stock OpenROAD flow on sky130hd for the correction logic, then its figures.
 set -euo pipefail
 
 root=$PWD

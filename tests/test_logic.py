@@ -98,3 +98,24 @@ def test_one_wrong_code_is_one_failure(tmp_path):
     mismatches, failures, _ = run_benches(ROOT, tmp_path, records)
     assert failures == 1
     assert mismatches[0].startswith("mismatch at sample 4: expected 971, got 970")
+
+
+@needs_icarus
+def test_logic_that_does_not_compile_fails(tmp_path):
+    root = tmp_path / "project"
+    (root / "rtl").mkdir(parents=True)
+    (root / "rtl" / "adc_logic.sv").write_text("module adc_logic (input logic clk\n")
+    shutil.copytree(ROOT / "benches" / "logic", root / "benches" / "logic")
+    with pytest.raises(LogicError, match="compile failed"):
+        run_benches(root, tmp_path, SHORT)
+
+
+@needs_icarus
+def test_bench_without_final_count_fails(tmp_path):
+    root = tmp_path / "project"
+    shutil.copytree(ROOT / "rtl", root / "rtl")
+    shutil.copytree(ROOT / "benches" / "logic", root / "benches" / "logic")
+    bench = root / "benches" / "logic" / "adc_logic_tb.sv"
+    bench.write_text(bench.read_text().replace('$display("failures = %0d", failures);', ""))
+    with pytest.raises(LogicError, match="did not finish"):
+        run_benches(root, tmp_path, SHORT)
