@@ -1,0 +1,77 @@
+model stage1: stage-1 residue at forced decisions, loaded by stage 2
+.include spice/adc_mdac1.spice
+.include spice/adc_mdac2.spice
+.include spice/adc_subadc.spice
+.include spice/adc_subadc_plain.spice
+
+.param period=200n
+.csparam supply={vdd}
+
+.include benches/include/stage1.inc
+
+* CLOCKS
+vphi1 phi1_src 0 pulse(0 {vdd} 5n 1n 1n 94n {period})
+rphi1 phi1_src phi1 50
+vphi2 phi2_src 0 pulse(0 {vdd} 105n 1n 1n 94n {period})
+rphi2 phi2_src phi2 50
+
+* LEVELS AND FORCED DECISIONS
+* two periods of warm-up, five levels at d = 0, then d = +1 and d = -1 at
+* zero input; each is set while stage 1 tracks and its DAC is idle
+vtest test 0 {vdd}
+vtdh tdh 0 pwl(0 0 1402n 0 1403n {vdd} 1602n {vdd} 1603n 0)
+vtdl tdl 0 pwl(0 {vdd} 1602n {vdd} 1603n 0)
+vinp inp_src 0 pwl(0 0.9 402n 0.9 403n 0.745 602n 0.745 603n 0.825 802n 0.825 803n 0.9 1002n 0.9 1003n 0.975 1202n 0.975 1203n 1.055 1402n 1.055 1403n 0.9)
+vinn inn_src 0 pwl(0 0.9 402n 0.9 403n 1.055 602n 1.055 603n 0.975 802n 0.975 803n 0.9 1002n 0.9 1003n 0.825 1202n 0.825 1203n 0.745 1402n 0.745 1403n 0.9)
+rinp inp_src vinp 50
+rinn inn_src vinn 50
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(inp_src) v(inn_src) v(out1p) v(out1n) v(tdh) v(tdl) v(p2)
+tran 0.1n 1800n 0 1n
+let vin = v(inp_src) - v(inn_src)
+let residue = v(out1p) - v(out1n)
+let mid = supply/2
+
+* EACH PERIOD
+* sampled as PHI1 falls, read 1 ns before the stage-2 top plates open
+echo "vin_v decision residue_v start_s end_s" > levels.txt
+let level = 2
+while level <= 8
+  let tsample = 100.5n + level*200n
+  let tread = 199n + level*200n
+  let vin_at = 10
+  let residue_at = 10
+  let high = -1
+  let low = -1
+  meas tran vin_at find vin at=$&tsample
+  meas tran residue_at find residue at=$&tread
+  meas tran high find v(tdh) at=$&tread
+  meas tran low find v(tdl) at=$&tread
+  let decision = -1
+  if low > mid
+    let decision = 0
+  end
+  if high > mid
+    let decision = 1
+  end
+  let start = 105n + level*200n
+  echo "$&vin_at $&decision $&residue_at $&start $&tread" >> levels.txt
+  let level = level + 1
+end
+
+* AMPLIFY WINDOW
+* PHI2 on the loaded line, rising to the stage-2 top plates opening
+let amplify_rise = 0
+let amplify_fall = 0
+meas tran amplify_rise when v(p2)=$&mid rise=1 td=1500n
+meas tran amplify_fall when v(p2)=$&mid fall=1 td=1550n
+let amplify_ns = (amplify_fall - amplify_rise)*1e9
+echo "amplify_ns = $&amplify_ns"
+
+wrdata residue.txt residue
+.endc
+.end
