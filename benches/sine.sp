@@ -42,18 +42,22 @@ let tend = 105.5n + (2 + 63 + 5)*200n + 105n
 tran 0.2n $&tend 0 5n
 let code = (v(dout0) + 2*v(dout1) + 4*v(dout2) + 8*v(dout3) + 16*v(dout4) + 32*v(dout5) + 64*v(dout6) + 128*v(dout7) + 256*v(dout8) + 512*v(dout9)) / 1.8
 let vin = v(inp_src) - v(inn_src)
+let slope = deriv(vin)*1e-9
 
 * SAMPLES
 * sample n is taken as PHI1 falls in period n + 2 and reaches DOUT after
 * the rising edge five periods later, so DOUT is read mid-period after that
 echo "n vin_v code" > samples.txt
+echo "n slope_v_per_ns" > slopes.txt
 let n = 0
 while n < 64
   let tsample = 100.5n + (2 + n)*200n
   let tread = 105.5n + (2 + n + 5)*200n + 100n
   meas tran vin_at find vin at=$&tsample
   meas tran code_at find code at=$&tread
+  meas tran slope_at find slope at=$&tsample
   echo "$&n $&vin_at $&code_at" >> samples.txt
+  echo "$&n $&slope_at" >> slopes.txt
   let n = n + 1
 end
 

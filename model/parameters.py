@@ -9,7 +9,7 @@ MIN_RESIDUE_POINTS = 5
 RESIDUE_SPAN_V = 0.30
 SOURCES = ("extracted", "schematic")
 
-STAGE_KEYS = ("residue_v", "dac_step_v", "threshold_low_v", "threshold_high_v", "tau_ns",
+STAGE_KEYS = ("residue_v", "dac_step_v", "dac_input_v", "threshold_low_v", "threshold_high_v", "tau_ns",
               "slew_v_per_ns", "amplify_ns", "ktc_noise_v", "ota_noise_v")
 TOP_KEYS = ("corner", "seed", "source", "vref_v", "stage1_skew_ns", "stages", "flash_thresholds_v")
 
@@ -18,6 +18,7 @@ TOP_KEYS = ("corner", "seed", "source", "vref_v", "stage1_skew_ns", "stages", "f
 class Stage:
     residue_v: tuple            # (input, residue) pairs at decision 0, input rising
     dac_step_v: tuple           # residue change for decision -1 and for +1
+    dac_input_v: tuple          # the inputs at which those two steps were read
     threshold_low_v: float
     threshold_high_v: float
     tau_ns: float
@@ -106,9 +107,16 @@ def stage(data, where):
     down, up = numbers(data["dac_step_v"], 2, f"{where}.dac_step_v")
     if not (down > 0 > up):
         raise ValueError(f"{where}: dac_step_v {down}, {up} are not a rise and a fall")
+    below, above = numbers(data["dac_input_v"], 2, f"{where}.dac_input_v")
+    if below > above:
+        raise ValueError(f"{where}: dac_input_v {below}, {above} are not in rising order")
+    curve = residue_curve(data["residue_v"], f"{where}.residue_v")
+    if below < curve[0][0] or above > curve[-1][0]:
+        raise ValueError(f"{where}: dac_input_v {below}, {above} lie outside the residue curve")
     return Stage(
-        residue_v=residue_curve(data["residue_v"], f"{where}.residue_v"),
+        residue_v=curve,
         dac_step_v=(down, up),
+        dac_input_v=(below, above),
         threshold_low_v=low,
         threshold_high_v=high,
         tau_ns=positive(data["tau_ns"], f"{where}.tau_ns"),
@@ -172,6 +180,7 @@ def ideal(vref_v=0.6):
     stage_ideal = Stage(
         residue_v=tuple((vin, 2 * vin) for vin in inputs),
         dac_step_v=(vref_v, -vref_v),
+        dac_input_v=(-vref_v / 2, vref_v / 2),
         threshold_low_v=-vref_v / 4,
         threshold_high_v=vref_v / 4,
         tau_ns=0.0,

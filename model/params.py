@@ -18,7 +18,7 @@ LATCHES = ("h1", "l1", "h2", "l2", "h3", "l3", "fh", "fm", "fl")
 LEVELS_HEADER = ("vin_v", "decision", "residue_v", "start_s", "end_s")
 SPAN_V = 0.30
 DECISION_TOLERANCE_V = 1e-3
-UNSETTLED_LIMIT = 1e-4                  # residue error left at the end of amplify, relative
+UNSETTLED_LIMIT = 1e-3                  # exponential error left at the end of amplify, relative
 
 
 class ParameterError(ValueError):
@@ -89,8 +89,10 @@ def static_residue(rows):
 
 
 def dac_steps(rows):
-    """Change of the residue from decision 0 to -1, and from 0 to +1, at one input."""
+    """Change of the residue from decision 0 to -1, and from 0 to +1, each at the input where it
+    was forced, and those inputs."""
     steps = []
+    inputs = []
     for decision in (-1, 1):
         forced = [row for row in rows if row[1] == decision]
         if len(forced) != 1:
@@ -100,7 +102,8 @@ def dac_steps(rows):
         if len(zero) != 1:
             raise ParameterError(f"no level at decision 0 with the input {vin:g} V of decision {decision:+d}")
         steps.append(residue - zero[0][2])
-    return steps
+        inputs.append(vin)
+    return steps, inputs
 
 
 def step_response(time, value, start, end):
@@ -133,27 +136,30 @@ def step_response(time, value, start, end):
     rate = np.polyfit(t[tail], np.log(error[tail]), 1)[0]
     if rate >= 0:
         raise ParameterError("the error does not decay")
-    return slew, -1e-9 / rate
+    return slew, -1e9 / rate
 
 
 def stage_figures(levels, time, value, amplify_ns):
     """One stage's part of the parameter dict, from its deck's levels and residue waveform."""
     curve = static_residue(levels)
-    steps = dac_steps(levels)
+    steps, inputs = dac_steps(levels)
     responses = []
     for vin, decision, residue, start, end in levels:
-        if decision != 0:
+        # the full-scale levels at decision 0 give the largest steps from the shorted output
+        if decision == 0 and abs(vin) >= SPAN_V:
             # the window opens in the phase gap, with the outputs still shorted
             responses.append(step_response(time, value, start - 5e-9, end))
     slew = float(np.mean([response[0] for response in responses]))
     tau = float(np.mean([response[1] for response in responses]))
     if not 50 < amplify_ns < 100:
         raise ParameterError(f"amplify window of {amplify_ns:g} ns")
-    # The static curve is read at the end of amplify, so it must have settled there
-    # or the model would count the settling twice.
+    # The curve is read at the end of the converter's own amplify window, so any slow creep at full
+    # swing (stage 3 at ss_cold) stays in it. The model's settling term adds the exponential tail
+    # once more, which must stay negligible: 1e-3 of a 0.3 V residue of stage 3 is under 0.1 mV at
+    # the converter's input.
     if math.exp(-amplify_ns / tau) > UNSETTLED_LIMIT:
         raise ParameterError(f"tau {tau:.2f} ns leaves the residue unsettled after {amplify_ns:.1f} ns")
-    return {"residue_v": curve, "dac_step_v": steps, "tau_ns": tau, "slew_v_per_ns": slew,
+    return {"residue_v": curve, "dac_step_v": steps, "dac_input_v": inputs, "tau_ns": tau, "slew_v_per_ns": slew,
             "amplify_ns": amplify_ns}
 
 

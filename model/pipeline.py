@@ -32,15 +32,15 @@ def along(inputs, outputs, x):
 def static_residue(stage, vin, d):
     """Residue at decision d, read on the measured decision-0 curve at the input shifted by the DAC.
 
-    The DAC steps are measured at zero input, where a decision of +-1 drives the output to about
-    -+Vref. Adding them to the curve would apply the compression of a full-swing output to every
-    residue, so each step is turned into the input shift that moves the curve by the same amount.
-    The output then compresses with its own voltage. For a straight curve this is the same as
-    adding the step."""
+    Each DAC step is measured at one input, against the decision-0 residue there. Adding the steps
+    to the curve would carry the compression of that one output level to every residue of the
+    decision, so each step is turned into the input shift that moves the curve by the same amount
+    at that input. The output then compresses with its own voltage. For a straight curve this is
+    the same as adding the step."""
     curve = np.asarray(stage.residue_v)
     inputs, outputs = curve[:, 0], curve[:, 1]
-    at_zero = along(inputs, outputs, 0.0)
-    shifts = [along(outputs, inputs, at_zero + step) for step in stage.dac_step_v]
+    shifts = [along(outputs, inputs, along(inputs, outputs, where) + step) - where
+              for where, step in zip(stage.dac_input_v, stage.dac_step_v)]
     shift = np.where(d < 0, shifts[0], np.where(d > 0, shifts[1], 0.0))
     return along(inputs, outputs, vin + shift)
 

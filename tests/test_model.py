@@ -27,6 +27,7 @@ def typical():
     stage = {
         "residue_v": [[float(v), float(1.995 * v - 0.004 * v ** 3)] for v in vin],
         "dac_step_v": [0.598, -0.598],
+        "dac_input_v": [-0.31, 0.31],
         "threshold_low_v": -0.14,
         "threshold_high_v": 0.16,
         "tau_ns": 6.0,
@@ -189,9 +190,10 @@ def compressing(u):
 
 
 def test_residue_compresses_with_the_output_voltage():
-    # The steps are read at zero input, where the output swings to +-Vref and is compressed by 1%.
+    # Steps read at zero input, where the output swings to +-Vref and is compressed by 1%.
     # Simply adding them to the curve would put the residue 4.5 mV high just past a threshold.
     data = typical()
+    data["stages"][0]["dac_input_v"] = [0.0, 0.0]
     grid = np.linspace(-0.31, 0.31, 63)
     data["stages"][0]["residue_v"] = [[float(v), float(compressing(2 * v))] for v in grid]
     data["stages"][0]["dac_step_v"] = [float(compressing(VREF)), float(compressing(-VREF))]
@@ -548,3 +550,26 @@ def test_records_follow_the_interface_formula():
 def test_record_bits_put_stage_8_first():
     assert records.bits([True, False, False, False, False, False, False, False]) == "00000001"
     assert records.bits([False, False, True]) == "100"
+
+
+def test_residue_compresses_with_steps_read_near_full_scale():
+    # Steps read at +-0.31 V, where the residue after the step is small, as the block runs read them.
+    data = typical()
+    grid = np.linspace(-0.31, 0.31, 63)
+    data["stages"][0]["residue_v"] = [[float(v), float(compressing(2 * v))] for v in grid]
+    data["stages"][0]["dac_input_v"] = [-0.31, 0.31]
+    data["stages"][0]["dac_step_v"] = [float(compressing(-0.62 + VREF) - compressing(-0.62)),
+                                       float(compressing(0.62 - VREF) - compressing(0.62))]
+    stage = load(data).stages[0]
+    vin = np.array([0.16, 0.3, 0.45, -0.16, -0.3, -0.45, 0.1])
+    d = np.array([1, 1, 1, -1, -1, -1, 0])
+    truth = compressing(2 * vin - d * VREF)
+    assert static_residue(stage, vin, d) == pytest.approx(truth, abs=0.1e-3)
+
+
+@pytest.mark.parametrize("inputs", [[0.31, -0.31], [-0.31], [-0.9, 0.31], ["low", 0.31]])
+def test_garbled_dac_inputs_fail(inputs):
+    data = typical()
+    data["stages"][0]["dac_input_v"] = inputs
+    with pytest.raises(ValueError):
+        load(data)

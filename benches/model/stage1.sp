@@ -16,13 +16,13 @@ vphi2 phi2_src 0 pulse(0 {vdd} 105n 1n 1n 94n {period})
 rphi2 phi2_src phi2 50
 
 * LEVELS AND FORCED DECISIONS
-* two periods of warm-up, five levels at d = 0, then d = +1 and d = -1 at
-* zero input; each is set while stage 1 tracks and its DAC is idle
+* two periods of warm-up, five levels at d = 0, then d = +1 at +0.31 V and
+* d = -1 at -0.31 V; each is set while stage 1 tracks and its DAC is idle
 vtest test 0 {vdd}
 vtdh tdh 0 pwl(0 0 1402n 0 1403n {vdd} 1602n {vdd} 1603n 0)
 vtdl tdl 0 pwl(0 {vdd} 1602n {vdd} 1603n 0)
-vinp inp_src 0 pwl(0 0.9 402n 0.9 403n 0.745 602n 0.745 603n 0.825 802n 0.825 803n 0.9 1002n 0.9 1003n 0.975 1202n 0.975 1203n 1.055 1402n 1.055 1403n 0.9)
-vinn inn_src 0 pwl(0 0.9 402n 0.9 403n 1.055 602n 1.055 603n 0.975 802n 0.975 803n 0.9 1002n 0.9 1003n 0.825 1202n 0.825 1203n 0.745 1402n 0.745 1403n 0.9)
+vinp inp_src 0 pwl(0 0.9 402n 0.9 403n 0.745 602n 0.745 603n 0.825 802n 0.825 803n 0.9 1002n 0.9 1003n 0.975 1202n 0.975 1203n 1.055 1602n 1.055 1603n 0.745)
+vinn inn_src 0 pwl(0 0.9 402n 0.9 403n 1.055 602n 1.055 603n 0.975 802n 0.975 803n 0.9 1002n 0.9 1003n 0.825 1202n 0.825 1203n 0.745 1602n 0.745 1603n 1.055)
 rinp inp_src vinp 50
 rinn inn_src vinn 50
 

@@ -79,8 +79,8 @@ cwib3 ib3 0 50f
 vtest test 0 {vdd}
 vtdh tdh 0 pwl(0 0 1502n 0 1503n {vdd} 1702n {vdd} 1703n 0)
 vtdl tdl 0 pwl(0 {vdd} 1702n {vdd} 1703n 0)
-vinp inp_src 0 pwl(0 0.9 502n 0.9 503n 0.745 702n 0.745 703n 0.825 902n 0.825 903n 0.9 1102n 0.9 1103n 0.975 1302n 0.975 1303n 1.055 1502n 1.055 1503n 0.9)
-vinn inn_src 0 pwl(0 0.9 502n 0.9 503n 1.055 702n 1.055 703n 0.975 902n 0.975 903n 0.9 1102n 0.9 1103n 0.825 1302n 0.825 1303n 0.745 1502n 0.745 1503n 0.9)
+vinp inp_src 0 pwl(0 0.9 502n 0.9 503n 0.745 702n 0.745 703n 0.825 902n 0.825 903n 0.9 1102n 0.9 1103n 0.975 1302n 0.975 1303n 1.055 1702n 1.055 1703n 0.745)
+vinn inn_src 0 pwl(0 0.9 502n 0.9 503n 1.055 702n 1.055 703n 0.975 902n 0.975 903n 0.9 1102n 0.9 1103n 0.825 1302n 0.825 1303n 0.745 1702n 0.745 1703n 1.055)
 rinp inp_src vinp 50
 rinn inn_src vinn 50
 

@@ -78,8 +78,8 @@ cwib4 ib4 0 50f
 vtest test 0 {vdd}
 vtdh tdh 0 pwl(0 0 1402n 0 1403n {vdd} 1602n {vdd} 1603n 0)
 vtdl tdl 0 pwl(0 {vdd} 1602n {vdd} 1603n 0)
-vinp inp_src 0 pwl(0 0.9 402n 0.9 403n 0.745 602n 0.745 603n 0.825 802n 0.825 803n 0.9 1002n 0.9 1003n 0.975 1202n 0.975 1203n 1.055 1402n 1.055 1403n 0.9)
-vinn inn_src 0 pwl(0 0.9 402n 0.9 403n 1.055 602n 1.055 603n 0.975 802n 0.975 803n 0.9 1002n 0.9 1003n 0.825 1202n 0.825 1203n 0.745 1402n 0.745 1403n 0.9)
+vinp inp_src 0 pwl(0 0.9 402n 0.9 403n 0.745 602n 0.745 603n 0.825 802n 0.825 803n 0.9 1002n 0.9 1003n 0.975 1202n 0.975 1203n 1.055 1602n 1.055 1603n 0.745)
+vinn inn_src 0 pwl(0 0.9 402n 0.9 403n 1.055 602n 1.055 603n 0.975 802n 0.975 803n 0.9 1002n 0.9 1003n 0.825 1202n 0.825 1203n 0.745 1602n 0.745 1603n 1.055)
 rinp inp_src vinp 50
 rinn inn_src vinn 50
 
