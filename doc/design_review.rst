@@ -9,7 +9,7 @@ simulation. Cases 13 and later came from runs of the landed converter (one bench
 rerun at ss_cold with its waveforms saved, and the clean-clone sign-off) and
 from a reading of the plans for the drawn stage 1 and the model. Every covering
 bench or run was made afterwards, on the schematic for cases 1 to 21 and with
-the extracted stage-1 layout for cases 22 to 24. The status column gives what
+the extracted stage-1 layout for cases 22 to 26. The status column gives what
 that run showed when the case was closed, and the README's table gives the
 figures of the current sign-off.
 
@@ -288,3 +288,39 @@ figures of the current sign-off.
      - the CPU time of each bench in each closing note
      - see signoff/pending (signoff_cpu); the sign-off with the extracted stage
        1 and both configurations is over the 120 CPU-minutes of the plan
+   * - 25
+     - The strobe line of stages 3, 5 and 7 also serves stage 1 and the
+       flash. A strobe moved to the top-plate edge can lead that edge as
+       loaded in the core, and charge kicked back before the top plate opens
+       is stored on Cs and Cf, which redundancy does not remove. The model
+       also needs stage 1's skew from a run.
+     - serious
+     - Each strobe follows its own phase's top-plate edge in the core. The
+       model's block runs include a clock-generator deck with lumped loads
+       equal to the core's gate area and wiring, from which stage 1's skew is
+       read at the corner of each model run.
+     - clockgen_timing at every corner (strobe_after_top and strobe_lead
+       rows); the skew deck inside the model bench, compared once with
+       clockgen_timing at the four corners (doc/notes, model parameter runs)
+     - strobes 0.27 to 0.62 ns after their top-plate switches are off at
+       every corner; the skew deck reads 0.37 to 0.74 ns, 0.03 to 0.06 ns
+       short of clockgen_timing's 0.40 to 0.80 ns
+   * - 26
+     - An even stage captured on CLK's rising edge instead of its falling
+       edge gives the same codes in a zero-delay bench, because its decision
+       settles before CLK rises and holds a period.
+     - serious
+     - The logic bench drives every decision unknown from its strobe for
+       3 ns, the slowest settling seen in the converter at ss_cold, and the
+       planted logic fault is one that the bench catches (the odd stages' h
+       and l exchanged).
+     - logic_bench, the fault logic_odd_decode_swapped, and a scratch copy of
+       the logic with the even stages on the rising edge (doc/notes, even
+       stages captured on the wrong CLK edge)
+     - the bench passes the logic and fails the planted fault on 243 of the
+       model's 289 records; the rising-edge copy still passes, because at
+       ss_cold the even decisions settle 2.4 ns before CLK rises and the bench
+       would need an unknown window over 3.6 ns to see it. The flow shows it
+       as a setup slack of 0.40 ns at the slow corner, against 92.68 ns for
+       the logic as designed. It stays a timing hazard that no run turns into
+       a wrong code.
