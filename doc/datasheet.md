@@ -1,12 +1,25 @@
 # lilac-pipeline datasheet
 
-The converter is described in the README, which also holds the table of
-results. This page adds the operating conditions, the timing and the main
-curves. Every curve below is drawn by doc/plots.py from the sample file of a
-schematic run at tt, the ramp and sine benches of `signoff run signoff/adc.toml`
-on this revision (the run that the README's table of results comes from), with
-the stage-1 MDAC simulated from its extracted layout and the other blocks from
-their schematics. None comes from the model.
+lilac-pipeline is a 10-bit, 5 MS/s pipelined ADC in SKY130: a bootstrapped
+input, eight 1.5-bit flip-around stages and a 2-bit flash, with digital
+correction over one bit of redundancy and a stage-1 test mode. The README
+describes the design and holds the table of results against the
+specification.
+
+Each figure on this page names the run that made it and its source. We use
+three sources:
+- **extracted**: transistor runs with the stage-1 MDAC simulated from its
+  extracted layout and every other block from its schematic with estimated
+  wire loads;
+- **schematic**: transistor runs on schematics alone;
+- **model**: the Python model (model/), whose parameters come from block runs
+  at the same corner and mismatch draw inside the same bench. Its noise is
+  kT/C of each stage plus OTA noise, and the OTA noise is an estimate from
+  .noise, because ngspice's devices make no noise in a transient run.
+
+Unless a line says otherwise, "the sign-off run" is `make signoff` on this
+revision ({RUN}), and the plots are drawn by doc/plots.py (`make datasheet`)
+from its sample files.
 
 ## Operating conditions
 
@@ -18,33 +31,106 @@ their schematics. None comes from the model.
 | References | REFP 1.2 V, REFN 0.6 V, VCM 0.9 V, each from 10 ohm with 100 nF |
 | LSB | 1.172 mV |
 | Sample rate | 5 MS/s, PHI1 and PHI2 each high 95 ns with 5 ns gaps |
-| Ladder current | at most 10 uA from REFP (8.65 uA at ff_hot, subadc bench) |
+| Ladder current | at most 10 uA from REFP (8.64 uA at ff_hot, subadc bench) |
 
-## Timing
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| AVDD, AVSS | supply | OTAs, bias, bootstrap, test buffers |
+| DVDD, DVSS | supply | latches, clock generator, decision cells and logic |
+| VINP, VINN | in | analog input |
+| REFP, REFN, VCM | in | references and common mode from low-impedance sources |
+| PHI1, PHI2 | in | non-overlapping phases |
+| RST_N | in | logic reset, active low, asynchronous |
+| TEST | in | high: the stage-1 decision comes from TDH and TDL |
+| TDH, TDL | in | forced stage-1 decision: 00 is -1, 01 is 0, 1x is +1 |
+| TBUF_EN | in | enables both test buffers; low powers them down with high-impedance outputs |
+| TOUTP, TOUTN | out | buffered stage-1 residue, each into 10 pF and 1 Mohm |
+| DOUT[9:0] | out | corrected code, offset binary |
+
+## Timing and latency
 
 Stage 1 samples as PHI1 falls. The code of that sample appears on DOUT after
-the fifth rising edge of PHI1 that follows, so the latency is five periods.
-RST_N clears the logic asynchronously.
+the fifth rising edge of PHI1 that follows, so the latency is five periods
+(ramp and sine benches, and the logic bench, which checks every record at that
+latency). DOUT changes just after PHI1 rises and is read anywhere in the rest
+of the period; the flow times it with 100 ns of output delay.
 
 Inside the converter each phase drives its top-plate switches first and its
-bottom-plate switches about 1.1 to 2.0 ns later. The comparators of every stage
-and of the flash are strobed from the loaded top-plate lines of their own phase,
-0.27 to 0.62 ns after those switches are off, and they decide before the
-bottom-plate switches open (clockgen_timing, extracted stage 1, at the four
-corners). The stage-1 comparators therefore see the live input 0.40 ns (ff_hot)
-to 0.80 ns (ss_cold) after the sampling instant.
+bottom-plate switches 1.1 to 2.0 ns later. The comparators of every stage and
+of the flash are strobed from the loaded top-plate lines of their own phase,
+0.27 to 0.62 ns after those switches are off, and decide before the
+bottom-plate switches open (clockgen_timing in the sign-off run, extracted).
+The stage-1 comparators therefore see the live input 0.40 ns (ff_hot) to
+0.80 ns (ss_cold) after the sampling instant, which the model carries at each
+corner. The logic captures odd stages and the flash on the rising edge of the
+buffered PHI1 and even stages on its falling edge, at least 93 ns after their
+decisions settle at ss_cold.
+
+## Power
+
+{POWER}
 
 ## Power-up
 
 With the supplies, references and clocks ramped from zero over 1 us and no
 initial condition in the circuit, the stage-1 residue settles within 0.6 mV of
-its final value 10 (tt, ss_hot) to 13 (ff_hot) periods after the ramp (powerup
-bench, extracted stage 1; the schematic took 4 to 11). The codes are valid 20 periods after the supplies are up,
-which an own row of the sign-off holds at every corner.
+its final value {POWERUP} (powerup bench in the sign-off run, extracted). The
+codes are valid 20 periods after the supplies are up, which an own row holds at
+every corner. RST_N clears the logic asynchronously. DOUT reads zero while it
+is low and carries no unknown bit once it is released (logic_reset), and the
+first valid code follows five periods after the first sample taken after the
+release.
 
-In test mode (TEST high) the stage-1 decision is taken from TDH and TDL. The
-tester samples once with PHI1, then holds PHI2 high, and reads TOUTP - TOUTN,
-which settles within 10 us into 10 pF and 1 Mohm a pin.
+## Test mode
+
+In test mode (TEST high) the stage-1 decision comes from TDH and TDL, and both
+test buffers are enabled with TBUF_EN. The tester:
+1. forces a decision of 0 (TDH low, TDL high) and applies an input step;
+2. runs one PHI1 pulse, so that stage 1 samples;
+3. raises PHI2 and holds it, so that stage 1 stays in amplify;
+4. reads TOUTP - TOUTN 10 us after the amplify edge, into 10 pF and 1 Mohm a
+   pin;
+5. repeats with the second input, and takes the stage-1 gain from the two
+   readings.
+
+With the two steps of -150 and +150 mV (residues of -Vref/2 and +Vref/2), the
+gain read at the test pins agrees with the gain at the stage-1 outputs to
+{TESTMODE} (testmode bench in the sign-off run, extracted), against the
+specification's 0.1 %.
+
+## Performance
+
+{PERFORMANCE}
+
+## Curves
+
+ENOB of the model at each corner, for each of the four fixed-seed mismatch
+draws (model, sign-off run):
+
+![model ENOB](model_enob.png)
+
+DNL and INL of the model from its code-density run, at the worst draw of the
+sign-off run:
+
+![model DNL and INL](model_linearity.png)
+
+Spectrum of the 64-sample coherent sine at 31/64 fs, -0.5 dBFS, at tt
+(extracted, sign-off run):
+
+![sine spectrum](sine_spectrum.png)
+
+Code error of the 64-sample ramp at each corner (extracted, sign-off run):
+
+![ramp code error](ramp_error.png)
+
+Stage-1 gain error, mean and 3 sigma of 12 fixed-seed samples at each corner,
+on the schematic and on the extracted layout (`make datasheet`: `signoff sim
+signoff/mdac1.toml mdac1_gain` at the four corners, with and without
+`--schematic`):
+
+![stage-1 gain error](stage1_gain.png)
 
 ## Stage-1 layout
 
@@ -54,15 +140,11 @@ of 0.25 pF in a common-centroid Latin square inside a ring of dummies) sits at
 the top between the bootstrap switches, the DAC and flip switches beside it and
 the top-plate reset, OTA1, the CMFB and the output short below. The summing
 nodes run straight down from the array to OTA1's inputs between avss shields,
-and the outputs come down the far sides.
+and the outputs come down the far sides. It measures 152 x 304 um.
 
 ![stage-1 MDAC layout](adc_mdac1_layout.png)
 
-The gain budget of the plan with the layout's routing term, and the gain error
-with and without the layout. Both gain-error rows are `signoff sim
-signoff/mdac1.toml mdac1_gain` with the same 12 fixed-seed mismatch samples at
-each corner, once on the schematic (`--schematic`) and once on the extracted
-netlist, on this revision.
+The gain budget of the plan with the layout's routing term:
 
 | Term | Plan | Drawn |
 |---|---|---|
@@ -70,7 +152,11 @@ netlist, on this revision.
 | Stray of the Cs and Cf units of a side to their summing node | equal by identical stubs | 44.57 fF each (plus), 44.24 fF each (minus), so 0.0000 % |
 | Wiring on the summing nodes to ground and to each other | | sump 154.5 fF, sumn 145.8 fF in all, 12.3 fF between them |
 
-| Corner | Schematic, mean - 3 sigma | Extracted, mean - 3 sigma |
+Stage-1 gain error at the worst end of mean +- 3 sigma of 12 samples, from
+the two runs of `make datasheet` on this revision (same deck, configuration
+and seeds):
+
+| Corner | Schematic | Extracted |
 |---|---|---|
 | tt | -0.089 % | -0.080 % |
 | ss_cold | -0.088 % | -0.077 % |
@@ -81,13 +167,3 @@ The extracted netlist reads about 0.01 % closer to the ideal gain. Magic
 gives each MIM unit 10.7 fF of perimeter stray in parallel with its model, which
 raises Cs and Cf alike and so the feedback factor, and the OTA's drawn fingers
 give it about 0.2 dB more gain than the schematic's single devices.
-
-## Curves
-
-Code error of the 64-sample ramp at tt:
-
-![ramp code error](ramp_error.png)
-
-Spectrum of the 64-sample coherent sine at 31/64 fs, -0.5 dBFS, at tt:
-
-![sine spectrum](sine_spectrum.png)
