@@ -287,7 +287,11 @@ figures of the current sign-off.
        by LVS in seconds, and the two configurations run side by side.
      - the CPU time of each bench in each closing note
      - see signoff/pending (signoff_cpu); the sign-off with the extracted stage
-       1 and both configurations is over the 120 CPU-minutes of the plan
+       1 and both configurations is over the 120 CPU-minutes of the plan. With
+       the model (16 runs, 28 CPU-minutes), the sine as a command bench, the
+       logic and the flow (1.5) and the stage-2 fault aimed at mdac2_gain
+       (4 runs of about 20 s, against 16 model runs had it been aimed at
+       enob), the sign-off took 221 CPU-minutes and 34 minutes on 8 cores
    * - 25
      - The strobe line of stages 3, 5 and 7 also serves stage 1 and the
        flash. A strobe moved to the top-plate edge can lead that edge as

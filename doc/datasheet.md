@@ -18,7 +18,7 @@ three sources:
   .noise, because ngspice's devices make no noise in a transient run.
 
 Unless a line says otherwise, "the sign-off run" is `make signoff` on this
-revision ({RUN}), and the plots are drawn by doc/plots.py (`make datasheet`)
+revision (23 December 2026, both configurations side by side on 8 cores), and the plots are drawn by doc/plots.py (`make datasheet`)
 from its sample files.
 
 ## Operating conditions
@@ -70,13 +70,35 @@ decisions settle at ss_cold.
 
 ## Power
 
-{POWER}
+The converter takes 1.71 mW at tt from its supplies while converting at
+5 MS/s with the test buffers off (ramp bench in the sign-off run, extracted):
+
+| Supply, corner | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| AVDD (OTAs, bias, bootstrap) | 1.597 mW | 1.068 mW | 1.477 mW | 2.514 mW |
+| DVDD (latches, clock generator, decision cells) | 0.109 mW | 0.095 mW | 0.099 mW | 0.131 mW |
+| Both | 1.706 mW | 1.163 mW | 1.576 mW | 2.645 mW |
+
+The transistor runs split power by supply only. The plan's budget by block
+(stage-1 OTA and CMFB 0.54 mW, stage-2 OTA 0.29 mW, six OTAs of stages 3 to 8
+0.86 mW, bias 0.11 mW, latches and decode 0.05 mW, clock generator and drivers
+0.35 mW, bootstrap 0.05 mW) was not measured block by block.
+
+Three parts lie outside that figure:
+- The correction logic runs as Verilog in the transistor runs (d_cosim draws no
+  current). The OpenROAD flow estimates it at 0.036 mW at its fast Liberty
+  corner (ff, -40 C, 1.95 V) at 5 MHz, with every decision input toggling with
+  probability 0.5 in each period (flow bench in the sign-off run), so the
+  converter with its logic takes about 1.74 mW at tt.
+- The ladder draws at most 10 uA from REFP and REFN.
+- The test buffers, when TBUF_EN is high, are not in any power figure of the
+  sign-off; the plan estimates 0.7 mW for the pair.
 
 ## Power-up
 
 With the supplies, references and clocks ramped from zero over 1 us and no
 initial condition in the circuit, the stage-1 residue settles within 0.6 mV of
-its final value {POWERUP} (powerup bench in the sign-off run, extracted). The
+its final value 10 (tt, ss_hot) to 13 (ff_hot) periods after the ramp (powerup bench in the sign-off run, extracted). The
 codes are valid 20 periods after the supplies are up, which an own row holds at
 every corner. RST_N clears the logic asynchronously. DOUT reads zero while it
 is low and carries no unknown bit once it is released (logic_reset), and the
@@ -97,12 +119,36 @@ test buffers are enabled with TBUF_EN. The tester:
 
 With the two steps of -150 and +150 mV (residues of -Vref/2 and +Vref/2), the
 gain read at the test pins agrees with the gain at the stage-1 outputs to
-{TESTMODE} (testmode bench in the sign-off run, extracted), against the
+-0.026 % (tt) to -0.060 % (ss_cold) (testmode bench in the sign-off run, extracted), against the
 specification's 0.1 %.
 
 ## Performance
 
-{PERFORMANCE}
+| Figure | tt | ss_cold | ss_hot | ff_hot | Source and run |
+|---|---|---|---|---|---|
+| ENOB at a 2.49 MHz sine, -0.5 dBFS, 4096 samples, worst of 4 draws | 9.75 bit | 9.75 bit | 9.73 bit | 9.67 bit | model, noise on, sign-off run (bench model) |
+| SNDR, same record, worst draw | 60.4 dB | 60.5 dB | 60.4 dB | 60.0 dB | model, sign-off run |
+| Largest DNL, code density of 2^18 samples, worst draw | 0.19 LSB | 0.74 LSB | 0.19 LSB | 0.19 LSB | model, sign-off run |
+| Largest INL (end-point line), worst draw | 0.23 LSB | 6.9 LSB | 0.22 LSB | 0.26 LSB | model, sign-off run |
+| ENOB of the 64-sample sine at 31/64 fs | 9.86 bit | | | | extracted, sign-off run (bench sine) |
+| The same sine on the model, noise off | 9.79 bit (60.69 dB, 0.45 dB below the transistors) | | | | model, sign-off run (bench sine) |
+| Worst code error of the 64-sample ramp | 1 LSB | 1 LSB | 1 LSB | 1 LSB | extracted, sign-off run (bench ramp) |
+| Stage-1 gain error, worst of mean +- 3 sigma, 12 samples | -0.080 % | -0.077 % | -0.082 % | -0.083 % | extracted, `make datasheet` |
+| Stage-2 gain error, no mismatch sample | -0.045 % | -0.038 % | -0.051 % | -0.060 % | schematic, sign-off run (bench mdac2_gain) |
+
+The model's noise at tt is 65, 91 and 129 uV of kT/C at the inputs of stages
+1, 2 and 3 and 245, 262 and 268 uV of OTA noise at their outputs (an estimate
+from .noise, integrated from 10 kHz to 10 GHz), from its block runs in the
+sign-off run. Stages 4 to 8 take the figures of stage 3.
+
+The ss_cold DNL and INL come from one draw (sample 4), whose stage-3 residue at
+an input of -0.31 V still creeps at the end of amplify (samples 1 and 2 show the
+same effect, smaller, with 2.9 and 0.8 LSB of INL). The model interpolates
+its five-point residue curve linearly, so the lowest 30 codes come out about
+7 LSB wide in all, and the end-point line carries that over the whole range.
+The ramp at ss_cold reads 1 LSB at -593 mV, so the transistors do not show
+it; the other three draws at ss_cold read 0.16 to 0.31 LSB of DNL. We have
+not yet added curve points near full scale (doc/notes, model parameter runs).
 
 ## Curves
 
