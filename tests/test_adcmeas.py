@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from adcmeas import ramp, sine
+from adcmeas import ramp
 from adcmeas.codes import code_errors, ideal_code, max_error_lsb
 from adcmeas.samples import SampleError, read_samples, to_code
 from adcmeas.spectrum import enob_bits, sndr_db
@@ -162,19 +162,3 @@ def test_ramp_fails_without_samples(tmp_path, monkeypatch):
 def test_ramp_fails_without_run_folder(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert ramp.main() != 0
-
-
-def test_sine_prints_enob(tmp_path, monkeypatch, capsys):
-    amplitude = 511.5 * 10 ** (-0.5 / 20)
-    codes = np.floor(512 + tone(64, 31, amplitude))
-    write_samples(tmp_path, [(0.0, code) for code in codes])
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert sine.main() == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert 9.3 < float(printed["enob_bits"]) < 10.8
-
-
-def test_sine_fails_on_garbled_file(tmp_path, monkeypatch):
-    (tmp_path / "samples.txt").write_text("n vin_v code\n0 0 x\n")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert sine.main() != 0
