@@ -12,7 +12,7 @@ TIMEOUT_S = 1800
 # ngspice exits 0 after most of these, so the log is read for them
 FAILURES = re.compile(
     r"\berror\b|failed|timestep too small|not available|unknown subckt|"
-    r"could not find|can't find|no such|singular matrix|\bnan\b",
+    r"could not find|can't find|no such|singular matrix|not a valid|ignored|\bnan\b",
     re.IGNORECASE)
 
 
