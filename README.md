@@ -32,10 +32,12 @@ for a transistor run (a 4096-sample spectrum and a code-density run).
 
 Every figure below comes from the run that `make check` makes on this
 revision's circuits, the run of 23 December 2026: `signoff run` on
-signoff/adc.toml and on signoff/mdac1.toml (SIGNOFF PASS), side by side on
-8 cores. The converter's run met every row; its verdict read SIGNOFF FAIL
-only because signoff/pending still held the model_agreement row, which that
-run met and which was then removed. The stage-1 MDAC is
+signoff/adc.toml and on signoff/mdac1.toml, side by side on 8 cores. That
+working-tree run met every row; its converter verdict read SIGNOFF FAIL only
+because signoff/pending still held the model_agreement row, which it met and
+which was then removed. `.ci/run` on a clean clone of this revision then gave
+the same figures and SIGNOFF PASS for both configurations (33.7 minutes on
+8 cores, 214 CPU minutes). The stage-1 MDAC is
 drawn, and every bench that holds it (ramp, sine, mdac1_gain, subadc, testmode,
 powerup, clockgen_timing) simulates its extracted netlist with the other blocks
 as schematics and their estimated wire loads. These rows say "extracted stage
