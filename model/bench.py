@@ -81,7 +81,7 @@ def main():
         if not folder:
             raise ValueError("SIGNOFF_DIR is not set")
         seed = seed_from_environment()
-        from model.params import measure
+        from model.block_runs import measure
         figures = run(load(measure()), seed, folder)
     except Exception as error:
         print(f"model: {type(error).__name__}: {error}", file=sys.stderr)

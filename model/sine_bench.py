@@ -38,7 +38,7 @@ def main():
         run = spice.run(DECK, "converter", ("samples.txt", "slopes.txt"), timeout=2700)
         rows = read_samples(run.folder / "samples.txt", SAMPLES)
         slopes = read_slopes(run.folder / "slopes.txt")
-        from model.params import measure
+        from model.block_runs import measure
         parameters = load(measure())
         vin = np.array([v for v, _ in rows])
         model = convert(parameters, vin, slopes, noise=False)

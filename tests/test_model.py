@@ -473,14 +473,14 @@ def test_bench_needs_its_folder(tmp_path):
         bench.run(ideal(), 0, tmp_path / "absent")
 
 
-def stand_in_params(monkeypatch, measure):
-    module = types.ModuleType("model.params")
+def stand_in_block_runs(monkeypatch, measure):
+    module = types.ModuleType("model.block_runs")
     module.measure = measure
-    monkeypatch.setitem(sys.modules, "model.params", module)
+    monkeypatch.setitem(sys.modules, "model.block_runs", module)
 
 
 def test_bench_main_prints_figures(tmp_path, monkeypatch, capsys):
-    stand_in_params(monkeypatch, typical)
+    stand_in_block_runs(monkeypatch, typical)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_SEED", "2")
     assert bench.main() == 0
@@ -500,7 +500,7 @@ def garbled_measure():
 
 @pytest.mark.parametrize("measure", [failing_measure, garbled_measure])
 def test_bench_main_fails_on_a_bad_measure(tmp_path, monkeypatch, capsys, measure):
-    stand_in_params(monkeypatch, measure)
+    stand_in_block_runs(monkeypatch, measure)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert bench.main() == 1
     captured = capsys.readouterr()
@@ -508,7 +508,7 @@ def test_bench_main_fails_on_a_bad_measure(tmp_path, monkeypatch, capsys, measur
 
 
 def test_bench_main_fails_without_folder(monkeypatch, capsys):
-    stand_in_params(monkeypatch, typical)
+    stand_in_block_runs(monkeypatch, typical)
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert bench.main() == 1
     assert "SIGNOFF_DIR" in capsys.readouterr().err

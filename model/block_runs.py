@@ -250,12 +250,12 @@ def measure(report=None):
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 1:
-        print("usage: python3 -m model.params OUT.json", file=sys.stderr)
+        print("usage: python3 -m model.block_runs OUT.json", file=sys.stderr)
         return 2
     try:
         parameters = measure(lambda name, cpu: print(f"{name}_cpu_s = {cpu:.1f}"))
     except (spice.SimulationError, ParameterError) as error:
-        print(f"model.params: {error}", file=sys.stderr)
+        print(f"model.block_runs: {error}", file=sys.stderr)
         return 1
     Path(argv[0]).write_text(json.dumps(parameters, indent=2) + "\n")
     return 0

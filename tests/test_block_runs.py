@@ -5,8 +5,8 @@ import numpy as np
 import pytest
 
 from adcmeas.samples import SampleError
-from model import params, spice
-from model.params import ParameterError
+from model import block_runs, spice
+from model.block_runs import ParameterError
 from model.sine_bench import figures, read_slopes
 
 LEVELS_HEADER = "vin_v decision residue_v start_s end_s"
@@ -33,10 +33,10 @@ def good_rows():
 # DECK OUTPUTS
 
 def test_levels_give_curve_steps_and_their_inputs(tmp_path):
-    rows = params.read_levels(levels_file(tmp_path, good_rows()))
-    curve = params.static_residue(rows)
+    rows = block_runs.read_levels(levels_file(tmp_path, good_rows()))
+    curve = block_runs.static_residue(rows)
     assert [vin for vin, _ in curve] == [-0.31, -0.15, 0.0, 0.15, 0.31]
-    steps, inputs = params.dac_steps(rows)
+    steps, inputs = block_runs.dac_steps(rows)
     # a decision of -1 adds Vref, +1 subtracts it; a swapped pair would show both signs turned
     assert steps == pytest.approx([0.597, -0.598])
     assert inputs == [-0.31, 0.31]
@@ -60,20 +60,20 @@ def test_garbled_levels_fail(tmp_path, damage):
         rows[3][3], rows[3][4] = rows[3][4], rows[3][3]
     path = write(tmp_path / "levels.txt", text) if text else levels_file(tmp_path, rows)
     with pytest.raises(ParameterError):
-        params.read_levels(path)
+        block_runs.read_levels(path)
 
 
 def test_missing_files_fail(tmp_path):
     with pytest.raises(ParameterError):
-        params.read_levels(tmp_path / "levels.txt")
+        block_runs.read_levels(tmp_path / "levels.txt")
     with pytest.raises(ParameterError):
-        params.read_waveform(tmp_path / "residue.txt")
+        block_runs.read_waveform(tmp_path / "residue.txt")
 
 
 def test_curve_must_span_the_range(tmp_path):
     rows = [row for row in good_rows() if abs(row[0]) < 0.3 or row[1] != 0]
     with pytest.raises(ParameterError):
-        params.static_residue(params.read_levels(levels_file(tmp_path, rows)))
+        block_runs.static_residue(block_runs.read_levels(levels_file(tmp_path, rows)))
 
 
 def test_step_response_reads_slew_and_time_constant():
@@ -84,7 +84,7 @@ def test_step_response_reads_slew_and_time_constant():
     slewing = knee / slew
     value = np.where(time < slewing, slew * time,
                      final - slew * tau * np.exp(-(time - slewing) / tau))
-    measured_slew, measured_tau = params.step_response(time, value, 0.0, 94e-9)
+    measured_slew, measured_tau = block_runs.step_response(time, value, 0.0, 94e-9)
     assert measured_tau == pytest.approx(4.0, rel=0.02)
     assert measured_slew == pytest.approx(0.05, rel=0.02)
 
@@ -92,24 +92,24 @@ def test_step_response_reads_slew_and_time_constant():
 def test_step_response_of_a_falling_step_is_the_same():
     time = np.arange(0, 95e-9, 0.05e-9)
     value = -0.6 * (1 - np.exp(-time / 6e-9))
-    _, tau = params.step_response(time, value, 0.0, 94e-9)
+    _, tau = block_runs.step_response(time, value, 0.0, 94e-9)
     assert tau == pytest.approx(6.0, rel=0.02)
 
 
 def test_thresholds_in_order_and_swapped():
     values = {f"threshold_mv_{latch}": mv for latch, mv in
-              zip(params.LATCHES, (140, -145, 150, -150, 147, -139, 301, 2, -296))}
-    stages, flash = params.thresholds(values)
+              zip(block_runs.LATCHES, (140, -145, 150, -150, 147, -139, 301, 2, -296))}
+    stages, flash = block_runs.thresholds(values)
     assert stages[0] == pytest.approx((-0.145, 0.140))
     assert flash == pytest.approx([-0.296, 0.002, 0.301])
     values["threshold_mv_h2"], values["threshold_mv_l2"] = -150, 150
     with pytest.raises(ParameterError):
-        params.thresholds(values)
+        block_runs.thresholds(values)
 
 
 def test_ktc_noise_of_two_picofarads():
     # 2 pF a side at 300 K: sqrt(2 kT / C) = 64.4 uV differential
-    assert params.ktc_noise(8, 0.25e-12, 300 - 273.15) == pytest.approx(64.36e-6, rel=1e-3)
+    assert block_runs.ktc_noise(8, 0.25e-12, 300 - 273.15) == pytest.approx(64.36e-6, rel=1e-3)
 
 
 # SPICE RUNS

@@ -1,6 +1,6 @@
 # Model parameter runs
 
-The model takes its parameters from six short decks under benches/model, which `python3 -m model.params` runs at the corner and mismatch draw of its run. Stage 1 runs on its extracted netlist, stages 2 and 3 on schematics, and stages 4 to 8 take the figures of stage 3.
+The model takes its parameters from six short decks under benches/model, which `python3 -m model.block_runs` runs at the corner and mismatch draw of its run. Stage 1 runs on its extracted netlist, stages 2 and 3 on schematics, and stages 4 to 8 take the figures of stage 3.
 
 ## Stage-1 skew at core load
 
