@@ -1,5 +1,11 @@
 SHELL := /bin/bash
-PYTHON ?= python3
+PYTHON_BASE ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python3
+# Benches call python3 by name, and signoff passes PATH on to them, so the
+# environment's bin goes first. System packages stay visible for the flow's
+# own scripts.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 SIGNOFF ?= signoff
 CONFIG := signoff/adc.toml
 MDAC1_CONFIG := signoff/mdac1.toml
@@ -9,9 +15,20 @@ MDAC1_JOBS := $(shell echo $$(( $(JOBS) / 4 > 0 ? $(JOBS) / 4 : 1 )))
 ADC_JOBS := $(shell echo $$(( $(JOBS) - $(MDAC1_JOBS) > 0 ? $(JOBS) - $(MDAC1_JOBS) : 1 )))
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all rtl gds picture gmid run test check signoff pending crossings datasheet clean
+.PHONY: all venv rtl gds picture gmid run test check signoff pending crossings datasheet clean
 
 all: run
+
+# PYTHON PACKAGES
+# A virtual environment under build/, because a distribution's own Python is
+# externally managed and pip can't install into it.
+$(VENV)/ready:
+	@rm -rf $(VENV)
+	$(PYTHON_BASE) -m venv --system-site-packages $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check pytest numpy gdstk
+	@touch $@
+
+venv: $(VENV)/ready
 
 # LOGIC
 build/rtl/adc_logic.vvp: rtl/adc_logic.sv
@@ -22,7 +39,7 @@ rtl: build/rtl/adc_logic.vvp
 
 # STAGE-1 MDAC LAYOUT
 # built in every run from its script, never committed
-build/gds/adc_mdac1.gds: layout/adc_mdac1.py
+build/gds/adc_mdac1.gds: layout/adc_mdac1.py | $(VENV)/ready
 	$(PYTHON) layout/adc_mdac1.py $@
 
 gds: build/gds/adc_mdac1.gds
@@ -32,24 +49,24 @@ picture: build/gds/adc_mdac1.gds
 	$(PYTHON_EXE) layout/render.py $< doc/adc_mdac1_layout.png
 
 # GM/ID TABLES
-gmid:
+gmid: venv
 	@mkdir -p build/gmid
 	cd build/gmid && ngspice -b ../../gmid/sweep.sp > sweep.log
 	$(PYTHON) gmid/tables.py build/gmid
 
 # CONVERTER AT TYPICAL
-run: rtl gds
+run: venv rtl gds
 	$(SIGNOFF) sim $(CONFIG) ramp --corner tt
 	@$(PYTHON) -m adcmeas.show build/signoff/adc.sim.ramp/spec/ramp/tt/samples.txt
 
 # TESTS AND SIGN-OFF
-test:
+test: venv
 	$(PYTHON) -m pytest -q tests
 
 # The verdict is read after the open items are printed, so that CI always
 # shows them. Only SIGNOFF PASS is signed off; OPEN means every miss is listed.
 # The two configurations run side by side and share the cores.
-signoff: rtl gds
+signoff: venv rtl gds
 	@mkdir -p build
 	$(SIGNOFF) run $(MDAC1_CONFIG) -j $(MDAC1_JOBS) > build/signoff-mdac1.log 2>&1 & \
 	$(SIGNOFF) run $(CONFIG) -j $(ADC_JOBS) | tee build/signoff.log; \
@@ -69,14 +86,15 @@ check: test signoff
 # stage-1 gain runs made here with and without the layout.
 CORNER_LIST := tt,ss_cold,ss_hot,ff_hot
 
-datasheet: gds
+datasheet: venv gds
+	$(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
 	$(SIGNOFF) sim $(MDAC1_CONFIG) mdac1_gain --schematic --corner $(CORNER_LIST) --out build/datasheet/mdac1_schematic -j $(JOBS)
 	$(SIGNOFF) sim $(MDAC1_CONFIG) mdac1_gain --corner $(CORNER_LIST) --out build/datasheet/mdac1_extracted -j $(JOBS)
 	$(PYTHON) doc/plots.py build/signoff/adc build/datasheet
 
 # CROSSINGS
 # Run by hand before the corners are closed, never in CI.
-crossings:
+crossings: venv
 	$(PYTHON) tools/crossings.py
 
 clean:

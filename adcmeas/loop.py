@@ -8,7 +8,8 @@ import numpy as np
 from adcmeas.samples import SampleError, read_table, run_folder
 
 PROBES = ("vxp", "vxn", "ixp", "ixn")
-SHIFT_RANGES = {"gain_015_db": 0.15, "gain_030_db": 0.30}
+# the gain budget asks 72 dB over +-0.15 V a side and 60 dB out to +-0.27 V
+SHIFT_RANGES = {"gain_015_db": 0.15, "gain_027_db": 0.27, "gain_030_db": 0.30}
 
 
 class LoopError(SampleError):
@@ -108,7 +109,8 @@ def loop_margin(folder, prefix, mode):
 def sweep_gains(rows):
     """Lowest gain in dB over each output range, and the gain at zero shift."""
     shifts = [shift for shift, _, _ in rows]
-    for needed in (-0.3, 0.0, 0.3):
+    ends = sorted({sign * limit for limit in SHIFT_RANGES.values() for sign in (-1, 1)} | {0.0})
+    for needed in ends:
         if not any(abs(shift - needed) < 1e-6 for shift in shifts):
             raise LoopError(f"gain sweep has no point at {needed} V")
     gains = [(shift, 20 * math.log10(out / into)) for shift, out, into in rows]

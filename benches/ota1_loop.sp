@@ -169,7 +169,7 @@ alter @vinjn1[acphase]=180
 alter @iinjn1[acmag]=0
 alter @iinjn1[acphase]=180
 echo "shift_v out_v in_v" > gain_sweep.txt
-foreach shift -0.3 -0.25 -0.2 -0.15 -0.1 -0.05 0 0.05 0.1 0.15 0.2 0.25 0.3
+foreach shift -0.3 -0.27 -0.25 -0.2 -0.15 -0.1 -0.05 0 0.05 0.1 0.15 0.2 0.25 0.27 0.3
   let opposite = -($shift)
   alter vshiftp1 dc = $&opposite
   alter vshiftn1 dc = $shift

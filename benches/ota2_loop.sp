@@ -157,7 +157,7 @@ alter @vinjn2[acphase]=180
 alter @iinjn2[acmag]=0
 alter @iinjn2[acphase]=180
 echo "shift_v out_v in_v" > gain_sweep.txt
-foreach shift -0.3 -0.25 -0.2 -0.15 -0.1 -0.05 0 0.05 0.1 0.15 0.2 0.25 0.3
+foreach shift -0.3 -0.27 -0.25 -0.2 -0.15 -0.1 -0.05 0 0.05 0.1 0.15 0.2 0.25 0.27 0.3
   let opposite = -($shift)
   alter vshiftp2 dc = $&opposite
   alter vshiftn2 dc = $shift

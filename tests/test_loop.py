@@ -65,7 +65,7 @@ def write_sweep(folder, gains_db, header="shift_v out_v in_v"):
     (folder / "gain_sweep.txt").write_text(header + "\n" + rows)
 
 
-FLAT_SWEEP = [(shift / 100, 75.0) for shift in range(-30, 31, 5)]
+FLAT_SWEEP = sorted([(shift / 100, 75.0) for shift in range(-30, 31, 5)] + [(-0.27, 75.0), (0.27, 75.0)])
 
 
 def test_tian_returns_the_loop_gain_with_a_loaded_output():
@@ -139,6 +139,12 @@ def test_sweep_lowest_gain_in_each_range_either_side():
     low_outside = [(shift, 74.0 if shift == -0.3 else 76.0) for shift, _ in FLAT_SWEEP]
     result = sweep_gains([(shift, 10 ** (gain / 20), 1.0) for shift, gain in low_outside])
     assert result["gain_030_db"] == pytest.approx(74.0, abs=1e-9)
+    assert result["gain_027_db"] == pytest.approx(76.0, abs=1e-9)
+    assert result["gain_015_db"] == pytest.approx(76.0, abs=1e-9)
+    low_at_027 = [(shift, 61.0 if shift == 0.27 else 76.0) for shift, _ in FLAT_SWEEP]
+    result = sweep_gains([(shift, 10 ** (gain / 20), 1.0) for shift, gain in low_at_027])
+    assert result["gain_027_db"] == pytest.approx(61.0, abs=1e-9)
+    assert result["gain_030_db"] == pytest.approx(61.0, abs=1e-9)
     assert result["gain_015_db"] == pytest.approx(76.0, abs=1e-9)
     low_inside = [(shift, 73.0 if shift == 0.15 else 76.0) for shift, _ in FLAT_SWEEP]
     result = sweep_gains([(shift, 10 ** (gain / 20), 1.0) for shift, gain in low_inside])
@@ -149,6 +155,13 @@ def test_sweep_lowest_gain_in_each_range_either_side():
 
 def test_sweep_short_of_the_range_fails():
     rows = [(shift, 10 ** 3.75, 1.0) for shift, _ in FLAT_SWEEP if abs(shift) < 0.29]
+    with pytest.raises(LoopError):
+        sweep_gains(rows)
+
+
+@pytest.mark.parametrize("gap", [-0.27, 0.27, 0.0])
+def test_sweep_without_a_range_end_fails(gap):
+    rows = [(shift, 10 ** 3.75, 1.0) for shift, _ in FLAT_SWEEP if abs(shift - gap) > 1e-6]
     with pytest.raises(LoopError):
         sweep_gains(rows)
 
