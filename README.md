@@ -132,11 +132,14 @@ power, power-up, the test-mode procedure and the main curves.
 
 The project needs the `signoff` command, ngspice 45 with d_cosim and the Icarus
 shim, Icarus Verilog, Magic and netgen (which signoff runs for DRC, LVS and
-extraction), the SKY130 PDK under `$PDK_ROOT` (sky130A), Python 3 with NumPy and
-gdstk, the stock OpenROAD flow scripts under `$FLOW_HOME` with OpenROAD,
-OpenSTA, Yosys and KLayout (for the logic's flow), and pytest for the tests
-(matplotlib for the datasheet plots and the klayout module of `$PYTHON_EXE`
-for the layout picture).
+extraction), the SKY130 PDK under `$PDK_ROOT` (sky130A), Python 3 with its
+venv module, the stock OpenROAD flow scripts under `$FLOW_HOME` with OpenROAD,
+OpenSTA, Yosys and KLayout (for the logic's flow), and the klayout module of
+`$PYTHON_EXE` for the layout picture. Both commands below first make a virtual
+environment in build/venv and install pytest, NumPy and gdstk into it
+(matplotlib too for `make datasheet`), so they work where python3 is a
+distribution's own, externally managed Python. `.ci/run` also installs make,
+patch and the venv module from Debian's packages where they are missing.
 
 ```
 make          # builds the logic and the stage-1 layout, runs the converter on the ramp at typical, prints its codes and figures
