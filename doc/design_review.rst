@@ -7,9 +7,12 @@ kit's model parameters, and no simulation was run for them. Cases 10 to 12 came
 from a second reading of the plan against the first landed files, also without
 simulation. Cases 13 and later came from runs of the landed converter (one bench
 rerun at ss_cold with its waveforms saved, and the clean-clone sign-off) and
-from a reading of the plans for the drawn stage 1 and the model. Every covering
-bench or run was made afterwards, on the schematic for cases 1 to 21 and with
-the extracted stage-1 layout for cases 22 to 26. The status column gives what
+from a reading of the plans for the drawn stage 1 and the model. Cases 27 to
+36 came from a reading of the whole converter once the specification was built,
+with a logic bench run on a copy whose even stages are captured on the rising
+edge and the clean-clone sign-off. Every covering bench or run was made
+afterwards, on the schematic for cases 1 to 21 and with the extracted stage-1
+layout from case 22 on. The status column gives what
 that run showed when the case was closed, and the README's table gives the
 figures of the current sign-off.
 
@@ -328,3 +331,46 @@ figures of the current sign-off.
        as a setup slack of 0.40 ns at the slow corner, against 92.68 ns for
        the logic as designed. It stays a timing hazard that no run turns into
        a wrong code.
+   * - 33
+     - The README and the datasheet gave powerup_periods as 13 at ff_hot,
+       while the row's reason and another README line said that the slowest
+       corner reads 11. The README gave both SIGNOFF OPEN and SIGNOFF PASS as
+       the converter's verdict.
+     - minor
+     - The texts give the figures of one named run, and the row's reason
+       gives 13 at ff_hot with about 1.5 times in hand.
+     - the README, the datasheet and signoff/adc.toml
+     - done
+   * - 34
+     - The open item on OTA1's gain held 72 dB out to 0.3 V a side, while the
+       gain budget asks for 72 dB over 0.15 V a side and 60 dB out to 0.27 V.
+       At the worst crossing gain_015_db reads 74.5 dB.
+     - minor
+     - The OTA benches sweep the output out to 0.27 V as well, and two own
+       rows hold the budget's two ranges at every corner (ota1_gain_015 and
+       ota1_gain_027).
+     - ota1_loop at every corner in the sign-off, and at the four crossings
+       by hand
+     - met; lowest 75.61 dB over 0.15 V (ff_hot) and 73.98 dB out to 0.27 V
+       (ss_hot) at the corners, 74.50 and 71.67 dB at the crossing of ff,
+       85 C and 1.7 V; the open item is closed
+   * - 35
+     - The locked stage-1 row of the drawn MDAC's configuration named no
+       corners, so it was held at tt alone, and an own row repeated it at the
+       four corners.
+     - minor
+     - The locked row names its four corners, and the own row is gone.
+     - stage1_gain_error_extracted in signoff/mdac1.toml
+     - see the README
+   * - 36
+     - The CI script installed Python packages with pip into whatever python3
+       came first on PATH. Where that is a distribution's externally managed
+       Python, the install stopped before any test.
+     - moderate
+     - The Makefile puts pytest, NumPy and gdstk into a virtual environment in
+       build/venv and puts its bin first on PATH, so the benches' python3 is
+       that environment's. The CI script installs Debian's venv module where
+       it is missing.
+     - ``make venv`` with only the distribution's Python 3.13 on PATH, and
+       .ci/run on a clean clone
+     - done
