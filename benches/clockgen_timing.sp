@@ -20,15 +20,19 @@ clockgen_timing: clock generator edges on the loaded lines of the whole converte
 .model adc_logic_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/adc_logic.vvp"]
 
 * INPUT
-* static mid-scale input, 50 ohm a side
-vinp inp_src 0 0.9
-vinn inn_src 0 0.9
+* +-0.2 V differential, changing sign each period while stage 1 holds, 50 ohm a
+* side. Every ideal stage then alternates between +1 and -1, so the decision
+* lines of stages 1 to 4 move in the second period.
+vinp inp_src 0 pulse(1.0 0.8 200n 1n 1n 199n 400n)
+vinn inn_src 0 pulse(0.8 1.0 200n 1n 1n 199n 400n)
 rinp inp_src vinp 50
 rinn inn_src vinn 50
 
 .control
 set num_threads=1
 save xadc.p1 xadc.p1b xadc.p1d xadc.p1db xadc.s1 xadc.p2 xadc.p2b xadc.p2d xadc.p2db xadc.s2
++ xadc.clk dvdd xadc.h1 xadc.h2 xadc.h3 xadc.h4 xadc.h5 xadc.h6 xadc.h7 xadc.h8
++ xadc.l1 xadc.l2 xadc.l3 xadc.l4 xadc.l5 xadc.l6 xadc.l7 xadc.l8 xadc.fh xadc.fm xadc.fl
 tran 0.1n 415n 0 1n
 let mid = supply/2
 let low = 0.1*supply
@@ -108,6 +112,34 @@ echo "stage1_skew_ns = $&stage1_skew_ns"
 echo "bottom_fall_ns = $&bottom_fall_ns"
 echo "top_rise_ns = $&top_rise_ns"
 echo "strobe_rise_ns = $&strobe_rise_ns"
+
+* LOGIC INPUTS
+* written for python3 -m adcmeas.logic_timing, which finds the edges as the
+* logic reads them
+set wr_vecnames
+set wr_singlescale
+let clk = v(xadc.clk)
+let supply_v = v(dvdd)
+let h1 = v(xadc.h1)
+let h2 = v(xadc.h2)
+let h3 = v(xadc.h3)
+let h4 = v(xadc.h4)
+let h5 = v(xadc.h5)
+let h6 = v(xadc.h6)
+let h7 = v(xadc.h7)
+let h8 = v(xadc.h8)
+let l1 = v(xadc.l1)
+let l2 = v(xadc.l2)
+let l3 = v(xadc.l3)
+let l4 = v(xadc.l4)
+let l5 = v(xadc.l5)
+let l6 = v(xadc.l6)
+let l7 = v(xadc.l7)
+let l8 = v(xadc.l8)
+let fh = v(xadc.fh)
+let fm = v(xadc.fm)
+let fl = v(xadc.fl)
+wrdata logic_lines.txt clk supply_v h1 h2 h3 h4 h5 h6 h7 h8 l1 l2 l3 l4 l5 l6 l7 l8 fh fm fl
 .endc
 
 .end
