@@ -5,12 +5,15 @@ import subprocess
 import sys
 from pathlib import Path
 
+from adcmeas.logic_timing import TIMING_FILE, TimingError, defines, read_timing
+
 FULL_CODE = 1023
 RECORDS = "tests/cases/logic_records.txt"
 BENCH = "benches/logic/adc_logic_tb.sv"
 RESET_BENCH = "benches/logic/adc_logic_reset_tb.sv"
 MISMATCHES_SHOWN = 20
 RECORD_FIELDS = ("sample", "h", "l", "flash", "code")
+RESET_COUNTS = ("checks", "unknown_outputs", "reset_nonzero", "reset_codes", "reset_mismatches")
 
 
 class LogicError(ValueError):
@@ -69,10 +72,10 @@ def final_count(log, name):
     return int(found[-1])
 
 
-def simulate(sources, folder, name, plusargs=(), timeout=600):
+def simulate(sources, folder, name, plusargs=(), options=(), timeout=600):
     """Compile sources with Icarus and run them; the log of a run that finished."""
     program = Path(folder) / f"{name}.vvp"
-    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(program), *map(str, sources)],
+    compiled = subprocess.run(["iverilog", "-g2012", *options, "-o", str(program), *map(str, sources)],
                               capture_output=True, text=True)
     if compiled.returncode != 0:
         raise LogicError(f"{name}: compile failed\n{compiled.stderr.strip()}")
@@ -87,23 +90,33 @@ def simulate(sources, folder, name, plusargs=(), timeout=600):
     return run.stdout
 
 
-def run_benches(root, folder, records_path):
+def run_benches(root, folder, records_path, timing_path=None):
+    """Failure lines and counts of the logic bench and the reset test, run on the same records with the
+    edge times of the timing file."""
     records = read_records(records_path)
+    try:
+        timing = read_timing(timing_path or root / TIMING_FILE)
+    except TimingError as error:
+        raise LogicError(str(error)) from None
     memory = Path(folder) / "records.hex"
     write_memory(records, memory)
     rtl = root / "rtl" / "adc_logic.sv"
+    options = [f"-I{root / Path(BENCH).parent}", *defines(timing)]
+    plusargs = [f"+records={memory}", f"+count={len(records)}"]
 
-    log = simulate([rtl, root / BENCH], folder, "adc_logic_tb", [f"+records={memory}", f"+count={len(records)}"])
+    log = simulate([rtl, root / BENCH], folder, "adc_logic_tb", plusargs, options)
     mismatches = [line for line in log.splitlines() if line.startswith("mismatch")]
     failures = final_count(log, "failures")
     if failures != len(mismatches):
         raise LogicError(f"the bench counts {failures} failures but prints {len(mismatches)}")
 
-    log = simulate([rtl, root / RESET_BENCH], folder, "adc_logic_reset_tb")
-    unknown = final_count(log, "unknown_outputs")
-    if final_count(log, "checks") == 0:
+    log = simulate([rtl, root / RESET_BENCH], folder, "adc_logic_reset_tb", plusargs, options)
+    reset = {name: final_count(log, name) for name in RESET_COUNTS}
+    if reset["checks"] == 0:
         raise LogicError("the reset test read DOUT at no edge")
-    return mismatches, failures, unknown
+    if reset["reset_codes"] == 0:
+        raise LogicError("the reset test compared no code after a release")
+    return mismatches, failures, reset
 
 
 def main():
@@ -115,14 +128,15 @@ def main():
         folder = os.environ.get("SIGNOFF_DIR")
         if not folder:
             raise LogicError("SIGNOFF_DIR is not set")
-        mismatches, failures, unknown = run_benches(root, Path(folder), root / arguments.records)
+        mismatches, failures, reset = run_benches(root, Path(folder), root / arguments.records)
     except LogicError as error:
         print(f"logic: {error}", file=sys.stderr)
         return 1
     for line in mismatches[:MISMATCHES_SHOWN]:
         print(line)
     print(f"failures = {failures}")
-    print(f"unknown_outputs = {unknown}")
+    for name in RESET_COUNTS:
+        print(f"{name} = {reset[name]}")
     return 0
 
 

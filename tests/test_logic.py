@@ -7,6 +7,8 @@ from adcmeas.logic import LogicError, final_count, memory_word, read_records, ru
 
 ROOT = Path(__file__).resolve().parent.parent
 SHORT = ROOT / "tests" / "cases" / "logic_records_short.txt"
+FULL = ROOT / "tests" / "cases" / "logic_records.txt"
+TIMING = ROOT / "rtl" / "adc_logic_timing.txt"
 HEADER = "# sample h l flash code\n"
 
 needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
@@ -82,40 +84,110 @@ def test_garbled_count_fails(line):
 
 
 # BENCHES
+def copy_project(tmp_path):
+    root = tmp_path / "project"
+    shutil.copytree(ROOT / "rtl", root / "rtl")
+    shutil.copytree(ROOT / "benches" / "logic", root / "benches" / "logic")
+    return root
+
+
+def edit(path, old, new):
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+
+
 @needs_icarus
 def test_correct_codes_pass(tmp_path):
-    mismatches, failures, unknown = run_benches(ROOT, tmp_path, SHORT)
-    assert (failures, unknown) == (0, 0)
+    mismatches, failures, reset = run_benches(ROOT, tmp_path, FULL)
+    assert (failures, reset["unknown_outputs"], reset["reset_nonzero"], reset["reset_mismatches"]) == (0, 0, 0, 0)
     assert mismatches == []
+    assert reset["reset_codes"] > 200 and reset["checks"] > 500
 
 
 @needs_icarus
 def test_one_wrong_code_is_one_failure(tmp_path):
-    lines = SHORT.read_text().splitlines(keepends=True)
-    lines[5] = lines[5].replace(" 970", " 971")
+    lines = FULL.read_text().splitlines(keepends=True)
+    assert lines[11].startswith("9 ") and lines[11].rstrip().endswith(" 12")
+    lines[11] = lines[11].replace(" 12\n", " 13\n")
     records = tmp_path / "records.txt"
     records.write_text("".join(lines))
-    mismatches, failures, _ = run_benches(ROOT, tmp_path, records)
+    mismatches, failures, reset = run_benches(ROOT, tmp_path, records)
     assert failures == 1
-    assert mismatches[0].startswith("mismatch at sample 4: expected 971, got 970")
+    assert mismatches[0].startswith("mismatch at sample 9: expected 13, got 12")
+    assert reset["reset_mismatches"] == 1
+
+
+@needs_icarus
+def test_even_stages_on_the_rising_edge_fail(tmp_path):
+    root = copy_project(tmp_path)
+    edit(root / "rtl" / "adc_logic.sv", "always_ff @(negedge clk", "always_ff @(posedge clk")
+    _, failures, _ = run_benches(root, tmp_path, FULL)
+    assert failures > 0
+
+
+@needs_icarus
+def test_odd_stage_on_the_falling_edge_fails(tmp_path):
+    root = copy_project(tmp_path)
+    logic = root / "rtl" / "adc_logic.sv"
+    edit(logic, "  // ALIGNMENT ON THE RISING EDGE",
+         "  logic [1:0] odd_fall;\n"
+         "  always_ff @(negedge clk) odd_fall <= digit(h[2], l[2]);\n\n"
+         "  // ALIGNMENT ON THE RISING EDGE")
+    edit(logic, "odd_pipe[j][k] <= odd_pipe[j][k-1];\n      end\n",
+         "odd_pipe[j][k] <= odd_pipe[j][k-1];\n      end\n      odd_pipe[1][1] <= odd_fall;\n")
+    _, failures, _ = run_benches(root, tmp_path, FULL)
+    assert failures > 0
+
+
+@needs_icarus
+def test_output_left_out_of_reset_is_counted(tmp_path):
+    root = copy_project(tmp_path)
+    edit(root / "rtl" / "adc_logic.sv", "      dout <= 10'd0;\n", "")
+    _, _, reset = run_benches(root, tmp_path, FULL)
+    assert reset["reset_nonzero"] > 0
+
+
+@needs_icarus
+def test_decision_that_settles_after_its_edge_fails(tmp_path):
+    timing = tmp_path / "timing.txt"
+    timing.write_text(TIMING.read_text().replace("\nodd_settle ", "\nodd_settle 206.5\n# was ").replace(
+        "\neven_change ", "\neven_change 206.6\n# was ").replace("\neven_settle ", "\neven_settle 206.7\n# was "))
+    _, failures, _ = run_benches(ROOT, tmp_path, FULL, timing)
+    assert failures == len(read_records(FULL))
+
+
+@needs_icarus
+def test_missing_timing_file_fails(tmp_path):
+    with pytest.raises(LogicError, match="no timing file"):
+        run_benches(ROOT, tmp_path, FULL, tmp_path / "absent.txt")
+
+
+@needs_icarus
+def test_records_too_short_for_the_reset_test_fail(tmp_path):
+    with pytest.raises(LogicError, match="did not finish"):
+        run_benches(ROOT, tmp_path, SHORT)
 
 
 @needs_icarus
 def test_logic_that_does_not_compile_fails(tmp_path):
-    root = tmp_path / "project"
-    (root / "rtl").mkdir(parents=True)
+    root = copy_project(tmp_path)
     (root / "rtl" / "adc_logic.sv").write_text("module adc_logic (input logic clk\n")
-    shutil.copytree(ROOT / "benches" / "logic", root / "benches" / "logic")
     with pytest.raises(LogicError, match="compile failed"):
-        run_benches(root, tmp_path, SHORT)
+        run_benches(root, tmp_path, FULL)
 
 
 @needs_icarus
 def test_bench_without_final_count_fails(tmp_path):
-    root = tmp_path / "project"
-    shutil.copytree(ROOT / "rtl", root / "rtl")
-    shutil.copytree(ROOT / "benches" / "logic", root / "benches" / "logic")
-    bench = root / "benches" / "logic" / "adc_logic_tb.sv"
-    bench.write_text(bench.read_text().replace('$display("failures = %0d", failures);', ""))
+    root = copy_project(tmp_path)
+    edit(root / "benches" / "logic" / "adc_logic_tb.sv", '$display("failures = %0d", failures);', "")
     with pytest.raises(LogicError, match="did not finish"):
-        run_benches(root, tmp_path, SHORT)
+        run_benches(root, tmp_path, FULL)
+
+
+@needs_icarus
+def test_reset_test_without_a_count_fails(tmp_path):
+    root = copy_project(tmp_path)
+    edit(root / "benches" / "logic" / "adc_logic_reset_tb.sv", '$display("reset_nonzero = %0d", reset_nonzero);', "")
+    with pytest.raises(LogicError, match="reset_nonzero"):
+        run_benches(root, tmp_path, FULL)
