@@ -1,19 +1,20 @@
 # Even stages captured on the wrong CLK edge
 
-The logic captures the even stages on CLK's falling edge, about 97 ns after their decisions settle. A copy of the RTL that captured them on the rising edge gave the same codes in a zero-delay bench, and we expected the timed logic bench to catch it. It does not.
+The logic captures the even stages on CLK's falling edge and the odd stages and the flash on the rising edge that follows their strobe. A copy of the RTL that captured the even stages on the rising edge gave the same codes in a zero-delay bench, and the timed logic bench of the time passed it too (0 failures). A copy that moved stage 3's first register to the falling edge also passed.
 
-The bench drives each decision unknown from its strobe for 3 ns. The times come from the converter at ss_cold (clockgen_timing deck, extracted stage 1, a +-0.2 V input alternating each period):
+## Cause
 
-| Edge, within the period | ns |
-|---|---|
-| CLK rises (0.9 V) | 5.96 |
-| CLK falls | 101.04 |
-| s1 rises (mid-supply) | 102.29 |
-| s2 rises | 202.36 |
-| slowest even decision at 0.9 V after s2 | 1.20 |
-| slowest even decision at 90% after s2 | 1.84 |
-| slowest decision of the run (flash) at 90% after s1 | 2.27 |
+The bench drove each decision unknown for 3 ns after its strobe and known until the next strobe, a whole period. Both CLK edges fell inside that span, so either edge captured the right value. In the converter an even decision settles about 2 ns before CLK rises (ss_cold), so the rising-edge capture is a timing hazard rather than a functional error at every corner that we simulated, and a bench that models the real span can't see it.
 
-CLK rises 3.60 ns after s2 (205.96 against 202.36 ns). An even decision thus settles 2.4 ns ahead of the rising edge in this run, and the bench's window still ends 0.60 ns ahead of it. A stage-2 latch left within 0.75 mV of its threshold by mismatch decides in up to 2.6 ns at ss_cold (clockgen_timing's strobe_lead row), which also ends before the edge. In scratch runs the rising-edge copy passed with windows up to 3.55 ns and failed every sample from 3.65 ns, so only a decision slower than 3.6 ns would expose it, and no run shows one.
+## Fix
 
-The rising-edge capture is therefore a timing hazard, not a functional error, at every corner that we simulated. The planted logic fault is a decode error instead (the odd stages' h and l exchanged), which the bench catches on every sample in which an odd stage decides 0. The flow's input delays place the even decisions 104.32 ns after CLK falls, 0.68 ns before it rises. The rising-edge copy through the flow read a setup slack of 0.40 ns at the slow corner and 0.63 ns at the fast one, against 92.68 and 95.63 ns for the logic as designed, so the flow shows the hazard plainly but still meets its rows.
+The bench now drives each decision only within 2 ns of the edge that must capture it, and unknown for the rest of the period. The span is also cut to the decision's real one (from its settle to the next change, times from the logic timing file), so a timing file whose decision settles after its edge fails every sample. A register clocked on the other edge now reads X.
+
+| Copy of the RTL (full records, 289 samples) | failures | reset_mismatches |
+|---|---|---|
+| as designed | 0 | 0 |
+| even stages on the rising edge (planted fault logic_even_capture_rising) | 289 | 279 |
+| odd h and l exchanged (planted fault logic_odd_decode_swapped) | 243 | 236 |
+| stage 3 captured on the falling edge (scratch copy, not committed) | 289 | 279 |
+
+These were run with `signoff sim signoff/adc.toml logic` on scratch copies of the project with each change applied. The tests of the logic bench repeat the two capture-edge copies.
