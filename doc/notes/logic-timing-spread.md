@@ -25,3 +25,5 @@ We kept the file conservative. Each change is the earliest corner's (ff_hot) and
 | logic_even_settle_offset | -1.047 | 0.000 | -0.373 | -1.489 |
 
 The misses are on the safe side for the logic, which captures each decision about 97 ns after it settles. They stay open until the timing file can hold one set of edges per corner or the rows are changed by the specification's owner. A latch left within 0.75 mV of its threshold by mismatch takes up to 2.6 ns from mid-strobe at ss_cold (subadc), later than any settle in the table, and the file does not carry that case.
+
+The flow run with delays from the file (flow bench, once) read a setup slack of 94.21 ns at the slow corner and 97.18 ns at the fast one, against 92.68 and 95.63 ns with the former typed-in delays, because the odd decisions' maximum delay fell from 4.25 to 2.72 ns. The hold slack, which sets slack_slow and slack_fast, stayed at 0.666 and 0.201 ns.
