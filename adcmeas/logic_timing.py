@@ -1,4 +1,6 @@
 import math
+import os
+import re
 import sys
 from pathlib import Path
 
@@ -6,6 +8,11 @@ from adcmeas.samples import SampleError, read_table, run_folder
 
 TIMING_FILE = "rtl/adc_logic_timing.txt"
 NAMES = ("clk_rise", "clk_fall", "odd_change", "odd_settle", "even_change", "even_settle")
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
+CLOCK_CORNER = "ss_cold"                # CLK edges of the logic benches
+
+# Plain decimals alone, as the flow's Tcl reader of the same file takes them.
+NUMBER = re.compile(r"[-+]?(0|[1-9][0-9]*)(\.[0-9]+)?([eE][-+]?[0-9]+)?")
 PERIOD_NS = 200.0
 
 # LOGIC THRESHOLDS
@@ -37,37 +44,78 @@ class TimingError(SampleError):
 
 # TIMING FILE
 def read_timing(path):
-    """The edge times of a 'name value' file, in ns. Every name must be there once, as a number, in a
-    plausible order."""
+    """Edge times in ns by corner and name, from a file whose first line names the corners and whose
+    other lines give one edge at each of them. Every corner and every name must be there once, as a
+    number, in a plausible order."""
     path = Path(path)
     if not path.is_file():
         raise TimingError(f"{path}: no timing file")
-    timing = {}
+    table = None
     for number, line in enumerate(path.read_text().splitlines(), start=1):
         if line.startswith("#") or not line.strip():
             continue
         fields = line.split()
-        if len(fields) != 2:
-            raise TimingError(f"{path}: line {number} is not 'name value'")
-        name, text = fields
+        if table is None:
+            if tuple(fields) != ("name", *CORNERS):
+                raise TimingError(f"{path}: line {number} is not the header 'name {' '.join(CORNERS)}'")
+            table = {corner: {} for corner in CORNERS}
+            continue
+        if len(fields) != 1 + len(CORNERS):
+            raise TimingError(f"{path}: line {number} has {len(fields)} fields, a name and "
+                              f"{len(CORNERS)} values expected")
+        name, texts = fields[0], fields[1:]
         if name not in NAMES:
             raise TimingError(f"{path}: line {number} names '{name}', not one of {', '.join(NAMES)}")
-        if name in timing:
+        if name in table[CORNERS[0]]:
             raise TimingError(f"{path}: line {number} gives {name} again")
-        try:
+        for corner, text in zip(CORNERS, texts):
+            if not NUMBER.fullmatch(text):
+                raise TimingError(f"{path}: line {number} {name} at {corner} '{text}' is not a number")
             value = float(text)
-        except ValueError:
-            raise TimingError(f"{path}: line {number} {name} '{text}' is not a number") from None
-        if not math.isfinite(value) or not 0 <= value < 2 * PERIOD_NS:
-            raise TimingError(f"{path}: line {number} {name} {value} is not a time within two periods")
-        timing[name] = value
-    missing = [name for name in NAMES if name not in timing]
+            if not 0 <= value < 2 * PERIOD_NS:
+                raise TimingError(f"{path}: line {number} {name} at {corner} {value} is not a time "
+                                  "within two periods")
+            table[corner][name] = value
+    if table is None:
+        raise TimingError(f"{path}: no header")
+    missing = [name for name in NAMES if name not in table[CORNERS[0]]]
     if missing:
         raise TimingError(f"{path}: no {', '.join(missing)}")
-    for before, after in zip(NAMES, NAMES[1:]):
-        if timing[before] >= timing[after]:
-            raise TimingError(f"{path}: {before} {timing[before]} is not before {after} {timing[after]}")
+    for corner, timing in table.items():
+        for before, after in zip(NAMES, NAMES[1:]):
+            if timing[before] >= timing[after]:
+                raise TimingError(f"{path}: {before} {timing[before]} is not before {after} {timing[after]} "
+                                  f"at {corner}")
+    return table
+
+
+def corner_timing(table, corner):
+    if not corner:
+        raise TimingError("SIGNOFF_CORNER is not set")
+    if corner not in table:
+        raise TimingError(f"corner '{corner}' is not in the timing file ({', '.join(table)})")
+    return table[corner]
+
+
+def envelope(table):
+    """Edges that the logic benches use: CLK from CLOCK_CORNER, and each decision group from its
+    earliest change to its latest settle over the corners."""
+    timing = {name: table[CLOCK_CORNER][name] for name in ("clk_rise", "clk_fall")}
+    for group in ("odd", "even"):
+        timing[f"{group}_change"] = min(edges[f"{group}_change"] for edges in table.values())
+        timing[f"{group}_settle"] = max(edges[f"{group}_settle"] for edges in table.values())
     return timing
+
+
+def input_delays(table):
+    """The flow's input delays after CLK falls, (min, max) for each decision group: the smallest change
+    and the largest settle over the corners, each against its own corner's CLK."""
+    delays = {}
+    for group in ("odd", "even"):
+        changes = [edges[f"{group}_change"] - edges["clk_fall"] for edges in table.values()]
+        settles = [edges[f"{group}_settle"] - edges["clk_fall"] for edges in table.values()]
+        delays[group] = (min(changes), max(settles))
+    return delays
 
 
 def defines(timing):
@@ -185,7 +233,7 @@ def figures(measured, timing):
 
 def main():
     try:
-        timing = read_timing(Path.cwd() / TIMING_FILE)
+        timing = corner_timing(read_timing(Path.cwd() / TIMING_FILE), os.environ.get("SIGNOFF_CORNER"))
         measured = measure(read_lines(run_folder() / LINES_FILE))
     except SampleError as error:
         print(f"logic_timing: {error}", file=sys.stderr)

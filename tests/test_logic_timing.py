@@ -1,22 +1,86 @@
 import math
+import os
+import shutil
+import subprocess
+import tomllib
 from pathlib import Path
 
 import pytest
 
-from adcmeas.logic_timing import (EVEN_WINDOW_NS, HEADER, NAMES, ODD_WINDOW_NS, TimingError, clock_edges,
-                                  crossings, defines, figures, group_edges, line_edges, main, measure,
-                                  read_lines, read_timing)
+from adcmeas.logic_timing import (CORNERS, EVEN_WINDOW_NS, HEADER, NAMES, ODD_WINDOW_NS, TimingError,
+                                  clock_edges, corner_timing, crossings, defines, envelope, figures,
+                                  group_edges, input_delays, line_edges, main, measure, read_lines,
+                                  read_timing)
 
 ROOT = Path(__file__).resolve().parent.parent
 TIMING = ROOT / "rtl" / "adc_logic_timing.txt"
 SUPPLY = 1.8
 LOW, HIGH = 0.3 * SUPPLY, 0.7 * SUPPLY
-GOOD = {"clk_rise": 5.96, "clk_fall": 101.04, "odd_change": 102.0, "odd_settle": 103.5,
-        "even_change": 202.0, "even_settle": 203.5}
+# Odd decisions change first at ff_hot and settle last at ss_cold, even ones
+# change first at tt and settle last at ss_hot.
+GOOD = {
+    "tt": {"clk_rise": 5.8, "clk_fall": 100.9, "odd_change": 102.3, "odd_settle": 102.7,
+           "even_change": 202.0, "even_settle": 202.8},
+    "ss_cold": {"clk_rise": 6.0, "clk_fall": 101.0, "odd_change": 103.0, "odd_settle": 103.8,
+                "even_change": 203.2, "even_settle": 203.5},
+    "ss_hot": {"clk_rise": 5.9, "clk_fall": 101.1, "odd_change": 102.9, "odd_settle": 103.1,
+               "even_change": 202.9, "even_settle": 203.9},
+    "ff_hot": {"clk_rise": 5.7, "clk_fall": 100.8, "odd_change": 101.9, "odd_settle": 102.3,
+               "even_change": 202.1, "even_settle": 202.4},
+}
+# The same clock, with the odd decisions first at tt and last at ss_hot and the
+# even ones first at ff_hot and last at ss_cold.
+SWAPPED = {
+    "tt": {"clk_rise": 5.8, "clk_fall": 100.9, "odd_change": 101.9, "odd_settle": 102.3,
+           "even_change": 202.3, "even_settle": 202.6},
+    "ss_cold": {"clk_rise": 6.0, "clk_fall": 101.0, "odd_change": 102.8, "odd_settle": 103.2,
+                "even_change": 203.1, "even_settle": 203.9},
+    "ss_hot": {"clk_rise": 5.9, "clk_fall": 101.1, "odd_change": 103.0, "odd_settle": 103.8,
+               "even_change": 202.6, "even_settle": 203.4},
+    "ff_hot": {"clk_rise": 5.7, "clk_fall": 100.8, "odd_change": 102.2, "odd_settle": 102.7,
+               "even_change": 202.0, "even_settle": 202.4},
+}
 
 
-def timing_text(values, extra=""):
-    return "# edges\n" + "".join(f"{name} {value}\n" for name, value in values.items()) + extra
+def timing_text(table, header=None, extra=""):
+    corners = list(table)
+    rows = [f"{name} " + " ".join(str(table[corner][name]) for corner in corners) for name in NAMES]
+    return ("# edges\n" + (header or "name " + " ".join(corners)) + "\n# one run each\n"
+            + "\n".join(rows) + "\n" + extra)
+
+
+def replaced(text, old, new):
+    assert old in text
+    return text.replace(old, new, 1)
+
+
+# Each kind of damage to a good file, as (name, edit of its text).
+GARBLES = {
+    "no header": lambda text: replaced(text, "name tt ss_cold ss_hot ff_hot\n", ""),
+    "corner missing from header": lambda text: replaced(text, "name tt ss_cold ss_hot ff_hot", "name tt ss_cold ss_hot"),
+    "unknown corner in header": lambda text: replaced(text, " ss_hot ", " ss_warm "),
+    "corners out of order": lambda text: replaced(text, "ss_cold ss_hot", "ss_hot ss_cold"),
+    "header twice": lambda text: replaced(text, "clk_rise", "name tt ss_cold ss_hot ff_hot\nclk_rise"),
+    "value missing": lambda text: replaced(text, "odd_settle 102.7 103.8", "odd_settle 102.7"),
+    "value extra": lambda text: replaced(text, "even_change 202.0", "even_change 202.0 202.0"),
+    "unit after a value": lambda text: replaced(text, "clk_rise 5.8 ", "clk_rise 5.8ns "),
+    "text": lambda text: replaced(text, "101.0 ", "x "),
+    "nan": lambda text: replaced(text, "101.0 ", "nan "),
+    "inf": lambda text: replaced(text, "101.0 ", "inf "),
+    "underscore": lambda text: replaced(text, "101.0 ", "10_1.0 "),
+    "leading zero": lambda text: replaced(text, "101.0 ", "0101.0 "),
+    "negative": lambda text: replaced(text, "clk_rise 5.8 ", "clk_rise -5.8 "),
+    "beyond two periods": lambda text: replaced(text, "even_settle 202.8", "even_settle 402.8"),
+    "settle before change": lambda text: replaced(text, "odd_settle 102.7", "odd_settle 102.2"),
+    "unknown row": lambda text: text + "strobe_odd 102.3 103.0 102.9 101.9\n",
+    "row twice": lambda text: text + "clk_rise 5.8 6.0 5.9 5.7\n",
+    "row missing": lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("even_change")),
+    "indented comment": lambda text: replaced(text, "# one run each", "  # one run each"),
+}
+
+
+def garbled(garble):
+    return GARBLES[garble](timing_text(GOOD))
 
 
 def write(folder, text, name="timing.txt"):
@@ -77,19 +141,58 @@ def write_lines(folder, clock, lines, end=415.0, step=0.05, header=HEADER, name=
 
 # TIMING FILE
 def test_committed_timing_file_reads():
-    timing = read_timing(TIMING)
-    assert tuple(timing) == NAMES
-    assert 5 < timing["clk_rise"] < 7 and 100 < timing["clk_fall"] < 102
-    assert 200 < timing["even_change"] < timing["even_settle"] < 206
+    table = read_timing(TIMING)
+    assert tuple(table) == CORNERS
+    for timing in table.values():
+        assert tuple(timing) == NAMES
+        assert 5 < timing["clk_rise"] < 7 and 100 < timing["clk_fall"] < 102
+        assert 200 < timing["even_change"] < timing["even_settle"] < 206
+
+
+def test_timing_corners_are_the_configurations():
+    limits = tomllib.loads((ROOT / "signoff" / "adc.limits.toml").read_text())
+    assert tuple(corner["name"] for corner in limits["corner"]) == CORNERS
 
 
 def test_known_timing_file(tmp_path):
     assert read_timing(write(tmp_path, timing_text(GOOD))) == GOOD
 
 
+def test_corner_picks_its_own_column(tmp_path):
+    table = read_timing(write(tmp_path, timing_text(GOOD)))
+    assert corner_timing(table, "ss_hot")["even_settle"] == 203.9
+    assert corner_timing(table, "ff_hot")["odd_change"] == 101.9
+
+
+@pytest.mark.parametrize("corner", ["ss_warm", "", None])
+def test_unknown_or_unset_corner_fails(corner):
+    with pytest.raises(TimingError):
+        corner_timing(GOOD, corner)
+
+
 def test_defines_carry_each_edge():
-    assert defines(GOOD) == ["-DCLK_RISE=5.960", "-DCLK_FALL=101.040", "-DODD_CHANGE=102.000",
-                             "-DODD_SETTLE=103.500", "-DEVEN_CHANGE=202.000", "-DEVEN_SETTLE=203.500"]
+    assert defines(GOOD["ss_cold"]) == ["-DCLK_RISE=6.000", "-DCLK_FALL=101.000", "-DODD_CHANGE=103.000",
+                                        "-DODD_SETTLE=103.800", "-DEVEN_CHANGE=203.200", "-DEVEN_SETTLE=203.500"]
+
+
+# The earliest change is at ff_hot for the odd decisions and tt for the even
+# ones, the latest settle at ss_cold and ss_hot, and SWAPPED exchanges them.
+@pytest.mark.parametrize("table", [GOOD, SWAPPED])
+def test_envelope_spans_every_corner(table):
+    timing = envelope(table)
+    assert timing == {"clk_rise": table["ss_cold"]["clk_rise"], "clk_fall": table["ss_cold"]["clk_fall"],
+                      "odd_change": 101.9, "odd_settle": 103.8, "even_change": 202.0, "even_settle": 203.9}
+
+
+def test_input_delays_of_known_tables():
+    assert input_delays(GOOD) == {"odd": pytest.approx((1.1, 2.8)), "even": pytest.approx((101.1, 102.8))}
+    assert input_delays(SWAPPED) == {"odd": pytest.approx((1.0, 2.7)), "even": pytest.approx((101.2, 102.9))}
+
+
+def test_input_delays_count_from_each_corners_clock():
+    table = {corner: dict(timing) for corner, timing in GOOD.items()}
+    table["ss_cold"]["clk_fall"] = 101.85         # ss_cold's odd settle, the latest, is then 1.95 ns after it
+    assert input_delays(table)["odd"] == pytest.approx((1.1, 2.0))
 
 
 def test_missing_timing_file_fails(tmp_path):
@@ -97,31 +200,10 @@ def test_missing_timing_file_fails(tmp_path):
         read_timing(tmp_path / "absent.txt")
 
 
-@pytest.mark.parametrize("change", [
-    {"clk_rise": "5.96x"},
-    {"clk_rise": "nan"},
-    {"clk_fall": "-1"},
-    {"even_settle": "400"},
-    {"odd_settle": "101.9"},          # settles before it changes
-    {"clk_fall": "5.0"},              # falls before it rises
-])
-def test_garbled_timing_value_fails(tmp_path, change):
-    values = {**GOOD, **change}
+@pytest.mark.parametrize("garble", GARBLES)
+def test_garbled_timing_file_fails(tmp_path, garble):
     with pytest.raises(TimingError):
-        read_timing(write(tmp_path, timing_text(values)))
-
-
-@pytest.mark.parametrize("extra", ["odd_settle 103.5\n", "strobe_odd 102.29\n", "clk_rise 5.96 ns\n", "clk_rise\n"])
-def test_extra_or_repeated_line_fails(tmp_path, extra):
-    with pytest.raises(TimingError):
-        read_timing(write(tmp_path, timing_text(GOOD, extra)))
-
-
-def test_missing_name_fails(tmp_path):
-    values = dict(GOOD)
-    del values["even_change"]
-    with pytest.raises(TimingError, match="even_change"):
-        read_timing(write(tmp_path, timing_text(values)))
+        read_timing(write(tmp_path, garbled(garble)))
 
 
 # CROSSINGS
@@ -219,11 +301,11 @@ def test_known_run(tmp_path):
 
 
 def test_offsets_are_measured_minus_file():
-    measured = {**GOOD, "clk_rise": 5.5, "even_settle": 204.0}
-    printed = dict(figures(measured, GOOD))
+    measured = {**GOOD["tt"], "clk_rise": 5.5, "even_settle": 204.0}
+    printed = dict(figures(measured, GOOD["tt"]))
     assert printed["logic_clk_rise_ns"] == "5.500"
-    assert printed["logic_clk_rise_offset_ns"] == "-0.460"
-    assert printed["logic_even_settle_offset_ns"] == "0.500"
+    assert printed["logic_clk_rise_offset_ns"] == "-0.300"
+    assert printed["logic_even_settle_offset_ns"] == "1.200"
     assert printed["logic_odd_change_offset_ns"] == "0.000"
 
 
@@ -266,17 +348,106 @@ def test_garbled_waveform_fails(tmp_path, garble):
 def test_main_without_the_waveform_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.chdir(ROOT)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     assert main() == 1
     assert "no logic line file" in capsys.readouterr().err
 
 
-def test_main_prints_every_offset(tmp_path, monkeypatch, capsys):
+@pytest.mark.parametrize("corner", ["ss_warm", None])
+def test_main_without_a_known_corner_fails(tmp_path, monkeypatch, capsys, corner):
     write_lines(tmp_path, *converter_lines())
     monkeypatch.chdir(ROOT)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    if corner:
+        monkeypatch.setenv("SIGNOFF_CORNER", corner)
+    else:
+        monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    assert main() == 1
+    assert (corner or "SIGNOFF_CORNER is not set") in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_main_prints_every_offset_against_its_corner(tmp_path, monkeypatch, capsys, corner):
+    write_lines(tmp_path, *converter_lines())
+    monkeypatch.chdir(ROOT)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_CORNER", corner)
     assert main() == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    timing = read_timing(TIMING)
+    timing = read_timing(TIMING)[corner]
     assert len(printed) == 2 * len(NAMES)
     assert float(printed["logic_clk_fall_offset_ns"]) == pytest.approx(100.9 - timing["clk_fall"], abs=1e-3)
+    assert float(printed["logic_odd_settle_offset_ns"]) == pytest.approx(103.55 - timing["odd_settle"], abs=1e-3)
     assert all(math.isfinite(float(value)) for value in printed.values())
+
+
+# FLOW READER
+# The SDC is sourced in tclsh with stand-ins for the timer's commands, and must
+# agree with the Python reader on every file.
+SDC = ROOT / "flow" / "constraint.sdc"
+STAND_INS = """
+foreach command {current_design create_clock set_driving_cell set_timing_derate set_false_path
+                 set_output_delay set_load} {
+  proc $command {args} {}
+}
+proc get_ports {pattern} {return [lindex $pattern 0]}
+proc all_outputs {} {return dout}
+proc set_input_delay {args} {
+  puts "[lindex $args 5] [lindex $args 4] [lindex $args 3]"
+}
+"""
+
+needs_tcl = pytest.mark.skipif(shutil.which("tclsh") is None, reason="tclsh is not installed")
+
+
+def flow_delays(tmp_path, text):
+    """(exit code, {group: (min, max)}, stderr) of the SDC read with text as the timing file."""
+    (tmp_path / "rtl").mkdir(exist_ok=True)
+    (tmp_path / "rtl" / "adc_logic_timing.txt").write_text(text)
+    script = tmp_path / "read.tcl"
+    script.write_text(STAND_INS + f"source {{{SDC}}}\n")
+    run = subprocess.run(["tclsh", str(script)], capture_output=True, text=True,
+                         env={**os.environ, "LOGIC_ROOT": str(tmp_path)}, timeout=60)
+    delays = {}
+    for line in run.stdout.splitlines():
+        ports, value, sense = line.split()
+        group = "odd" if ports.startswith("h[0]") else "even"
+        delays.setdefault(group, {})[sense] = float(value)
+    return run.returncode, {group: (found["-min"], found["-max"]) for group, found in delays.items()}, run.stderr
+
+
+@needs_tcl
+@pytest.mark.parametrize("table", [GOOD, SWAPPED])
+def test_flow_reader_agrees_on_known_tables(tmp_path, table):
+    code, delays, _ = flow_delays(tmp_path, timing_text(table))
+    assert code == 0
+    expected = input_delays(table)
+    assert set(delays) == {"odd", "even"}
+    for group in delays:
+        assert delays[group] == pytest.approx(expected[group], abs=1e-9)
+
+
+@needs_tcl
+def test_flow_reader_agrees_on_the_committed_file(tmp_path):
+    code, delays, _ = flow_delays(tmp_path, TIMING.read_text())
+    assert code == 0
+    expected = input_delays(read_timing(TIMING))
+    for group in ("odd", "even"):
+        assert delays[group] == pytest.approx(expected[group], abs=1e-9)
+
+
+@needs_tcl
+@pytest.mark.parametrize("garble", GARBLES)
+def test_flow_reader_fails_on_a_garbled_file(tmp_path, garble):
+    code, delays, error = flow_delays(tmp_path, garbled(garble))
+    assert code != 0 and not delays
+    assert "adc_logic_timing.txt" in error
+
+
+@needs_tcl
+def test_flow_reader_fails_without_the_file(tmp_path):
+    script = tmp_path / "read.tcl"
+    script.write_text(STAND_INS + f"source {{{SDC}}}\n")
+    run = subprocess.run(["tclsh", str(script)], capture_output=True, text=True,
+                         env={**os.environ, "LOGIC_ROOT": str(tmp_path)}, timeout=60)
+    assert run.returncode != 0
