@@ -5,7 +5,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from adcmeas.logic_timing import TIMING_FILE, TimingError, defines, read_timing
+from adcmeas.logic_timing import TIMING_FILE, TimingError, defines, envelope, read_timing
 
 FULL_CODE = 1023
 RECORDS = "tests/cases/logic_records.txt"
@@ -92,10 +92,10 @@ def simulate(sources, folder, name, plusargs=(), options=(), timeout=600):
 
 def run_benches(root, folder, records_path, timing_path=None):
     """Failure lines and counts of the logic bench and the reset test, run on the same records with the
-    edge times of the timing file."""
+    envelope of the timing file's corners."""
     records = read_records(records_path)
     try:
-        timing = read_timing(timing_path or root / TIMING_FILE)
+        timing = envelope(read_timing(timing_path or root / TIMING_FILE))
     except TimingError as error:
         raise LogicError(str(error)) from None
     memory = Path(folder) / "records.hex"

@@ -149,10 +149,18 @@ def test_output_left_out_of_reset_is_counted(tmp_path):
 
 
 @needs_icarus
-def test_decision_that_settles_after_its_edge_fails(tmp_path):
+def test_decision_that_settles_after_its_edge_at_one_corner_fails(tmp_path):
+    # ff_hot alone settles after CLK rises; the envelope must carry it to the bench
+    text = TIMING.read_text()
+    lines = []
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0] in ("odd_settle", "even_change", "even_settle"):
+            fields[-1] = {"odd_settle": "206.5", "even_change": "206.6", "even_settle": "206.7"}[fields[0]]
+            line = " ".join(fields)
+        lines.append(line)
     timing = tmp_path / "timing.txt"
-    timing.write_text(TIMING.read_text().replace("\nodd_settle ", "\nodd_settle 206.5\n# was ").replace(
-        "\neven_change ", "\neven_change 206.6\n# was ").replace("\neven_settle ", "\neven_settle 206.7\n# was "))
+    timing.write_text("\n".join(lines) + "\n")
     _, failures, _ = run_benches(ROOT, tmp_path, FULL, timing)
     assert failures == len(read_records(FULL))
 

@@ -1,7 +1,10 @@
   // CONVERTER TIMING
   // Edges within the 200 ns period (PHI1 starts to rise at 5 ns), defined on the
-  // command line from the logic timing file. Even decisions are given in the
-  // period after their odd neighbours, so EVEN_CHANGE lies above 200 ns.
+  // command line from the logic timing file. CLK is ss_cold's, and each decision
+  // group runs from its latest settle to its earliest change over the corners,
+  // so the decisions are known for less time than at any one corner. Even
+  // decisions are given in the period after their odd neighbours, so
+  // EVEN_CHANGE lies above 200 ns.
   localparam real PERIOD      = 200.0;
   localparam real CLK_RISE    = `CLK_RISE;
   localparam real CLK_FALL    = `CLK_FALL;
