@@ -8,7 +8,7 @@ The bench drove each decision unknown for 3 ns after its strobe and known until 
 
 ## Fix
 
-The bench now drives each decision only within 2 ns of the edge that must capture it, and unknown for the rest of the period. The span is also cut to the decision's real one (from its settle to the next change, times from the logic timing file), so a timing file whose decision settles after its edge fails every sample. A register clocked on the other edge now reads X.
+The bench now drives each decision only within 2 ns of the edge that must capture it, and unknown for the rest of the period. The span is also cut to the decision's real one (from its latest settle to its earliest next change over the corners of the logic timing file), so a timing file whose decision settles after its edge fails every sample. A register clocked on the other edge now reads X.
 
 | Copy of the RTL (full records, 289 samples) | failures | reset_mismatches |
 |---|---|---|
