@@ -1,14 +1,15 @@
 import sys
 
-from adcmeas.codes import max_error_lsb
-from adcmeas.samples import bench_main, read_samples
+from adcmeas.codes import unknown_bits, worst_word_error_lsb
+from adcmeas.samples import bench_main, read_words
 
 SAMPLES = 64
 
 
 def main():
-    return bench_main("ramp", lambda folder: read_samples(folder / "samples.txt", SAMPLES),
-                      lambda rows: [("max_error_lsb", max_error_lsb(rows))])
+    return bench_main("ramp", lambda folder: read_words(folder, SAMPLES),
+                      lambda rows: [("max_error_lsb", worst_word_error_lsb(rows)),
+                                    ("unknown_bits", unknown_bits(rows))])
 
 
 if __name__ == "__main__":

@@ -5,6 +5,10 @@ from pathlib import Path
 
 VREF = 0.6            # REFP - REFN
 FULL_CODE = 1023
+DOUT = tuple(f"dout{bit}" for bit in range(9, -1, -1))
+DOUT_HIGH_V = 1.8     # output bridge levels, at every corner
+DOUT_UNKNOWN_V = 0.9
+RAIL_BAND_V = 0.09    # a level this close to a rail reads as that rail
 
 
 class SampleError(ValueError):
@@ -55,6 +59,50 @@ def to_code(value, path="", number=0):
     if not 0 <= code <= FULL_CODE:
         raise SampleError(f"{path}: row {number} code {code} is out of range")
     return code
+
+
+def bit_state(level, path="", number=0):
+    """1 or 0 for a DOUT level at a rail, None for a level between the rails."""
+    if not math.isfinite(level) or not -RAIL_BAND_V <= level <= DOUT_HIGH_V + RAIL_BAND_V:
+        raise SampleError(f"{path}: row {number} level {level} V is outside the rails")
+    if level <= RAIL_BAND_V:
+        return 0
+    if level >= DOUT_HIGH_V - RAIL_BAND_V:
+        return 1
+    return None
+
+
+def word_code(bits):
+    """The code of DOUT bits given most significant first, every bit known."""
+    code = 0
+    for bit in bits:
+        code = 2 * code + bit
+    return code
+
+
+def read_words(folder, expected):
+    """Rows of (vin, bits) from a bench's samples.txt and bits.txt, with the DOUT bits
+    most significant first and None for an unknown bit. Where every bit is known the
+    code column must agree with them."""
+    folder = Path(folder)
+    samples_path = folder / "samples.txt"
+    bits_path = folder / "bits.txt"
+    samples = read_table(samples_path, ("n", "vin_v", "code"), "sample")
+    levels = read_table(bits_path, ("n",) + DOUT, "DOUT level")
+    check_numbering(samples_path, samples)
+    check_numbering(bits_path, levels)
+    for path, table in ((samples_path, samples), (bits_path, levels)):
+        if len(table) != expected:
+            raise SampleError(f"{path}: {len(table)} samples, {expected} expected")
+    rows = []
+    for number, ((_, vin, code), level_row) in enumerate(zip(samples, levels)):
+        if not abs(vin) < DOUT_HIGH_V:
+            raise SampleError(f"{samples_path}: row {number} input {vin} V has no value")
+        bits = tuple(bit_state(level, bits_path, number) for level in level_row[1:])
+        if None not in bits and to_code(code, samples_path, number) != word_code(bits):
+            raise SampleError(f"{samples_path}: row {number} code {code:g} disagrees with the DOUT bits")
+        rows.append((vin, bits))
+    return rows
 
 
 def run_folder():

@@ -46,14 +46,41 @@ let supply = -(v(avdd)*i(vavdd) + v(dvdd)*i(vdvdd))
 * SAMPLES
 * sample n is taken as PHI1 falls in period n + 2 and reaches DOUT after
 * the rising edge five periods later, so DOUT is read mid-period after that
+* A measure that fails keeps its old value, so each one is preset to -99,
+* which the reader takes for no value. Every DOUT level is written as well,
+* because an unknown bit (0.9 V) would otherwise hide in the code.
 echo "n vin_v code" > samples.txt
+echo "n dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0" > bits.txt
 let n = 0
 while n < 64
   let tsample = 100.5n + (2 + n)*200n
   let tread = 105.5n + (2 + n + 5)*200n + 100n
+  let vin_at = -99
+  let code_at = -99
   meas tran vin_at find vin at=$&tsample
   meas tran code_at find code at=$&tread
   echo "$&n $&vin_at $&code_at" >> samples.txt
+  let level9 = -99
+  let level8 = -99
+  let level7 = -99
+  let level6 = -99
+  let level5 = -99
+  let level4 = -99
+  let level3 = -99
+  let level2 = -99
+  let level1 = -99
+  let level0 = -99
+  meas tran level9 find v(dout9) at=$&tread
+  meas tran level8 find v(dout8) at=$&tread
+  meas tran level7 find v(dout7) at=$&tread
+  meas tran level6 find v(dout6) at=$&tread
+  meas tran level5 find v(dout5) at=$&tread
+  meas tran level4 find v(dout4) at=$&tread
+  meas tran level3 find v(dout3) at=$&tread
+  meas tran level2 find v(dout2) at=$&tread
+  meas tran level1 find v(dout1) at=$&tread
+  meas tran level0 find v(dout0) at=$&tread
+  echo "$&n $&level9 $&level8 $&level7 $&level6 $&level5 $&level4 $&level3 $&level2 $&level1 $&level0" >> bits.txt
   let n = n + 1
 end
 

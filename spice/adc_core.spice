@@ -34,11 +34,16 @@ xtbn out1n toutn tbuf_en ibt2 avdd avss adc_tbuf
 
 * LOGIC
 * the caller supplies the model adc_logic_cosim, a d_cosim of the compiled adc_logic
-abin [clk rst_n h8 h7 h6 h5 h4 h3 h2 h1 l8 l7 l6 l5 l4 l3 l2 l1 fh fm fl] [dclk drst dh8 dh7 dh6 dh5 dh4 dh3 dh2 dh1 dl8 dl7 dl6 dl5 dl4 dl3 dl2 dl1 dfh dfm dfl] adc_logic_in
+abclk [clk rst_n] [dclk drst] adc_logic_in
+abdec [h8 h7 h6 h5 h4 h3 h2 h1 l8 l7 l6 l5 l4 l3 l2 l1 fh fm fl] [dh8 dh7 dh6 dh5 dh4 dh3 dh2 dh1 dl8 dl7 dl6 dl5 dl4 dl3 dl2 dl1 dfh dfm dfl] adc_decision_in
 alogic [dclk drst dh8 dh7 dh6 dh5 dh4 dh3 dh2 dh1 dl8 dl7 dl6 dl5 dl4 dl3 dl2 dl1 dfh dfm dfl] [dq9 dq8 dq7 dq6 dq5 dq4 dq3 dq2 dq1 dq0] adc_logic_cosim
 about [dq9 dq8 dq7 dq6 dq5 dq4 dq3 dq2 dq1 dq0] [dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0] adc_logic_out
+* A decision between 0.54 and 1.26 V (0.3 and 0.7 of 1.8 V) reaches the logic
+* as x and spoils its code, and an unknown DOUT bit sits at 0.9 V. CLK and
+* RST_N keep one threshold, because an x there would be taken as an edge.
 .model adc_logic_in adc_bridge in_low=0.9 in_high=0.9
-.model adc_logic_out dac_bridge out_low=0 out_high=1.8
+.model adc_decision_in adc_bridge in_low=0.54 in_high=1.26
+.model adc_logic_out dac_bridge out_low=0 out_high=1.8 out_undef=0.9
 
 * WIRE LOADS
 * estimates until the blocks are drawn
