@@ -9,6 +9,14 @@ POWER_CORNER = "fast"    # the higher supply of the two
 DESIGN = Path("sky130hd") / "adc_logic" / "base"
 NO_PATH_NS = 1e6
 
+# CONSTRAINTS THE FINAL TIMING MUST HOLD
+CLOCK = "clk"
+PERIOD_NS = 200.0
+WAVEFORM_NS = (0.0, 95.0)
+DERATE = {"early": 0.95, "late": 1.05}
+TIME_TOLERANCE_NS = 1e-3
+FACTOR_TOLERANCE = 1e-4
+
 
 class FlowError(ValueError):
     """A report or metrics file of the flow that is missing or can't be read."""
@@ -85,15 +93,88 @@ def corner_power(path):
     return corners
 
 
+def number(path, text, what):
+    try:
+        value = float(text)
+    except ValueError:
+        raise FlowError(f"{path}: {what} '{text}' is not a number") from None
+    if not math.isfinite(value):
+        raise FlowError(f"{path}: {what} is {text}")
+    return value
+
+
+def clock_line(path, line):
+    """Name, period and (rise, fall) of a create_clock line as write_sdc gives it."""
+    name = re.search(r"-name\s+(\S+)", line)
+    period = re.search(r"-period\s+(\S+)", line)
+    if not name or not period:
+        raise FlowError(f"{path}: '{line}' has no clock name or period")
+    # write_sdc leaves the waveform out when the clock is high for half the period
+    waveform = re.search(r"-waveform\s+\{([^}]*)\}", line)
+    if not waveform:
+        raise FlowError(f"{path}: clock {name.group(1)} has no waveform, so it is high for half the period")
+    edges = waveform.group(1).split()
+    if len(edges) != 2:
+        raise FlowError(f"{path}: clock {name.group(1)} has {len(edges)} edges in its waveform")
+    return (name.group(1), number(path, period.group(1), "clock period"),
+            tuple(number(path, edge, "clock edge") for edge in edges))
+
+
+def final_constraints(path):
+    """The clock and the early and late derate factors of the final timing, from the SDC
+    that write_sdc gave after the final reports."""
+    clocks = []
+    derate = {}
+    for line in read_text(path, "constraints read back from the final timing").splitlines():
+        fields = line.split()
+        if not fields or fields[0].startswith("#"):
+            continue
+        if fields[0] == "create_clock":
+            clocks.append(clock_line(path, line))
+        elif fields[0] == "set_timing_derate":
+            # a factor that differs by delay type, clock or data, or cell comes out with more options
+            if len(fields) != 3 or fields[1] not in ("-early", "-late"):
+                raise FlowError(f"{path}: '{line}' is not one derate for all delays")
+            kind = fields[1][1:]
+            if kind in derate:
+                raise FlowError(f"{path}: {kind} derate is given twice")
+            derate[kind] = number(path, fields[2], f"{kind} derate")
+    if len(clocks) != 1:
+        raise FlowError(f"{path}: {len(clocks)} clocks, one expected")
+    for kind in DERATE:
+        if kind not in derate:
+            raise FlowError(f"{path}: no {kind} derate")
+    return clocks[0], derate
+
+
+def check_constraints(path, clock, derate):
+    """The read-back clock and derate must be the ones that the constraints set."""
+    name, period, (rise, fall) = clock
+    if name != CLOCK:
+        raise FlowError(f"{path}: clock {name}, {CLOCK} expected")
+    if abs(period - PERIOD_NS) > TIME_TOLERANCE_NS:
+        raise FlowError(f"{path}: clock period {period:g} ns, {PERIOD_NS:g} ns expected")
+    if abs(rise - WAVEFORM_NS[0]) > TIME_TOLERANCE_NS or abs(fall - WAVEFORM_NS[1]) > TIME_TOLERANCE_NS:
+        raise FlowError(f"{path}: clock waveform {rise:g} to {fall:g} ns, "
+                        f"{WAVEFORM_NS[0]:g} to {WAVEFORM_NS[1]:g} ns expected")
+    for kind, factor in DERATE.items():
+        if abs(derate[kind] - factor) > FACTOR_TOLERANCE:
+            raise FlowError(f"{path}: {kind} derate {derate[kind]:g}, {factor:g} expected")
+
+
 def read(work):
     work = Path(work)
     violations = route_violations(work / "logs" / DESIGN / "5_2_route.json")
     slacks = corner_slacks(work / "reports" / DESIGN / "6_corner_slack.rpt")
     power = corner_power(work / "reports" / DESIGN / "6_finish.rpt")
-    return violations, slacks, power
+    constraints_path = work / "reports" / DESIGN / "6_final_constraints.sdc"
+    clock, derate = final_constraints(constraints_path)
+    check_constraints(constraints_path, clock, derate)
+    return violations, slacks, power, (clock, derate)
 
 
-def figures(violations, slacks, power):
+def figures(violations, slacks, power, constraints):
+    (_, period, (rise, fall)), derate = constraints
     lines = [("route_violations", f"{violations}")]
     for corner in CORNERS:
         lines.append((f"slack_{corner}_ns", f"{worst_slack(slacks, corner):.3f}"))
@@ -101,6 +182,10 @@ def figures(violations, slacks, power):
         lines.append((f"setup_{corner}_ns", f"{slacks[corner, 'max']:.3f}"))
         lines.append((f"hold_{corner}_ns", f"{slacks[corner, 'min']:.3f}"))
     lines.append(("power_mw", f"{power[POWER_CORNER] * 1e3:.4f}"))
+    lines.append(("clock_period_ns", f"{period:.3f}"))
+    lines.append(("clock_high_ns", f"{fall - rise:.3f}"))
+    lines.append(("derate_early", f"{derate['early']:.4f}"))
+    lines.append(("derate_late", f"{derate['late']:.4f}"))
     return lines
 
 

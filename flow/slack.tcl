@@ -7,3 +7,8 @@ foreach corner $::env(CORNERS) {
   }
 }
 close $report
+
+# CONSTRAINTS READ BACK
+# The clock and derate of the final timing are written as the timer holds them,
+# because a stock step once redefined the clock and dropped its waveform.
+write_sdc -no_timestamp $::env(REPORTS_DIR)/6_final_constraints.sdc

@@ -1,8 +1,11 @@
+import shutil
 from pathlib import Path
 
 import pytest
 
-from adcmeas.flow import FlowError, corner_power, corner_slacks, figures, route_violations, worst_slack
+from adcmeas import flow
+from adcmeas.flow import (FlowError, check_constraints, corner_power, corner_slacks, figures, final_constraints,
+                          route_violations, worst_slack)
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -81,7 +84,7 @@ def test_known_power():
 
 def test_power_figure_is_the_fast_corner_in_mw():
     values = dict(figures(0, {("slow", "max"): 1, ("slow", "min"): 0.5, ("fast", "max"): 2, ("fast", "min"): 0.25},
-                          {"slow": 2.58e-5, "fast": 3.58e-5}))
+                          {"slow": 2.58e-5, "fast": 3.58e-5}, GOOD_CONSTRAINTS))
     assert float(values["power_mw"]) == pytest.approx(0.0358)
     assert float(values["slack_slow_ns"]) == pytest.approx(0.5)
     assert float(values["slack_fast_ns"]) == pytest.approx(0.25)
@@ -97,3 +100,122 @@ def test_garbled_power_total_fails(tmp_path):
     text = (CASES / "flow_finish.rpt").read_text().replace("2.44e-05   1.13e-05   1.89e-07   3.58e-05", "2.44e-05 1.13e-05 1.89e-07 n/a")
     with pytest.raises(FlowError):
         corner_power(write(tmp_path, "6_finish.rpt", text))
+
+
+# CONSTRAINTS READ BACK
+CONSTRAINTS = CASES / "flow_final_constraints.sdc"
+GOOD_CONSTRAINTS = (("clk", 200.0, (0.0, 95.0)), {"early": 0.95, "late": 1.05})
+GOOD_CLOCK = "create_clock -name clk -period 200.0000 -waveform {0.0000 95.0000} [get_ports {clk}]"
+
+
+def constraints_with(tmp_path, old, new):
+    text = CONSTRAINTS.read_text()
+    assert old in text
+    return write(tmp_path, "6_final_constraints.sdc", text.replace(old, new))
+
+
+def read_and_check(path):
+    clock, derate = final_constraints(path)
+    check_constraints(path, clock, derate)
+    return clock, derate
+
+
+def test_known_constraints():
+    clock, derate = read_and_check(CONSTRAINTS)
+    assert clock == GOOD_CONSTRAINTS[0]
+    assert derate == pytest.approx(GOOD_CONSTRAINTS[1])
+
+
+def test_constraint_figures():
+    values = dict(figures(0, {("slow", "max"): 1, ("slow", "min"): 1, ("fast", "max"): 1, ("fast", "min"): 1},
+                          {"slow": 1e-5, "fast": 1e-5}, read_and_check(CONSTRAINTS)))
+    assert float(values["clock_period_ns"]) == pytest.approx(200)
+    assert float(values["clock_high_ns"]) == pytest.approx(95)
+    assert float(values["derate_early"]) == pytest.approx(0.95)
+    assert float(values["derate_late"]) == pytest.approx(1.05)
+
+
+@pytest.mark.parametrize("clock", [
+    "create_clock -name clk -period 200.0000 -waveform {0.0000 100.0000} [get_ports {clk}]",
+    "create_clock -name clk -period 200.0000 -waveform {95.0000 0.0000} [get_ports {clk}]",
+    "create_clock -name clk -period 200.0000 -waveform {5.0000 100.0000} [get_ports {clk}]",
+    "create_clock -name clk -period 100.0000 -waveform {0.0000 95.0000} [get_ports {clk}]",
+    "create_clock -name phi1 -period 200.0000 -waveform {0.0000 95.0000} [get_ports {clk}]",
+])
+def test_wrong_clock_fails(tmp_path, clock):
+    with pytest.raises(FlowError):
+        read_and_check(constraints_with(tmp_path, GOOD_CLOCK, clock))
+
+
+def test_clock_with_period_alone_fails(tmp_path):
+    # what the stock global route left before the clock was read again
+    with pytest.raises(FlowError):
+        read_and_check(constraints_with(tmp_path, GOOD_CLOCK, "create_clock -name clk -period 200.0000 [get_ports {clk}]"))
+
+
+@pytest.mark.parametrize("old, new", [
+    ("-early 0.9500", "-early 1.0000"),
+    ("-late 1.0500", "-late 1.1000"),
+    ("-early 0.9500\nset_timing_derate -late 1.0500", "-early 1.0500\nset_timing_derate -late 0.9500"),
+    ("set_timing_derate -early 0.9500\n", ""),
+    ("set_timing_derate -late 1.0500\n", ""),
+    ("set_timing_derate -early 0.9500\nset_timing_derate -late 1.0500\n", ""),
+    ("set_timing_derate -early 0.9500", "set_timing_derate -cell_delay -early 0.9500"),
+    ("set_timing_derate -late 1.0500", "set_timing_derate -late 1.0500\nset_timing_derate -late 1.0500"),
+    ("set_timing_derate -late 1.0500", "set_timing_derate -late 1.0500\nset_timing_derate -net_delay -late -data 1.1000"),
+])
+def test_wrong_or_missing_derate_fails(tmp_path, old, new):
+    with pytest.raises(FlowError):
+        read_and_check(constraints_with(tmp_path, old, new))
+
+
+@pytest.mark.parametrize("old, new", [
+    ("-period 200.0000", "-period x"),
+    ("-period 200.0000", ""),
+    ("{0.0000 95.0000}", "{0.0000}"),
+    ("{0.0000 95.0000}", "{0.0000 95.0000 100.0000 195.0000}"),
+    ("{0.0000 95.0000}", "{0.0000 nan}"),
+    ("-early 0.9500", "-early"),
+    ("-late 1.0500", "-late n/a"),
+    (GOOD_CLOCK, GOOD_CLOCK + "\n" + GOOD_CLOCK.replace("clk", "clk2")),
+    (GOOD_CLOCK, ""),
+])
+def test_garbled_constraints_fail(tmp_path, old, new):
+    with pytest.raises(FlowError):
+        read_and_check(constraints_with(tmp_path, old, new))
+
+
+def test_missing_or_empty_constraints_fail(tmp_path):
+    with pytest.raises(FlowError):
+        final_constraints(tmp_path / "6_final_constraints.sdc")
+    with pytest.raises(FlowError):
+        final_constraints(write(tmp_path, "6_final_constraints.sdc", ""))
+
+
+# BENCH ENTRY POINT
+def work_folder(tmp_path, constraints_text=None):
+    design = Path("sky130hd") / "adc_logic" / "base"
+    (tmp_path / "logs" / design).mkdir(parents=True)
+    (tmp_path / "reports" / design).mkdir(parents=True)
+    shutil.copy(CASES / "flow_route.json", tmp_path / "logs" / design / "5_2_route.json")
+    shutil.copy(CASES / "flow_corner_slack.rpt", tmp_path / "reports" / design / "6_corner_slack.rpt")
+    shutil.copy(CASES / "flow_finish.rpt", tmp_path / "reports" / design / "6_finish.rpt")
+    if constraints_text is not None:
+        (tmp_path / "reports" / design / "6_final_constraints.sdc").write_text(constraints_text)
+    return tmp_path
+
+
+def test_flow_prints_its_figures(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr("sys.argv", ["flow", str(work_folder(tmp_path, CONSTRAINTS.read_text()))])
+    assert flow.main() == 0
+    values = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert values["route_violations"] == "3"
+    assert float(values["clock_high_ns"]) == pytest.approx(95)
+
+
+@pytest.mark.parametrize("text", [None, CONSTRAINTS.read_text().replace("95.0000}", "100.0000}"),
+                                  CONSTRAINTS.read_text().replace("-late 1.0500", "-late 1.0000")])
+def test_flow_fails_on_constraints(tmp_path, monkeypatch, capsys, text):
+    monkeypatch.setattr("sys.argv", ["flow", str(work_folder(tmp_path, text))])
+    assert flow.main() == 1
+    assert capsys.readouterr().out == ""
