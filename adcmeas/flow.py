@@ -125,7 +125,8 @@ def final_constraints(path):
     that write_sdc gave after the final reports."""
     clocks = []
     derate = {}
-    for line in read_text(path, "constraints read back from the final timing").splitlines():
+    text = re.sub(r"\\[ \t]*\n", " ", read_text(path, "constraints read back from the final timing"))
+    for line in text.splitlines():
         fields = line.split()
         if not fields or fields[0].startswith("#"):
             continue

@@ -185,6 +185,11 @@ def test_garbled_constraints_fail(tmp_path, old, new):
         read_and_check(constraints_with(tmp_path, old, new))
 
 
+def test_continued_clock_line_is_read(tmp_path):
+    path = constraints_with(tmp_path, GOOD_CLOCK, GOOD_CLOCK.replace(" -waveform", "\\\n    -waveform"))
+    assert read_and_check(path)[0] == GOOD_CONSTRAINTS[0]
+
+
 def test_missing_or_empty_constraints_fail(tmp_path):
     with pytest.raises(FlowError):
         final_constraints(tmp_path / "6_final_constraints.sdc")
