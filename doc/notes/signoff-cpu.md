@@ -22,3 +22,30 @@ We tried the following.
 - The largest time step of subadc raised from 1 ns to 5 ns, and removed (plain ngspice on the deck that `signoff sim` wrote at tt, no mismatch). With 5 ns the run took 54.6 s against 55.0 s, since the time goes to the events after each clock edge and not to the step limit, and it met a point of no convergence. With no limit it took 241 s and the high threshold moved by 4.5 mV. So 1 ns stays.
 
 Two bench changes remain that we have not made. The subadc bench could search both thresholds at once with two stage-1 and stage-2 chains on one clock generator, bias and ladder. From the device counts (clock generator 186, bias and ladder 56, the other even stages' latches 192, one chain about 470 with the extracted stage 1), that would save about 13% of that bench. The MDAC configuration's own row holds the extracted gain at all four corners because the locked row names no corners, and costs 36 runs (11.5 CPU minutes); the converter's own stage1_gain_error row runs the same deck on the same extracted netlist at every corner. Neither change nor both together bring the sign-off under 120 CPU minutes.
+
+## Second round: each bench against its own figure
+
+The whole sign-off took 214 to 221 CPU minutes in the last runs. We tried the cuts below on subadc, model and testmode, and ran each old and new deck at the same corner with no mismatch sample, on at most two cores (an old and a new run side by side where the table gives both times) while two other sets of ngspice runs used the machine (load average 2 to 4.5 on 8 cores). CPU times on this loaded machine are about twice those of the sign-off runs. A time is the user and system time of one `signoff sim ... -j 1` run (GNU time over the whole process tree), of a plain `ngspice -b` run of the deck that signoff wrote, or the per-deck figure of `python3 -m model.block_runs`. None of the cuts held its figure, so no bench has changed.
+
+| Trial | Corner | Figures, old and new | CPU, old and new |
+|---|---|---|---|
+| subadc on stage 3, driven by the stage-2 MDAC, one warm-up period, search from ±48 mV | tt | high -5.28 and +24.69 mV, low +5.31 and -14.19 mV | 204 and 147 s |
+| the same | ss_cold | high -12.78 and +24.70 mV, low -8.20 and -21.70 mV | 194 and 145 s |
+| the same, three warm-up periods | tt | high +15.70 mV, low -14.19 mV | 123 s |
+| subadc on stage 2 as now, one warm-up period, search from ±48 mV | tt | high -5.28 and -6.79 mV, low +5.31 and +5.32 mV | 171 s |
+| the same | ss_cold | high -12.78 and -24.75 mV, low -8.20 and -8.20 mV | 169 s |
+| subadc on stage 2, two warm-up periods, search from ±48 mV | tt | unchanged | 165 s |
+| the same | ss_cold | high -12.78 and -15.78 mV, low -8.20 and -8.18 mV | 192 s |
+| model: the three stage decks as one deck on one clock generator | tt | residues within 30 uV, time constants within 0.1 ns | 186 and 243 s |
+| testmode with a 10 ns largest step | tt | gain_gap_pct -0.0587 and -0.0574 (0.5 ns step: -0.0576) | 191 and 78 s |
+| the same | ss_cold | -0.0602 and -0.0675 (0.5 ns step: -0.0605) | 157 and 65 s |
+| testmode with a 20 ns largest step and a grid of 2 ns breakpoints in the periods with edges | tt | -0.0587 and -0.0596 | 191 and 70 s |
+
+- The stage-3 search measures another comparator. With enough warm-up the stage-3 comparators trip about 15 mV outside ±Vref/4 at tt, where those of stage 2, driven by stage 1, trip about 5 mV inside. The deck also holds about as many transistors as before, because the stage-3 MDAC and the flash replace the extracted stage 1, so only the fewer periods saved time.
+- One warm-up period is too few at ss_cold. A run with a fixed sequence of levels (ss_cold, no mismatch) read 126.0 mV below the stage-2 high threshold in every period from the third on, after 102, 150, 198, 54 and 126 mV. The search with one warm-up period read the same level above in its second period, and its threshold came out 12 mV low.
+- With two warm-up periods the narrower start saves 2 of 16 periods. At ss_cold the level of 135.0 mV was read below in the old search's seventh period and above in the new search's sixth, with the same two levels before it, so the decision near the threshold still moves by 1.5 to 3 mV from period to period there. A search on another path lands two steps away. Note that the present figure carries the same uncertainty of about 3 mV at ss_cold, against the 1.5 mV of its last step.
+- One deck for the three stages costs more than the three alone. Each time point of the merged deck evaluates every device, and it takes the time points of all three chains.
+- A longer step in testmode moves the figure. At ss_cold the direct reading of the first step moved by 35 uV with a 10 ns step, and the figure by 0.007 %. The grid of breakpoints kept the direct readings within 5 uV of the 2 ns run at tt, but the test-pin difference moved by 2 uV and the figure lay 0.0020 % from the 0.5 ns run, against 0.0011 % for the present step.
+- powerup reads 40 periods. The reader takes a result as settled once the residue has stayed in its band as long as it took to get there, so a result of 20 periods needs 39 reads. Cutting one read of 45 periods was not worth a change.
+
+The decks, scripts and logs of these runs were kept outside the project and are not committed. The sign-off stays at 214 to 221 CPU minutes, about 107 to 111 minutes on 2 cores. subadc costs 16 periods of about 900 transistors for each of its 48 runs, and mdac1_gain runs the same deck on the same extracted netlist for the locked rows of both configurations (96 runs, 36 to 44 minutes). We found no cut in our benches that holds every figure.
