@@ -45,7 +45,7 @@ The whole sign-off took 214 to 221 CPU minutes in the last runs. We tried the cu
 - One warm-up period is too few at ss_cold. A run with a fixed sequence of levels (ss_cold, no mismatch) read 126.0 mV below the stage-2 high threshold in every period from the third on, after 102, 150, 198, 54 and 126 mV. The search with one warm-up period read the same level above in its second period, and its threshold came out 12 mV low.
 - With two warm-up periods the narrower start saves 2 of 16 periods. At ss_cold the level of 135.0 mV was read below in the old search's seventh period and above in the new search's sixth, with the same two levels before it, so the decision near the threshold still moves by 1.5 to 3 mV from period to period there. A search on another path lands two steps away. Note that the present figure carries the same uncertainty of about 3 mV at ss_cold, against the 1.5 mV of its last step.
 - One deck for the three stages costs more than the three alone. Each time point of the merged deck evaluates every device, and it takes the time points of all three chains.
-- A longer step in testmode moves the figure. At ss_cold the direct reading of the first step moved by 35 uV with a 10 ns step, and the figure by 0.007 %. The grid of breakpoints kept the direct readings within 5 uV of the 2 ns run at tt, but the test-pin difference moved by 2 uV and the figure lay 0.0020 % from the 0.5 ns run, against 0.0011 % for the present step.
+- A longer step in testmode moves the figure. At ss_cold the direct reading of the first step moved by 35 uV with a 10 ns step, and the figure by 0.007 %. The grid of breakpoints kept the direct readings within 5 uV of the 2 ns run at tt, but the test-pin difference moved by 2 uV and the figure lay 0.0020 % from the 0.5 ns run, against 0.0011 % for the present step. With the same grid and a 3 or 5 ns step the four readings came out exactly as with 20 ns, so the change comes from the short steps that ngspice takes after each breakpoint, not from the holds.
 - powerup reads 40 periods. The reader takes a result as settled once the residue has stayed in its band as long as it took to get there, so a result of 20 periods needs 39 reads. Cutting one read of 45 periods was not worth a change.
 
 The decks, scripts and logs of these runs were kept outside the project and are not committed. The sign-off stays at 214 to 221 CPU minutes, about 107 to 111 minutes on 2 cores. subadc costs 16 periods of about 900 transistors for each of its 48 runs, and mdac1_gain runs the same deck on the same extracted netlist for the locked rows of both configurations (96 runs, 36 to 44 minutes). We found no cut in our benches that holds every figure.
