@@ -65,8 +65,31 @@ bottom-plate switches open (clockgen_timing in the sign-off run, extracted).
 The stage-1 comparators therefore see the live input 0.40 ns (ff_hot) to
 0.80 ns (ss_cold) after the sampling instant, which the model carries at each
 corner. The logic captures odd stages and the flash on the rising edge of the
-buffered PHI1 and even stages on its falling edge, at least 93 ns after their
+buffered PHI1 and even stages on its falling edge, at least 97 ns after their
 decisions settle at ss_cold.
+
+The logic's input edges, as the logic reads them in the core, are kept in one
+file (rtl/adc_logic_timing.txt) with a column per corner. CLK is taken at its
+bridge's 0.9 V threshold, and a decision changes where it leaves the bridge's
+unknown band (0.54 to 1.26 V) on one side and settles where it leaves it on the
+other. clockgen_timing measures the same edges on an input that changes sign
+each period, and own rows hold each to its corner's column within 0.5 ns.
+
+| Edge in the 200 ns period | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| CLK rises | 5.81 ns | 5.96 ns | 5.93 ns | 5.72 ns |
+| CLK falls | 100.89 ns | 101.05 ns | 100.98 ns | 100.80 ns |
+| odd decisions change, first | 102.28 ns | 103.04 ns | 102.86 ns | 101.94 ns |
+| odd decisions settle, last | 102.70 ns | 103.77 ns | 103.06 ns | 102.27 ns |
+| even decisions change, first | 202.33 ns | 203.18 ns | 202.90 ns | 201.98 ns |
+| even decisions settle, last | 202.77 ns | 203.82 ns | 203.45 ns | 202.33 ns |
+
+The logic bench drives each decision as known only from the latest settle to
+the earliest change over the four corners, and only within 2 ns either side of
+the edge that must capture it, so a stage captured on the wrong CLK edge reads
+unknown decisions and fails. The flow's input delays take the same envelope.
+A decision still inside the unknown band when it is captured reaches the logic
+as x and spoils all ten bits of its code; the ramp counts such bits.
 
 ## Power
 
