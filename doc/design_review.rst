@@ -331,6 +331,89 @@ figures of the current sign-off.
        as a setup slack of 0.40 ns at the slow corner, against 92.68 ns for
        the logic as designed. It stays a timing hazard that no run turns into
        a wrong code.
+   * - 27
+     - An even stage captured on CLK's rising edge passed logic_bench with 0
+       failures, and the flow showed it as 0.40 ns of setup slack. The bench
+       made each decision known from 3 ns after its strobe until a period
+       later, so the wrong edge 0.6 ns after that window still read a valid
+       decision. An odd stage captured on the falling edge passed the same
+       way.
+     - serious
+     - The logic bench makes each decision known only from its latest settle
+       to its earliest change over the corners, and only within 2 ns either
+       side of the edge that must capture it. The planted fault
+       logic_even_capture_rising is exactly this slip.
+     - logic_bench, the faults logic_even_capture_rising and
+       logic_odd_decode_swapped, and a scratch copy with stage 3 on the
+       falling edge
+     - the bench passes the logic and fails both faults (289 and 243 of the
+       289 records) and the scratch copy (289)
+   * - 28
+     - The logic bench's edge times and the flow's input delays were
+       typed-in copies of one clock-generator run at ss_cold, held against
+       nothing.
+     - moderate
+     - One file holds the logic's input edges with a column per corner. The
+       logic benches read it through adcmeas.logic, the SDC reads it in Tcl,
+       and both take the envelope over the corners. clockgen_timing measures
+       the same edges in the core, and six own rows hold each to its own
+       corner's column within 0.5 ns.
+     - clockgen_timing at every corner (logic_clk_rise_offset to
+       logic_even_settle_offset); tests of both readers on the same files
+     - met at every corner; a single value per edge could not serve, because
+       the decision edges spread 1.1 to 1.5 ns between ff_hot and ss_cold
+       (doc/notes, spread of the logic's input edges)
+   * - 29
+     - The reset test never checked that DOUT is zero under reset, nor the
+       codes after the release, nor a reset in mid-operation, and its inputs
+       were known for 100 ns before the release.
+     - moderate
+     - The reset test drives the model's records with the logic bench's
+       timing, checks DOUT at every CLK edge while RST_N is low, compares
+       every code after each release at the latency of five periods, and
+       asserts a second reset at period 100, released while the odd
+       decisions change.
+     - logic_reset, and the own rows logic_reset_zero and logic_reset_codes
+     - met (0 unknown outputs, 0 non-zero reads under reset, 0 of 279 codes
+       wrong); a scratch copy with DOUT left out of reset reads 12 non-zero
+       and 80 unknown
+   * - 30
+     - The flow's 5 % derate and its clock waveform were set in the SDC and
+       never read back from the final timing, and a stock step had once
+       dropped the waveform.
+     - moderate
+     - The final-report hook writes the constraints as OpenSTA holds them
+       after routing, and the flow's reader fails unless CLK is 200 ns with
+       edges at 0 and 95 ns and the derates are 0.95 early and 1.05 late.
+     - the flow bench; tests with a correct report, a wrong waveform, a wrong
+       or missing derate and a garbled or missing report
+     - read back as set in the flow run; every damaged case fails
+   * - 31
+     - The bridges from the latches into the logic had one threshold at
+       0.9 V, so a latch still at mid-level at capture read as a clean bit.
+     - moderate
+     - The decision lines have a bridge with an unknown band from 0.54 to
+       1.26 V, and an unknown DOUT bit shows at 0.9 V. CLK and RST_N keep one
+       threshold, because Verilog takes a change to x as an edge. The ramp
+       prints the DOUT bits at neither rail over its reads, and a read with
+       such bits counts at its worst in the code error.
+     - the own row ramp_unknown_bits at every corner; a bridge test that runs
+       the core's bridge models on a small deck
+     - see the README
+   * - 32
+     - The sign-off took 214 to 221 CPU minutes, about 110 minutes on 2
+       cores against CI's 120-minute time-out.
+     - serious
+     - The review's levers were tried, each against its own figure at the
+       same corner: subadc on the stage-2 MDAC into stage 3 with one warm-up
+       period and a narrower search, the three model stage decks in one deck,
+       a longer step in testmode, and a shorter powerup. Each moved its
+       figure or saved nothing, so none was kept (doc/notes, CPU time of the
+       whole sign-off).
+     - the CPU time of each bench in each closing note
+     - open, listed as signoff_cpu; the stage-3 comparators were seen to trip
+       about 15 mV outside Vref/4 at tt, where those of stage 2 trip about
+       5 mV inside, and the threshold rows cover stage 2 alone
    * - 33
      - The README and the datasheet gave powerup_periods as 13 at ff_hot,
        while the row's reason and another README line said that the slowest
