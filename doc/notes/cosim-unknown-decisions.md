@@ -14,3 +14,16 @@ We checked what d_cosim does with an unknown on a small deck before relying on i
 In the logic one x decision spoils only its own code, and all ten bits of it, because the correction adds the digits and an x operand makes the whole sum x. An Icarus testbench that drove stage 1's upper decision, and then the top flash bit, to x for one period each showed one all-x code per x decision and clean codes before and after.
 
 The deck is kept as a test (the bridge test of the project's tests), which reads the bridge models from adc_core itself, so a return to a single threshold fails it. The ramp reads every DOUT level at each read and prints the number of bits at neither rail (unknown_bits). A read with unknown bits counts in the worst code error with the code that its unknown bits allow furthest from the ideal one, so it can never pass as a good code.
+
+## Runs
+
+The ramp with the new bridges (`signoff sim signoff/adc.toml ramp`, one corner a run, CPU from `/usr/bin/time -v`) read no unknown bit at any corner.
+
+| Corner | max_error_lsb | power_mw | unknown_bits | CPU |
+|---|---|---|---|---|
+| tt | 1 | 1.706 | 0 | 1,349 s |
+| ss_cold | 1 | 1.163 | 0 | 1,257 s |
+| ss_hot | 1 | 1.576 | 0 | 1,082 s |
+| ff_hot | 1 | 2.645 | 0 | 1,191 s |
+
+The ramp of the revision before, run at tt on the same day, read the same 64 codes and 1.706 mW in 1,097 s. A 10.5-period piece of the tt deck with the old and with the new decision bridges took the same 2,911 time points and 219 s of analysis each, so the bridges cost nothing measurable. Both figures are about twice the 527 to 599 s of the last sign-off with the same deck, and we did not find why. The other jobs on the machine are the likely cause. clockgen_timing at tt still met its rows with the new bridges.
