@@ -172,9 +172,10 @@ the ranges outside CI and rewrites doc/crossings.md.
 | TOUTP, TOUTN | out | buffered stage-1 residue, each into 10 pF and 1 Mohm |
 | DOUT[9:0] | out | corrected code, offset binary, five periods after the sample (read in the period after the rising PHI1 edge) |
 
-After a 1 us supply ramp the stage-1 residue settles within 0.6 mV in at most
-11 periods at the four corners (powerup bench, held to 20 periods by an own
-row), so the codes are valid 20 periods after the supplies are up.
+After a 1 us supply ramp the stage-1 residue settles within 0.6 mV in 10 to 13
+periods, 13 at ff_hot (powerup bench, held to 20 periods by an own row, which
+leaves about 1.5 times the slowest corner in hand), so the codes are valid 20
+periods after the supplies are up.
 
 ## Layout of the repository
 
