@@ -97,6 +97,23 @@ def corner_timing(table, corner):
     return table[corner]
 
 
+def is_crossing(table, corner):
+    """A crossing of process, supply, temperature and passives is named after a corner of the file, as
+    ss_cold_1v7_rc_low (tools/crossings.py)."""
+    return bool(corner) and corner not in table and any(corner.startswith(f"{name}_") for name in table)
+
+
+def reference(table, corner):
+    """(low, high) of each edge that a run at this corner is held to: its own column where the file
+    has one, and at a crossing the span of that edge over the file's corners, which the logic benches
+    and the flow were checked with."""
+    if is_crossing(table, corner):
+        return {name: (min(edges[name] for edges in table.values()),
+                       max(edges[name] for edges in table.values())) for name in NAMES}
+    timing = corner_timing(table, corner)
+    return {name: (timing[name], timing[name]) for name in NAMES}
+
+
 def envelope(table):
     """Edges that the logic benches use: CLK from CLOCK_CORNER, and each decision group from its
     earliest change to its latest settle over the corners."""
@@ -220,25 +237,36 @@ def measure(columns):
             "even_change": even_change, "even_settle": even_settle}
 
 
-def figures(measured, timing):
-    """Each measured edge and its offset from the timing file (measured minus file)."""
+def offset(value, low, high):
+    """How far a value lies outside low to high: negative below, positive above, 0 between."""
+    if value < low:
+        return value - low
+    if value > high:
+        return value - high
+    return 0.0
+
+
+def figures(measured, ranges):
+    """Each measured edge and its offset from the timing file: measured minus file at a corner of the
+    file, and at a crossing how far it lies outside the span over the file's corners."""
     lines = []
     for name in NAMES:
         # rounded first, so that a small negative offset does not print as -0.000
-        offset = round(measured[name] - timing[name], 3) + 0.0
+        low, high = ranges[name]
+        gap = round(offset(measured[name], low, high), 3) + 0.0
         lines.append((f"logic_{name}_ns", f"{measured[name]:.3f}"))
-        lines.append((f"logic_{name}_offset_ns", f"{offset:.3f}"))
+        lines.append((f"logic_{name}_offset_ns", f"{gap:.3f}"))
     return lines
 
 
 def main():
     try:
-        timing = corner_timing(read_timing(Path.cwd() / TIMING_FILE), os.environ.get("SIGNOFF_CORNER"))
+        ranges = reference(read_timing(Path.cwd() / TIMING_FILE), os.environ.get("SIGNOFF_CORNER"))
         measured = measure(read_lines(run_folder() / LINES_FILE))
     except SampleError as error:
         print(f"logic_timing: {error}", file=sys.stderr)
         return 1
-    for name, value in figures(measured, timing):
+    for name, value in figures(measured, ranges):
         print(f"{name} = {value}")
     return 0
 

@@ -10,7 +10,9 @@ rerun at ss_cold with its waveforms saved, and the clean-clone sign-off) and
 from a reading of the plans for the drawn stage 1 and the model. Cases 27 to
 36 came from a reading of the whole converter once the specification was built,
 with a logic bench run on a copy whose even stages are captured on the rising
-edge and the clean-clone sign-off. Every covering bench or run was made
+edge and the clean-clone sign-off. Cases 37 and 38 came from ``make
+crossings`` on the revision that closed them and from a reading of the tests.
+Every covering bench or run was made
 afterwards, on the schematic for cases 1 to 21 and with the extracted stage-1
 layout from case 22 on. The status column gives what
 that run showed when the case was closed, and the README's table gives the
@@ -411,9 +413,11 @@ figures of the current sign-off.
        figure or saved nothing, so none was kept (doc/notes, CPU time of the
        whole sign-off).
      - the CPU time of each bench in each closing note
-     - open, listed as signoff_cpu; the stage-3 comparators were seen to trip
-       about 15 mV outside Vref/4 at tt, where those of stage 2 trip about
-       5 mV inside, and the threshold rows cover stage 2 alone
+     - open, listed as signoff_cpu: 207 CPU minutes under .ci/run on a clean
+       clone on 23 December 2026 (32.7 minutes on 8 cores, about 104 on 2);
+       the stage-3 comparators were seen to trip about 15 mV outside Vref/4
+       at tt, where those of stage 2 trip about 5 mV inside, and the
+       threshold rows cover stage 2 alone
    * - 33
      - The README and the datasheet gave powerup_periods as 13 at ff_hot,
        while the row's reason and another README line said that the slowest
@@ -433,7 +437,7 @@ figures of the current sign-off.
        rows hold the budget's two ranges at every corner (ota1_gain_015 and
        ota1_gain_027).
      - ota1_loop at every corner in the sign-off, and at the four crossings
-       by hand
+       (``make crossings``, doc/crossings.md)
      - met; lowest 75.61 dB over 0.15 V (ff_hot) and 73.98 dB out to 0.27 V
        (ss_hot) at the corners, 74.50 and 71.67 dB at the crossing of ff,
        85 C and 1.7 V; the open item is closed
@@ -444,7 +448,7 @@ figures of the current sign-off.
      - minor
      - The locked row names its four corners, and the own row is gone.
      - stage1_gain_error_extracted in signoff/mdac1.toml
-     - see the README
+     - met, -0.083 % at ff_hot
    * - 36
      - The CI script installed Python packages with pip into whatever python3
        came first on PATH. Where that is a distribution's externally managed
@@ -456,4 +460,26 @@ figures of the current sign-off.
        it is missing.
      - ``make venv`` with only the distribution's Python 3.13 on PATH, and
        .ci/run on a clean clone
+     - done
+   * - 37
+     - ``make crossings`` failed clockgen_timing at two of the four crossings:
+       its post read the logic's edges at the run's own corner, and the
+       timing file has columns for the four sign-off corners alone, so every
+       row of that bench went unmeasured there.
+     - moderate
+     - At a crossing, named after a corner of the file, each edge is held to
+       its span over the file's columns, which the logic bench and the flow
+       were checked with: the offset is how far the edge lies outside that
+       span. A name that is neither a corner nor a crossing still fails.
+       The crossings report also takes a figure that ``signoff sim`` left off
+       its figure line from the row's own line, where it printed "missing".
+     - clockgen_timing at the four crossings, tests of the span
+     - see doc/crossings.md
+   * - 38
+     - Four groups of tests were skipped where ngspice, Icarus or tclsh was
+       missing, so a machine without them passed the tests that need them.
+     - minor
+     - Those tests carry a marker that fails them when a tool is missing, and
+       the CI script installs Debian's tcl where tclsh is missing.
+     - ``make test`` with none of the tools on PATH: 39 tests fail
      - done

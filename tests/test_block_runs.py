@@ -1,5 +1,4 @@
 import math
-import shutil
 
 import numpy as np
 import pytest
@@ -148,7 +147,7 @@ def test_a_failed_measure_in_the_log_fails():
         spice.check_log("meas tran vout find v(out) at=1u failed!\n", "deck.log")
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+@pytest.mark.needs("ngspice")
 def test_run_of_a_divider(tmp_path, monkeypatch):
     header = write(tmp_path / "header.spice", "* none\n")
     netlist = write(tmp_path / "cells.spice", "")

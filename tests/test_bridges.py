@@ -1,5 +1,4 @@
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -11,8 +10,7 @@ PROBE = ROOT / "tests" / "cases" / "bridge_probe.sv"
 MODELS = ("adc_logic_in", "adc_decision_in", "adc_logic_out")
 TIMES_NS = (5, 20, 30, 50, 60, 80, 90, 110, 140, 150)
 
-needs_tools = pytest.mark.skipif(shutil.which("ngspice") is None or shutil.which("iverilog") is None,
-                                 reason="ngspice or Icarus is not installed")
+needs_tools = pytest.mark.needs("ngspice", "iverilog")
 
 
 def core_models():

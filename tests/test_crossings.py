@@ -76,3 +76,20 @@ def test_figures_left_off_by_signoff_sim():
     assert items == ["gap_ns=2.07", "strobe_lead_1_ns=1.0883"]
     assert more == 10
     assert crossings.split_items("gap_ns=2.07") == (["gap_ns=2.07"], 0)
+
+
+def test_figure_left_off_is_read_from_its_row():
+    printed = result("ota1_loop", {"diff_pm_deg": (80.0, 80.0)},
+                     {"pm_ota1": "met on the schematic", "pm_cmfb1": "missed on the schematic"})
+    printed["row_values"] = {"pm_cmfb1": 59.5}
+    shown = {row: value for row, _, value, _, _, _, _ in crossings.judge(printed, ROWS)}
+    assert shown == {"pm_ota1": "80", "pm_cmfb1": "59.5"}
+    assert marks(crossings.judge(printed, ROWS)) == {"pm_ota1": "pass", "pm_cmfb1": "MISS"}
+
+
+def test_row_value_of_a_row_line():
+    row = crossings.ROW_LINE.match("row clock_gap, met on the schematic: 2.0126 ns (at least 1) at ss_cold_1v7_rc_typical")
+    assert float(crossings.ROW_VALUE.match(row.group(3)).group(1)) == 2.0126
+    row = crossings.ROW_LINE.match("row logic_clk_rise_offset, met on the schematic: -0.25 ns (at least -0.5) at tt")
+    assert float(crossings.ROW_VALUE.match(row.group(3)).group(1)) == -0.25
+    assert crossings.ROW_VALUE.match("not measured: 1 of 1 runs gave no value") is None

@@ -11,7 +11,7 @@ FULL = ROOT / "tests" / "cases" / "logic_records.txt"
 TIMING = ROOT / "rtl" / "adc_logic_timing.txt"
 HEADER = "# sample h l flash code\n"
 
-needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
+needs_icarus = pytest.mark.needs("iverilog", "vvp")
 
 
 def write(folder, body, header=HEADER):

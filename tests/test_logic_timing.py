@@ -1,6 +1,5 @@
 import math
 import os
-import shutil
 import subprocess
 import tomllib
 from pathlib import Path
@@ -9,8 +8,8 @@ import pytest
 
 from adcmeas.logic_timing import (CORNERS, EVEN_WINDOW_NS, HEADER, NAMES, ODD_WINDOW_NS, TimingError,
                                   clock_edges, corner_timing, crossings, defines, envelope, figures,
-                                  group_edges, input_delays, line_edges, main, measure, read_lines,
-                                  read_timing)
+                                  group_edges, input_delays, line_edges, main, measure, offset,
+                                  read_lines, read_timing, reference)
 
 ROOT = Path(__file__).resolve().parent.parent
 TIMING = ROOT / "rtl" / "adc_logic_timing.txt"
@@ -302,11 +301,49 @@ def test_known_run(tmp_path):
 
 def test_offsets_are_measured_minus_file():
     measured = {**GOOD["tt"], "clk_rise": 5.5, "even_settle": 204.0}
-    printed = dict(figures(measured, GOOD["tt"]))
+    printed = dict(figures(measured, reference(GOOD, "tt")))
     assert printed["logic_clk_rise_ns"] == "5.500"
     assert printed["logic_clk_rise_offset_ns"] == "-0.300"
     assert printed["logic_even_settle_offset_ns"] == "1.200"
     assert printed["logic_odd_change_offset_ns"] == "0.000"
+
+
+# CROSSINGS
+# At a crossing of the corners a run is held to each edge's span over the file.
+@pytest.mark.parametrize("table, spans", [
+    (GOOD, {"clk_rise": (5.7, 6.0), "clk_fall": (100.8, 101.1), "odd_change": (101.9, 103.0),
+            "odd_settle": (102.3, 103.8), "even_change": (202.0, 203.2), "even_settle": (202.4, 203.9)}),
+    (SWAPPED, {"clk_rise": (5.7, 6.0), "clk_fall": (100.8, 101.1), "odd_change": (101.9, 103.0),
+               "odd_settle": (102.3, 103.8), "even_change": (202.0, 203.1), "even_settle": (202.4, 203.9)}),
+])
+def test_crossing_takes_each_edges_span_over_the_corners(table, spans):
+    assert reference(table, "ss_cold_1v7_rc_low") == spans
+    assert reference(table, "ff_hot_1v9_rc_high") == spans
+
+
+def test_corner_of_the_file_keeps_its_own_column():
+    assert reference(GOOD, "ss_hot")["even_settle"] == (203.9, 203.9)
+    assert reference(GOOD, "ff_hot")["odd_change"] == (101.9, 101.9)
+
+
+@pytest.mark.parametrize("corner", ["ss_warm", "ss_warm_1v7_rc_low", "x_tt", "tt1v7", "", None])
+def test_name_that_is_no_crossing_fails(corner):
+    with pytest.raises(TimingError):
+        reference(GOOD, corner)
+
+
+@pytest.mark.parametrize("value, expected", [(5.5, -0.2), (6.3, 0.3), (5.7, 0.0), (6.0, 0.0), (5.85, 0.0)])
+def test_offset_outside_a_span(value, expected):
+    assert offset(value, 5.7, 6.0) == pytest.approx(expected)
+
+
+def test_offsets_at_a_crossing_count_from_the_nearer_end():
+    measured = {**GOOD["tt"], "clk_rise": 5.5, "odd_settle": 103.5, "even_settle": 204.4}
+    printed = dict(figures(measured, reference(GOOD, "ss_cold_1v7_rc_typical")))
+    assert printed["logic_clk_rise_offset_ns"] == "-0.200"
+    assert printed["logic_odd_settle_offset_ns"] == "0.000"
+    assert printed["logic_even_settle_offset_ns"] == "0.500"
+    assert printed["logic_even_settle_ns"] == "204.400"
 
 
 def test_run_ending_before_the_even_decisions_fails(tmp_path):
@@ -381,6 +418,19 @@ def test_main_prints_every_offset_against_its_corner(tmp_path, monkeypatch, caps
     assert all(math.isfinite(float(value)) for value in printed.values())
 
 
+def test_main_at_a_crossing_prints_every_offset(tmp_path, monkeypatch, capsys):
+    write_lines(tmp_path, *converter_lines())
+    monkeypatch.chdir(ROOT)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss_cold_1v7_rc_typical")
+    assert main() == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    spans = reference(read_timing(TIMING), "ss_cold_1v7_rc_typical")
+    assert len(printed) == 2 * len(NAMES)
+    assert float(printed["logic_odd_settle_offset_ns"]) == pytest.approx(offset(103.55, *spans["odd_settle"]),
+                                                                        abs=1e-3)
+
+
 # FLOW READER
 # The SDC is sourced in tclsh with stand-ins for the timer's commands, and must
 # agree with the Python reader on every file.
@@ -397,7 +447,7 @@ proc set_input_delay {args} {
 }
 """
 
-needs_tcl = pytest.mark.skipif(shutil.which("tclsh") is None, reason="tclsh is not installed")
+needs_tcl = pytest.mark.needs("tclsh")
 
 
 def flow_delays(tmp_path, text):

@@ -41,6 +41,7 @@ CROSSINGS = [
 FIGURE_LINE = re.compile(r"^(\S+) (\S+)((?: \S+=\S+)*): (.*)$")
 ROW_LINE = re.compile(r"^row (\S+), ([^:]+): (.*)$")
 MORE = re.compile(r" and (\d+) more$")
+ROW_VALUE = re.compile(r"^([-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?) ")
 
 
 def write_config():
@@ -98,7 +99,8 @@ def run(bench, corner, config):
         process.returncode = os.waitstatus_to_exitcode(status)
     text = log.read_text()
     result = {"bench": bench, "corner": corner, "code": process.returncode,
-              "cpu_s": usage.ru_utime + usage.ru_stime, "figures": {}, "rows": {}, "error": None, "unlisted": 0}
+              "cpu_s": usage.ru_utime + usage.ru_stime, "figures": {}, "rows": {}, "row_values": {}, "error": None,
+        "unlisted": 0}
 
     for line in text.splitlines():
         match = FIGURE_LINE.match(line)
@@ -122,6 +124,9 @@ def run(bench, corner, config):
         match = ROW_LINE.match(line)
         if match and re.search(rf" at {re.escape(corner)}(;| |$)", match.group(3)):
             result["rows"][match.group(1)] = match.group(2)
+            value = ROW_VALUE.match(match.group(3))
+            if value:
+                result["row_values"][match.group(1)] = float(value.group(1))
 
     if process.returncode != 0 or not result["figures"]:
         tail = [line for line in text.splitlines() if line.strip()][-3:]
@@ -144,6 +149,9 @@ def judge(result, rows):
                 f"at least {row['min']:g}" if "min" in row else "",
                 f"at most {row['max']:g}" if "max" in row else ""]))
             value = result["figures"].get(name)
+            if value is None and row["name"] in result.get("row_values", {}):
+                # a figure that signoff sim left off its figure line, read from its row's line
+                value = (result["row_values"][row["name"]],) * 2
             shown = "missing" if value is None else (f"{value[0]:.5g}" if value[0] == value[1]
                                                       else f"{value[0]:.5g} to {value[1]:.5g}")
             if row["name"] in result["rows"]:

@@ -30,23 +30,22 @@ for a transistor run (a 4096-sample spectrum and a code-density run).
 
 ## Results
 
-Every figure below comes from the run that `make check` makes on this
-revision's circuits, the run of 23 December 2026: `signoff run` on
-signoff/adc.toml and on signoff/mdac1.toml, side by side on 8 cores. That
-working-tree run met every row; its converter verdict read SIGNOFF FAIL only
-because signoff/pending still held the model_agreement row, which it met and
-which was then removed. `.ci/run` on a clean clone of this revision then gave
-the same figures and SIGNOFF PASS for both configurations (33.7 minutes on
-8 cores, 214 CPU minutes). The stage-1 MDAC is
+Every figure below comes from one run, unless its line names another:
+`.ci/run` on a clean clone of this revision on 23 December 2026, with an empty
+HOME. It calls `make check`, which runs `signoff run` on signoff/adc.toml (6
+cores) and on signoff/mdac1.toml (2 cores) side by side. Both configurations
+ended in SIGNOFF PASS, in 32.7 minutes on 8 cores and 207 CPU minutes.
+signoff/pending holds three items that signoff does not judge: the test
+buffer's DC gain against the plan, the ramp's CPU time against its aim, and the
+sign-off's CPU time against the 150 minutes that fit 2 cores. The stage-1 MDAC is
 drawn, and every bench that holds it (ramp, sine, mdac1_gain, subadc, testmode,
 powerup, clockgen_timing) simulates its extracted netlist with the other blocks
 as schematics and their estimated wire loads. These rows say "extracted stage
 1" below. The model rows say "model": the model's parameters come from block
 runs made inside the same bench (stage 1 extracted, stages 2 and 3 on
 schematics), and its OTA noise is an estimate from .noise. The rest come from
-schematics alone, and the logic rows from Icarus and OpenROAD. Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off; the
-converter's run ends in `SIGNOFF OPEN` while the open items in signoff/pending
-stand.
+schematics alone, and the logic rows from Icarus and OpenROAD. Only a last line
+of `SIGNOFF PASS` from `signoff run` is a sign-off.
 
 | Row | Limit | Figure, worst corner | Corners run | Bench | Source |
 |---|---|---|---|---|---|
@@ -54,8 +53,7 @@ stand.
 | power | at most 4 mW at tt | 1.71 mW (test buffers off) | tt | ramp | extracted stage 1 |
 | sine_enob | at least 9.0 bit at tt | 9.86 bit | tt | sine | extracted stage 1 |
 | stage1_gain_error | within +-0.15 %, mean and 3 sigma of 12 samples | -0.088 % at ff_hot (worst of the three residue segments) | all four | mdac1_gain | extracted stage 1 |
-| stage1_gain_error_extracted (mdac1) | within +-0.15 %, mean and 3 sigma of 12 samples | -0.080 % | tt (the locked row names no corners) | mdac1_gain | extracted stage 1 |
-| stage1_gain_error_extracted_corners (mdac1, own row) | as the row above | -0.083 % at ff_hot | all four | mdac1_gain | extracted stage 1 |
+| stage1_gain_error_extracted (mdac1) | within +-0.15 %, mean and 3 sigma of 12 samples | -0.083 % at ff_hot | all four | mdac1_gain | extracted stage 1 |
 | threshold_high | within +-75 mV, 3 sigma of 12 | -38.8 mV at ss_cold | all four | subadc (driven by the stage-1 MDAC) | extracted stage 1 |
 | threshold_low | within +-75 mV, 3 sigma of 12 | +34.2 mV at ss_cold | all four | subadc (driven by the stage-1 MDAC) | extracted stage 1 |
 | pm_ota1, pm_cmfb1 | at least 60 degrees | 80.8 and 88.6 degrees at ff_hot | all four | ota1_loop | schematic |
@@ -68,19 +66,20 @@ stand.
 | enob_stretch (stretch) | at least 9.3 bit | 9.67 bit at ff_hot, met | all four, 4 samples each | model | model |
 | dnl_stretch (stretch) | at most 0.5 LSB | 0.74 LSB at ss_cold sample 4, missed (0.19 LSB or less at the other corners) | all four, 4 samples each | model | model |
 | model_agreement | within +-1 dB | -0.45 dB (model 60.69 dB, noise off, against 61.14 dB) | tt | sine | model against extracted stage 1 |
-| logic_bench | no failure | 0 failures over the model's 289 decision records | tt | logic | Icarus, RTL |
+| logic_bench | no failure | 0 failures over the model's 289 decision records, each decision known only within 2 ns of its capturing edge | tt | logic | Icarus, RTL |
 | logic_reset | no unknown output | 0 | tt | logic | Icarus, RTL |
 | flow_routed | no routing violation | 0 | tt | flow | OpenROAD flow on sky130hd |
-| slack_slow | at least 0 ns | 0.666 ns (hold; setup 92.68 ns) at ss, 100 C, 1.60 V with 5% derate | tt | flow | OpenROAD flow on sky130hd |
-| slack_fast | at least 0 ns | 0.201 ns (hold; setup 95.63 ns) at ff, -40 C, 1.95 V with 5% derate | tt | flow | OpenROAD flow on sky130hd |
+| slack_slow | at least 0 ns | 0.666 ns (hold; setup 94.21 ns) at ss, 100 C, 1.60 V with 5% derate | tt | flow | OpenROAD flow on sky130hd |
+| slack_fast | at least 0 ns | 0.201 ns (hold; setup 97.18 ns) at ff, -40 C, 1.95 V with 5% derate | tt | flow | OpenROAD flow on sky130hd |
 
 The layout of the stage-1 MDAC passes the kit's KLayout deck and Magic's full
 rules with nothing found, and netgen matches it to the schematic (153 devices
 and 22 ports). The planted layout fault (one Cf unit's bottom plate on the Cs
 net) is caught by LVS, the planted bias fault by bias_start, the stage-2 fault
 (one plus-side Cf unit left out of adc_mdac2) by the own row stage2_gain_error,
-and the logic fault (the odd stages' h and l exchanged in the decode) by
-logic_bench.
+and both logic faults by logic_bench: the odd stages' h and l exchanged in the
+decode (243 failures) and the even stages captured on CLK's rising edge (289
+failures).
 
 | Layout figure | Value |
 |---|---|
@@ -89,10 +88,18 @@ logic_bench.
 | Output to its own summing node | none extracted |
 | Bottom plates to their summing node beyond the units' own stray | 1.81 fF for each of Cs and Cf on the plus side, 1.48 fF on the minus side |
 
-Own rows, held at every corner by signoff/adc.toml in the same run:
+Own rows, held by signoff/adc.toml in the same run, at every corner but the
+logic's two, which run once:
 
 | Row | Limit | Figure, worst corner | Bench | Source |
 |---|---|---|---|---|
+| ramp_unknown_bits | no unknown DOUT bit over the ramp's reads | 0 at every corner | ramp | extracted stage 1 |
+| ota1_gain_015 | at least 72 dB over +-0.15 V a side | 75.61 dB at ff_hot | ota1_loop | schematic |
+| ota1_gain_027 | at least 60 dB over +-0.27 V a side | 73.98 dB at ss_hot | ota1_loop | schematic |
+| logic_reset_zero | DOUT zero at every edge while RST_N is low | 0 bits set | logic | Icarus, RTL |
+| logic_reset_codes | codes after each of two releases equal to the model's records, five periods later | 0 mismatches over 279 codes | logic | Icarus, RTL |
+| logic_clk_rise_offset, logic_clk_fall_offset | within +-0.5 ns of rtl/adc_logic_timing.txt | 0.00 ns at every corner | clockgen_timing | extracted stage 1 |
+| logic_odd_change_offset, logic_odd_settle_offset, logic_even_change_offset, logic_even_settle_offset | within +-0.5 ns of rtl/adc_logic_timing.txt | 0.00 ns at every corner | clockgen_timing | extracted stage 1 |
 | bootstrap_vgs, bootstrap_vgd, bootstrap_vds | at most 1.95 V | 1.917, 1.921 and 1.920 V at ff_hot | bootstrap_stress | schematic |
 | stage2_gain_error | within +-0.3 % (twice the stage-1 budget) | -0.060 % at ff_hot | mdac2_gain | schematic |
 | powerup_periods | at most 20 periods after a 1 us supply ramp | 13 periods at ff_hot (10 to 11 at the other corners) | powerup | extracted stage 1 |
@@ -105,15 +112,16 @@ Own figures that gate no row:
 
 | Figure | Value | Run |
 |---|---|---|
-| OTA1 DC gain over +-0.15 V and +-0.3 V a side | 75.6 and 73.0 dB at ss_hot, 75.6 and 73.6 dB at ff_hot | ota1_loop in the sign-off run, schematic |
+| OTA1 DC gain over +-0.3 V a side | 73.0 dB at ss_hot, 73.6 dB at ff_hot | ota1_loop in the sign-off run, schematic |
+| The flow's final constraints, read back from 6_final_constraints.sdc | clock of 200 ns with edges at 0 and 95 ns, derates 0.95 and 1.05 | flow in the sign-off run |
 | Test buffer DC gain over inputs of 0.7 to 1.1 V | 71.0 dB at ff_hot (74 dB planned) | tbuf_loop in the sign-off run, schematic |
 | Residue error at the stage-2 strobe instant | within 2.7 mV over every sample | subadc in the sign-off run, extracted stage 1 |
 | Stage-1 latch skew after the sampling edge | 0.40 ns (ff_hot) to 0.80 ns (ss_cold) | clockgen_timing in the sign-off run, extracted stage 1 |
 | Bootstrap switch on-resistance | 95 to 132 ohm | bootstrap_stress in the sign-off run, schematic |
-| Ladder current from REFP | 8.64 uA at ff_hot | subadc in the sign-off run |
-| Crossings of process, supply, temperature and passives | every row met, OTA1 and test-buffer gains as listed in signoff/pending | `make crossings` on this revision (44 runs, 22.6 CPU minutes), doc/crossings.md |
+| Ladder current from REFP | 8.64 to 8.66 uA at ff_hot over the 12 samples | subadc in the sign-off run, extracted stage 1 |
+| Crossings of process, supply, temperature and passives | every row met at the four crossings, among them ota1_gain_015 and ota1_gain_027 (lowest 74.50 and 71.67 dB at ff, 85 C, 1.7 V with the passives low) and the six logic offsets (at most 0.07 ns outside the span of the sign-off corners); the test buffer's gain reads 67.5 dB at ss, -20 C, 1.7 V with the passives low, as listed in signoff/pending | `make crossings` on this revision (44 runs, none failed, 22.8 CPU minutes), doc/crossings.md |
 | CPU time of the ramp at tt | 491 and 574 s with stage 1 extracted, in two runs an hour apart; the landed converter took 767 s just before the second (ratio 0.75), and before the layout 1,078 s against 599 s (ratio 0.56) | `signoff sim signoff/adc.toml ramp --corner tt`, one run at a time on this machine, doc/notes (whole-converter simulation time) |
-| CPU time of the whole sign-off | 221 CPU minutes, 34 minutes on 8 cores: subadc 69, ramp 48, model 28 (16 runs of 92 to 126 s), mdac1_gain 18 and 20 in the two configurations, sine 13 (one run of 794 s, the whole converter and the model's block runs), powerup 11, testmode 6, clockgen_timing 5, flow 1.5 (92 s on 2 threads), mdac2_gain 1.4, the rest under 1 | `make signoff` on this machine, with one more sine run beside it for its first 10 minutes |
+| CPU time of the whole sign-off | 207 CPU minutes (GNU time over the whole `.ci/run`), 32.7 minutes on 8 cores. By bench, from the time of each run folder: subadc 58.2 (48 runs of 55 to 94 s), ramp 50.6 (4 runs of 728 to 831 s), model 24.2 (16 runs of 78 to 104 s), mdac1_gain 18.1 and 20.2 in the two configurations (96 runs of 18 to 35 s), sine 13.8 (one run of 825 s, the whole converter and the model's block runs), powerup 7.9, testmode 4.8, clockgen_timing 4.0, flow 1.2, mdac2_gain 1.0, the seven short benches 0.6 together. On 2 cores this is about 104 minutes | the sign-off run |
 | Power by supply at tt | AVDD 1.597 mW, DVDD 0.109 mW | ramp in the sign-off run, extracted stage 1 |
 | Power of the logic at 5 MS/s | 0.036 mW at the fast Liberty corner, decision inputs toggling with probability 0.5 a period; the converter with its logic takes about 1.74 mW at tt | flow in the sign-off run |
 
@@ -184,7 +192,7 @@ periods after the supplies are up.
 | spice/ | one block a file, each a subcircuit of the same name; adc_core wires them |
 | rtl/ | adc_logic.sv, capture, alignment and correction |
 | benches/ | ngspice decks, one a bench of signoff/adc.toml; benches/model holds the model's block-run decks, benches/logic the Icarus benches |
-| adcmeas/ | the measurements that the benches' post scripts make (code error, ENOB, gain error, test-mode gap, loop gain, power-up time), and the readers of the logic bench and the flow |
+| adcmeas/ | the measurements that the benches' post scripts make (code error, ENOB, gain error, test-mode gap, loop gain, power-up time, the logic's input edges), and the readers of the logic bench and the flow |
 | model/ | the pipeline model, its block runs, and the model and sine command benches |
 | flow/ | the OpenROAD flow's configuration, constraints and run script for the logic |
 | gmid/ | the gm/ID sweep and its table printer |

@@ -20,7 +20,7 @@ without samples, or at a corner outside the row's own list, is judged here again
 
 ## Summary
 
-44 runs, 0 failed, 0 rows missed, 22.6 CPU minutes.
+44 runs, 0 failed, 0 rows missed, 22.8 CPU minutes.
 
 ## Results
 
@@ -30,7 +30,7 @@ without samples, or at a corner outside the row's own list, is judged here again
 |---|---|---|---|---|---|---|
 | bias_start | start_ratio | 1 |  | at least 0.97 and at most 1.03 | pass | signoff |
 
-Printed (3 CPU s): iref_start = 9.2347e-06 to 1.2363e-05, iref_op = 9.2347e-06 to 1.2363e-05, iref_start_ua = 9.2347 to 12.363, iref_op_ua = 9.2347 to 12.363, start_ratio = 1
+Printed (2 CPU s): iref_start = 9.2347e-06 to 1.2363e-05, iref_op = 9.2347e-06 to 1.2363e-05, iref_start_ua = 9.2347 to 12.363, iref_op_ua = 9.2347 to 12.363, start_ratio = 1
 
 ### bias_start at ff_hot_1v7_rc_low
 
@@ -60,37 +60,45 @@ Printed (3 CPU s): iref_start = 7.0413e-06 to 9.1682e-06, iref_op = 7.0413e-06 t
 
 | Row | Figure | Value | Unit | Limit | Result | Judged by |
 |---|---|---|---|---|---|---|
+| ota1_gain_015 | gain_015_db | 76.86 | dB | at least 72 | pass | signoff |
+| ota1_gain_027 | gain_027_db | 76.105 | dB | at least 60 | pass | signoff |
 | pm_ota1 | diff_pm_deg | 85.43 | deg | at least 60 | pass | signoff |
 | pm_cmfb1 | cm_pm_deg | 90.806 | deg | at least 60 | pass | signoff |
 
-Printed (4 CPU s): supply_ua = 240.47, input_gm_ms = 0.96663, cmref_v = 0.74552, output_cm_v = 0.89975, diff_pm_deg = 85.43, diff_ugf_mhz = 32.854, cm_pm_deg = 90.806, cm_ugf_mhz = 21.421, dc_gain_db = 77.115, gain_015_db = 76.86, gain_030_db = 75.757
+Printed (4 CPU s): supply_ua = 240.47, input_gm_ms = 0.96663, cmref_v = 0.74552, output_cm_v = 0.89975, diff_pm_deg = 85.43, diff_ugf_mhz = 32.854, cm_pm_deg = 90.806, cm_ugf_mhz = 21.421, dc_gain_db = 77.115, gain_015_db = 76.86, gain_027_db = 76.105, gain_030_db = 75.757
 
 ### ota1_loop at ff_hot_1v7_rc_low
 
 | Row | Figure | Value | Unit | Limit | Result | Judged by |
 |---|---|---|---|---|---|---|
+| ota1_gain_015 | gain_015_db | 74.504 | dB | at least 72 | pass | signoff |
+| ota1_gain_027 | gain_027_db | 71.668 | dB | at least 60 | pass | signoff |
 | pm_ota1 | diff_pm_deg | 82.157 | deg | at least 60 | pass | signoff |
 | pm_cmfb1 | cm_pm_deg | 89.228 | deg | at least 60 | pass | signoff |
 
-Printed (3 CPU s): supply_ua = 385.75, input_gm_ms = 1.0879, cmref_v = 0.69429, output_cm_v = 0.90455, diff_pm_deg = 82.157, diff_ugf_mhz = 40.833, cm_pm_deg = 89.228, cm_ugf_mhz = 25.825, dc_gain_db = 75.148, gain_015_db = 74.504, gain_030_db = 69.712
+Printed (3 CPU s): supply_ua = 385.75, input_gm_ms = 1.0879, cmref_v = 0.69429, output_cm_v = 0.90455, diff_pm_deg = 82.157, diff_ugf_mhz = 40.833, cm_pm_deg = 89.228, cm_ugf_mhz = 25.825, dc_gain_db = 75.148, gain_015_db = 74.504, gain_027_db = 71.668, gain_030_db = 69.712
 
 ### ota1_loop at ss_cold_1v7_rc_low
 
 | Row | Figure | Value | Unit | Limit | Result | Judged by |
 |---|---|---|---|---|---|---|
+| ota1_gain_015 | gain_015_db | 77 | dB | at least 72 | pass | signoff |
+| ota1_gain_027 | gain_027_db | 76.023 | dB | at least 60 | pass | signoff |
 | pm_ota1 | diff_pm_deg | 86.568 | deg | at least 60 | pass | signoff |
 | pm_cmfb1 | cm_pm_deg | 91.108 | deg | at least 60 | pass | signoff |
 
-Printed (3 CPU s): supply_ua = 310.51, input_gm_ms = 1.1531, cmref_v = 0.76143, output_cm_v = 0.90163, diff_pm_deg = 86.568, diff_ugf_mhz = 44.23, cm_pm_deg = 91.108, cm_ugf_mhz = 27.069, dc_gain_db = 77.31, gain_015_db = 77, gain_030_db = 75.535
+Printed (4 CPU s): supply_ua = 310.51, input_gm_ms = 1.1531, cmref_v = 0.76143, output_cm_v = 0.90163, diff_pm_deg = 86.568, diff_ugf_mhz = 44.23, cm_pm_deg = 91.108, cm_ugf_mhz = 27.069, dc_gain_db = 77.31, gain_015_db = 77, gain_027_db = 76.023, gain_030_db = 75.535
 
 ### ota1_loop at ff_hot_1v9_rc_high
 
 | Row | Figure | Value | Unit | Limit | Result | Judged by |
 |---|---|---|---|---|---|---|
+| ota1_gain_015 | gain_015_db | 75.777 | dB | at least 72 | pass | signoff |
+| ota1_gain_027 | gain_027_db | 75.13 | dB | at least 60 | pass | signoff |
 | pm_ota1 | diff_pm_deg | 81.108 | deg | at least 60 | pass | signoff |
 | pm_cmfb1 | cm_pm_deg | 88.474 | deg | at least 60 | pass | signoff |
 
-Printed (4 CPU s): supply_ua = 254.48, input_gm_ms = 0.81587, cmref_v = 0.66665, output_cm_v = 0.89915, diff_pm_deg = 81.108, diff_ugf_mhz = 24.725, cm_pm_deg = 88.474, cm_ugf_mhz = 17.953, dc_gain_db = 76.003, gain_015_db = 75.777, gain_030_db = 74.842
+Printed (4 CPU s): supply_ua = 254.48, input_gm_ms = 0.81587, cmref_v = 0.66665, output_cm_v = 0.89915, diff_pm_deg = 81.108, diff_ugf_mhz = 24.725, cm_pm_deg = 88.474, cm_ugf_mhz = 17.953, dc_gain_db = 76.003, gain_015_db = 75.777, gain_027_db = 75.13, gain_030_db = 74.842
 
 ### ota2_loop at ss_cold_1v7_rc_typical
 
@@ -99,7 +107,7 @@ Printed (4 CPU s): supply_ua = 254.48, input_gm_ms = 0.81587, cmref_v = 0.66665,
 | pm_ota2 | diff_pm_deg | 87.542 | deg | at least 60 | pass | signoff |
 | pm_cmfb2 | cm_pm_deg | 91.135 | deg | at least 60 | pass | signoff |
 
-Printed (3 CPU s): supply_ua = 153.22, input_gm_ms = 0.48318, cmref_v = 0.7417, output_cm_v = 0.90181, diff_pm_deg = 87.542, diff_ugf_mhz = 24.191, cm_pm_deg = 91.135, cm_ugf_mhz = 20.048, dc_gain_db = 77.153, gain_015_db = 76.867, gain_030_db = 75.623
+Printed (3 CPU s): supply_ua = 153.22, input_gm_ms = 0.48318, cmref_v = 0.7417, output_cm_v = 0.90181, diff_pm_deg = 87.542, diff_ugf_mhz = 24.191, cm_pm_deg = 91.135, cm_ugf_mhz = 20.048, dc_gain_db = 77.153, gain_015_db = 76.867, gain_027_db = 76.018, gain_030_db = 75.623
 
 ### ota2_loop at ff_hot_1v7_rc_low
 
@@ -108,7 +116,7 @@ Printed (3 CPU s): supply_ua = 153.22, input_gm_ms = 0.48318, cmref_v = 0.7417, 
 | pm_ota2 | diff_pm_deg | 84.8 | deg | at least 60 | pass | signoff |
 | pm_cmfb2 | cm_pm_deg | 89.588 | deg | at least 60 | pass | signoff |
 
-Printed (2 CPU s): supply_ua = 245.53, input_gm_ms = 0.54432, cmref_v = 0.68911, output_cm_v = 0.90757, diff_pm_deg = 84.8, diff_ugf_mhz = 30.302, cm_pm_deg = 89.588, cm_ugf_mhz = 24.546, dc_gain_db = 74.686, gain_015_db = 73.9, gain_030_db = 67.969
+Printed (3 CPU s): supply_ua = 245.53, input_gm_ms = 0.54432, cmref_v = 0.68911, output_cm_v = 0.90757, diff_pm_deg = 84.8, diff_ugf_mhz = 30.302, cm_pm_deg = 89.588, cm_ugf_mhz = 24.546, dc_gain_db = 74.686, gain_015_db = 73.9, gain_027_db = 70.361, gain_030_db = 67.969
 
 ### ota2_loop at ss_cold_1v7_rc_low
 
@@ -117,7 +125,7 @@ Printed (2 CPU s): supply_ua = 245.53, input_gm_ms = 0.54432, cmref_v = 0.68911,
 | pm_ota2 | diff_pm_deg | 88.013 | deg | at least 60 | pass | signoff |
 | pm_cmfb2 | cm_pm_deg | 91.306 | deg | at least 60 | pass | signoff |
 
-Printed (3 CPU s): supply_ua = 197.78, input_gm_ms = 0.57636, cmref_v = 0.75733, output_cm_v = 0.90387, diff_pm_deg = 88.013, diff_ugf_mhz = 32.475, cm_pm_deg = 91.306, cm_ugf_mhz = 25.923, dc_gain_db = 77.217, gain_015_db = 76.864, gain_030_db = 75.175
+Printed (3 CPU s): supply_ua = 197.78, input_gm_ms = 0.57636, cmref_v = 0.75733, output_cm_v = 0.90387, diff_pm_deg = 88.013, diff_ugf_mhz = 32.475, cm_pm_deg = 91.306, cm_ugf_mhz = 25.923, dc_gain_db = 77.217, gain_015_db = 76.864, gain_027_db = 75.74, gain_030_db = 75.175
 
 ### ota2_loop at ff_hot_1v9_rc_high
 
@@ -126,7 +134,7 @@ Printed (3 CPU s): supply_ua = 197.78, input_gm_ms = 0.57636, cmref_v = 0.75733,
 | pm_ota2 | diff_pm_deg | 84.604 | deg | at least 60 | pass | signoff |
 | pm_cmfb2 | cm_pm_deg | 89.248 | deg | at least 60 | pass | signoff |
 
-Printed (3 CPU s): supply_ua = 161.97, input_gm_ms = 0.40817, cmref_v = 0.66212, output_cm_v = 0.90177, diff_pm_deg = 84.604, diff_ugf_mhz = 18.26, cm_pm_deg = 89.248, cm_ugf_mhz = 16.384, dc_gain_db = 75.917, gain_015_db = 75.637, gain_030_db = 74.368
+Printed (3 CPU s): supply_ua = 161.97, input_gm_ms = 0.40817, cmref_v = 0.66212, output_cm_v = 0.90177, diff_pm_deg = 84.604, diff_ugf_mhz = 18.26, cm_pm_deg = 89.248, cm_ugf_mhz = 16.384, dc_gain_db = 75.917, gain_015_db = 75.637, gain_027_db = 74.781, gain_030_db = 74.368
 
 ### ota3_loop at ss_cold_1v7_rc_typical
 
@@ -135,7 +143,7 @@ Printed (3 CPU s): supply_ua = 161.97, input_gm_ms = 0.40817, cmref_v = 0.66212,
 | pm_ota3 | diff_pm_deg | 77.238 | deg | at least 60 | pass | signoff |
 | pm_cmfb3 | cm_pm_deg | 86.853 | deg | at least 60 | pass | signoff |
 
-Printed (5 CPU s): supply_next_ua = 86.436, input_gm_next_ms = 0.24127, cmref_next_v = 0.69976, output_cm_next_v = 0.90288, supply_flash_ua = 86.436, input_gm_flash_ms = 0.24127, cmref_flash_v = 0.69976, output_cm_flash_v = 0.90288, diff_pm_next_deg = 85.35, diff_ugf_next_mhz = 14.29, diff_pm_flash_deg = 77.238, diff_ugf_flash_mhz = 26.22, diff_pm_deg = 77.238, diff_ugf_mhz = 26.22, cm_pm_next_deg = 90.238, cm_ugf_next_mhz = 9.0476, cm_pm_flash_deg = 86.853, cm_ugf_flash_mhz = 18.984, cm_pm_deg = 86.853, cm_ugf_mhz = 18.984, dc_gain_db = 79.845, gain_015_db = 79.603, gain_030_db = 78.575
+Printed (5 CPU s): supply_next_ua = 86.436, input_gm_next_ms = 0.24127, cmref_next_v = 0.69976, output_cm_next_v = 0.90288, supply_flash_ua = 86.436, input_gm_flash_ms = 0.24127, cmref_flash_v = 0.69976, output_cm_flash_v = 0.90288, diff_pm_next_deg = 85.35, diff_ugf_next_mhz = 14.29, diff_pm_flash_deg = 77.238, diff_ugf_flash_mhz = 26.22, diff_pm_deg = 77.238, diff_ugf_mhz = 26.22, cm_pm_next_deg = 90.238, cm_ugf_next_mhz = 9.0476, cm_pm_flash_deg = 86.853, cm_ugf_flash_mhz = 18.984, cm_pm_deg = 86.853, cm_ugf_mhz = 18.984, dc_gain_db = 79.845, gain_015_db = 79.603, gain_027_db = 78.896, gain_030_db = 78.575
 
 ### ota3_loop at ff_hot_1v7_rc_low
 
@@ -144,7 +152,7 @@ Printed (5 CPU s): supply_next_ua = 86.436, input_gm_next_ms = 0.24127, cmref_ne
 | pm_ota3 | diff_pm_deg | 79.34 | deg | at least 60 | pass | signoff |
 | pm_cmfb3 | cm_pm_deg | 86.53 | deg | at least 60 | pass | signoff |
 
-Printed (3 CPU s): supply_next_ua = 145.57, input_gm_next_ms = 0.27225, cmref_next_v = 0.65902, output_cm_next_v = 0.90805, supply_flash_ua = 145.57, input_gm_flash_ms = 0.27225, cmref_flash_v = 0.65902, output_cm_flash_v = 0.90805, diff_pm_next_deg = 85.629, diff_ugf_next_mhz = 18.353, diff_pm_flash_deg = 79.34, diff_ugf_flash_mhz = 34.117, diff_pm_deg = 79.34, diff_ugf_mhz = 34.117, cm_pm_next_deg = 89.62, cm_ugf_next_mhz = 14.506, cm_pm_flash_deg = 86.53, cm_ugf_flash_mhz = 30.458, cm_pm_deg = 86.53, cm_ugf_mhz = 30.458, dc_gain_db = 76.142, gain_015_db = 75.523, gain_030_db = 71.238
+Printed (4 CPU s): supply_next_ua = 145.57, input_gm_next_ms = 0.27225, cmref_next_v = 0.65902, output_cm_next_v = 0.90805, supply_flash_ua = 145.57, input_gm_flash_ms = 0.27225, cmref_flash_v = 0.65902, output_cm_flash_v = 0.90805, diff_pm_next_deg = 85.629, diff_ugf_next_mhz = 18.353, diff_pm_flash_deg = 79.34, diff_ugf_flash_mhz = 34.117, diff_pm_deg = 79.34, diff_ugf_mhz = 34.117, cm_pm_next_deg = 89.62, cm_ugf_next_mhz = 14.506, cm_pm_flash_deg = 86.53, cm_ugf_flash_mhz = 30.458, cm_pm_deg = 86.53, cm_ugf_mhz = 30.458, dc_gain_db = 76.142, gain_015_db = 75.523, gain_027_db = 72.932, gain_030_db = 71.238
 
 ### ota3_loop at ss_cold_1v7_rc_low
 
@@ -153,7 +161,7 @@ Printed (3 CPU s): supply_next_ua = 145.57, input_gm_next_ms = 0.27225, cmref_ne
 | pm_ota3 | diff_pm_deg | 77.417 | deg | at least 60 | pass | signoff |
 | pm_cmfb3 | cm_pm_deg | 86.477 | deg | at least 60 | pass | signoff |
 
-Printed (4 CPU s): supply_next_ua = 112.05, input_gm_next_ms = 0.28871, cmref_next_v = 0.71364, output_cm_next_v = 0.90584, supply_flash_ua = 112.05, input_gm_flash_ms = 0.28871, cmref_flash_v = 0.71364, output_cm_flash_v = 0.90584, diff_pm_next_deg = 85.913, diff_ugf_next_mhz = 19.313, diff_pm_flash_deg = 77.417, diff_ugf_flash_mhz = 35.498, diff_pm_deg = 77.417, diff_ugf_mhz = 35.498, cm_pm_next_deg = 90.437, cm_ugf_next_mhz = 12.502, cm_pm_flash_deg = 86.477, cm_ugf_flash_mhz = 26.102, cm_pm_deg = 86.477, cm_ugf_mhz = 26.102, dc_gain_db = 79.838, gain_015_db = 79.538, gain_030_db = 78.208
+Printed (5 CPU s): supply_next_ua = 112.05, input_gm_next_ms = 0.28871, cmref_next_v = 0.71364, output_cm_next_v = 0.90584, supply_flash_ua = 112.05, input_gm_flash_ms = 0.28871, cmref_flash_v = 0.71364, output_cm_flash_v = 0.90584, diff_pm_next_deg = 85.913, diff_ugf_next_mhz = 19.313, diff_pm_flash_deg = 77.417, diff_ugf_flash_mhz = 35.498, diff_pm_deg = 77.417, diff_ugf_mhz = 35.498, cm_pm_next_deg = 90.437, cm_ugf_next_mhz = 12.502, cm_pm_flash_deg = 86.477, cm_ugf_flash_mhz = 26.102, cm_pm_deg = 86.477, cm_ugf_mhz = 26.102, dc_gain_db = 79.838, gain_015_db = 79.538, gain_027_db = 78.643, gain_030_db = 78.208
 
 ### ota3_loop at ff_hot_1v9_rc_high
 
@@ -162,7 +170,7 @@ Printed (4 CPU s): supply_next_ua = 112.05, input_gm_next_ms = 0.28871, cmref_ne
 | pm_ota3 | diff_pm_deg | 80.205 | deg | at least 60 | pass | signoff |
 | pm_cmfb3 | cm_pm_deg | 87.123 | deg | at least 60 | pass | signoff |
 
-Printed (4 CPU s): supply_next_ua = 95.267, input_gm_next_ms = 0.20409, cmref_next_v = 0.63465, output_cm_next_v = 0.90149, supply_flash_ua = 95.267, input_gm_flash_ms = 0.20409, cmref_flash_v = 0.63465, output_cm_flash_v = 0.90149, diff_pm_next_deg = 85.471, diff_ugf_next_mhz = 10.988, diff_pm_flash_deg = 80.205, diff_ugf_flash_mhz = 20.412, diff_pm_deg = 80.205, diff_ugf_mhz = 20.412, cm_pm_next_deg = 89.368, cm_ugf_next_mhz = 9.1046, cm_pm_flash_deg = 87.123, cm_ugf_flash_mhz = 19.286, cm_pm_deg = 87.123, cm_ugf_mhz = 19.286, dc_gain_db = 77.306, gain_015_db = 77.087, gain_030_db = 76.155
+Printed (4 CPU s): supply_next_ua = 95.267, input_gm_next_ms = 0.20409, cmref_next_v = 0.63465, output_cm_next_v = 0.90149, supply_flash_ua = 95.267, input_gm_flash_ms = 0.20409, cmref_flash_v = 0.63465, output_cm_flash_v = 0.90149, diff_pm_next_deg = 85.471, diff_ugf_next_mhz = 10.988, diff_pm_flash_deg = 80.205, diff_ugf_flash_mhz = 20.412, diff_pm_deg = 80.205, diff_ugf_mhz = 20.412, cm_pm_next_deg = 89.368, cm_ugf_next_mhz = 9.1046, cm_pm_flash_deg = 87.123, cm_ugf_flash_mhz = 19.286, cm_pm_deg = 87.123, cm_ugf_mhz = 19.286, dc_gain_db = 77.306, gain_015_db = 77.087, gain_027_db = 76.448, gain_030_db = 76.155
 
 ### tbuf_loop at ss_cold_1v7_rc_typical
 
@@ -170,7 +178,7 @@ Printed (4 CPU s): supply_next_ua = 95.267, input_gm_next_ms = 0.20409, cmref_ne
 |---|---|---|---|---|---|---|
 | pm_tbuf | pm_deg | 80.591 | deg | at least 60 | pass | signoff |
 
-Printed (2 CPU s): gain_1hz_db = 97.217, unity_hz = 3.2491e+06, phase_at_unity = -99.409, pm_deg = 80.591, unity_mhz = 3.2492, dc_gain_db = 97.217, gain_min_db = 72.286
+Printed (1 CPU s): gain_1hz_db = 97.217, unity_hz = 3.2491e+06, phase_at_unity = -99.409, pm_deg = 80.591, unity_mhz = 3.2492, dc_gain_db = 97.217, gain_min_db = 72.286
 
 ### tbuf_loop at ff_hot_1v7_rc_low
 
@@ -178,7 +186,7 @@ Printed (2 CPU s): gain_1hz_db = 97.217, unity_hz = 3.2491e+06, phase_at_unity =
 |---|---|---|---|---|---|---|
 | pm_tbuf | pm_deg | 72.205 | deg | at least 60 | pass | signoff |
 
-Printed (2 CPU s): gain_1hz_db = 78.781, unity_hz = 4.2151e+06, phase_at_unity = -107.8, pm_deg = 72.205, unity_mhz = 4.2151, dc_gain_db = 78.781, gain_min_db = 70.349
+Printed (1 CPU s): gain_1hz_db = 78.781, unity_hz = 4.2151e+06, phase_at_unity = -107.8, pm_deg = 72.205, unity_mhz = 4.2151, dc_gain_db = 78.781, gain_min_db = 70.349
 
 ### tbuf_loop at ss_cold_1v7_rc_low
 
@@ -242,7 +250,7 @@ Printed (4 CPU s): drop_s_high = 0.010031, drop_f_high = 0.010031, drop_s_low = 
 |---|---|---|---|---|---|---|
 | powerup_periods | periods | 10 | periods | at most 20 | pass | signoff |
 
-Printed (117 CPU s): residue_at = 0.067749 to 0.29993, settled_residue_v = 0.2999, periods = 10
+Printed (124 CPU s): residue_at = 0.067749 to 0.29993, settled_residue_v = 0.2999, periods = 10
 
 ### powerup at ff_hot_1v7_rc_low
 
@@ -250,7 +258,7 @@ Printed (117 CPU s): residue_at = 0.067749 to 0.29993, settled_residue_v = 0.299
 |---|---|---|---|---|---|---|
 | powerup_periods | periods | 13 | periods | at most 20 | pass | signoff |
 
-Printed (123 CPU s): residue_at = 0.069246 to 0.29992, settled_residue_v = 0.29991, periods = 13
+Printed (130 CPU s): residue_at = 0.069246 to 0.29992, settled_residue_v = 0.29991, periods = 13
 
 ### powerup at ss_cold_1v7_rc_low
 
@@ -258,7 +266,7 @@ Printed (123 CPU s): residue_at = 0.069246 to 0.29992, settled_residue_v = 0.299
 |---|---|---|---|---|---|---|
 | powerup_periods | periods | 9 | periods | at most 20 | pass | signoff |
 
-Printed (120 CPU s): residue_at = 0.072311 to 0.29992, settled_residue_v = 0.29991, periods = 9
+Printed (140 CPU s): residue_at = 0.072311 to 0.29992, settled_residue_v = 0.29991, periods = 9
 
 ### powerup at ff_hot_1v9_rc_high
 
@@ -266,7 +274,7 @@ Printed (120 CPU s): residue_at = 0.072311 to 0.29992, settled_residue_v = 0.299
 |---|---|---|---|---|---|---|
 | powerup_periods | periods | 11 | periods | at most 20 | pass | signoff |
 
-Printed (114 CPU s): residue_at = 0.06187 to 0.33294, settled_residue_v = 0.29991, periods = 11
+Printed (122 CPU s): residue_at = 0.06187 to 0.33294, settled_residue_v = 0.29991, periods = 11
 
 ### mdac1_gain at ss_cold_1v7_rc_typical
 
@@ -274,7 +282,7 @@ Printed (114 CPU s): residue_at = 0.06187 to 0.33294, settled_residue_v = 0.2999
 |---|---|---|---|---|---|---|
 | stage1_gain_error | gain_error_pct | -0.05 | % | at least -0.15 and at most 0.15 | pass | limits |
 
-Printed (20 CPU s): vin_at = -0.3 to 0.3, vout_at = -0.59967 to 0.59983, gain_error_low_pct = -0.05, gain_error_inner_pct = -0.037, gain_error_high_pct = -0.043, gain_error_pct = -0.05
+Printed (22 CPU s): vin_at = -0.3 to 0.3, vout_at = -0.59967 to 0.59983, gain_error_low_pct = -0.05, gain_error_inner_pct = -0.037, gain_error_high_pct = -0.043, gain_error_pct = -0.05
 
 ### mdac1_gain at ff_hot_1v7_rc_low
 
@@ -282,7 +290,7 @@ Printed (20 CPU s): vin_at = -0.3 to 0.3, vout_at = -0.59967 to 0.59983, gain_er
 |---|---|---|---|---|---|---|
 | stage1_gain_error | gain_error_pct | -0.066 | % | at least -0.15 and at most 0.15 | pass | limits |
 
-Printed (18 CPU s): vin_at = -0.3 to 0.3, vout_at = -0.59965 to 0.59972, gain_error_low_pct = -0.0637, gain_error_inner_pct = -0.0388, gain_error_high_pct = -0.066, gain_error_pct = -0.066
+Printed (22 CPU s): vin_at = -0.3 to 0.3, vout_at = -0.59965 to 0.59972, gain_error_low_pct = -0.0637, gain_error_inner_pct = -0.0388, gain_error_high_pct = -0.066, gain_error_pct = -0.066
 
 ### mdac1_gain at ss_cold_1v7_rc_low
 
@@ -290,7 +298,7 @@ Printed (18 CPU s): vin_at = -0.3 to 0.3, vout_at = -0.59965 to 0.59972, gain_er
 |---|---|---|---|---|---|---|
 | stage1_gain_error | gain_error_pct | -0.0557 | % | at least -0.15 and at most 0.15 | pass | limits |
 
-Printed (19 CPU s): vin_at = -0.3 to 0.3, vout_at = -0.59959 to 0.59986, gain_error_low_pct = -0.0557, gain_error_inner_pct = -0.0417, gain_error_high_pct = -0.047, gain_error_pct = -0.0557
+Printed (20 CPU s): vin_at = -0.3 to 0.3, vout_at = -0.59959 to 0.59986, gain_error_low_pct = -0.0557, gain_error_inner_pct = -0.0417, gain_error_high_pct = -0.047, gain_error_pct = -0.0557
 
 ### mdac1_gain at ff_hot_1v9_rc_high
 
@@ -307,7 +315,7 @@ Printed (20 CPU s): vin_at = -0.3 to 0.3, vout_at = -0.5998 to 0.59977, gain_err
 | threshold_high | high_error_mv | -24.751 | mV | at least -75 and at most 75 | pass | limits |
 | threshold_low | low_error_mv | -5.1842 | mV | at least -75 and at most 75 | pass | limits |
 
-Printed (60 CPU s): settled = -0.19793 to 0.15006, strobe_time = 6.022e-07 to 3.2022e-06, strobed = -0.196 to 0.14841, decided = -2.0446e-05 to 1.7001, ready_time = 6.0275e-07 to 3.2028e-06, ladder_current_ua = 7.8952, strobe_residue_error_mv = 1.9262, decision_time_ns = 0.716, high_error_mv = -24.751, low_error_mv = -5.1842
+Printed (63 CPU s): settled = -0.19793 to 0.15006, strobe_time = 6.022e-07 to 3.2022e-06, strobed = -0.196 to 0.14841, decided = -2.0446e-05 to 1.7001, ready_time = 6.0275e-07 to 3.2028e-06, ladder_current_ua = 7.8952, strobe_residue_error_mv = 1.9262, decision_time_ns = 0.716, high_error_mv = -24.751, low_error_mv = -5.1842
 
 ### subadc at ff_hot_1v7_rc_low
 
@@ -316,7 +324,7 @@ Printed (60 CPU s): settled = -0.19793 to 0.15006, strobe_time = 6.022e-07 to 3.
 | threshold_high | high_error_mv | -8.2581 | mV | at least -75 and at most 75 | pass | limits |
 | threshold_low | low_error_mv | 9.8539 | mV | at least -75 and at most 75 | pass | limits |
 
-Printed (70 CPU s): settled = -0.14987 to 0.14994, strobe_time = 6.0166e-07 to 3.2017e-06, strobed = -0.14835 to 0.14828, decided = -5.386e-06 to 1.7, ready_time = 6.0212e-07 to 3.2021e-06, ladder_current_ua = 8.6486, strobe_residue_error_mv = -1.6777, decision_time_ns = 0.577, high_error_mv = -8.2581, low_error_mv = 9.8539
+Printed (65 CPU s): settled = -0.14987 to 0.14994, strobe_time = 6.0166e-07 to 3.2017e-06, strobed = -0.14835 to 0.14828, decided = -5.386e-06 to 1.7, ready_time = 6.0212e-07 to 3.2021e-06, ladder_current_ua = 8.6486, strobe_residue_error_mv = -1.6777, decision_time_ns = 0.577, high_error_mv = -8.2581, low_error_mv = 9.8539
 
 ### subadc at ss_cold_1v7_rc_low
 
@@ -325,7 +333,7 @@ Printed (70 CPU s): settled = -0.14987 to 0.14994, strobe_time = 6.0166e-07 to 3
 | threshold_high | high_error_mv | -3.7593 | mV | at least -75 and at most 75 | pass | limits |
 | threshold_low | low_error_mv | 20.321 | mV | at least -75 and at most 75 | pass | limits |
 
-Printed (80 CPU s): settled = -0.14991 to 0.15015, strobe_time = 6.022e-07 to 3.2022e-06, strobed = -0.14836 to 0.1484, decided = -1.6749e-05 to 1.7, ready_time = 6.0266e-07 to 3.2028e-06, ladder_current_ua = 9.2515, strobe_residue_error_mv = -1.7493, decision_time_ns = 1.221, high_error_mv = -3.7593, low_error_mv = 20.321
+Printed (67 CPU s): settled = -0.14991 to 0.15015, strobe_time = 6.022e-07 to 3.2022e-06, strobed = -0.14836 to 0.1484, decided = -1.6749e-05 to 1.7, ready_time = 6.0266e-07 to 3.2028e-06, ladder_current_ua = 9.2515, strobe_residue_error_mv = -1.7493, decision_time_ns = 1.221, high_error_mv = -3.7593, low_error_mv = 20.321
 
 ### subadc at ff_hot_1v9_rc_high
 
@@ -334,7 +342,7 @@ Printed (80 CPU s): settled = -0.14991 to 0.15015, strobe_time = 6.022e-07 to 3.
 | threshold_high | high_error_mv | 0.6517 | mV | at least -75 and at most 75 | pass | limits |
 | threshold_low | low_error_mv | 3.8367 | mV | at least -75 and at most 75 | pass | limits |
 
-Printed (63 CPU s): settled = -0.14993 to 0.19788, strobe_time = 6.0142e-07 to 3.2014e-06, strobed = -0.14902 to 0.19637, decided = -8.2323e-06 to 1.9, ready_time = 6.018e-07 to 3.2018e-06, ladder_current_ua = 6.4862, strobe_residue_error_mv = -1.7614, decision_time_ns = 0.432, high_error_mv = 0.6517, low_error_mv = 3.8367
+Printed (70 CPU s): settled = -0.14993 to 0.19788, strobe_time = 6.0142e-07 to 3.2014e-06, strobed = -0.14902 to 0.19637, decided = -8.2323e-06 to 1.9, ready_time = 6.018e-07 to 3.2018e-06, ladder_current_ua = 6.4862, strobe_residue_error_mv = -1.7614, decision_time_ns = 0.432, high_error_mv = 0.6517, low_error_mv = 3.8367
 
 ### testmode at ss_cold_1v7_rc_typical
 
@@ -342,7 +350,7 @@ Printed (63 CPU s): settled = -0.14993 to 0.19788, strobe_time = 6.0142e-07 to 3
 |---|---|---|---|---|---|---|
 | testmode_gain | gain_gap_pct | -0.0613 | % | at least -0.1 and at most 0.1 | pass | signoff |
 
-Printed (54 CPU s): vin_a = -0.15, vdirect_a = -0.29994, vtest_a = -0.29978, vin_b = 0.15, vdirect_b = 0.30018, vtest_b = 0.29997, gain_test = 1.9992, gain_direct = 2.0004, gain_gap_pct = -0.0613
+Printed (59 CPU s): vin_a = -0.15, vdirect_a = -0.29994, vtest_a = -0.29978, vin_b = 0.15, vdirect_b = 0.30018, vtest_b = 0.29997, gain_test = 1.9992, gain_direct = 2.0004, gain_gap_pct = -0.0613
 
 ### testmode at ff_hot_1v7_rc_low
 
@@ -350,7 +358,7 @@ Printed (54 CPU s): vin_a = -0.15, vdirect_a = -0.29994, vtest_a = -0.29978, vin
 |---|---|---|---|---|---|---|
 | testmode_gain | gain_gap_pct | -0.0235 | % | at least -0.1 and at most 0.1 | pass | signoff |
 
-Printed (56 CPU s): vin_a = -0.15, vdirect_a = -0.29994, vtest_a = -0.29987, vin_b = 0.15, vdirect_b = 0.3, vtest_b = 0.29993, gain_test = 1.9993, gain_direct = 1.9998, gain_gap_pct = -0.0235
+Printed (57 CPU s): vin_a = -0.15, vdirect_a = -0.29994, vtest_a = -0.29987, vin_b = 0.15, vdirect_b = 0.3, vtest_b = 0.29993, gain_test = 1.9993, gain_direct = 1.9998, gain_gap_pct = -0.0235
 
 ### testmode at ss_cold_1v7_rc_low
 
@@ -358,7 +366,7 @@ Printed (56 CPU s): vin_a = -0.15, vdirect_a = -0.29994, vtest_a = -0.29987, vin
 |---|---|---|---|---|---|---|
 | testmode_gain | gain_gap_pct | -0.0393 | % | at least -0.1 and at most 0.1 | pass | signoff |
 
-Printed (61 CPU s): vin_a = -0.15, vdirect_a = -0.29981, vtest_a = -0.29971, vin_b = 0.15, vdirect_b = 0.30017, vtest_b = 0.30003, gain_test = 1.9991, gain_direct = 1.9999, gain_gap_pct = -0.0393
+Printed (58 CPU s): vin_a = -0.15, vdirect_a = -0.29981, vtest_a = -0.29971, vin_b = 0.15, vdirect_b = 0.30017, vtest_b = 0.30003, gain_test = 1.9991, gain_direct = 1.9999, gain_gap_pct = -0.0393
 
 ### testmode at ff_hot_1v9_rc_high
 
@@ -366,60 +374,84 @@ Printed (61 CPU s): vin_a = -0.15, vdirect_a = -0.29981, vtest_a = -0.29971, vin
 |---|---|---|---|---|---|---|
 | testmode_gain | gain_gap_pct | -0.0465 | % | at least -0.1 and at most 0.1 | pass | signoff |
 
-Printed (63 CPU s): vin_a = -0.15, vdirect_a = -0.30006, vtest_a = -0.29998, vin_b = 0.15, vdirect_b = 0.30006, vtest_b = 0.29987, gain_test = 1.9995, gain_direct = 2.0004, gain_gap_pct = -0.0465
+Printed (57 CPU s): vin_a = -0.15, vdirect_a = -0.30006, vtest_a = -0.29998, vin_b = 0.15, vdirect_b = 0.30006, vtest_b = 0.29987, gain_test = 1.9995, gain_direct = 2.0004, gain_gap_pct = -0.0465
 
 ### clockgen_timing at ss_cold_1v7_rc_typical
 
 | Row | Figure | Value | Unit | Limit | Result | Judged by |
 |---|---|---|---|---|---|---|
-| clock_gap | gap_ns | missing | ns | at least 1 | pass | signoff |
-| top_lead_1 | top_lead_1_ns | 2.0241 | ns | at least 1 | pass | signoff |
-| top_lead_2 | top_lead_2_ns | 1.9305 | ns | at least 1 | pass | signoff |
-| strobe_after_top_1 | strobe_after_top_1_ns | 0.6101 | ns | at least 0.1 | pass | signoff |
-| strobe_after_top_2 | strobe_after_top_2_ns | 0.6219 | ns | at least 0.1 | pass | signoff |
-| strobe_lead_1 | strobe_lead_1_ns | 1.2274 | ns | at least 0.7 | pass | signoff |
-| strobe_lead_2 | strobe_lead_2_ns | missing | ns | at least 0.7 | pass | signoff |
+| clock_gap | gap_ns | 2.0126 | ns | at least 1 | pass | signoff |
+| top_lead_1 | top_lead_1_ns | 2.0192 | ns | at least 1 | pass | signoff |
+| top_lead_2 | top_lead_2_ns | 1.9346 | ns | at least 1 | pass | signoff |
+| strobe_after_top_1 | strobe_after_top_1_ns | 0.61 | ns | at least 0.1 | pass | signoff |
+| strobe_after_top_2 | strobe_after_top_2_ns | 0.6231 | ns | at least 0.1 | pass | signoff |
+| strobe_lead_1 | strobe_lead_1_ns | 1.2224 | ns | at least 0.7 | pass | signoff |
+| strobe_lead_2 | strobe_lead_2_ns | 1.1418 | ns | at least 0.7 | pass | signoff |
+| logic_clk_rise_offset | logic_clk_rise_offset_ns | 0 | ns | at least -0.5 and at most 0.5 | pass | signoff |
+| logic_clk_fall_offset | logic_clk_fall_offset_ns | 0 | ns | at least -0.5 and at most 0.5 | pass | signoff |
+| logic_odd_change_offset | logic_odd_change_offset_ns | 0 | ns | at least -0.5 and at most 0.5 | pass | signoff |
+| logic_odd_settle_offset | logic_odd_settle_offset_ns | 0.073 | ns | at least -0.5 and at most 0.5 | pass | signoff |
+| logic_even_change_offset | logic_even_change_offset_ns | 0 | ns | at least -0.5 and at most 0.5 | pass | signoff |
+| logic_even_settle_offset | logic_even_settle_offset_ns | 0 | ns | at least -0.5 and at most 0.5 | pass | signoff |
 
-Printed (58 CPU s): top1_n = 3.0135e-07, top1_p = 3.0147e-07, bottom1_n = 3.0351e-07, bottom1_p = 3.035e-07, bottom1_end = 3.0369e-07, strobe1_start = 3.0208e-07, strobe1_mid = 3.0227e-07, top2_n = 4.0133e-07, top2_p = 4.0158e-07, bottom2_n = 4.0351e-07, bottom2_p = 4.0351e-07, bottom2_end = 4.0368e-07, strobe2_start = 4.022e-07, strobe2_mid = 4.0237e-07, next2_n = 3.0646e-07, next2_p = 3.0608e-07, late1_n = 3.0369e-07, late1_p = 3.0405e-07, next1_n = 4.0657e-07, next1_p = 4.0606e-07, late2_n = 4.0368e-07, late2_p = 4.0397e-07, bottom1_fall = 4.1554e-10, top2_rise = 1.0621e-09, strobe2_rise = 4.1463e-10, top_lead_1_ns = 2.0241, top_lead_2_ns = 1.9305, strobe_after_top_1_ns = 0.6101, strobe_after_top_2_ns = 0.6219, strobe_lead_1_ns = 1.2274, and 10 more that signoff sim does not list
+Printed (53 CPU s): top1_n = 3.0135e-07, top1_p = 3.0147e-07, bottom1_n = 3.035e-07, bottom1_p = 3.0349e-07, bottom1_end = 3.0368e-07, strobe1_start = 3.0208e-07, strobe1_mid = 3.0227e-07, top2_n = 4.0132e-07, top2_p = 4.0157e-07, bottom2_n = 4.0351e-07, bottom2_p = 4.035e-07, bottom2_end = 4.0367e-07, strobe2_start = 4.0219e-07, strobe2_mid = 4.0236e-07, next2_n = 3.0644e-07, next2_p = 3.0606e-07, late1_n = 3.0368e-07, late1_p = 3.0405e-07, next1_n = 4.0657e-07, next1_p = 4.0605e-07, late2_n = 4.0367e-07, late2_p = 4.0397e-07, bottom1_fall = 4.138e-10, top2_rise = 1.0615e-09, strobe2_rise = 4.1563e-10, top_lead_1_ns = 2.0192, top_lead_2_ns = 1.9346, strobe_after_top_1_ns = 0.61, strobe_after_top_2_ns = 0.6231, strobe_lead_1_ns = 1.2224, and 22 more that signoff sim does not list
 
 ### clockgen_timing at ff_hot_1v7_rc_low
 
 | Row | Figure | Value | Unit | Limit | Result | Judged by |
 |---|---|---|---|---|---|---|
-| clock_gap | gap_ns | missing | ns | at least 1 | pass | signoff |
-| top_lead_1 | top_lead_1_ns | 1.4711 | ns | at least 1 | pass | signoff |
-| top_lead_2 | top_lead_2_ns | 1.3879 | ns | at least 1 | pass | signoff |
-| strobe_after_top_1 | strobe_after_top_1_ns | 0.3457 | ns | at least 0.1 | pass | signoff |
-| strobe_after_top_2 | strobe_after_top_2_ns | 0.3333 | ns | at least 0.1 | pass | signoff |
-| strobe_lead_1 | strobe_lead_1_ns | 0.9958 | ns | at least 0.7 | pass | signoff |
-| strobe_lead_2 | strobe_lead_2_ns | missing | ns | at least 0.7 | pass | signoff |
+| clock_gap | gap_ns | 2.8273 | ns | at least 1 | pass | signoff |
+| top_lead_1 | top_lead_1_ns | 1.4639 | ns | at least 1 | pass | signoff |
+| top_lead_2 | top_lead_2_ns | 1.3868 | ns | at least 1 | pass | signoff |
+| strobe_after_top_1 | strobe_after_top_1_ns | 0.3458 | ns | at least 0.1 | pass | signoff |
+| strobe_after_top_2 | strobe_after_top_2_ns | 0.3337 | ns | at least 0.1 | pass | signoff |
+| strobe_lead_1 | strobe_lead_1_ns | 0.9885 | ns | at least 0.7 | pass | signoff |
+| strobe_lead_2 | strobe_lead_2_ns | 0.9356 | ns | at least 0.7 | pass | signoff |
+| logic_clk_rise_offset | logic_clk_rise_offset_ns | 0 | ns | at least -0.5 and at most 0.5 | pass | signoff |
+| logic_clk_fall_offset | logic_clk_fall_offset_ns | 0 | ns | at least -0.5 and at most 0.5 | pass | signoff |
+| logic_odd_change_offset | logic_odd_change_offset_ns | 0 | ns | at least -0.5 and at most 0.5 | pass | signoff |
+| logic_odd_settle_offset | logic_odd_settle_offset_ns | 0 | ns | at least -0.5 and at most 0.5 | pass | signoff |
+| logic_even_change_offset | logic_even_change_offset_ns | 0 | ns | at least -0.5 and at most 0.5 | pass | signoff |
+| logic_even_settle_offset | logic_even_settle_offset_ns | 0 | ns | at least -0.5 and at most 0.5 | pass | signoff |
 
-Printed (49 CPU s): top1_n = 3.0111e-07, top1_p = 3.012e-07, bottom1_n = 3.0267e-07, bottom1_p = 3.0268e-07, bottom1_end = 3.0283e-07, strobe1_start = 3.0155e-07, strobe1_mid = 3.0168e-07, top2_n = 4.0106e-07, top2_p = 4.0126e-07, bottom2_n = 4.0265e-07, bottom2_p = 4.0266e-07, bottom2_end = 4.0279e-07, strobe2_start = 4.016e-07, strobe2_mid = 4.0172e-07, next2_n = 3.0613e-07, next2_p = 3.059e-07, late1_n = 3.0283e-07, late1_p = 3.0308e-07, next1_n = 4.0622e-07, next1_p = 4.0589e-07, late2_n = 4.0279e-07, late2_p = 4.0304e-07, bottom1_fall = 3.8985e-10, top2_rise = 7.7202e-10, strobe2_rise = 3.005e-10, top_lead_1_ns = 1.4711, top_lead_2_ns = 1.3879, strobe_after_top_1_ns = 0.3457, strobe_after_top_2_ns = 0.3333, strobe_lead_1_ns = 0.9958, and 10 more that signoff sim does not list
+Printed (45 CPU s): top1_n = 3.011e-07, top1_p = 3.012e-07, bottom1_n = 3.0266e-07, bottom1_p = 3.0267e-07, bottom1_end = 3.0282e-07, strobe1_start = 3.0154e-07, strobe1_mid = 3.0167e-07, top2_n = 4.0107e-07, top2_p = 4.0127e-07, bottom2_n = 4.0266e-07, bottom2_p = 4.0267e-07, bottom2_end = 4.028e-07, strobe2_start = 4.016e-07, strobe2_mid = 4.0172e-07, next2_n = 3.0613e-07, next2_p = 3.059e-07, late1_n = 3.0282e-07, late1_p = 3.0307e-07, next1_n = 4.0622e-07, next1_p = 4.0589e-07, late2_n = 4.028e-07, late2_p = 4.0305e-07, bottom1_fall = 3.912e-10, top2_rise = 7.7192e-10, strobe2_rise = 3.0089e-10, top_lead_1_ns = 1.4639, top_lead_2_ns = 1.3868, strobe_after_top_1_ns = 0.3458, strobe_after_top_2_ns = 0.3337, strobe_lead_1_ns = 0.9885, and 22 more that signoff sim does not list
 
 ### clockgen_timing at ss_cold_1v7_rc_low
 
 | Row | Figure | Value | Unit | Limit | Result | Judged by |
 |---|---|---|---|---|---|---|
-| clock_gap | gap_ns | missing | ns | at least 1 | pass | signoff |
-| top_lead_1 | top_lead_1_ns | 2.0329 | ns | at least 1 | pass | signoff |
-| top_lead_2 | top_lead_2_ns | 1.9317 | ns | at least 1 | pass | signoff |
-| strobe_after_top_1 | strobe_after_top_1_ns | 0.6089 | ns | at least 0.1 | pass | signoff |
-| strobe_after_top_2 | strobe_after_top_2_ns | 0.6223 | ns | at least 0.1 | pass | signoff |
-| strobe_lead_1 | strobe_lead_1_ns | 1.2373 | ns | at least 0.7 | pass | signoff |
-| strobe_lead_2 | strobe_lead_2_ns | missing | ns | at least 0.7 | pass | signoff |
+| clock_gap | gap_ns | 1.9823 | ns | at least 1 | pass | signoff |
+| top_lead_1 | top_lead_1_ns | 2.0253 | ns | at least 1 | pass | signoff |
+| top_lead_2 | top_lead_2_ns | 1.9484 | ns | at least 1 | pass | signoff |
+| strobe_after_top_1 | strobe_after_top_1_ns | 0.6088 | ns | at least 0.1 | pass | signoff |
+| strobe_after_top_2 | strobe_after_top_2_ns | 0.6234 | ns | at least 0.1 | pass | signoff |
+| strobe_lead_1 | strobe_lead_1_ns | 1.2298 | ns | at least 0.7 | pass | signoff |
+| strobe_lead_2 | strobe_lead_2_ns | 1.155 | ns | at least 0.7 | pass | signoff |
+| logic_clk_rise_offset | logic_clk_rise_offset_ns | 0.002 | ns | at least -0.5 and at most 0.5 | pass | signoff |
+| logic_clk_fall_offset | logic_clk_fall_offset_ns | 0 | ns | at least -0.5 and at most 0.5 | pass | signoff |
+| logic_odd_change_offset | logic_odd_change_offset_ns | 0.007 | ns | at least -0.5 and at most 0.5 | pass | signoff |
+| logic_odd_settle_offset | logic_odd_settle_offset_ns | 0.006 | ns | at least -0.5 and at most 0.5 | pass | signoff |
+| logic_even_change_offset | logic_even_change_offset_ns | 0 | ns | at least -0.5 and at most 0.5 | pass | signoff |
+| logic_even_settle_offset | logic_even_settle_offset_ns | 0 | ns | at least -0.5 and at most 0.5 | pass | signoff |
 
-Printed (58 CPU s): top1_n = 3.0137e-07, top1_p = 3.0149e-07, bottom1_n = 3.0353e-07, bottom1_p = 3.0353e-07, bottom1_end = 3.0371e-07, strobe1_start = 3.021e-07, strobe1_mid = 3.0229e-07, top2_n = 4.0131e-07, top2_p = 4.0156e-07, bottom2_n = 4.0349e-07, bottom2_p = 4.035e-07, bottom2_end = 4.0366e-07, strobe2_start = 4.0218e-07, strobe2_mid = 4.0235e-07, next2_n = 3.0643e-07, next2_p = 3.0606e-07, late1_n = 3.0371e-07, late1_p = 3.041e-07, next1_n = 4.0657e-07, next1_p = 4.0605e-07, late2_n = 4.0366e-07, late2_p = 4.0398e-07, bottom1_fall = 4.2042e-10, top2_rise = 1.0614e-09, strobe2_rise = 4.1683e-10, top_lead_1_ns = 2.0329, top_lead_2_ns = 1.9317, strobe_after_top_1_ns = 0.6089, strobe_after_top_2_ns = 0.6223, strobe_lead_1_ns = 1.2373, and 10 more that signoff sim does not list
+Printed (50 CPU s): top1_n = 3.0137e-07, top1_p = 3.0149e-07, bottom1_n = 3.0352e-07, bottom1_p = 3.0352e-07, bottom1_end = 3.037e-07, strobe1_start = 3.021e-07, strobe1_mid = 3.0229e-07, top2_n = 4.0131e-07, top2_p = 4.0157e-07, bottom2_n = 4.0352e-07, bottom2_p = 4.0352e-07, bottom2_end = 4.0368e-07, strobe2_start = 4.0219e-07, strobe2_mid = 4.0236e-07, next2_n = 3.0645e-07, next2_p = 3.0608e-07, late1_n = 3.037e-07, late1_p = 3.0409e-07, next1_n = 4.0657e-07, next1_p = 4.0605e-07, late2_n = 4.0368e-07, late2_p = 4.04e-07, bottom1_fall = 4.213e-10, top2_rise = 1.0611e-09, strobe2_rise = 4.1735e-10, top_lead_1_ns = 2.0253, top_lead_2_ns = 1.9484, strobe_after_top_1_ns = 0.6088, strobe_after_top_2_ns = 0.6234, strobe_lead_1_ns = 1.2298, and 22 more that signoff sim does not list
 
 ### clockgen_timing at ff_hot_1v9_rc_high
 
 | Row | Figure | Value | Unit | Limit | Result | Judged by |
 |---|---|---|---|---|---|---|
-| clock_gap | gap_ns | missing | ns | at least 1 | pass | signoff |
-| top_lead_1 | top_lead_1_ns | 1.2116 | ns | at least 1 | pass | signoff |
-| top_lead_2 | top_lead_2_ns | 1.1393 | ns | at least 1 | pass | signoff |
-| strobe_after_top_1 | strobe_after_top_1_ns | 0.2837 | ns | at least 0.1 | pass | signoff |
-| strobe_after_top_2 | strobe_after_top_2_ns | 0.2662 | ns | at least 0.1 | pass | signoff |
-| strobe_lead_1 | strobe_lead_1_ns | 0.8118 | ns | at least 0.7 | pass | signoff |
-| strobe_lead_2 | strobe_lead_2_ns | missing | ns | at least 0.7 | pass | signoff |
+| clock_gap | gap_ns | 3.1672 | ns | at least 1 | pass | signoff |
+| top_lead_1 | top_lead_1_ns | 1.2095 | ns | at least 1 | pass | signoff |
+| top_lead_2 | top_lead_2_ns | 1.1386 | ns | at least 1 | pass | signoff |
+| strobe_after_top_1 | strobe_after_top_1_ns | 0.2836 | ns | at least 0.1 | pass | signoff |
+| strobe_after_top_2 | strobe_after_top_2_ns | 0.2661 | ns | at least 0.1 | pass | signoff |
+| strobe_lead_1 | strobe_lead_1_ns | 0.8097 | ns | at least 0.7 | pass | signoff |
+| strobe_lead_2 | strobe_lead_2_ns | 0.7673 | ns | at least 0.7 | pass | signoff |
+| logic_clk_rise_offset | logic_clk_rise_offset_ns | -0.001 | ns | at least -0.5 and at most 0.5 | pass | signoff |
+| logic_clk_fall_offset | logic_clk_fall_offset_ns | 0 | ns | at least -0.5 and at most 0.5 | pass | signoff |
+| logic_odd_change_offset | logic_odd_change_offset_ns | -0.002 | ns | at least -0.5 and at most 0.5 | pass | signoff |
+| logic_odd_settle_offset | logic_odd_settle_offset_ns | 0 | ns | at least -0.5 and at most 0.5 | pass | signoff |
+| logic_even_change_offset | logic_even_change_offset_ns | 0 | ns | at least -0.5 and at most 0.5 | pass | signoff |
+| logic_even_settle_offset | logic_even_settle_offset_ns | 0 | ns | at least -0.5 and at most 0.5 | pass | signoff |
 
-Printed (60 CPU s): top1_n = 3.0104e-07, top1_p = 3.011e-07, bottom1_n = 3.0231e-07, bottom1_p = 3.0231e-07, bottom1_end = 3.0245e-07, strobe1_start = 3.0139e-07, strobe1_mid = 3.015e-07, top2_n = 4.01e-07, top2_p = 4.0116e-07, bottom2_n = 4.023e-07, bottom2_p = 4.0231e-07, bottom2_end = 4.0243e-07, strobe2_start = 4.0142e-07, strobe2_mid = 4.0153e-07, next2_n = 3.0604e-07, next2_p = 3.0583e-07, late1_n = 3.0245e-07, late1_p = 3.0267e-07, next1_n = 4.0612e-07, next1_p = 4.0583e-07, late2_n = 4.0243e-07, late2_p = 4.0262e-07, bottom1_fall = 3.4506e-10, top2_rise = 7.0224e-10, strobe2_rise = 2.6755e-10, top_lead_1_ns = 1.2116, top_lead_2_ns = 1.1393, strobe_after_top_1_ns = 0.2837, strobe_after_top_2_ns = 0.2662, strobe_lead_1_ns = 0.8118, and 10 more that signoff sim does not list
+Printed (48 CPU s): top1_n = 3.0104e-07, top1_p = 3.011e-07, bottom1_n = 3.0231e-07, bottom1_p = 3.0231e-07, bottom1_end = 3.0245e-07, strobe1_start = 3.0138e-07, strobe1_mid = 3.015e-07, top2_n = 4.01e-07, top2_p = 4.0115e-07, bottom2_n = 4.0229e-07, bottom2_p = 4.023e-07, bottom2_end = 4.0243e-07, strobe2_start = 4.0142e-07, strobe2_mid = 4.0153e-07, next2_n = 3.0604e-07, next2_p = 3.0583e-07, late1_n = 3.0245e-07, late1_p = 3.0266e-07, next1_n = 4.0612e-07, next1_p = 4.0582e-07, late2_n = 4.0243e-07, late2_p = 4.0262e-07, bottom1_fall = 3.4583e-10, top2_rise = 7.0194e-10, strobe2_rise = 2.6768e-10, top_lead_1_ns = 1.2095, top_lead_2_ns = 1.1386, strobe_after_top_1_ns = 0.2836, strobe_after_top_2_ns = 0.2661, strobe_lead_1_ns = 0.8097, and 22 more that signoff sim does not list

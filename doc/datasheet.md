@@ -17,9 +17,11 @@ three sources:
   kT/C of each stage plus OTA noise, and the OTA noise is an estimate from
   .noise, because ngspice's devices make no noise in a transient run.
 
-Unless a line says otherwise, "the sign-off run" is `make signoff` on this
-revision (23 December 2026, both configurations side by side on 8 cores), and the plots are drawn by doc/plots.py (`make datasheet`)
-from its sample files.
+Unless a line says otherwise, "the sign-off run" is `.ci/run` on a clean clone
+of this revision (23 December 2026; `make check`, both configurations side by
+side on 8 cores, both ending in SIGNOFF PASS), and the plots are drawn by
+doc/plots.py from its sample files (as `make datasheet` does after `make
+signoff`).
 
 ## Operating conditions
 
@@ -123,10 +125,12 @@ With the supplies, references and clocks ramped from zero over 1 us and no
 initial condition in the circuit, the stage-1 residue settles within 0.6 mV of
 its final value 10 (tt, ss_hot) to 13 (ff_hot) periods after the ramp (powerup bench in the sign-off run, extracted). The
 codes are valid 20 periods after the supplies are up, which an own row holds at
-every corner. RST_N clears the logic asynchronously. DOUT reads zero while it
-is low and carries no unknown bit once it is released (logic_reset), and the
-first valid code follows five periods after the first sample taken after the
-release.
+every corner. RST_N clears the logic asynchronously. DOUT reads zero at every
+edge while it is low (logic_reset_zero) and carries no unknown bit once it is
+released (logic_reset). The first valid code follows five periods after the
+first sample taken after the release; the logic bench checks the codes after a
+first release and after a second reset in mid-operation against the model's
+records (logic_reset_codes, 279 codes).
 
 ## Test mode
 
