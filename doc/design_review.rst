@@ -413,8 +413,9 @@ figures of the current sign-off.
        figure or saved nothing, so none was kept (doc/notes, CPU time of the
        whole sign-off).
      - the CPU time of each bench in each closing note
-     - open, listed as signoff_cpu: 207 CPU minutes under .ci/run on a clean
-       clone on 23 December 2026 (32.7 minutes on 8 cores, about 104 on 2);
+     - open, listed as signoff_cpu: 163 and 207 CPU minutes in two runs of
+       .ci/run on clean clones an hour apart, with the same figures (25.7 and
+       32.7 minutes on 8 cores, about 81 and 104 on 2);
        the stage-3 comparators were seen to trip about 15 mV outside Vref/4
        at tt, where those of stage 2 trip about 5 mV inside, and the
        threshold rows cover stage 2 alone

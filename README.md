@@ -31,10 +31,13 @@ for a transistor run (a 4096-sample spectrum and a code-density run).
 ## Results
 
 Every figure below comes from one run, unless its line names another:
-`.ci/run` on a clean clone of this revision on 23 December 2026, with an empty
+`.ci/run` on a clean clone of this revision on 24 December 2026, with an empty
 HOME. It calls `make check`, which runs `signoff run` on signoff/adc.toml (6
 cores) and on signoff/mdac1.toml (2 cores) side by side. Both configurations
-ended in SIGNOFF PASS, in 32.7 minutes on 8 cores and 207 CPU minutes.
+ended in SIGNOFF PASS, in 25.7 minutes on 8 cores and 163 CPU minutes. The same
+run on the revision before, an hour earlier, gave the same figures in 32.7
+minutes and 207 CPU minutes; that revision differed in the crossings' reading of
+the logic's edges and in the tests alone.
 signoff/pending holds three items that signoff does not judge: the test
 buffer's DC gain against the plan, the ramp's CPU time against its aim, and the
 sign-off's CPU time against the 150 minutes that fit 2 cores. The stage-1 MDAC is
@@ -121,7 +124,7 @@ Own figures that gate no row:
 | Ladder current from REFP | 8.64 to 8.66 uA at ff_hot over the 12 samples | subadc in the sign-off run, extracted stage 1 |
 | Crossings of process, supply, temperature and passives | every row met at the four crossings, among them ota1_gain_015 and ota1_gain_027 (lowest 74.50 and 71.67 dB at ff, 85 C, 1.7 V with the passives low) and the six logic offsets (at most 0.07 ns outside the span of the sign-off corners); the test buffer's gain reads 67.5 dB at ss, -20 C, 1.7 V with the passives low, as listed in signoff/pending | `make crossings` on this revision (44 runs, none failed, 22.8 CPU minutes), doc/crossings.md |
 | CPU time of the ramp at tt | 491 and 574 s with stage 1 extracted, in two runs an hour apart; the landed converter took 767 s just before the second (ratio 0.75), and before the layout 1,078 s against 599 s (ratio 0.56) | `signoff sim signoff/adc.toml ramp --corner tt`, one run at a time on this machine, doc/notes (whole-converter simulation time) |
-| CPU time of the whole sign-off | 207 CPU minutes (GNU time over the whole `.ci/run`), 32.7 minutes on 8 cores. By bench, from the time of each run folder: subadc 58.2 (48 runs of 55 to 94 s), ramp 50.6 (4 runs of 728 to 831 s), model 24.2 (16 runs of 78 to 104 s), mdac1_gain 18.1 and 20.2 in the two configurations (96 runs of 18 to 35 s), sine 13.8 (one run of 825 s, the whole converter and the model's block runs), powerup 7.9, testmode 4.8, clockgen_timing 4.0, flow 1.2, mdac2_gain 1.0, the seven short benches 0.6 together. On 2 cores this is about 104 minutes | the sign-off run |
+| CPU time of the whole sign-off | 163 CPU minutes (GNU time over the whole `.ci/run`), 25.7 minutes on 8 cores; 207 CPU minutes and 32.7 minutes in the same run an hour earlier, with the same figures. By bench, from the time of each run folder: subadc 44.9 (48 runs of 49 to 66 s), ramp 36.6 (4 runs of 536 to 582 s), model 22.3 (16 runs of 74 to 97 s), mdac1_gain 13.8 and 15.5 in the two configurations (96 runs of 15 to 27 s), sine 9.7 (one run of 583 s, the whole converter and the model's block runs), powerup 7.4, testmode 4.3, clockgen_timing 3.4, flow 1.2, mdac2_gain 0.9, the seven short benches 0.6 together. On 2 cores this is about 81 to 104 minutes | the sign-off run |
 | Power by supply at tt | AVDD 1.597 mW, DVDD 0.109 mW | ramp in the sign-off run, extracted stage 1 |
 | Power of the logic at 5 MS/s | 0.036 mW at the fast Liberty corner, decision inputs toggling with probability 0.5 a period; the converter with its logic takes about 1.74 mW at tt | flow in the sign-off run |
 

@@ -18,7 +18,7 @@ three sources:
   .noise, because ngspice's devices make no noise in a transient run.
 
 Unless a line says otherwise, "the sign-off run" is `.ci/run` on a clean clone
-of this revision (23 December 2026; `make check`, both configurations side by
+of this revision (24 December 2026; `make check`, both configurations side by
 side on 8 cores, both ending in SIGNOFF PASS), and the plots are drawn by
 doc/plots.py from its sample files (as `make datasheet` does after `make
 signoff`).

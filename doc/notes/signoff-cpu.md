@@ -50,6 +50,8 @@ The whole sign-off took 214 to 221 CPU minutes in the last runs. We tried the cu
 
 The decks, scripts and logs of these runs were kept outside the project and are not committed. The sign-off stays at 214 to 221 CPU minutes, about 107 to 111 minutes on 2 cores. subadc costs 16 periods of about 900 transistors for each of its 48 runs, and mdac1_gain runs the same deck on the same extracted netlist for the locked rows of both configurations (96 runs, 36 to 44 minutes). We found no cut in our benches that holds every figure.
 
-## The clean-clone run of 23 December 2026
+## The clean-clone runs of 23 and 24 December 2026
 
 With the logic's timing file, the decision bridges and the reset test in, `.ci/run` on a clean clone took 207 CPU minutes (GNU time over the whole run) and 32.7 minutes on 8 cores, and both configurations ended in SIGNOFF PASS. From the time of each run folder: subadc 58.2 minutes, ramp 50.6, model 24.2, mdac1_gain 18.1 and 20.2, sine 13.8, powerup 7.9, testmode 4.8, clockgen_timing 4.0, flow 1.2, mdac2_gain 1.0 and the seven short benches 0.6. That is about 104 minutes on 2 cores, inside CI's 120-minute time-out with little to spare, and 57 CPU minutes over the 150 that the plan allows before more blocks are drawn. It stays listed in signoff/pending as signoff_cpu.
+
+An hour later the same run on the next revision (the crossings' reading of the logic's edges and the tests changed, nothing that a sign-off bench runs) gave the same figures in 163 CPU minutes and 25.7 minutes on 8 cores: subadc 44.9, ramp 36.6, model 22.3, mdac1_gain 13.8 and 15.5, sine 9.7, powerup 7.4, testmode 4.3, clockgen_timing 3.4, flow 1.2, mdac2_gain 0.9 and the short benches 0.6. Nothing else of ours ran on the machine during either run, so we take the 27 % between them to come from the host. On 2 cores the two runs would take about 81 and 104 minutes. Even the faster run is 13 CPU minutes over the 150, so signoff_cpu stays open.
