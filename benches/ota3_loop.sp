@@ -23,7 +23,7 @@ rptb ptb_ext ptb 50
 vsupply3 avdd3 0 {vdd}
 xbias3 avdd3 0 ibias3 ibx3_2 ibx3_3 ibx3_4 ibx3_5 ibx3_6 ibx3_7 ibx3_8 ibx3_9 ibx3_10 adc_bias
 xota3 inp3 inn3 op3 on3 cmc3 cmref3 ibias3 avdd3 0 adc_ota3
-xcmfb3 xp3 xn3 cmc3 vcm cmref3 pr prb pt ptb avdd3 0 adc_cmfb
+xcmfb3 xp3 xn3 cmc3 vcm cmref3 pr prb pt ptb 0 avdd3 0 adc_cmfb
 
 * LOOP BREAK
 vinjp3 xp3 op3 dc 0 ac 0
@@ -69,7 +69,7 @@ rhold3 cmc3 cmhold3 1e9
 vsupply8 avdd8 0 {vdd}
 xbias8 avdd8 0 ibias8 ibx8_2 ibx8_3 ibx8_4 ibx8_5 ibx8_6 ibx8_7 ibx8_8 ibx8_9 ibx8_10 adc_bias
 xota8 inp8 inn8 op8 on8 cmc8 cmref8 ibias8 avdd8 0 adc_ota3
-xcmfb8 xp8 xn8 cmc8 vcm cmref8 pr prb pt ptb avdd8 0 adc_cmfb
+xcmfb8 xp8 xn8 cmc8 vcm cmref8 pr prb pt ptb 0 avdd8 0 adc_cmfb
 
 * LOOP BREAK
 vinjp8 xp8 op8 dc 0 ac 0

@@ -1,4 +1,4 @@
-.subckt adc_cmfb outp outn cmc vcm cmref pr prb pt ptb avdd avss
+.subckt adc_cmfb outp outn cmc vcm cmref pr prb pt ptb rst avdd avss
 
 * SENSING CAPACITORS
 * 100 fF a side keeps the added load small beside the 0.25 pF stages
@@ -30,5 +30,14 @@ xmt5 refresh_out_n pt outn avss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 as=0.29 a
 xmt6 refresh_out_n ptb outn avdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xmt7 refresh_cm_n pt cmc avss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xmt8 refresh_cm_n ptb cmc avdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+
+* START ON RESET
+* While rst is high the outputs sit at vcm and the control node at cmref, so the
+* sensing capacitors hold their settled charge from the operating point on.
+* Standard-threshold devices keep the leak into cmc small once rst falls.
+xms1 outp rst vcm avss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xms2 outn rst vcm avss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xms3 cmc rst cmref avss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 .ends

@@ -1,4 +1,4 @@
-.subckt adc_mdac3 vinp vinn outp outn phs phsb phd phdb pha phab dp dpb dz dzb dn dnb refp refn vcm ibias avdd avss
+.subckt adc_mdac3 vinp vinn outp outn phs phsb phd phdb pha phab dp dpb dz dzb dn dnb refp refn vcm rst ibias avdd avss
 
 * SAMPLING SWITCHES
 * lvt gates sized at ss_cold: about 2 kohm on 0.25 pF
@@ -53,5 +53,5 @@ xmdnnp csn dnb refp avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 
 * AMPLIFIER
 * the plus-side summing node drives the inverting input
 xota sumn sump outp outn cmc cmref ibias avdd avss adc_ota3
-xcmfb outp outn cmc vcm cmref phs phsb pha phab avdd avss adc_cmfb
+xcmfb outp outn cmc vcm cmref phs phsb pha phab rst avdd avss adc_cmfb
 .ends

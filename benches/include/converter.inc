@@ -38,16 +38,3 @@ ctoutp toutp 0 10p
 rtoutp toutp 0 1meg
 ctoutn toutn 0 10p
 rtoutn toutn 0 1meg
-
-* CMFB START
-* The operating point leaves the CMFB sensing capacitors charged at random, and
-* the refresh takes about twenty periods to recover from that. Each stage's
-* outputs and control node start near their settled levels instead.
-.ic v(xadc.xmdac1.cmc)=0.7 v(xadc.out1p)=0.9 v(xadc.out1n)=0.9
-.ic v(xadc.xmdac2.cmc)=0.7 v(xadc.out2p)=0.9 v(xadc.out2n)=0.9
-.ic v(xadc.xmdac3.cmc)=0.7 v(xadc.out3p)=0.9 v(xadc.out3n)=0.9
-.ic v(xadc.xmdac4.cmc)=0.7 v(xadc.out4p)=0.9 v(xadc.out4n)=0.9
-.ic v(xadc.xmdac5.cmc)=0.7 v(xadc.out5p)=0.9 v(xadc.out5n)=0.9
-.ic v(xadc.xmdac6.cmc)=0.7 v(xadc.out6p)=0.9 v(xadc.out6n)=0.9
-.ic v(xadc.xmdac7.cmc)=0.7 v(xadc.out7p)=0.9 v(xadc.out7n)=0.9
-.ic v(xadc.xmdac8.cmc)=0.7 v(xadc.out8p)=0.9 v(xadc.out8n)=0.9
