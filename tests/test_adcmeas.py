@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from adcmeas import ramp
+from adcmeas import alternate, ramp
 from adcmeas.codes import code_errors, code_span, ideal_code, max_error_lsb, unknown_bits, worst_word_error_lsb
 from adcmeas.samples import SampleError, bit_state, read_samples, read_words, to_code, word_code
 from adcmeas.spectrum import enob_bits, sndr_db
@@ -288,3 +288,20 @@ def test_ramp_fails_without_samples(tmp_path, monkeypatch):
 def test_ramp_fails_without_run_folder(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert ramp.main() != 0
+
+
+def test_alternate_prints_worst_error(tmp_path, monkeypatch, capsys):
+    rows = [(0.59 if n % 2 == 0 else -0.59, 0) for n in range(12)]
+    rows = [(vin, ideal_code(vin)) for vin, _ in rows]
+    rows[7] = (rows[7][0], rows[7][1] - 1)
+    rows[4] = (rows[4][0], rows[4][1] + 3)
+    write_run(tmp_path, rows)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert alternate.main() == 0
+    assert capsys.readouterr().out.split("\n")[:2] == ["max_error_lsb = 3", "unknown_bits = 0"]
+
+
+def test_alternate_fails_with_ramp_length(tmp_path, monkeypatch):
+    write_run(tmp_path, [(vin, ideal_code(vin)) for vin in np.linspace(-0.59, 0.59, 64)])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert alternate.main() != 0

@@ -78,10 +78,10 @@ cwib3 ib3 0 50f
 * as the stage-1 deck, half a period later: each level is set in the phase
 * gap before stage 2 tracks, while its DAC is idle
 vtest test 0 {vdd}
-vtdh tdh 0 pwl(0 0 1502n 0 1503n {vdd} 1702n {vdd} 1703n 0)
-vtdl tdl 0 pwl(0 {vdd} 1702n {vdd} 1703n 0)
-vinp inp_src 0 pwl(0 0.9 502n 0.9 503n 0.745 702n 0.745 703n 0.825 902n 0.825 903n 0.9 1102n 0.9 1103n 0.975 1302n 0.975 1303n 1.055 1702n 1.055 1703n 0.745)
-vinn inn_src 0 pwl(0 0.9 502n 0.9 503n 1.055 702n 1.055 703n 0.975 902n 0.975 903n 0.9 1102n 0.9 1103n 0.825 1302n 0.825 1303n 0.745 1702n 0.745 1703n 1.055)
+vtdh tdh 0 pwl(0 0 2302n 0 2303n {vdd} 2502n {vdd} 2503n 0)
+vtdl tdl 0 pwl(0 {vdd} 2502n {vdd} 2503n 0)
+vinp inp_src 0 pwl(0 0.9 502n 0.9 503n 0.745 702n 0.745 703n 0.755 902n 0.755 903n 0.775 1102n 0.775 1103n 0.825 1302n 0.825 1303n 0.9 1502n 0.9 1503n 0.975 1702n 0.975 1703n 1.025 1902n 1.025 1903n 1.045 2102n 1.045 2103n 1.055 2502n 1.055 2503n 0.745)
+vinn inn_src 0 pwl(0 0.9 502n 0.9 503n 1.055 702n 1.055 703n 1.045 902n 1.045 903n 1.025 1102n 1.025 1103n 0.975 1302n 0.975 1303n 0.9 1502n 0.9 1503n 0.825 1702n 0.825 1703n 0.775 1902n 0.775 1903n 0.755 2102n 0.755 2103n 0.745 2502n 0.745 2503n 1.055)
 rinp inp_src vinp 50
 rinn inn_src vinn 50
 
@@ -90,7 +90,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(inp_src) v(inn_src) v(out2p) v(out2n) v(tdh) v(tdl) v(p1)
-tran 0.1n 1900n 0 1n
+tran 0.1n 2700n 0 1n
 let vin = v(inp_src) - v(inn_src)
 let residue = v(out2p) - v(out2n)
 let mid = supply/2
@@ -99,7 +99,7 @@ let mid = supply/2
 * sampled as PHI2 falls, read 1 ns before the stage-3 top plates open
 echo "vin_v decision residue_v start_s end_s" > levels.txt
 let level = 2
-while level <= 8
+while level <= 12
   let tsample = 200.5n + level*200n
   let tread = 299n + level*200n
   let vin_at = 10

@@ -77,10 +77,10 @@ cwib4 ib4 0 50f
 * LEVELS AND FORCED DECISIONS
 * as the stage-1 deck
 vtest test 0 {vdd}
-vtdh tdh 0 pwl(0 0 1402n 0 1403n {vdd} 1602n {vdd} 1603n 0)
-vtdl tdl 0 pwl(0 {vdd} 1602n {vdd} 1603n 0)
-vinp inp_src 0 pwl(0 0.9 402n 0.9 403n 0.745 602n 0.745 603n 0.825 802n 0.825 803n 0.9 1002n 0.9 1003n 0.975 1202n 0.975 1203n 1.055 1602n 1.055 1603n 0.745)
-vinn inn_src 0 pwl(0 0.9 402n 0.9 403n 1.055 602n 1.055 603n 0.975 802n 0.975 803n 0.9 1002n 0.9 1003n 0.825 1202n 0.825 1203n 0.745 1602n 0.745 1603n 1.055)
+vtdh tdh 0 pwl(0 0 2202n 0 2203n {vdd} 2402n {vdd} 2403n 0)
+vtdl tdl 0 pwl(0 {vdd} 2402n {vdd} 2403n 0)
+vinp inp_src 0 pwl(0 0.9 402n 0.9 403n 0.745 602n 0.745 603n 0.755 802n 0.755 803n 0.775 1002n 0.775 1003n 0.825 1202n 0.825 1203n 0.9 1402n 0.9 1403n 0.975 1602n 0.975 1603n 1.025 1802n 1.025 1803n 1.045 2002n 1.045 2003n 1.055 2402n 1.055 2403n 0.745)
+vinn inn_src 0 pwl(0 0.9 402n 0.9 403n 1.055 602n 1.055 603n 1.045 802n 1.045 803n 1.025 1002n 1.025 1003n 0.975 1202n 0.975 1203n 0.9 1402n 0.9 1403n 0.825 1602n 0.825 1603n 0.775 1802n 0.775 1803n 0.755 2002n 0.755 2003n 0.745 2402n 0.745 2403n 1.055)
 rinp inp_src vinp 50
 rinn inn_src vinn 50
 
@@ -89,7 +89,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(inp_src) v(inn_src) v(out3p) v(out3n) v(tdh) v(tdl) v(p2)
-tran 0.1n 1800n 0 1n
+tran 0.1n 2600n 0 1n
 let vin = v(inp_src) - v(inn_src)
 let residue = v(out3p) - v(out3n)
 let mid = supply/2
@@ -98,7 +98,7 @@ let mid = supply/2
 * sampled as PHI1 falls, read 1 ns before the stage-4 top plates open
 echo "vin_v decision residue_v start_s end_s" > levels.txt
 let level = 2
-while level <= 8
+while level <= 12
   let tsample = 100.5n + level*200n
   let tread = 199n + level*200n
   let vin_at = 10
