@@ -41,7 +41,6 @@ let tend = 105.5n + (2 + 11 + 5)*200n + 105n
 tran 0.2n $&tend 0 5n
 let code = (v(dout0) + 2*v(dout1) + 4*v(dout2) + 8*v(dout3) + 16*v(dout4) + 32*v(dout5) + 64*v(dout6) + 128*v(dout7) + 256*v(dout8) + 512*v(dout9)) / 1.8
 let vin = v(inp_src) - v(inn_src)
-let supply = -(v(avdd)*i(vavdd) + v(dvdd)*i(vdvdd))
 
 * SAMPLES
 * sample n is taken as PHI1 falls in period n + 2 and reaches DOUT after
