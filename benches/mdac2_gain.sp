@@ -10,6 +10,7 @@ mdac2_gain: stage-2 residue gain with forced decisions, loaded by stage 3
 .include spice/adc_latch.spice
 .include spice/adc_ota2.spice
 .include spice/adc_ota3.spice
+.include spice/adc_ota3_bias.spice
 .include spice/adc_cmfb.spice
 
 .param period=200n
@@ -32,6 +33,7 @@ cvcm vcm 0 100n
 
 * BIAS, LADDER AND CLOCKS
 xbias avdd 0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ibt1 ibt2 adc_bias
+xbias3 ib3 pbias3 pcasc3 ncasc3 cmref3 avdd 0 adc_ota3_bias
 xladder refp refn t2 t3 t4 t5 t6 0 adc_ladder
 xclk phi1 phi2 p1 p1b p1d p1db s1 p2 p2b p2d p2db s2 clk dvdd 0 adc_clockgen
 
@@ -52,16 +54,11 @@ xmdac2 vinp vinn out2p out2n p2 p2b p2d p2db p1 p1b dp2 dpb2 dz2 dzb2 dn2 dnb2 r
 
 * STAGE 3 AS LOAD
 xsub3 out2p out2n t5 t3 s1 p2 h3 l3 dp3 dpb3 dz3 dzb3 dn3 dnb3 dvdd 0 adc_subadc_plain
-xmdac3 out2p out2n out3p out3n p1 p1b p1d p1db p2 p2b dp3 dpb3 dz3 dzb3 dn3 dnb3 refp refn vcm ib3 avdd 0 adc_mdac3
+xmdac3 out2p out2n out3p out3n p1 p1b p1d p1db p2 p2b dp3 dpb3 dz3 dzb3 dn3 dnb3 refp refn vcm ib3 pbias3 pcasc3 ncasc3 cmref3 avdd 0 adc_mdac3
 
 * UNUSED BIAS OUTPUTS
 * each into a diode like an OTA's own, so the mirror sees its normal load
 xdio1 ib1 ib1 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
-xdio4 ib4 ib4 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
-xdio5 ib5 ib5 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
-xdio6 ib6 ib6 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
-xdio7 ib7 ib7 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
-xdio8 ib8 ib8 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
 
 * WIRE LOADS
 * the same estimates as in the core
@@ -84,7 +81,11 @@ cws2 s2 0 200f
 cwt3 t3 0 150f
 cwt5 t5 0 150f
 cwib2 ib2 0 50f
-cwib3 ib3 0 50f
+cwib3 ib3 0 150f
+cwpbias3 pbias3 0 150f
+cwpcasc3 pcasc3 0 150f
+cwncasc3 ncasc3 0 150f
+cwcmref3 cmref3 0 150f
 
 * CMFB START
 * each stage's outputs and control node start near their settled levels

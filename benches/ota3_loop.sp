@@ -2,6 +2,7 @@
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include spice/adc_ota3.spice
+.include spice/adc_ota3_bias.spice
 .include spice/adc_cmfb.spice
 .include spice/adc_bias.spice
 
@@ -19,11 +20,19 @@ rpt pt_ext pt 50
 vptb ptb_ext 0 0
 rptb ptb_ext ptb 50
 
+* SHARED BIAS
+* Each OTA and the shared network have their own supply source, and the leg
+* from adc_bias is read through vleg.
+vsupply_core avdd_core 0 {vdd}
+xbias avdd_core 0 ibx1 ibx2 ibleg ibx4 ibx5 ibx6 ibx7 ibx8 ibx9 ibx10 adc_bias
+vleg ibleg nbias 0
+vsupply_bias avdd_bias 0 {vdd}
+xotabias nbias pbias pcasc ncasc cmref avdd_bias 0 adc_ota3_bias
+
 * STAGE 3, NEXT STAGE LOAD
 vsupply3 avdd3 0 {vdd}
-xbias3 avdd3 0 ibias3 ibx3_2 ibx3_3 ibx3_4 ibx3_5 ibx3_6 ibx3_7 ibx3_8 ibx3_9 ibx3_10 adc_bias
-xota3 inp3 inn3 op3 on3 cmc3 cmref3 ibias3 avdd3 0 adc_ota3
-xcmfb3 xp3 xn3 cmc3 vcm cmref3 pr prb pt ptb avdd3 0 adc_cmfb
+xota3 inp3 inn3 op3 on3 cmc3 nbias pbias pcasc ncasc avdd3 0 adc_ota3
+xcmfb3 xp3 xn3 cmc3 vcm cmref pr prb pt ptb avdd3 0 adc_cmfb
 
 * LOOP BREAK
 vinjp3 xp3 op3 dc 0 ac 0
@@ -62,14 +71,13 @@ rholdp3 xp3 shiftp3 1e12
 vshiftp3 shiftp3 inn3 0
 rholdn3 xn3 shiftn3 1e12
 vshiftn3 shiftn3 inp3 0
-ehold3 cmhold3 0 vol='(v(xp3)+v(xn3))/2+v(cmref3)-v(vcm)'
+ehold3 cmhold3 0 vol='(v(xp3)+v(xn3))/2+v(cmref)-v(vcm)'
 rhold3 cmc3 cmhold3 1e9
 
 * STAGE 8, FLASH LOAD
 vsupply8 avdd8 0 {vdd}
-xbias8 avdd8 0 ibias8 ibx8_2 ibx8_3 ibx8_4 ibx8_5 ibx8_6 ibx8_7 ibx8_8 ibx8_9 ibx8_10 adc_bias
-xota8 inp8 inn8 op8 on8 cmc8 cmref8 ibias8 avdd8 0 adc_ota3
-xcmfb8 xp8 xn8 cmc8 vcm cmref8 pr prb pt ptb avdd8 0 adc_cmfb
+xota8 inp8 inn8 op8 on8 cmc8 nbias pbias pcasc ncasc avdd8 0 adc_ota3
+xcmfb8 xp8 xn8 cmc8 vcm cmref pr prb pt ptb avdd8 0 adc_cmfb
 
 * LOOP BREAK
 vinjp8 xp8 op8 dc 0 ac 0
@@ -98,7 +106,7 @@ rholdp8 xp8 shiftp8 1e12
 vshiftp8 shiftp8 inn8 0
 rholdn8 xn8 shiftn8 1e12
 vshiftn8 shiftn8 inp8 0
-ehold8 cmhold8 0 vol='(v(xp8)+v(xn8))/2+v(cmref8)-v(vcm)'
+ehold8 cmhold8 0 vol='(v(xp8)+v(xn8))/2+v(cmref)-v(vcm)'
 rhold8 cmc8 cmhold8 1e9
 
 .control
@@ -116,14 +124,32 @@ let gm8 = @m.xota8.xm1.msky130_fd_pr__nfet_01v8_lvt[gm]*1e3
 let outcm8 = (v(op8)+v(on8))/2
 echo "supply_next_ua = $&supply3"
 echo "input_gm_next_ms = $&gm3"
-let reference3 = v(cmref3)
+let reference3 = v(cmref)
 echo "cmref_next_v = $&reference3"
 echo "output_cm_next_v = $&outcm3"
 echo "supply_flash_ua = $&supply8"
 echo "input_gm_flash_ms = $&gm8"
-let reference8 = v(cmref8)
+let reference8 = v(cmref)
 echo "cmref_flash_v = $&reference8"
 echo "output_cm_flash_v = $&outcm8"
+
+* SHARED BIAS AND BRANCH CURRENTS
+* The six OTAs of stages 3 to 8 draw six times one OTA's supply, beside the
+* shared network and its leg from adc_bias.
+let supply_bias = -i(vsupply_bias)*1e6
+let leg = i(vleg)*1e6
+let stages = 6*supply3 + supply_bias + leg
+echo "supply_bias_ua = $&supply_bias"
+echo "bias_leg_ua = $&leg"
+echo "supply_stages_ua = $&stages"
+let tail = @m.xota3.xm_tail.msky130_fd_pr__nfet_01v8[id]*1e6
+let fold = @m.xota3.xm_source_n.msky130_fd_pr__pfet_01v8[id]*1e6
+let branch = @m.xota3.xm_sink_n.msky130_fd_pr__nfet_01v8[id]*1e6
+let ratio = fold/tail
+echo "tail_ua = $&tail"
+echo "fold_ua = $&fold"
+echo "branch_ua = $&branch"
+echo "fold_ratio = $&ratio"
 
 * DIFFERENTIAL LOOP, TIAN INJECTION
 * half the injection on each side, in opposite phase

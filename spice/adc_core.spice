@@ -3,6 +3,8 @@
 
 * BIAS AND REFERENCES
 xbias avdd avss ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ibt1 ibt2 adc_bias
+* stages 3 to 8 share one network on ib3, and ib4 to ib8 stay open
+xbias3 ib3 pbias3 pcasc3 ncasc3 cmref3 avdd avss adc_ota3_bias
 xladder refp refn t2 t3 t4 t5 t6 avss adc_ladder
 
 * CLOCKS
@@ -15,17 +17,17 @@ xmdac1 vinp vinn out1p out1n p1 p1b p1d p1db p2 p2b dp1 dpb1 dz1 dzb1 dn1 dnb1 r
 xsub2 out1p out1n t5 t3 s2 p1 h2 l2 dp2 dpb2 dz2 dzb2 dn2 dnb2 dvdd dvss adc_subadc_plain
 xmdac2 out1p out1n out2p out2n p2 p2b p2d p2db p1 p1b dp2 dpb2 dz2 dzb2 dn2 dnb2 refp refn vcm ib2 avdd avss adc_mdac2
 xsub3 out2p out2n t5 t3 s1 p2 h3 l3 dp3 dpb3 dz3 dzb3 dn3 dnb3 dvdd dvss adc_subadc_plain
-xmdac3 out2p out2n out3p out3n p1 p1b p1d p1db p2 p2b dp3 dpb3 dz3 dzb3 dn3 dnb3 refp refn vcm ib3 avdd avss adc_mdac3
+xmdac3 out2p out2n out3p out3n p1 p1b p1d p1db p2 p2b dp3 dpb3 dz3 dzb3 dn3 dnb3 refp refn vcm ib3 pbias3 pcasc3 ncasc3 cmref3 avdd avss adc_mdac3
 xsub4 out3p out3n t5 t3 s2 p1 h4 l4 dp4 dpb4 dz4 dzb4 dn4 dnb4 dvdd dvss adc_subadc_plain
-xmdac4 out3p out3n out4p out4n p2 p2b p2d p2db p1 p1b dp4 dpb4 dz4 dzb4 dn4 dnb4 refp refn vcm ib4 avdd avss adc_mdac3
+xmdac4 out3p out3n out4p out4n p2 p2b p2d p2db p1 p1b dp4 dpb4 dz4 dzb4 dn4 dnb4 refp refn vcm ib3 pbias3 pcasc3 ncasc3 cmref3 avdd avss adc_mdac3
 xsub5 out4p out4n t5 t3 s1 p2 h5 l5 dp5 dpb5 dz5 dzb5 dn5 dnb5 dvdd dvss adc_subadc_plain
-xmdac5 out4p out4n out5p out5n p1 p1b p1d p1db p2 p2b dp5 dpb5 dz5 dzb5 dn5 dnb5 refp refn vcm ib5 avdd avss adc_mdac3
+xmdac5 out4p out4n out5p out5n p1 p1b p1d p1db p2 p2b dp5 dpb5 dz5 dzb5 dn5 dnb5 refp refn vcm ib3 pbias3 pcasc3 ncasc3 cmref3 avdd avss adc_mdac3
 xsub6 out5p out5n t5 t3 s2 p1 h6 l6 dp6 dpb6 dz6 dzb6 dn6 dnb6 dvdd dvss adc_subadc_plain
-xmdac6 out5p out5n out6p out6n p2 p2b p2d p2db p1 p1b dp6 dpb6 dz6 dzb6 dn6 dnb6 refp refn vcm ib6 avdd avss adc_mdac3
+xmdac6 out5p out5n out6p out6n p2 p2b p2d p2db p1 p1b dp6 dpb6 dz6 dzb6 dn6 dnb6 refp refn vcm ib3 pbias3 pcasc3 ncasc3 cmref3 avdd avss adc_mdac3
 xsub7 out6p out6n t5 t3 s1 p2 h7 l7 dp7 dpb7 dz7 dzb7 dn7 dnb7 dvdd dvss adc_subadc_plain
-xmdac7 out6p out6n out7p out7n p1 p1b p1d p1db p2 p2b dp7 dpb7 dz7 dzb7 dn7 dnb7 refp refn vcm ib7 avdd avss adc_mdac3
+xmdac7 out6p out6n out7p out7n p1 p1b p1d p1db p2 p2b dp7 dpb7 dz7 dzb7 dn7 dnb7 refp refn vcm ib3 pbias3 pcasc3 ncasc3 cmref3 avdd avss adc_mdac3
 xsub8 out7p out7n t5 t3 s2 p1 h8 l8 dp8 dpb8 dz8 dzb8 dn8 dnb8 dvdd dvss adc_subadc_plain
-xmdac8 out7p out7n out8p out8n p2 p2b p2d p2db p1 p1b dp8 dpb8 dz8 dzb8 dn8 dnb8 refp refn vcm ib8 avdd avss adc_mdac3
+xmdac8 out7p out7n out8p out8n p2 p2b p2d p2db p1 p1b dp8 dpb8 dz8 dzb8 dn8 dnb8 refp refn vcm ib3 pbias3 pcasc3 ncasc3 cmref3 avdd avss adc_mdac3
 xflash out8p out8n t2 t4 t6 s1 fh fm fl dvdd dvss adc_flash
 
 * TEST BUFFERS
@@ -99,7 +101,11 @@ cwdn2 dn2 dvss 10f
 cwdnb2 dnb2 dvss 10f
 cwh2 h2 dvss 20f
 cwl2 l2 dvss 20f
-cwib3 ib3 avss 50f
+cwib3 ib3 avss 150f
+cwpbias3 pbias3 avss 150f
+cwpcasc3 pcasc3 avss 150f
+cwncasc3 ncasc3 avss 150f
+cwcmref3 cmref3 avss 150f
 cwdp3 dp3 dvss 10f
 cwdpb3 dpb3 dvss 10f
 cwdz3 dz3 dvss 10f
@@ -108,7 +114,6 @@ cwdn3 dn3 dvss 10f
 cwdnb3 dnb3 dvss 10f
 cwh3 h3 dvss 20f
 cwl3 l3 dvss 20f
-cwib4 ib4 avss 50f
 cwdp4 dp4 dvss 10f
 cwdpb4 dpb4 dvss 10f
 cwdz4 dz4 dvss 10f
@@ -117,7 +122,6 @@ cwdn4 dn4 dvss 10f
 cwdnb4 dnb4 dvss 10f
 cwh4 h4 dvss 20f
 cwl4 l4 dvss 20f
-cwib5 ib5 avss 50f
 cwdp5 dp5 dvss 10f
 cwdpb5 dpb5 dvss 10f
 cwdz5 dz5 dvss 10f
@@ -126,7 +130,6 @@ cwdn5 dn5 dvss 10f
 cwdnb5 dnb5 dvss 10f
 cwh5 h5 dvss 20f
 cwl5 l5 dvss 20f
-cwib6 ib6 avss 50f
 cwdp6 dp6 dvss 10f
 cwdpb6 dpb6 dvss 10f
 cwdz6 dz6 dvss 10f
@@ -135,7 +138,6 @@ cwdn6 dn6 dvss 10f
 cwdnb6 dnb6 dvss 10f
 cwh6 h6 dvss 20f
 cwl6 l6 dvss 20f
-cwib7 ib7 avss 50f
 cwdp7 dp7 dvss 10f
 cwdpb7 dpb7 dvss 10f
 cwdz7 dz7 dvss 10f
@@ -144,7 +146,6 @@ cwdn7 dn7 dvss 10f
 cwdnb7 dnb7 dvss 10f
 cwh7 h7 dvss 20f
 cwl7 l7 dvss 20f
-cwib8 ib8 avss 50f
 cwdp8 dp8 dvss 10f
 cwdpb8 dpb8 dvss 10f
 cwdz8 dz8 dvss 10f

@@ -1,4 +1,4 @@
-.subckt adc_mdac3 vinp vinn outp outn phs phsb phd phdb pha phab dp dpb dz dzb dn dnb refp refn vcm ibias avdd avss
+.subckt adc_mdac3 vinp vinn outp outn phs phsb phd phdb pha phab dp dpb dz dzb dn dnb refp refn vcm nbias pbias pcasc ncasc cmref avdd avss
 
 * SAMPLING SWITCHES
 * lvt gates sized at ss_cold: about 2 kohm on 0.25 pF
@@ -51,7 +51,8 @@ xmdnnn csn dn refp avss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 p
 xmdnnp csn dnb refp avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * AMPLIFIER
-* the plus-side summing node drives the inverting input
-xota sumn sump outp outn cmc cmref ibias avdd avss adc_ota3
+* The plus-side summing node drives the inverting input. The bias lines and
+* cmref come from adc_ota3_bias, shared by stages 3 to 8.
+xota sumn sump outp outn cmc nbias pbias pcasc ncasc avdd avss adc_ota3
 xcmfb outp outn cmc vcm cmref phs phsb pha phab avdd avss adc_cmfb
 .ends

@@ -100,8 +100,9 @@ xloadn2 xn2 0 sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
 
 * STAGE 3, NEXT STAGE LOAD
 vsupply3 avdd3 0 {vdd}
-xbias3 avdd3 0 ibias3 ibx3_2 ibx3_3 ibx3_4 ibx3_5 ibx3_6 ibx3_7 ibx3_8 ibx3_9 ibx3_10 adc_bias
-xota3 inp3 inn3 xp3 xn3 cmc3 cmref3 ibias3 avdd3 0 adc_ota3
+xbias3 avdd3 0 ibx3_1 ibx3_2 ibias3 ibx3_4 ibx3_5 ibx3_6 ibx3_7 ibx3_8 ibx3_9 ibx3_10 adc_bias
+xotabias3 ibias3 pbias3 pcasc3 ncasc3 cmref3 avdd3 0 adc_ota3_bias
+xota3 inp3 inn3 xp3 xn3 cmc3 ibias3 pbias3 pcasc3 ncasc3 avdd3 0 adc_ota3
 xcmfb3 xp3 xn3 cmc3 vcm cmref3 pr prb pt ptb avdd3 0 adc_cmfb
 
 * FLIP-AROUND CAPACITORS, DAC LEG AT VCM

@@ -24,6 +24,7 @@ cvcm vcm 0 100n
 
 * BIAS, LADDER AND CLOCKS
 xbias avdd 0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ibt1 ibt2 adc_bias
+xbias3 ib3 pbias3 pcasc3 ncasc3 cmref3 avdd 0 adc_ota3_bias
 xladder refp refn t2 t3 t4 t5 t6 0 adc_ladder
 xclk phi1 phi2 p1 p1b p1d p1db s1 p2 p2b p2d p2db s2 clk dvdd 0 adc_clockgen
 vphi1 phi1_src 0 pulse(0 {vdd} 5n 1n 1n 94n {period})
@@ -33,19 +34,15 @@ rphi2 phi2_src phi2 50
 
 * STAGE 3 WITH FORCED DECISIONS
 xsub3 vinp vinn t5 t3 s1 p2 test tdh tdl h3 l3 dp3 dpb3 dz3 dzb3 dn3 dnb3 dvdd 0 adc_subadc
-xmdac3 vinp vinn out3p out3n p1 p1b p1d p1db p2 p2b dp3 dpb3 dz3 dzb3 dn3 dnb3 refp refn vcm ib3 avdd 0 adc_mdac3
+xmdac3 vinp vinn out3p out3n p1 p1b p1d p1db p2 p2b dp3 dpb3 dz3 dzb3 dn3 dnb3 refp refn vcm ib3 pbias3 pcasc3 ncasc3 cmref3 avdd 0 adc_mdac3
 
 * STAGE 4 AS LOAD
 xsub4 out3p out3n t5 t3 s2 p1 h4 l4 dp4 dpb4 dz4 dzb4 dn4 dnb4 dvdd 0 adc_subadc_plain
-xmdac4 out3p out3n out4p out4n p2 p2b p2d p2db p1 p1b dp4 dpb4 dz4 dzb4 dn4 dnb4 refp refn vcm ib4 avdd 0 adc_mdac3
+xmdac4 out3p out3n out4p out4n p2 p2b p2d p2db p1 p1b dp4 dpb4 dz4 dzb4 dn4 dnb4 refp refn vcm ib3 pbias3 pcasc3 ncasc3 cmref3 avdd 0 adc_mdac3
 
 * UNUSED BIAS OUTPUTS
 xdio1 ib1 ib1 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
 xdio2 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
-xdio5 ib5 ib5 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
-xdio6 ib6 ib6 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
-xdio7 ib7 ib7 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
-xdio8 ib8 ib8 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
 
 * WIRE LOADS
 cwvinp vinp 0 40f
@@ -66,8 +63,11 @@ cws1 s1 0 200f
 cws2 s2 0 200f
 cwt3 t3 0 150f
 cwt5 t5 0 150f
-cwib3 ib3 0 50f
-cwib4 ib4 0 50f
+cwib3 ib3 0 150f
+cwpbias3 pbias3 0 150f
+cwpcasc3 pcasc3 0 150f
+cwncasc3 ncasc3 0 150f
+cwcmref3 cmref3 0 150f
 
 * CMFB START
 .ic v(xmdac3.cmc)=0.7 v(out3p)=0.9 v(out3n)=0.9
