@@ -12,3 +12,5 @@ The new OTA3 is built of unit devices. A tail unit carries t (about 0.91 uA at t
 | ff_hot | 41.3 | 53.6 | 1.30 | 33.0 | 0.034 |
 
 Currents come from the operating point of ota3_loop, settling errors from mdac3_settle.
+
+The larger folding and sink currents raise the OTA's own noise. The model's noise deck reads 333 uV rms at the stage-3 output at tt against 274 uV for the old OTA3, about 42 uV referred to the converter's input. With stages 4 to 8 added at their lower weights that is about 48 uV, inside the 60 uV that stages 3 to 8 are given.
