@@ -13,6 +13,7 @@ supply: supply current of each block over four periods of a full-scale ramp
 .include spice/adc_ota1.spice
 .include spice/adc_ota2.spice
 .include spice/adc_ota3.spice
+.include spice/adc_ota3_bias.spice
 .include spice/adc_cmfb.spice
 
 .param period=200n
@@ -20,6 +21,7 @@ supply: supply current of each block over four periods of a full-scale ramp
 * SUPPLIES
 * one source a block, so each current is read on its own pin
 vavdd_bias avdd_bias 0 {vdd}
+vavdd_bias3 avdd_bias3 0 {vdd}
 vavdd1 avdd1 0 {vdd}
 vavdd2 avdd2 0 {vdd}
 vavdd3 avdd3 0 {vdd}
@@ -55,6 +57,7 @@ rinn inn_src vinn 50
 
 * BIAS, LADDER AND CLOCKS
 xbias avdd_bias 0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ibt1 ibt2 adc_bias
+xbias3 ib3 pbias3 pcasc3 ncasc3 cmref3 avdd_bias3 0 adc_ota3_bias
 xladder refp refn t2 t3 t4 t5 t6 0 adc_ladder
 xclk phi1 phi2 p1 p1b p1d p1db s1 p2 p2b p2d p2db s2 clk dvdd_clock 0 adc_clockgen
 
@@ -64,7 +67,7 @@ xmdac1 vinp vinn out1p out1n p1 p1b p1d p1db p2 p2b dp1 dpb1 dz1 dzb1 dn1 dnb1 r
 xsub2 out1p out1n t5 t3 s2 p1 h2 l2 dp2 dpb2 dz2 dzb2 dn2 dnb2 dvdd_sub 0 adc_subadc_plain
 xmdac2 out1p out1n out2p out2n p2 p2b p2d p2db p1 p1b dp2 dpb2 dz2 dzb2 dn2 dnb2 refp refn vcm rst ib2 avdd2 0 adc_mdac2
 xsub3 out2p out2n t5 t3 s1 p2 h3 l3 dp3 dpb3 dz3 dzb3 dn3 dnb3 dvdd_sub 0 adc_subadc_plain
-xmdac3 out2p out2n out3p out3n p1 p1b p1d p1db p2 p2b dp3 dpb3 dz3 dzb3 dn3 dnb3 refp refn vcm rst ib3 avdd3 0 adc_mdac3
+xmdac3 out2p out2n out3p out3n p1 p1b p1d p1db p2 p2b dp3 dpb3 dz3 dzb3 dn3 dnb3 refp refn vcm rst ib3 pbias3 pcasc3 ncasc3 cmref3 avdd3 0 adc_mdac3
 
 * STAGE-4 LOAD
 * its sampling capacitors and the flip capacitors in series, 0.4 pF a side
@@ -111,19 +114,22 @@ tran 0.1n 2000n 0 1n
 * averaged over the last four periods, after reset and warm-up
 let window = 4*200n
 meas tran q_bias integ i(vavdd_bias) from=1200n to=2000n
+meas tran q_bias3 integ i(vavdd_bias3) from=1200n to=2000n
 meas tran q_mdac1 integ i(vavdd1) from=1200n to=2000n
 meas tran q_mdac2 integ i(vavdd2) from=1200n to=2000n
 meas tran q_mdac3 integ i(vavdd3) from=1200n to=2000n
 meas tran q_clock integ i(vdvdd_clock) from=1200n to=2000n
 meas tran q_sub integ i(vdvdd_sub) from=1200n to=2000n
 let supply_bias_ua = -1e6*q_bias/window
+let supply_bias3_ua = -1e6*q_bias3/window
 let supply_mdac1_ua = -1e6*q_mdac1/window
 let supply_mdac2_ua = -1e6*q_mdac2/window
 let supply_mdac3_ua = -1e6*q_mdac3/window
 let supply_clock_ua = -1e6*q_clock/window
 let supply_subadc_ua = -1e6*q_sub/window
-let avdd_total_ua = supply_bias_ua + supply_mdac1_ua + supply_mdac2_ua + 6*supply_mdac3_ua
+let avdd_total_ua = supply_bias_ua + supply_bias3_ua + supply_mdac1_ua + supply_mdac2_ua + 6*supply_mdac3_ua
 echo "supply_bias_ua = $&supply_bias_ua"
+echo "supply_bias3_ua = $&supply_bias3_ua"
 echo "supply_mdac1_ua = $&supply_mdac1_ua"
 echo "supply_mdac2_ua = $&supply_mdac2_ua"
 echo "supply_mdac3_ua = $&supply_mdac3_ua"
