@@ -318,8 +318,9 @@ def draw_array(lib):
 
 
 # CMFB
-# Eight transmission gates in two rows under one nwell, the four MIMs beside
-# them (plus side left, minus side right), and six met3 track levels above.
+# Eight transmission gates in two rows under one nwell, the three start
+# devices at the ends of the nfet row, the four MIMs beside them (plus side
+# left, minus side right), and six met3 track levels above.
 SWITCH_PITCH = 2.0
 NFET_Y = 2.6
 PFET_Y = 5.4
@@ -332,6 +333,9 @@ GATES = [("outp", "refresh_out_p", "pt"), ("cmc", "refresh_cm_p", "pt"),
          ("refresh_out_p", "vcm", "pr"), ("cmref", "refresh_cm_p", "pr"),
          ("cmref", "refresh_cm_n", "pr"), ("vcm", "refresh_out_n", "pr"),
          ("refresh_cm_n", "cmc", "pt"), ("refresh_out_n", "outn", "pt")]
+# column, left and right terminal of each start device, gate on rst
+START = [(-1, "outp", "vcm"), (8, "vcm", "outn"), (9, "cmref", "cmc")]
+START_L = 0.5
 SENSE = 6.92
 REFRESH = 4.85
 
@@ -359,9 +363,11 @@ def draw_cmfb(lib):
     cell = lib.new_cell("adc_mdac1_cmfb")
     sense_plate = SENSE + 0.4
     refresh_plate = REFRESH + 0.4
-    x0 = sense_plate + 1.5 + refresh_plate + 3.2
-    x_last = x0 + 7 * SWITCH_PITCH
-    width = x0 + x_last + 0.93
+    start_span = START_L + 2 * SD
+    x_first = sense_plate + 1.5 + refresh_plate + 3.2
+    x0 = x_first - min(k for k, _, _ in START) * SWITCH_PITCH
+    x_end = x0 + max(k for k, _, _ in START) * SWITCH_PITCH + start_span
+    width = x_first + x_end
     height = track("cmc")[1]
     pins = {}
 
@@ -371,9 +377,12 @@ def draw_cmfb(lib):
         x = x0 + k * SWITCH_PITCH
         nfets.append((mos(cell, "nfet_01v8_lvt", 1, 0.35, 1, x, NFET_Y), clock))
         pfets.append((mos(cell, "pfet_01v8_lvt", 1, 0.35, 1, x, PFET_Y, well=False), clock + "b"))
-    rect(cell, "nwell", x0 - 1.7, PFET_Y - 1.0, x_last + 0.93 + 1.7, PFET_Y + 2.2)
-    ptap = tap(cell, "p", x0 - 1.5, 0.6, x_last + 2.43, 1.1)
-    ntap = tap(cell, "n", x0 - 1.5, PFET_Y + 1.5, x_last + 2.43, PFET_Y + 2.0)
+    rect(cell, "nwell", x_first - 1.7, PFET_Y - 1.0, x_end + 1.7, PFET_Y + 2.2)
+    ptap = tap(cell, "p", x_first - 1.5, 0.6, x_end + 1.5, 1.1)
+    ntap = tap(cell, "n", x_first - 1.5, PFET_Y + 1.5, x_end + 1.5, PFET_Y + 2.0)
+
+    # START DEVICES
+    start = {k: mos(cell, "nfet_01v8", 1, START_L, 1, x0 + k * SWITCH_PITCH, NFET_Y) for k, _, _ in START}
 
     # TERMINALS
     # Each terminal rises on met2 from the nfet, through the pfet, to its track.
@@ -387,13 +396,35 @@ def draw_cmfb(lib):
             rect(cell, "m2", xc - 0.185, NFET_Y + 0.9, xc + 0.185, y1)
             via(cell, "m2", "m3", xc - 0.185, y0, xc + 0.185, y1)
             reach.setdefault(net, []).append(xc)
+    for k, left, right in START:
+        for net, sd in zip((left, right), start[k]["sd"]):
+            xc = (sd[0] + sd[2]) / 2
+            via(cell, "m1", "m2", xc - 0.16, NFET_Y + 0.9, xc + 0.16, NFET_Y + 1.22)
+            y0, y1 = track(net)
+            rect(cell, "m2", xc - 0.185, NFET_Y + 0.9, xc + 0.185, y1)
+            via(cell, "m2", "m3", xc - 0.185, y0, xc + 0.185, y1)
+            reach[net].append(xc)
+
+    # RESET GATES
+    # The left device and the right pair each come down on met2 to the bottom
+    # edge, and the top cell joins the two in its channel.
+    gate = start[-1]["gate"]
+    xd = (gate[0] + gate[2]) / 2
+    rect(cell, "m1", gate[0], 1.25, gate[2], gate[3])
+    via(cell, "m1", "m2", xd - 0.25, 1.25, xd + 0.25, 1.59)
+    pins["rst"] = [("m2", rect(cell, "m2", xd - 0.25, 0, xd + 0.25, 1.59))]
+    left, right = start[8]["gate"], start[9]["gate"]
+    xd = (left[2] + right[0]) / 2
+    rect(cell, "m1", left[0], 1.25, right[2], right[3])
+    via(cell, "m1", "m2", xd - 0.25, 1.25, xd + 0.25, 1.59)
+    pins["rst"].append(("m2", rect(cell, "m2", xd - 0.25, 0, xd + 0.25, 1.59)))
 
     # CLOCKS AND SUPPLIES
     gaps = [x0 + k * SWITCH_PITCH + 1.465 for k in range(7)]
     n_upper, n_lower = gate_buses(cell, nfets, NFET_Y, "pr", "pt")
     p_upper, p_lower = gate_buses(cell, pfets, PFET_Y, "prb", "ptb")
     drops = [("pt", gaps[0], n_lower), ("pr", gaps[2], n_upper), ("prb", gaps[4], p_upper),
-             ("ptb", gaps[6], p_lower), ("avdd", x0 - 1.0, ntap), ("avss", x_last + 1.93, ptap)]
+             ("ptb", gaps[6], p_lower), ("avdd", x_first - 1.0, ntap), ("avss", x_end + 1.0, ptap)]
     for net, xd, box in drops:
         via(cell, "m1", "m2", xd - 0.25, box[1], xd + 0.25, box[3])
         pins[net] = [("m2", rect(cell, "m2", xd - 0.25, 0, xd + 0.25, box[3]))]
@@ -1186,7 +1217,7 @@ TRUNK_PITCH = 1.0
 SIDE_NETS = ["phd", "phdb", "refp", "refn", "vcm", "dp", "dpb", "dz", "dzb", "dn", "dnb",
              "avdd", "avss"]
 TOP_NETS = ["phd", "phdb", "refp", "refn", "vcm", "dp", "dpb", "dz", "dzb", "dn", "dnb"]
-BOTTOM_NETS = ["avss", "avdd", "ibias", "pha", "phab", "phs", "phsb", "vcm"]
+BOTTOM_NETS = ["avss", "avdd", "ibias", "pha", "phab", "phs", "phsb", "vcm", "rst"]
 WIDE = {"avss": 1.5, "avdd": 1.5}
 
 
@@ -1391,6 +1422,8 @@ def main(out):
                       ("ptb", "phab"), ("avdd", "avdd"), ("avss", "avss")):
         lay, box = c[net][0]
         drop(box, port, lay)
+    for lay, box in c["rst"]:
+        drop(box, "rst", lay)
     for net in ("phs", "phsb", "avdd"):
         lay, box = [p for p in sh[net] if p[0] == "m3"][0]
         drop(box, net, lay)
