@@ -35,6 +35,8 @@ cvcm vcm 0 100n
 * released halfway through the first period, as RST_N in the converter
 vrst rst_src 0 pwl(0 {vdd} 150n {vdd} 151n 0)
 rrst rst_src rst 50
+vrstb rstb_src 0 pwl(0 0 150n 0 151n {vdd})
+rrstb rstb_src rstb 50
 
 * BIAS, LADDER AND CLOCKS
 xbias avdd 0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ibt1 ibt2 adc_bias
@@ -55,11 +57,11 @@ vtest test 0 {vdd}
 vtdh tdh 0 0
 vtdl tdl 0 {vdd}
 xsub2 vinp vinn t5 t3 s2 p1 test tdh tdl h2 l2 dp2 dpb2 dz2 dzb2 dn2 dnb2 dvdd 0 adc_subadc
-xmdac2 vinp vinn out2p out2n p2 p2b p2d p2db p1 p1b dp2 dpb2 dz2 dzb2 dn2 dnb2 refp refn vcm rst ib2 avdd 0 adc_mdac2
+xmdac2 vinp vinn out2p out2n p2 p2b p2d p2db p1 p1b dp2 dpb2 dz2 dzb2 dn2 dnb2 refp refn vcm rst rstb ib2 avdd 0 adc_mdac2
 
 * STAGE 3 AS LOAD
 xsub3 out2p out2n t5 t3 s1 p2 h3 l3 dp3 dpb3 dz3 dzb3 dn3 dnb3 dvdd 0 adc_subadc_plain
-xmdac3 out2p out2n out3p out3n p1 p1b p1d p1db p2 p2b dp3 dpb3 dz3 dzb3 dn3 dnb3 refp refn vcm rst ib3 pbias3 pcasc3 ncasc3 cmref3 avdd 0 adc_mdac3
+xmdac3 out2p out2n out3p out3n p1 p1b p1d p1db p2 p2b dp3 dpb3 dz3 dzb3 dn3 dnb3 refp refn vcm rst rstb ib3 pbias3 pcasc3 ncasc3 cmref3 avdd 0 adc_mdac3
 
 * UNUSED BIAS OUTPUTS
 * each into a diode like an OTA's own, so the mirror sees its normal load

@@ -32,7 +32,7 @@ xotabias nbias pbias pcasc ncasc cmref avdd_bias 0 adc_ota3_bias
 * STAGE 3, NEXT STAGE LOAD
 vsupply3 avdd3 0 {vdd}
 xota3 inp3 inn3 op3 on3 cmc3 nbias pbias pcasc ncasc avdd3 0 adc_ota3
-xcmfb3 xp3 xn3 cmc3 vcm cmref pr prb pt ptb 0 avdd3 0 adc_cmfb
+xcmfb3 xp3 xn3 cmc3 vcm cmref pr prb pt ptb 0 avdd3 avdd3 0 adc_cmfb
 
 * LOOP BREAK
 vinjp3 xp3 op3 dc 0 ac 0
@@ -77,7 +77,7 @@ rhold3 cmc3 cmhold3 1e9
 * STAGE 8, FLASH LOAD
 vsupply8 avdd8 0 {vdd}
 xota8 inp8 inn8 op8 on8 cmc8 nbias pbias pcasc ncasc avdd8 0 adc_ota3
-xcmfb8 xp8 xn8 cmc8 vcm cmref pr prb pt ptb 0 avdd8 0 adc_cmfb
+xcmfb8 xp8 xn8 cmc8 vcm cmref pr prb pt ptb 0 avdd8 avdd8 0 adc_cmfb
 
 * LOOP BREAK
 vinjp8 xp8 op8 dc 0 ac 0

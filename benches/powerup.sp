@@ -49,6 +49,8 @@ rphi2 phi2_src phi2 50
 * RST_N low on the board until the supplies are up
 vrst rst_src 0 pwl(0 0 {ramp} {vdd} {ramp+1n} 0)
 rrst rst_src rst 50
+vrstb rstb_src 0 pwl(0 0 {ramp} 0 {ramp+1n} {vdd})
+rrstb rstb_src rstb 50
 
 * FORCED DECISION
 * pins strapped on the board: TEST and TDL high, TDH low, so d = 0
@@ -70,11 +72,11 @@ xclk phi1 phi2 p1 p1b p1d p1db s1 p2 p2b p2d p2db s2 clk dvdd 0 adc_clockgen
 
 * STAGE 1 WITH FORCED DECISIONS
 xsub1 vinp vinn t5 t3 s1 p2 test tdh tdl h1 l1 dp1 dpb1 dz1 dzb1 dn1 dnb1 dvdd 0 adc_subadc
-xmdac1 vinp vinn out1p out1n p1 p1b p1d p1db p2 p2b dp1 dpb1 dz1 dzb1 dn1 dnb1 refp refn vcm rst ib1 avdd 0 adc_mdac1
+xmdac1 vinp vinn out1p out1n p1 p1b p1d p1db p2 p2b dp1 dpb1 dz1 dzb1 dn1 dnb1 refp refn vcm rst rstb ib1 avdd 0 adc_mdac1
 
 * STAGE 2 AS LOAD
 xsub2 out1p out1n t5 t3 s2 p1 h2 l2 dp2 dpb2 dz2 dzb2 dn2 dnb2 dvdd 0 adc_subadc_plain
-xmdac2 out1p out1n out2p out2n p2 p2b p2d p2db p1 p1b dp2 dpb2 dz2 dzb2 dn2 dnb2 refp refn vcm rst ib2 avdd 0 adc_mdac2
+xmdac2 out1p out1n out2p out2n p2 p2b p2d p2db p1 p1b dp2 dpb2 dz2 dzb2 dn2 dnb2 refp refn vcm rst rstb ib2 avdd 0 adc_mdac2
 
 * UNUSED BIAS OUTPUTS
 * each into a diode like an OTA's own, so the mirror sees its normal load

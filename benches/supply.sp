@@ -46,6 +46,8 @@ vphi2 phi2_src 0 pulse(0 {vdd} 105n 1n 1n 94n {period})
 rphi2 phi2_src phi2 50
 vrst rst_src 0 pwl(0 {vdd} 150n {vdd} 151n 0)
 rrst rst_src rst 50
+vrstb rstb_src 0 pwl(0 0 150n 0 151n {vdd})
+rrstb rstb_src rstb 50
 vtest test 0 0
 
 * INPUT
@@ -63,11 +65,11 @@ xclk phi1 phi2 p1 p1b p1d p1db s1 p2 p2b p2d p2db s2 clk dvdd_clock 0 adc_clockg
 
 * STAGES 1 TO 3
 xsub1 vinp vinn t5 t3 s1 p2 test 0 0 h1 l1 dp1 dpb1 dz1 dzb1 dn1 dnb1 dvdd_sub 0 adc_subadc
-xmdac1 vinp vinn out1p out1n p1 p1b p1d p1db p2 p2b dp1 dpb1 dz1 dzb1 dn1 dnb1 refp refn vcm rst ib1 avdd1 0 adc_mdac1
+xmdac1 vinp vinn out1p out1n p1 p1b p1d p1db p2 p2b dp1 dpb1 dz1 dzb1 dn1 dnb1 refp refn vcm rst rstb ib1 avdd1 0 adc_mdac1
 xsub2 out1p out1n t5 t3 s2 p1 h2 l2 dp2 dpb2 dz2 dzb2 dn2 dnb2 dvdd_sub 0 adc_subadc_plain
-xmdac2 out1p out1n out2p out2n p2 p2b p2d p2db p1 p1b dp2 dpb2 dz2 dzb2 dn2 dnb2 refp refn vcm rst ib2 avdd2 0 adc_mdac2
+xmdac2 out1p out1n out2p out2n p2 p2b p2d p2db p1 p1b dp2 dpb2 dz2 dzb2 dn2 dnb2 refp refn vcm rst rstb ib2 avdd2 0 adc_mdac2
 xsub3 out2p out2n t5 t3 s1 p2 h3 l3 dp3 dpb3 dz3 dzb3 dn3 dnb3 dvdd_sub 0 adc_subadc_plain
-xmdac3 out2p out2n out3p out3n p1 p1b p1d p1db p2 p2b dp3 dpb3 dz3 dzb3 dn3 dnb3 refp refn vcm rst ib3 pbias3 pcasc3 ncasc3 cmref3 avdd3 0 adc_mdac3
+xmdac3 out2p out2n out3p out3n p1 p1b p1d p1db p2 p2b dp3 dpb3 dz3 dzb3 dn3 dnb3 refp refn vcm rst rstb ib3 pbias3 pcasc3 ncasc3 cmref3 avdd3 0 adc_mdac3
 
 * STAGE-4 LOAD
 * its sampling capacitors and the flip capacitors in series, 0.4 pF a side
@@ -103,6 +105,7 @@ cwp2db p2db 0 300f
 cws1 s1 0 200f
 cws2 s2 0 200f
 cwrst rst 0 100f
+cwrstb rstb 0 100f
 cwt3 t3 0 150f
 cwt5 t5 0 150f
 

@@ -1,4 +1,4 @@
-.subckt adc_cmfb outp outn cmc vcm cmref pr prb pt ptb rst avdd avss
+.subckt adc_cmfb outp outn cmc vcm cmref pr prb pt ptb rst rstb avdd avss
 
 * SENSING CAPACITORS
 * 100 fF a side keeps the added load small beside the 0.25 pF stages
@@ -35,9 +35,12 @@ xmt8 refresh_cm_n ptb cmc avdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad
 * START ON RESET
 * While rst is high the outputs sit at vcm and the control node at cmref, so the
 * sensing capacitors hold their settled charge from the operating point on.
-* Standard-threshold devices keep the leak into cmc small once rst falls.
-xms1 outp rst vcm avss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xms2 outn rst vcm avss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xms3 cmc rst cmref avss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* The output clamps are transmission gates, because OTA1 drives its residue into
+* them during reset, and a lone nfet gives way upwards and lifts the common mode.
+xms1n outp rst vcm avss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xms1p outp rstb vcm avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xms2n outn rst vcm avss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xms2p outn rstb vcm avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xms3 cmc rst cmref avss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; standard threshold, so little leaks into cmc once rst falls
 
 .ends

@@ -10,6 +10,7 @@ xladder refp refn t2 t3 t4 t5 t6 avss adc_ladder
 * CMFB START
 * rst holds every stage's outputs at vcm and its CMFB control node at cmref
 xrst rst_n dvss dvss dvdd dvdd rst sky130_fd_sc_hd__inv_1
+xrstb rst dvss dvss dvdd dvdd rstb sky130_fd_sc_hd__inv_1
 
 * CLOCKS
 xclk phi1 phi2 p1 p1b p1d p1db s1 p2 p2b p2d p2db s2 clk dvdd dvss adc_clockgen
@@ -17,21 +18,21 @@ xclk phi1 phi2 p1 p1b p1d p1db s1 p2 p2b p2d p2db s2 clk dvdd dvss adc_clockgen
 * PIPELINE
 * odd stages sample in phase 1, even stages in phase 2
 xsub1 vinp vinn t5 t3 s1 p2 test tdh tdl h1 l1 dp1 dpb1 dz1 dzb1 dn1 dnb1 dvdd dvss adc_subadc
-xmdac1 vinp vinn out1p out1n p1 p1b p1d p1db p2 p2b dp1 dpb1 dz1 dzb1 dn1 dnb1 refp refn vcm rst ib1 avdd avss adc_mdac1
+xmdac1 vinp vinn out1p out1n p1 p1b p1d p1db p2 p2b dp1 dpb1 dz1 dzb1 dn1 dnb1 refp refn vcm rst rstb ib1 avdd avss adc_mdac1
 xsub2 out1p out1n t5 t3 s2 p1 h2 l2 dp2 dpb2 dz2 dzb2 dn2 dnb2 dvdd dvss adc_subadc_plain
-xmdac2 out1p out1n out2p out2n p2 p2b p2d p2db p1 p1b dp2 dpb2 dz2 dzb2 dn2 dnb2 refp refn vcm rst ib2 avdd avss adc_mdac2
+xmdac2 out1p out1n out2p out2n p2 p2b p2d p2db p1 p1b dp2 dpb2 dz2 dzb2 dn2 dnb2 refp refn vcm rst rstb ib2 avdd avss adc_mdac2
 xsub3 out2p out2n t5 t3 s1 p2 h3 l3 dp3 dpb3 dz3 dzb3 dn3 dnb3 dvdd dvss adc_subadc_plain
-xmdac3 out2p out2n out3p out3n p1 p1b p1d p1db p2 p2b dp3 dpb3 dz3 dzb3 dn3 dnb3 refp refn vcm rst ib3 pbias3 pcasc3 ncasc3 cmref3 avdd avss adc_mdac3
+xmdac3 out2p out2n out3p out3n p1 p1b p1d p1db p2 p2b dp3 dpb3 dz3 dzb3 dn3 dnb3 refp refn vcm rst rstb ib3 pbias3 pcasc3 ncasc3 cmref3 avdd avss adc_mdac3
 xsub4 out3p out3n t5 t3 s2 p1 h4 l4 dp4 dpb4 dz4 dzb4 dn4 dnb4 dvdd dvss adc_subadc_plain
-xmdac4 out3p out3n out4p out4n p2 p2b p2d p2db p1 p1b dp4 dpb4 dz4 dzb4 dn4 dnb4 refp refn vcm rst ib3 pbias3 pcasc3 ncasc3 cmref3 avdd avss adc_mdac3
+xmdac4 out3p out3n out4p out4n p2 p2b p2d p2db p1 p1b dp4 dpb4 dz4 dzb4 dn4 dnb4 refp refn vcm rst rstb ib3 pbias3 pcasc3 ncasc3 cmref3 avdd avss adc_mdac3
 xsub5 out4p out4n t5 t3 s1 p2 h5 l5 dp5 dpb5 dz5 dzb5 dn5 dnb5 dvdd dvss adc_subadc_plain
-xmdac5 out4p out4n out5p out5n p1 p1b p1d p1db p2 p2b dp5 dpb5 dz5 dzb5 dn5 dnb5 refp refn vcm rst ib3 pbias3 pcasc3 ncasc3 cmref3 avdd avss adc_mdac3
+xmdac5 out4p out4n out5p out5n p1 p1b p1d p1db p2 p2b dp5 dpb5 dz5 dzb5 dn5 dnb5 refp refn vcm rst rstb ib3 pbias3 pcasc3 ncasc3 cmref3 avdd avss adc_mdac3
 xsub6 out5p out5n t5 t3 s2 p1 h6 l6 dp6 dpb6 dz6 dzb6 dn6 dnb6 dvdd dvss adc_subadc_plain
-xmdac6 out5p out5n out6p out6n p2 p2b p2d p2db p1 p1b dp6 dpb6 dz6 dzb6 dn6 dnb6 refp refn vcm rst ib3 pbias3 pcasc3 ncasc3 cmref3 avdd avss adc_mdac3
+xmdac6 out5p out5n out6p out6n p2 p2b p2d p2db p1 p1b dp6 dpb6 dz6 dzb6 dn6 dnb6 refp refn vcm rst rstb ib3 pbias3 pcasc3 ncasc3 cmref3 avdd avss adc_mdac3
 xsub7 out6p out6n t5 t3 s1 p2 h7 l7 dp7 dpb7 dz7 dzb7 dn7 dnb7 dvdd dvss adc_subadc_plain
-xmdac7 out6p out6n out7p out7n p1 p1b p1d p1db p2 p2b dp7 dpb7 dz7 dzb7 dn7 dnb7 refp refn vcm rst ib3 pbias3 pcasc3 ncasc3 cmref3 avdd avss adc_mdac3
+xmdac7 out6p out6n out7p out7n p1 p1b p1d p1db p2 p2b dp7 dpb7 dz7 dzb7 dn7 dnb7 refp refn vcm rst rstb ib3 pbias3 pcasc3 ncasc3 cmref3 avdd avss adc_mdac3
 xsub8 out7p out7n t5 t3 s2 p1 h8 l8 dp8 dpb8 dz8 dzb8 dn8 dnb8 dvdd dvss adc_subadc_plain
-xmdac8 out7p out7n out8p out8n p2 p2b p2d p2db p1 p1b dp8 dpb8 dz8 dzb8 dn8 dnb8 refp refn vcm rst ib3 pbias3 pcasc3 ncasc3 cmref3 avdd avss adc_mdac3
+xmdac8 out7p out7n out8p out8n p2 p2b p2d p2db p1 p1b dp8 dpb8 dz8 dzb8 dn8 dnb8 refp refn vcm rst rstb ib3 pbias3 pcasc3 ncasc3 cmref3 avdd avss adc_mdac3
 xflash out8p out8n t2 t4 t6 s1 fh fm fl dvdd dvss adc_flash
 
 * TEST BUFFERS
@@ -83,6 +84,7 @@ cws1 s1 dvss 200f
 cws2 s2 dvss 200f
 cwclk clk dvss 50f
 cwrst rst dvss 300f
+cwrstb rstb dvss 300f
 cwt2 t2 avss 150f
 cwt3 t3 avss 150f
 cwt4 t4 avss 150f

@@ -1,4 +1,4 @@
-.subckt adc_mdac1 vinp vinn outp outn phs phsb phd phdb pha phab dp dpb dz dzb dn dnb refp refn vcm rst ibias avdd avss
+.subckt adc_mdac1 vinp vinn outp outn phs phsb phd phdb pha phab dp dpb dz dzb dn dnb refp refn vcm rst rstb ibias avdd avss
 
 * BOOTSTRAPPED SAMPLING
 * one boosted gate a side, one switch each for Cs and Cf
@@ -63,5 +63,5 @@ xmdnnp csn dnb refp avdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 as=3.48 ad=3.48
 * AMPLIFIER
 * the plus-side summing node drives the inverting input
 xota sumn sump outp outn cmc cmref ibias avdd avss adc_ota1
-xcmfb outp outn cmc vcm cmref phs phsb pha phab rst avdd avss adc_cmfb
+xcmfb outp outn cmc vcm cmref phs phsb pha phab rst rstb avdd avss adc_cmfb
 .ends

@@ -1,4 +1,4 @@
-.subckt adc_mdac2 vinp vinn outp outn phs phsb phd phdb pha phab dp dpb dz dzb dn dnb refp refn vcm rst ibias avdd avss
+.subckt adc_mdac2 vinp vinn outp outn phs phsb phd phdb pha phab dp dpb dz dzb dn dnb refp refn vcm rst rstb ibias avdd avss
 
 * SAMPLING SWITCHES
 * lvt gates sized at ss_cold: about 1 kohm on 0.5 pF
@@ -57,5 +57,5 @@ xmdnnp csn dnb refp avdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 as=2.32 ad=2.32 
 * AMPLIFIER
 * the plus-side summing node drives the inverting input
 xota sumn sump outp outn cmc cmref ibias avdd avss adc_ota2
-xcmfb outp outn cmc vcm cmref phs phsb pha phab rst avdd avss adc_cmfb
+xcmfb outp outn cmc vcm cmref phs phsb pha phab rst rstb avdd avss adc_cmfb
 .ends

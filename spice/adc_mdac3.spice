@@ -1,4 +1,4 @@
-.subckt adc_mdac3 vinp vinn outp outn phs phsb phd phdb pha phab dp dpb dz dzb dn dnb refp refn vcm rst nbias pbias pcasc ncasc cmref avdd avss
+.subckt adc_mdac3 vinp vinn outp outn phs phsb phd phdb pha phab dp dpb dz dzb dn dnb refp refn vcm rst rstb nbias pbias pcasc ncasc cmref avdd avss
 
 * SAMPLING SWITCHES
 * lvt gates sized at ss_cold: about 2 kohm on 0.25 pF
@@ -54,5 +54,5 @@ xmdnnp csn dnb refp avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 
 * The plus-side summing node drives the inverting input. The bias lines and
 * cmref come from adc_ota3_bias, shared by stages 3 to 8.
 xota sumn sump outp outn cmc nbias pbias pcasc ncasc avdd avss adc_ota3
-xcmfb outp outn cmc vcm cmref phs phsb pha phab rst avdd avss adc_cmfb
+xcmfb outp outn cmc vcm cmref phs phsb pha phab rst rstb avdd avss adc_cmfb
 .ends

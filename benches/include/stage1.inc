@@ -18,6 +18,8 @@ cvcm vcm 0 100n
 * released halfway through the first period, as RST_N in the converter
 vrst rst_src 0 pwl(0 {vdd} 150n {vdd} 151n 0)
 rrst rst_src rst 50
+vrstb rstb_src 0 pwl(0 0 150n 0 151n {vdd})
+rrstb rstb_src rstb 50
 
 * BIAS, LADDER AND CLOCKS
 xbias avdd 0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ibt1 ibt2 adc_bias
@@ -26,11 +28,11 @@ xclk phi1 phi2 p1 p1b p1d p1db s1 p2 p2b p2d p2db s2 clk dvdd 0 adc_clockgen
 
 * STAGE 1 WITH FORCED DECISIONS
 xsub1 vinp vinn t5 t3 s1 p2 test tdh tdl h1 l1 dp1 dpb1 dz1 dzb1 dn1 dnb1 dvdd 0 adc_subadc
-xmdac1 vinp vinn out1p out1n p1 p1b p1d p1db p2 p2b dp1 dpb1 dz1 dzb1 dn1 dnb1 refp refn vcm rst ib1 avdd 0 adc_mdac1
+xmdac1 vinp vinn out1p out1n p1 p1b p1d p1db p2 p2b dp1 dpb1 dz1 dzb1 dn1 dnb1 refp refn vcm rst rstb ib1 avdd 0 adc_mdac1
 
 * STAGE 2 AS LOAD
 xsub2 out1p out1n t5 t3 s2 p1 h2 l2 dp2 dpb2 dz2 dzb2 dn2 dnb2 dvdd 0 adc_subadc_plain
-xmdac2 out1p out1n out2p out2n p2 p2b p2d p2db p1 p1b dp2 dpb2 dz2 dzb2 dn2 dnb2 refp refn vcm rst ib2 avdd 0 adc_mdac2
+xmdac2 out1p out1n out2p out2n p2 p2b p2d p2db p1 p1b dp2 dpb2 dz2 dzb2 dn2 dnb2 refp refn vcm rst rstb ib2 avdd 0 adc_mdac2
 
 * UNUSED BIAS OUTPUTS
 * each into a diode like an OTA's own, so the mirror sees its normal load
@@ -58,6 +60,7 @@ cwp2b p2b 0 300f
 cwp2d p2d 0 300f
 cwp2db p2db 0 300f
 cwrst rst 0 100f
+cwrstb rstb 0 100f
 cws1 s1 0 200f
 cws2 s2 0 200f
 cwt3 t3 0 150f

@@ -26,6 +26,8 @@ cvcm vcm 0 100n
 * released halfway through the first period, as RST_N in the converter
 vrst rst_src 0 pwl(0 {vdd} 150n {vdd} 151n 0)
 rrst rst_src rst 50
+vrstb rstb_src 0 pwl(0 0 150n 0 151n {vdd})
+rrstb rstb_src rstb 50
 
 * BIAS, LADDER AND CLOCKS
 xbias avdd 0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ibt1 ibt2 adc_bias
@@ -39,11 +41,11 @@ rphi2 phi2_src phi2 50
 
 * STAGE 3 WITH FORCED DECISIONS
 xsub3 vinp vinn t5 t3 s1 p2 test tdh tdl h3 l3 dp3 dpb3 dz3 dzb3 dn3 dnb3 dvdd 0 adc_subadc
-xmdac3 vinp vinn out3p out3n p1 p1b p1d p1db p2 p2b dp3 dpb3 dz3 dzb3 dn3 dnb3 refp refn vcm rst ib3 pbias3 pcasc3 ncasc3 cmref3 avdd 0 adc_mdac3
+xmdac3 vinp vinn out3p out3n p1 p1b p1d p1db p2 p2b dp3 dpb3 dz3 dzb3 dn3 dnb3 refp refn vcm rst rstb ib3 pbias3 pcasc3 ncasc3 cmref3 avdd 0 adc_mdac3
 
 * STAGE 4 AS LOAD
 xsub4 out3p out3n t5 t3 s2 p1 h4 l4 dp4 dpb4 dz4 dzb4 dn4 dnb4 dvdd 0 adc_subadc_plain
-xmdac4 out3p out3n out4p out4n p2 p2b p2d p2db p1 p1b dp4 dpb4 dz4 dzb4 dn4 dnb4 refp refn vcm rst ib3 pbias3 pcasc3 ncasc3 cmref3 avdd 0 adc_mdac3
+xmdac4 out3p out3n out4p out4n p2 p2b p2d p2db p1 p1b dp4 dpb4 dz4 dzb4 dn4 dnb4 refp refn vcm rst rstb ib3 pbias3 pcasc3 ncasc3 cmref3 avdd 0 adc_mdac3
 
 * UNUSED BIAS OUTPUTS
 xdio1 ib1 ib1 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
