@@ -21,8 +21,10 @@ rptb ptb_ext ptb 50
 
 * STAGE 2
 vsupply2 avdd2 0 {vdd}
-xbias2 avdd2 0 ibias2 ibx2_2 ibx2_3 ibx2_4 ibx2_5 ibx2_6 ibx2_7 ibx2_8 ibx2_9 ibx2_10 adc_bias
-xota2 inp2 inn2 op2 on2 cmc2 cmref2 ibias2 avdd2 0 adc_ota2
+vsupply_ota2 avdd_ota2 0 {vdd}
+xbias2 avdd2 0 ibias2_leg ibx2_2 ibx2_3 ibx2_4 ibx2_5 ibx2_6 ibx2_7 ibx2_8 ibx2_9 ibx2_10 adc_bias
+vleg2 ibias2_leg ibias2 0
+xota2 inp2 inn2 op2 on2 cmc2 cmref2 ibias2 avdd_ota2 0 adc_ota2
 xcmfb2 xp2 xn2 cmc2 vcm cmref2 pr prb pt ptb avdd2 0 adc_cmfb
 
 * LOOP BREAK
@@ -76,10 +78,12 @@ set wr_singlescale
 
 * OPERATING POINT
 op
-let supply2 = -i(vsupply2)*1e6
+let supply2 = -(i(vsupply2)+i(vsupply_ota2))*1e6
+let ota_supply2 = (i(vleg2)-i(vsupply_ota2))*1e6
 let gm2 = @m.xota2.xm1.msky130_fd_pr__nfet_01v8_lvt[gm]*1e3
 let outcm2 = (v(op2)+v(on2))/2
 echo "supply_ua = $&supply2"
+echo "ota_supply_ua = $&ota_supply2"
 echo "input_gm_ms = $&gm2"
 let reference = v(cmref2)
 echo "cmref_v = $&reference"

@@ -1,0 +1,129 @@
+mdac2_settle: stage-2 full-scale residue step at the end of amplify against the same step held for 2 us
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include spice/adc_mdac2.spice
+.include spice/adc_mdac3.spice
+.include spice/adc_subadc.spice
+.include spice/adc_subadc_plain.spice
+.include spice/adc_bias.spice
+.include spice/adc_ladder.spice
+.include spice/adc_clockgen.spice
+.include spice/adc_latch.spice
+.include spice/adc_ota2.spice
+.include spice/adc_ota3.spice
+.include spice/adc_cmfb.spice
+
+.param period=200n
+
+* SUPPLIES
+vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {vdd}
+
+* REFERENCES
+* 10 ohm sources with 100 nF beside each pin
+vrefp refp_src 0 1.2
+rrefp refp_src refp 10
+crefp refp 0 100n
+vrefn refn_src 0 0.6
+rrefn refn_src refn 10
+crefn refn 0 100n
+vvcm vcm_src 0 0.9
+rvcm vcm_src vcm 10
+cvcm vcm 0 100n
+
+* BIAS, LADDER AND CLOCKS
+xbias avdd 0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ibt1 ibt2 adc_bias
+xladder refp refn t2 t3 t4 t5 t6 0 adc_ladder
+xclk phi1 phi2 p1 p1b p1d p1db s1 p2 p2b p2d p2db s2 clk dvdd 0 adc_clockgen
+
+* CLOCKS
+* Periods 0 to 5 as in the converter. The amplify phases (PHI1) that follow
+* the samples of periods 5 and 6 are held for 2 us, so their residues give the
+* settled value of the same steps that periods 3 and 4 take in 95 ns.
+vphi1 phi1_src 0 pwl(0 0 5n 0 6n {vdd} 100n {vdd} 101n 0 205n 0 206n {vdd} 300n {vdd} 301n 0 405n 0 406n {vdd} 500n {vdd} 501n 0
++ 605n 0 606n {vdd} 700n {vdd} 701n 0 805n 0 806n {vdd} 900n {vdd} 901n 0 1005n 0 1006n {vdd} 1100n {vdd} 1101n 0
++ 1205n 0 1206n {vdd} 3205n {vdd} 3206n 0 3310n 0 3311n {vdd} 5310n {vdd} 5311n 0)
+rphi1 phi1_src phi1 50
+vphi2 phi2_src 0 pwl(0 0 105n 0 106n {vdd} 200n {vdd} 201n 0 305n 0 306n {vdd} 400n {vdd} 401n 0 505n 0 506n {vdd} 600n {vdd} 601n 0
++ 705n 0 706n {vdd} 800n {vdd} 801n 0 905n 0 906n {vdd} 1000n {vdd} 1001n 0 1105n 0 1106n {vdd} 1200n {vdd} 1201n 0
++ 3210n 0 3211n {vdd} 3305n {vdd} 3306n 0)
+rphi2 phi2_src phi2 50
+
+* STAGE 2 WITH FORCED DECISIONS
+* Stage 2 takes the sub-ADC with the test force, on its own phases, so that
+* d = 0 in every period and the residue is twice the input.
+vtest test 0 {vdd}
+vtdh tdh 0 0
+vtdl tdl 0 {vdd}
+xsub2 vinp vinn t5 t3 s2 p1 test tdh tdl h2 l2 dp2 dpb2 dz2 dzb2 dn2 dnb2 dvdd 0 adc_subadc
+xmdac2 vinp vinn out2p out2n p2 p2b p2d p2db p1 p1b dp2 dpb2 dz2 dzb2 dn2 dnb2 refp refn vcm ib2 avdd 0 adc_mdac2
+
+* STAGE 3 AS LOAD
+xsub3 out2p out2n t5 t3 s1 p2 h3 l3 dp3 dpb3 dz3 dzb3 dn3 dnb3 dvdd 0 adc_subadc_plain
+xmdac3 out2p out2n out3p out3n p1 p1b p1d p1db p2 p2b dp3 dpb3 dz3 dzb3 dn3 dnb3 refp refn vcm ib3 avdd 0 adc_mdac3
+
+* UNUSED BIAS OUTPUTS
+* each into a diode like an OTA's own, so the mirror sees its normal load
+xdio1 ib1 ib1 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xdio4 ib4 ib4 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xdio5 ib5 ib5 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xdio6 ib6 ib6 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xdio7 ib7 ib7 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xdio8 ib8 ib8 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
+
+* WIRE LOADS
+* the same estimates as in the core
+cwvinp vinp 0 80f
+cwvinn vinn 0 80f
+cwout2p out2p 0 40f
+cwout2n out2n 0 40f
+cwout3p out3p 0 40f
+cwout3n out3n 0 40f
+cwp1 p1 0 300f
+cwp1b p1b 0 300f
+cwp1d p1d 0 300f
+cwp1db p1db 0 300f
+cwp2 p2 0 300f
+cwp2b p2b 0 300f
+cwp2d p2d 0 300f
+cwp2db p2db 0 300f
+cws1 s1 0 200f
+cws2 s2 0 200f
+cwt3 t3 0 150f
+cwt5 t5 0 150f
+cwib2 ib2 0 50f
+cwib3 ib3 0 50f
+
+* CMFB START
+* each stage's outputs and control node start near their settled levels
+.ic v(xmdac2.cmc)=0.7 v(out2p)=0.9 v(out2n)=0.9
+.ic v(xmdac3.cmc)=0.7 v(out3p)=0.9 v(out3n)=0.9
+
+* INPUT
+* The stage-1 output that drives stage 2 stands as a 50 ohm source. The level
+* changes in the gap after each PHI1 and is sampled as PHI2 falls. It is +-0.3 V,
+* alternating each period from -0.3 V in period 0, so every residue is -Vref or
+* +Vref and follows its opposite.
+vinp inp_src 0 pwl(0 0.75 302n 0.75 303n 1.05 502n 1.05 503n 0.75 702n 0.75 703n 1.05 902n 1.05 903n 0.75
++ 1102n 0.75 1103n 1.05 3207n 1.05 3208n 0.75)
+vinn inn_src 0 pwl(0 1.05 302n 1.05 303n 0.75 502n 0.75 503n 1.05 702n 1.05 703n 0.75 902n 0.75 903n 1.05
++ 1102n 1.05 1103n 0.75 3207n 0.75 3208n 1.05)
+rinp inp_src vinp 50
+rinn inn_src vinn 50
+
+.control
+set num_threads=1
+save v(out2p) v(out2n)
+tran 0.1n 5310n 0 1n
+let vout = v(out2p) - v(out2n)
+
+* STEPS
+* 2 ns before each amplify phase ends
+meas tran normal_pos find vout at=898n
+meas tran normal_neg find vout at=1098n
+meas tran held_pos find vout at=3203n
+meas tran held_neg find vout at=5308n
+echo "sign normal_v held_v" > steps.txt
+echo "1 $&normal_pos $&held_pos" >> steps.txt
+echo "-1 $&normal_neg $&held_neg" >> steps.txt
+.endc
+.end
