@@ -19,10 +19,10 @@ xm_source_n fold_n pbias avdd avdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.
 xm_source_p fold_p pbias avdd avdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=80 mult=80
 
 * CASCODES
-xm3 outn pcasc fold_n avdd sky130_fd_pr__pfet_01v8 w=80 l=0.75 as=23.2 ad=23.2 ps=160.58 pd=160.58 ; Vdsat 0.12 V at ss_hot, so the top output reaches 1.2 V with 0.1 V to spare
-xm4 outp pcasc fold_p avdd sky130_fd_pr__pfet_01v8 w=80 l=0.75 as=23.2 ad=23.2 ps=160.58 pd=160.58
-xm5 outn ncasc sink_n avss sky130_fd_pr__nfet_01v8 w=36 l=1 as=10.44 ad=10.44 ps=72.58 pd=72.58 ; 0.9 uA/um at the 34 uA of the output branch, low Vdsat for the bottom output at 0.6 V
-xm6 outp ncasc sink_p avss sky130_fd_pr__nfet_01v8 w=36 l=1 as=10.44 ad=10.44 ps=72.58 pd=72.58
+xm3 outn pcasc fold_n avdd sky130_fd_pr__pfet_01v8 w=120 l=0.75 as=34.8 ad=34.8 ps=240.58 pd=240.58 ; Vdsat 0.1 V at ss_hot, so it stays saturated with the top output at 1.2 V
+xm4 outp pcasc fold_p avdd sky130_fd_pr__pfet_01v8 w=120 l=0.75 as=34.8 ad=34.8 ps=240.58 pd=240.58
+xm5 outn ncasc sink_n avss sky130_fd_pr__nfet_01v8 w=48 l=1 as=13.92 ad=13.92 ps=96.58 pd=96.58 ; 0.7 uA/um at the 34 uA of the output branch, low Vdsat for the bottom output at 0.6 V
+xm6 outp ncasc sink_p avss sky130_fd_pr__nfet_01v8 w=48 l=1 as=13.92 ad=13.92 ps=96.58 pd=96.58
 
 * COMMON-MODE CONTROLLED SINKS
 xm_sink_n sink_n cmc avss avss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=10 mult=10
@@ -34,19 +34,19 @@ xm7 ibias ibias avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2
 xm8 pbias ibias avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xm9 pbias pbias avdd avdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=3 mult=3
 xm10 pcasc ibias avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xm11 pcasc_drop pcasc avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.3 as=0.122 ad=0.122 ps=1.42 pd=1.42 ; runs in triode and sets 0.19 to 0.3 V across the folding sources
-xm12 pcasc pcasc pcasc_drop avdd sky130_fd_pr__pfet_01v8 w=5 l=0.75 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xm11 pcasc_drop pcasc avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.3 as=0.122 ad=0.122 ps=1.42 pd=1.42 ; runs in triode and sets 0.2 to 0.32 V across the folding sources
+xm12 pcasc pcasc pcasc_drop avdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.75 as=2.175 ad=2.175 ps=15.58 pd=15.58
 xm13 ncasc pbias avdd avdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=3 mult=3
-xm14 ncasc ncasc ncasc_drop avss sky130_fd_pr__nfet_01v8 w=2.25 l=1 as=0.6525 ad=0.6525 ps=5.08 pd=5.08
-xm15 ncasc_drop ncasc avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=3.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; runs in triode and sets 0.24 to 0.35 V across the sinks
+xm14 ncasc ncasc ncasc_drop avss sky130_fd_pr__nfet_01v8 w=3 l=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xm15 ncasc_drop ncasc avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=3.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; runs in triode and sets 0.24 to 0.37 V across the sinks
 
 * COMMON-MODE REPLICA
 * a tenth of one side: eight pfet units, one tail unit, one sink unit
 xm16 replica_fold pbias avdd avdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=8 mult=8
 xm17 replica_fold ncasc replica_tail avss sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.5 as=1.015 ad=1.015 ps=7.58 pd=7.58
 xm18 replica_tail ibias avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xm19 cmref pcasc replica_fold avdd sky130_fd_pr__pfet_01v8 w=8 l=0.75 as=2.32 ad=2.32 ps=16.58 pd=16.58
-xm20 cmref ncasc replica_sink avss sky130_fd_pr__nfet_01v8 w=3.6 l=1 as=1.044 ad=1.044 ps=7.78 pd=7.78
+xm19 cmref pcasc replica_fold avdd sky130_fd_pr__pfet_01v8 w=12 l=0.75 as=3.48 ad=3.48 ps=24.58 pd=24.58
+xm20 cmref ncasc replica_sink avss sky130_fd_pr__nfet_01v8 w=4.8 l=1 as=1.392 ad=1.392 ps=10.18 pd=10.18
 xm21 replica_sink cmref avss avss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 .ends
