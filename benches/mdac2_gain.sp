@@ -39,7 +39,7 @@ vrstb rstb_src 0 pwl(0 0 150n 0 151n {vdd})
 rrstb rstb_src rstb 50
 
 * BIAS, LADDER AND CLOCKS
-xbias avdd 0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ibt1 ibt2 adc_bias
+xbias avdd 0 ib1 ib2 ib3 ibt1 ibt2 adc_bias
 xbias3 ib3 pbias3 pcasc3 ncasc3 cmref3 avdd 0 adc_ota3_bias
 xladder refp refn t2 t3 t4 t5 t6 0 adc_ladder
 xclk phi1 phi2 p1 p1b p1d p1db s1 p2 p2b p2d p2db s2 clk dvdd 0 adc_clockgen

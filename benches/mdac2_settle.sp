@@ -39,7 +39,7 @@ vrstb rstb_src 0 pwl(0 0 150n 0 151n {vdd})
 rrstb rstb_src rstb 50
 
 * BIAS, LADDER AND CLOCKS
-xbias avdd 0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ibt1 ibt2 adc_bias
+xbias avdd 0 ib1 ib2 ib3 ibt1 ibt2 adc_bias
 xbias3 ib3 pbias3 pcasc3 ncasc3 cmref3 avdd 0 adc_ota3_bias
 xladder refp refn t2 t3 t4 t5 t6 0 adc_ladder
 xclk phi1 phi2 p1 p1b p1d p1db s1 p2 p2b p2d p2db s2 clk dvdd 0 adc_clockgen
@@ -73,11 +73,6 @@ xmdac3 out2p out2n out3p out3n p1 p1b p1d p1db p2 p2b dp3 dpb3 dz3 dzb3 dn3 dnb3
 * UNUSED BIAS OUTPUTS
 * each into a diode like an OTA's own, so the mirror sees its normal load
 xdio1 ib1 ib1 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
-xdio4 ib4 ib4 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
-xdio5 ib5 ib5 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
-xdio6 ib6 ib6 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
-xdio7 ib7 ib7 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
-xdio8 ib8 ib8 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
 
 * WIRE LOADS
 * the same estimates as in the core

@@ -21,7 +21,7 @@ rptb ptb_ext ptb 50
 
 * STAGE 1
 vsupply1 avdd1 0 {vdd}
-xbias1 avdd1 0 ibias1 ibx1_2 ibx1_3 ibx1_4 ibx1_5 ibx1_6 ibx1_7 ibx1_8 ibx1_9 ibx1_10 adc_bias
+xbias1 avdd1 0 ibias1 ibx1_2 ibx1_3 ibx1_9 ibx1_10 adc_bias
 xota1 inp1 inn1 op1 on1 cmc1 cmref1 ibias1 avdd1 0 adc_ota1
 xcmfb1 xp1 xn1 cmc1 vcm cmref1 pr prb pt ptb 0 avdd1 avdd1 0 adc_cmfb
 

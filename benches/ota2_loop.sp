@@ -22,7 +22,7 @@ rptb ptb_ext ptb 50
 * STAGE 2
 vsupply2 avdd2 0 {vdd}
 vsupply_ota2 avdd_ota2 0 {vdd}
-xbias2 avdd2 0 ibias2_leg ibx2_2 ibx2_3 ibx2_4 ibx2_5 ibx2_6 ibx2_7 ibx2_8 ibx2_9 ibx2_10 adc_bias
+xbias2 avdd2 0 ibias2_leg ibx2_2 ibx2_3 ibx2_9 ibx2_10 adc_bias
 vleg2 ibias2_leg ibias2 0
 xota2 inp2 inn2 op2 on2 cmc2 cmref2 ibias2 avdd_ota2 0 adc_ota2
 xcmfb2 xp2 xn2 cmc2 vcm cmref2 pr prb pt ptb 0 avdd2 avdd2 0 adc_cmfb

@@ -24,7 +24,7 @@ rptb ptb_ext ptb 50
 * Each OTA and the shared network have their own supply source, and the leg
 * from adc_bias is read through vleg.
 vsupply_core avdd_core 0 {vdd}
-xbias avdd_core 0 ibx1 ibx2 ibleg ibx4 ibx5 ibx6 ibx7 ibx8 ibx9 ibx10 adc_bias
+xbias avdd_core 0 ibx1 ibx2 ibleg ibx9 ibx10 adc_bias
 vleg ibleg nbias 0
 vsupply_bias avdd_bias 0 {vdd}
 xotabias nbias pbias pcasc ncasc cmref avdd_bias 0 adc_ota3_bias

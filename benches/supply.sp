@@ -58,7 +58,7 @@ rinp inp_src vinp 50
 rinn inn_src vinn 50
 
 * BIAS, LADDER AND CLOCKS
-xbias avdd_bias 0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ibt1 ibt2 adc_bias
+xbias avdd_bias 0 ib1 ib2 ib3 ibt1 ibt2 adc_bias
 xbias3 ib3 pbias3 pcasc3 ncasc3 cmref3 avdd_bias3 0 adc_ota3_bias
 xladder refp refn t2 t3 t4 t5 t6 0 adc_ladder
 xclk phi1 phi2 p1 p1b p1d p1db s1 p2 p2b p2d p2db s2 clk dvdd_clock 0 adc_clockgen
@@ -78,11 +78,6 @@ cload3n out3n 0 0.4p
 
 * UNUSED BIAS OUTPUTS
 * each into a diode like an OTA's own, so the bias block carries every leg
-xdio4 ib4 ib4 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
-xdio5 ib5 ib5 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
-xdio6 ib6 ib6 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
-xdio7 ib7 ib7 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
-xdio8 ib8 ib8 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
 
 * WIRE LOADS
 * the same estimates as in the core

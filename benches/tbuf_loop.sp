@@ -8,7 +8,7 @@ test buffer loop gain into the tester load
 vsupply avdd 0 {vdd}
 ven en_src 0 {vdd}
 ren en_src en 50
-xbias avdd 0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ibias ibt2 adc_bias
+xbias avdd 0 ib1 ib2 ib3 ibias ibt2 adc_bias
 xload_t2 ibt2 ibt2 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
 
 * INPUT FROM THE STAGE-1 OUTPUT

@@ -1,4 +1,4 @@
-.subckt adc_bias avdd avss ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ibt1 ibt2
+.subckt adc_bias avdd avss ib1 ib2 ib3 ibt1 ibt2
 
 * BETA MULTIPLIER CORE
 * K = 4 as four separate units of the reference device
@@ -38,16 +38,6 @@ xp_ib2 ib2_mid pgate avdd avdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.
 xpc_ib2 ib2 pcasc ib2_mid avdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
 xp_ib3 ib3_mid pgate avdd avdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
 xpc_ib3 ib3 pcasc ib3_mid avdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
-xp_ib4 ib4_mid pgate avdd avdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-xpc_ib4 ib4 pcasc ib4_mid avdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
-xp_ib5 ib5_mid pgate avdd avdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-xpc_ib5 ib5 pcasc ib5_mid avdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
-xp_ib6 ib6_mid pgate avdd avdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-xpc_ib6 ib6 pcasc ib6_mid avdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
-xp_ib7 ib7_mid pgate avdd avdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-xpc_ib7 ib7 pcasc ib7_mid avdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
-xp_ib8 ib8_mid pgate avdd avdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-xpc_ib8 ib8 pcasc ib8_mid avdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
 xp_ibt1 ibt1_mid pgate avdd avdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
 xpc_ibt1 ibt1 pcasc ibt1_mid avdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
 xp_ibt2 ibt2_mid pgate avdd avdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58

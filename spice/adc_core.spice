@@ -2,8 +2,8 @@
 + dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
 
 * BIAS AND REFERENCES
-xbias avdd avss ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ibt1 ibt2 adc_bias
-* stages 3 to 8 share one network on ib3, and ib4 to ib8 stay open
+xbias avdd avss ib1 ib2 ib3 ibt1 ibt2 adc_bias
+* stages 3 to 8 share one network on ib3
 xbias3 ib3 pbias3 pcasc3 ncasc3 cmref3 avdd avss adc_ota3_bias
 xladder refp refn t2 t3 t4 t5 t6 avss adc_ladder
 

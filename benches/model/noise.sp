@@ -20,7 +20,7 @@ rptb ptb_ext ptb 50
 
 * STAGE 1
 vsupply1 avdd1 0 {vdd}
-xbias1 avdd1 0 ibias1 ibx1_2 ibx1_3 ibx1_4 ibx1_5 ibx1_6 ibx1_7 ibx1_8 ibx1_9 ibx1_10 adc_bias
+xbias1 avdd1 0 ibias1 ibx1_2 ibx1_3 ibx1_9 ibx1_10 adc_bias
 xota1 inp1 inn1 xp1 xn1 cmc1 cmref1 ibias1 avdd1 0 adc_ota1
 xcmfb1 xp1 xn1 cmc1 vcm cmref1 pr prb pt ptb 0 avdd1 avdd1 0 adc_cmfb
 
@@ -66,7 +66,7 @@ xloadn1 xn1 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 
 * STAGE 2
 vsupply2 avdd2 0 {vdd}
-xbias2 avdd2 0 ibias2 ibx2_2 ibx2_3 ibx2_4 ibx2_5 ibx2_6 ibx2_7 ibx2_8 ibx2_9 ibx2_10 adc_bias
+xbias2 avdd2 0 ibias2 ibx2_2 ibx2_3 ibx2_9 ibx2_10 adc_bias
 xota2 inp2 inn2 xp2 xn2 cmc2 cmref2 ibias2 avdd2 0 adc_ota2
 xcmfb2 xp2 xn2 cmc2 vcm cmref2 pr prb pt ptb 0 avdd2 avdd2 0 adc_cmfb
 
@@ -100,7 +100,7 @@ xloadn2 xn2 0 sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
 
 * STAGE 3, NEXT STAGE LOAD
 vsupply3 avdd3 0 {vdd}
-xbias3 avdd3 0 ibx3_1 ibx3_2 ibias3 ibx3_4 ibx3_5 ibx3_6 ibx3_7 ibx3_8 ibx3_9 ibx3_10 adc_bias
+xbias3 avdd3 0 ibx3_1 ibx3_2 ibias3 ibx3_9 ibx3_10 adc_bias
 xotabias3 ibias3 pbias3 pcasc3 ncasc3 cmref3 avdd3 0 adc_ota3_bias
 xota3 inp3 inn3 xp3 xn3 cmc3 ibias3 pbias3 pcasc3 ncasc3 avdd3 0 adc_ota3
 xcmfb3 xp3 xn3 cmc3 vcm cmref3 pr prb pt ptb 0 avdd3 avdd3 0 adc_cmfb
