@@ -25,6 +25,8 @@ BENCHES = [
     "bootstrap_stress",
     "powerup",
     "mdac1_gain",
+    "mdac2_settle",
+    "mdac3_settle",
     "subadc",
     "testmode",
     "clockgen_timing",
