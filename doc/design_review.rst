@@ -12,6 +12,10 @@ from a reading of the plans for the drawn stage 1 and the model. Cases 27 to
 with a logic bench run on a copy whose even stages are captured on the rising
 edge and the clean-clone sign-off. Cases 37 and 38 came from ``make
 crossings`` on the revision that closed them and from a reading of the tests.
+Cases 39 and 40 came from a third reading of the whole converter, with
+operating points of the OTAs printed by device and a converter run on a
+full-scale alternating input, and case 41 from the first sign-off run of the
+drawn reset start.
 Every covering bench or run was made
 afterwards, on the schematic for cases 1 to 21 and with the extracted stage-1
 layout from case 22 on. The status column gives what
@@ -484,3 +488,42 @@ figures of the current sign-off.
        the CI script installs Debian's tcl where tclsh is missing.
      - ``make test`` with none of the tools on PATH: 39 tests fail
      - done
+   * - 39
+     - Each OTA's folding source carried less than the tail current (0.77 of it
+       in OTA1 and OTA2, 0.66 in OTA3 at tt). On a full-scale residue step one
+       input device takes the whole tail and its cascode cuts off, so the
+       stage-3 residue still crept at the end of amplify at ss_cold, the model
+       gave 0.74 LSB of DNL on one ss_cold draw, and a converter run on an
+       input alternating between the ends of full scale read 2 LSB off.
+     - serious
+     - OTA2 and OTA3 are rebuilt from unit devices with folding sources at 4/3
+       and 5/4 of the tail and shorter input pairs at the same gate area.
+       Stages 3 to 8 share one bias network with an exact replica. OTA1 keeps
+       its drawn sizes, because stage 1 settles a full-scale step to 0.004 mV
+       at ss_cold.
+     - own rows stage1_settle, stage2_settle, stage3_settle,
+       alternate_error, ota3_fold_ratio, power_budget; dnl_stretch on the model
+     - see the README's table
+   * - 40
+     - The CMFB control node started at 0 V and was reached only through the
+       refresh once a period, so power-up took 13 periods at ff_hot with stage
+       1 extracted, and every other bench preset it with .ic.
+     - moderate
+     - While rst is high, each CMFB holds its outputs at vcm and its control
+       node at cmref, so the sensing capacitors hold their settled charge from
+       the operating point on. No bench sets an initial condition inside the
+       converter.
+     - powerup_periods and every bench, each starting from its reset
+     - see the README's table
+   * - 41
+     - The first reset start clamped each output to vcm with one nfet. During
+       reset OTA1 drives its residue into the clamps, and a lone nfet gives way
+       upwards, so the output common mode rose to 1.3 V and the first level
+       after the release missed the stage-1 gain row at ss_hot (-0.32 %
+       extracted) and ss_cold.
+     - serious
+     - The output clamps are lvt transmission gates on rst and its complement
+       rstb.
+     - stage1_gain_error and stage1_gain_error_extracted at every corner
+     - -0.087 % at ss_hot on the schematic (12 samples); see the README's
+       table for the extracted figures
