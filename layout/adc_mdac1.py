@@ -318,12 +318,12 @@ def draw_array(lib):
 
 
 # CMFB
-# Eight transmission gates in two rows under one nwell, the three start
-# devices at the ends of the nfet row, the four MIMs beside them (plus side
-# left, minus side right), and six met3 track levels above.
+# Eight transmission gates in two rows under one nwell, the start devices at
+# the ends of the rows, the four MIMs beside them (plus side left, minus side
+# right), and six met3 track levels above.
 SWITCH_PITCH = 2.0
 NFET_Y = 2.6
-PFET_Y = 5.4
+PFET_Y = 6.0  # 0.4 um of well clearance above the 2 um clamp nfets
 TRACK_Y = 8.5
 TRACK_PITCH = 0.9
 LEVEL = {"vcm": 0, "refresh_out_p": 1, "refresh_out_n": 1, "refresh_cm_p": 2, "refresh_cm_n": 2,
@@ -336,6 +336,12 @@ GATES = [("outp", "refresh_out_p", "pt"), ("cmc", "refresh_cm_p", "pt"),
 # column, left and right terminal of each start device, gate on rst
 START = [(-1, "outp", "vcm"), (8, "vcm", "outn"), (9, "cmref", "cmc")]
 START_L = 0.5
+# The output clamps are transmission gates, the pfet above the nfet in the
+# same column with its gate on rstb.
+CLAMPS = (-1, 8)
+CLAMP_L = 0.35
+CLAMP_W = {"n": 2, "p": 4}
+NTAP_Y = PFET_Y + CLAMP_W["p"] + 0.4
 SENSE = 6.92
 REFRESH = 4.85
 
@@ -377,12 +383,19 @@ def draw_cmfb(lib):
         x = x0 + k * SWITCH_PITCH
         nfets.append((mos(cell, "nfet_01v8_lvt", 1, 0.35, 1, x, NFET_Y), clock))
         pfets.append((mos(cell, "pfet_01v8_lvt", 1, 0.35, 1, x, PFET_Y, well=False), clock + "b"))
-    rect(cell, "nwell", x_first - 1.7, PFET_Y - 1.0, x_end + 1.7, PFET_Y + 2.2)
+    rect(cell, "nwell", x_first - 1.7, PFET_Y - 1.0, x_end + 1.7, NTAP_Y + 0.7)
     ptap = tap(cell, "p", x_first - 1.5, 0.6, x_end + 1.5, 1.1)
-    ntap = tap(cell, "n", x_first - 1.5, PFET_Y + 1.5, x_end + 1.5, PFET_Y + 2.0)
+    ntap = tap(cell, "n", x_first - 1.5, NTAP_Y, x_end + 1.5, NTAP_Y + 0.5)
 
     # START DEVICES
-    start = {k: mos(cell, "nfet_01v8", 1, START_L, 1, x0 + k * SWITCH_PITCH, NFET_Y) for k, _, _ in START}
+    start, clamp_p = {}, {}
+    for k, _, _ in START:
+        x = x0 + k * SWITCH_PITCH
+        if k in CLAMPS:
+            start[k] = mos(cell, "nfet_01v8_lvt", CLAMP_W["n"], CLAMP_L, 1, x, NFET_Y)
+            clamp_p[k] = mos(cell, "pfet_01v8_lvt", CLAMP_W["p"], CLAMP_L, 1, x, PFET_Y, well=False)
+        else:
+            start[k] = mos(cell, "nfet_01v8", 1, START_L, 1, x, NFET_Y)
 
     # TERMINALS
     # Each terminal rises on met2 from the nfet, through the pfet, to its track.
@@ -399,7 +412,8 @@ def draw_cmfb(lib):
     for k, left, right in START:
         for net, sd in zip((left, right), start[k]["sd"]):
             xc = (sd[0] + sd[2]) / 2
-            via(cell, "m1", "m2", xc - 0.16, NFET_Y + 0.9, xc + 0.16, NFET_Y + 1.22)
+            for yd in (NFET_Y, PFET_Y) if k in CLAMPS else (NFET_Y,):
+                via(cell, "m1", "m2", xc - 0.16, yd + 0.9, xc + 0.16, yd + 1.22)
             y0, y1 = track(net)
             rect(cell, "m2", xc - 0.185, NFET_Y + 0.9, xc + 0.185, y1)
             via(cell, "m2", "m3", xc - 0.185, y0, xc + 0.185, y1)
@@ -418,6 +432,15 @@ def draw_cmfb(lib):
     rect(cell, "m1", left[0], 1.25, right[2], right[3])
     via(cell, "m1", "m2", xd - 0.25, 1.25, xd + 0.25, 1.59)
     pins["rst"].append(("m2", rect(cell, "m2", xd - 0.25, 0, xd + 0.25, 1.59)))
+
+    # The clamp pfets' gates run on met1 into the free column gap beside them
+    # and come down on met2 between the terminal risers.
+    pins["rstb"] = []
+    for k, xd in ((-1, x0 - SWITCH_PITCH + 1.465), (8, x0 + 7 * SWITCH_PITCH + 1.465)):
+        gate = clamp_p[k]["gate"]
+        rect(cell, "m1", min(gate[0], xd - 0.25), gate[1], max(gate[2], xd + 0.25), gate[3])
+        via(cell, "m1", "m2", xd - 0.25, gate[1] - 0.055, xd + 0.25, gate[3] + 0.055)
+        pins["rstb"].append(("m2", rect(cell, "m2", xd - 0.25, 0, xd + 0.25, gate[3] + 0.055)))
 
     # CLOCKS AND SUPPLIES
     gaps = [x0 + k * SWITCH_PITCH + 1.465 for k in range(7)]
@@ -1217,7 +1240,7 @@ TRUNK_PITCH = 1.0
 SIDE_NETS = ["phd", "phdb", "refp", "refn", "vcm", "dp", "dpb", "dz", "dzb", "dn", "dnb",
              "avdd", "avss"]
 TOP_NETS = ["phd", "phdb", "refp", "refn", "vcm", "dp", "dpb", "dz", "dzb", "dn", "dnb"]
-BOTTOM_NETS = ["avss", "avdd", "ibias", "pha", "phab", "phs", "phsb", "vcm", "rst"]
+BOTTOM_NETS = ["avss", "avdd", "ibias", "pha", "phab", "phs", "phsb", "vcm", "rst", "rstb"]
 WIDE = {"avss": 1.5, "avdd": 1.5}
 
 
@@ -1422,8 +1445,9 @@ def main(out):
                       ("ptb", "phab"), ("avdd", "avdd"), ("avss", "avss")):
         lay, box = c[net][0]
         drop(box, port, lay)
-    for lay, box in c["rst"]:
-        drop(box, "rst", lay)
+    for net in ("rst", "rstb"):
+        for lay, box in c[net]:
+            drop(box, net, lay)
     for net in ("phs", "phsb", "avdd"):
         lay, box = [p for p in sh[net] if p[0] == "m3"][0]
         drop(box, net, lay)

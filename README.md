@@ -76,8 +76,8 @@ of `SIGNOFF PASS` from `signoff run` is a sign-off.
 | slack_fast | at least 0 ns | 0.201 ns (hold; setup 97.18 ns) at ff, -40 C, 1.95 V with 5% derate | tt | flow | OpenROAD flow on sky130hd |
 
 The layout of the stage-1 MDAC passes the kit's KLayout deck and Magic's full
-rules with nothing found, and netgen matches it to the schematic (156 devices
-and 23 ports). The planted layout fault (one Cf unit's bottom plate on the Cs
+rules with nothing found, and netgen matches it to the schematic (158 devices
+and 24 ports). The planted layout fault (one Cf unit's bottom plate on the Cs
 net) is caught by LVS, the planted bias fault by bias_start, the stage-2 fault
 (one plus-side Cf unit left out of adc_mdac2) by the own row stage2_gain_error,
 and both logic faults by logic_bench: the odd stages' h and l exchanged in the
@@ -86,8 +86,8 @@ failures).
 
 | Layout figure | Value |
 |---|---|
-| Area of adc_mdac1 (bounding box) | 46,338 um2 (152 x 305 um) |
-| Wiring capacitance of the extraction (adc_mdac1.wiring_fF) | 2,942 fF, much of it the MIM capacitors' own perimeter stray (10.7 fF for each 11 x 11 um unit) |
+| Area of adc_mdac1 (bounding box) | 46,490 um2 (152 x 306 um) |
+| Wiring capacitance of the extraction (adc_mdac1.wiring_fF) | 2,964 fF, much of it the MIM capacitors' own perimeter stray (10.7 fF for each 11 x 11 um unit) |
 | Output to its own summing node | none extracted |
 | Bottom plates to their summing node beyond the units' own stray | 1.81 fF for each of Cs and Cf on the plus side, 1.48 fF on the minus side |
 

@@ -213,7 +213,7 @@ of 0.25 pF in a common-centroid Latin square inside a ring of dummies) sits at
 the top between the bootstrap switches, the DAC and flip switches beside it and
 the top-plate reset, OTA1, the CMFB and the output short below. The summing
 nodes run straight down from the array to OTA1's inputs between avss shields,
-and the outputs come down the far sides. It measures 152 x 305 um.
+and the outputs come down the far sides. It measures 152 x 306 um.
 
 ![stage-1 MDAC layout](adc_mdac1_layout.png)
 

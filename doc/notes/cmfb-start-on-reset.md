@@ -1,24 +1,45 @@
 # CMFB start on reset in the stage-1 layout
 
-The three start devices of the CMFB (xms1, xms2, xms3) are drawn at the ends of the CMFB's nfet row. xms1 sits left of the switches, xms2 and xms3 right of them, and each terminal rises on met2 to its own track as the switch terminals do. The gates leave on met2 at the cell's bottom edge (one drop for xms1, one for the xms2 and xms3 pair), and rst joins them on the lowest line of the bottom channel, far from the summing nodes and the inputs. The layout passes both DRC decks, netgen matches 156 devices and 23 ports, and the planted Cf fault is still caught by LVS.
+While rst is high the CMFB holds outp and outn at vcm and cmc at cmref. The output clamps (xms1n and xms1p on outp, xms2n and xms2p on outn) are lvt transmission gates, with the nfet (w = 2, l = 0.35) on rst and the pfet (w = 4, l = 0.35) on rstb. xms3 stays a standard-threshold nfet (w = 1, l = 0.5) on rst.
 
-The extraction adds 1.8 fF of wiring on outp and 2.2 fF on outn, 2.9 fF on cmc and 3.3 fF on cmref. Nothing on the summing nodes changed (sump 154.5 fF, sumn 145.8 fF), and no capacitance from an output to a summing node was extracted.
+## Layout
 
-## Gain row missed with the reset start
+The start devices sit at the ends of the CMFB's switch rows. The outp clamp is in the column left of the switches, the outn clamp and xms3 in the two columns right of them. Each clamp pfet is placed above its nfet in the same column, so the two share the met2 risers that carry their terminals up to the outp or outn track and to the vcm track. On the outputs only the pfets' own met1 stripes and vias were added, and the extraction gives 1.6 fF more on outp and 1.7 fF more on outn than with the nfet clamps.
 
-`signoff run signoff/mdac1.toml -j 2` on this layout ended in SIGNOFF FAIL. DRC, LVS, pex and the fault passed, but stage1_gain_error_extracted missed at two corners. `signoff sim ... --schematic` with the same deck and seeds gave the schematic's figures.
+The pfets are 4 um tall, so the following was changed:
+
+- The pfet row moved up from 5.4 um to 6.0 um, which keeps the nwell 0.4 um from the 2 um clamp nfets.
+- The n-tap runs across the whole CMFB above the clamp pfets, and the nwell was extended up to enclose it. The avdd drop is where it was.
+
+The clamp pfets' gates run on met1 into the free gap beside their column and come down on met2 to the cell's bottom edge. rstb has its own line in the bottom channel, below rst, so that it stays away from the summing nodes and the inputs. rstb is labelled on that line like every other port.
+
+| Figure | Nfet clamps | Transmission gates |
+|---|---|---|
+| Devices and ports matched by netgen | 156, 23 | 158, 24 |
+| Area (bounding box) | 46,338 um2 | 46,490 um2 (152 x 306 um) |
+| Wiring capacitance (adc_mdac1.wiring_fF) | 2,942 fF | 2,964 fF |
+| Wiring on outp, outn | 98.1 fF, 104.0 fF | 99.7 fF, 105.6 fF |
+| Wiring on sump, sumn | 154.5 fF, 145.8 fF | 154.5 fF, 145.8 fF |
+
+The added area is the rstb line of the channel. We extracted no capacitance from an output to a summing node. rstb couples 5.4 fF to rst along the channel, and less than 0.7 fF to each output.
+
+## Sign-off
+
+`signoff run signoff/mdac1.toml -j 2` ended in SIGNOFF PASS. Magic and KLayout found no DRC violation, netgen matched the layout, and LVS caught the planted Cf fault. The run took 7.7 minutes and 15.2 CPU minutes.
+
+stage1_gain_error_extracted, worst end of mean +- 3 sigma over 12 samples (limit +-0.15 %):
 
 | Corner | Extracted | Schematic |
 |---|---|---|
-| tt | -0.109 % | -0.093 % |
-| ss_cold | -0.161 % | -0.095 % |
-| ss_hot | -0.321 % | -0.250 % |
-| ff_hot | -0.147 % | -0.096 % |
+| tt | -0.080 % | -0.089 % |
+| ss_cold | -0.082 % | -0.091 % |
+| ss_hot | -0.092 % | -0.087 % |
+| ff_hot | -0.092 % | -0.097 % |
 
-Only the low residue segment, read in the first level after the warm-up, is off. The inner and high segments stay within -0.07 %.
+The schematic column comes from `signoff sim signoff/mdac1.toml mdac1_gain --schematic` with the same deck and seeds. The low residue segment, which missed with the nfet clamps, reads -0.087 % at ss_hot in the extracted deck.
 
-The reset does not hold the outputs at vcm. In the extracted deck at ss_hot (sample 4) the output common mode sits at 1.36 V at 140 ns while rst is high, and is still at 1.15 V at the end of the warm-up (398 ns), so the first level is read while the CMFB is settling. With cmc tied to cmref, OTA1's own common mode rises towards avdd, and an nfet with its gate at 1.7 V and its source at 0.9 V barely conducts at ss. In the schematic at ss_hot (sample 6), xms1 and xms2 at w = 4 read 1.33 V during reset and a low segment of -0.208 % (-0.234 % as drawn), and lvt devices of w = 1, l = 0.35 read 1.32 V and -0.184 %. Without xms3 the common mode sat at 1.56 V.
+In the extracted deck at ss_hot (sample 4, run again with the common mode measured) the output common mode is 0.906 V at 140 ns, while rst is high, and 0.903 V at the end of the warm-up (398 ns). With the nfet clamps it read 1.36 V and 1.15 V.
 
-The layout itself does not cause the miss. The same extracted decks with rst held low and the former initial conditions (outputs at 0.9 V, cmc at 0.7 V) read -0.048 % at ss_cold (sample 3, -0.135 % from reset) and -0.048 % at ss_hot (sample 4, -0.304 % from reset).
+## Nfet clamps
 
-The start scheme needs another look before stage 1 can sign off again, because the clamps as sized cannot hold OTA1's outputs against its own common-mode drive. A longer reset alone will not help, since the common mode during reset is already the problem.
+The first layout used a single nfet_01v8 (w = 1, l = 0.5) for each output clamp. It passed DRC and LVS but missed the gain row at ss_cold and ss_hot (-0.161 % and -0.321 %). With cmc tied to cmref, OTA1's common mode rises towards avdd during reset, and an nfet with its gate at 1.7 V and its source at 0.9 V barely conducts at ss. The outputs therefore rose to about 1.3 V, and the first level after the warm-up was read while the CMFB was still settling. The same extracted decks started from the former initial conditions met the row, so the miss lay in the schematic, and the pfet half of each transmission gate now holds the outputs down.
