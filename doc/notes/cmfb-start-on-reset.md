@@ -43,3 +43,7 @@ In the extracted deck at ss_hot (sample 4, run again with the common mode measur
 ## Nfet clamps
 
 The first layout used a single nfet_01v8 (w = 1, l = 0.5) for each output clamp. It passed DRC and LVS but missed the gain row at ss_cold and ss_hot (-0.161 % and -0.321 %). With cmc tied to cmref, OTA1's common mode rises towards avdd during reset, and an nfet with its gate at 1.7 V and its source at 0.9 V barely conducts at ss. The outputs therefore rose to about 1.3 V, and the first level after the warm-up was read while the CMFB was still settling. The same extracted decks started from the former initial conditions met the row, so the miss lay in the schematic, and the pfet half of each transmission gate now holds the outputs down.
+
+## Power-up with the reset start
+
+With RST_N released at the end of the 1 us supply ramp, powerup still reads 13 periods at ff_hot with stage 1 extracted (4 on the schematic). The CMFB is not what is slow now. A run with the common mode and the references printed at each read showed VCM at 0.43 V and REFP at 0.58 V one period after the ramp, rising to 0.87 and 1.16 V fifteen periods later, because the bench's references sit behind 10 ohm and 100 nF (1 us) and follow the same ramp. The clamps set each output to that low VCM, and the output common mode then follows VCM up, so the residue creeps by about 1 mV while the references settle. The row counts from the end of the ramp, so it includes the references' settling as a board would give it.
