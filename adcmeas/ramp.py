@@ -6,10 +6,12 @@ from adcmeas.samples import bench_main, read_words
 SAMPLES = 64
 
 
-def main():
-    return bench_main("ramp", lambda folder: read_words(folder, SAMPLES),
-                      lambda rows: [("max_error_lsb", worst_word_error_lsb(rows)),
-                                    ("unknown_bits", unknown_bits(rows))])
+def figures(rows):
+    return [("max_error_lsb", worst_word_error_lsb(rows)), ("unknown_bits", unknown_bits(rows))]
+
+
+def main(bench="ramp", samples=SAMPLES):
+    return bench_main(bench, lambda folder: read_words(folder, samples), figures)
 
 
 if __name__ == "__main__":
