@@ -20,7 +20,7 @@ without samples, or at a corner outside the row's own list, is judged here again
 
 ## Summary
 
-44 runs, 0 failed, 0 rows missed, 22.8 CPU minutes.
+52 runs, 0 failed, 0 rows missed, 26.8 CPU minutes.
 
 ## Results
 
@@ -30,7 +30,7 @@ without samples, or at a corner outside the row's own list, is judged here again
 |---|---|---|---|---|---|---|
 | bias_start | start_ratio | 1 |  | at least 0.97 and at most 1.03 | pass | signoff |
 
-Printed (2 CPU s): iref_start = 9.2347e-06 to 1.2363e-05, iref_op = 9.2347e-06 to 1.2363e-05, iref_start_ua = 9.2347 to 12.363, iref_op_ua = 9.2347 to 12.363, start_ratio = 1
+Printed (2 CPU s): iref_start = 9.2348e-06 to 1.2363e-05, iref_op = 9.2348e-06 to 1.2363e-05, iref_start_ua = 9.2348 to 12.363, iref_op_ua = 9.2348 to 12.363, start_ratio = 1
 
 ### bias_start at ff_hot_1v7_rc_low
 
@@ -38,7 +38,7 @@ Printed (2 CPU s): iref_start = 9.2347e-06 to 1.2363e-05, iref_op = 9.2347e-06 t
 |---|---|---|---|---|---|---|
 | bias_start | start_ratio | 1 |  | at least 0.97 and at most 1.03 | pass | signoff |
 
-Printed (3 CPU s): iref_start = 1.0654e-05 to 1.4364e-05, iref_op = 1.0654e-05 to 1.4364e-05, iref_start_ua = 10.654 to 14.364, iref_op_ua = 10.654 to 14.364, start_ratio = 1
+Printed (2 CPU s): iref_start = 1.0654e-05 to 1.4364e-05, iref_op = 1.0654e-05 to 1.4364e-05, iref_start_ua = 10.654 to 14.364, iref_op_ua = 10.654 to 14.364, start_ratio = 1
 
 ### bias_start at ss_cold_1v7_rc_low
 
@@ -46,7 +46,7 @@ Printed (3 CPU s): iref_start = 1.0654e-05 to 1.4364e-05, iref_op = 1.0654e-05 t
 |---|---|---|---|---|---|---|
 | bias_start | start_ratio | 1 |  | at least 0.97 and at most 1.03 | pass | signoff |
 
-Printed (3 CPU s): iref_start = 1.1951e-05 to 1.6346e-05, iref_op = 1.1951e-05 to 1.6346e-05, iref_start_ua = 11.951 to 16.346, iref_op_ua = 11.951 to 16.346, start_ratio = 1
+Printed (2 CPU s): iref_start = 1.1951e-05 to 1.6346e-05, iref_op = 1.1951e-05 to 1.6346e-05, iref_start_ua = 11.951 to 16.346, iref_op_ua = 11.951 to 16.346, start_ratio = 1
 
 ### bias_start at ff_hot_1v9_rc_high
 
@@ -54,123 +54,131 @@ Printed (3 CPU s): iref_start = 1.1951e-05 to 1.6346e-05, iref_op = 1.1951e-05 t
 |---|---|---|---|---|---|---|
 | bias_start | start_ratio | 1 |  | at least 0.97 and at most 1.03 | pass | signoff |
 
-Printed (3 CPU s): iref_start = 7.0413e-06 to 9.1682e-06, iref_op = 7.0413e-06 to 9.1682e-06, iref_start_ua = 7.0413 to 9.1682, iref_op_ua = 7.0413 to 9.1682, start_ratio = 1
+Printed (2 CPU s): iref_start = 7.0413e-06 to 9.1682e-06, iref_op = 7.0413e-06 to 9.1682e-06, iref_start_ua = 7.0413 to 9.1682, iref_op_ua = 7.0413 to 9.1682, start_ratio = 1
 
 ### ota1_loop at ss_cold_1v7_rc_typical
 
 | Row | Figure | Value | Unit | Limit | Result | Judged by |
 |---|---|---|---|---|---|---|
 | ota1_gain_015 | gain_015_db | 76.86 | dB | at least 72 | pass | signoff |
-| ota1_gain_027 | gain_027_db | 76.105 | dB | at least 60 | pass | signoff |
-| pm_ota1 | diff_pm_deg | 85.43 | deg | at least 60 | pass | signoff |
-| pm_cmfb1 | cm_pm_deg | 90.806 | deg | at least 60 | pass | signoff |
+| ota1_gain_027 | gain_027_db | 76.103 | dB | at least 60 | pass | signoff |
+| pm_ota1 | diff_pm_deg | 85.431 | deg | at least 60 | pass | signoff |
+| pm_cmfb1 | cm_pm_deg | 90.798 | deg | at least 60 | pass | signoff |
 
-Printed (4 CPU s): supply_ua = 240.47, input_gm_ms = 0.96663, cmref_v = 0.74552, output_cm_v = 0.89975, diff_pm_deg = 85.43, diff_ugf_mhz = 32.854, cm_pm_deg = 90.806, cm_ugf_mhz = 21.421, dc_gain_db = 77.115, gain_015_db = 76.86, gain_027_db = 76.105, gain_030_db = 75.757
+Printed (4 CPU s): supply_ua = 240.47, input_gm_ms = 0.96681, cmref_v = 0.74552, output_cm_v = 0.90047, diff_pm_deg = 85.431, diff_ugf_mhz = 32.809, cm_pm_deg = 90.798, cm_ugf_mhz = 21.345, dc_gain_db = 77.116, gain_015_db = 76.86, gain_027_db = 76.103, gain_030_db = 75.753
 
 ### ota1_loop at ff_hot_1v7_rc_low
 
 | Row | Figure | Value | Unit | Limit | Result | Judged by |
 |---|---|---|---|---|---|---|
-| ota1_gain_015 | gain_015_db | 74.504 | dB | at least 72 | pass | signoff |
-| ota1_gain_027 | gain_027_db | 71.668 | dB | at least 60 | pass | signoff |
-| pm_ota1 | diff_pm_deg | 82.157 | deg | at least 60 | pass | signoff |
-| pm_cmfb1 | cm_pm_deg | 89.228 | deg | at least 60 | pass | signoff |
+| ota1_gain_015 | gain_015_db | 74.498 | dB | at least 72 | pass | signoff |
+| ota1_gain_027 | gain_027_db | 71.63 | dB | at least 60 | pass | signoff |
+| pm_ota1 | diff_pm_deg | 82.161 | deg | at least 60 | pass | signoff |
+| pm_cmfb1 | cm_pm_deg | 89.227 | deg | at least 60 | pass | signoff |
 
-Printed (3 CPU s): supply_ua = 385.75, input_gm_ms = 1.0879, cmref_v = 0.69429, output_cm_v = 0.90455, diff_pm_deg = 82.157, diff_ugf_mhz = 40.833, cm_pm_deg = 89.228, cm_ugf_mhz = 25.825, dc_gain_db = 75.148, gain_015_db = 74.504, gain_027_db = 71.668, gain_030_db = 69.712
+Printed (3 CPU s): supply_ua = 385.75, input_gm_ms = 1.0882, cmref_v = 0.69429, output_cm_v = 0.90573, diff_pm_deg = 82.161, diff_ugf_mhz = 40.78, cm_pm_deg = 89.227, cm_ugf_mhz = 25.735, dc_gain_db = 75.146, gain_015_db = 74.498, gain_027_db = 71.63, gain_030_db = 69.641
 
 ### ota1_loop at ss_cold_1v7_rc_low
 
 | Row | Figure | Value | Unit | Limit | Result | Judged by |
 |---|---|---|---|---|---|---|
 | ota1_gain_015 | gain_015_db | 77 | dB | at least 72 | pass | signoff |
-| ota1_gain_027 | gain_027_db | 76.023 | dB | at least 60 | pass | signoff |
-| pm_ota1 | diff_pm_deg | 86.568 | deg | at least 60 | pass | signoff |
-| pm_cmfb1 | cm_pm_deg | 91.108 | deg | at least 60 | pass | signoff |
+| ota1_gain_027 | gain_027_db | 76.019 | dB | at least 60 | pass | signoff |
+| pm_ota1 | diff_pm_deg | 86.566 | deg | at least 60 | pass | signoff |
+| pm_cmfb1 | cm_pm_deg | 91.096 | deg | at least 60 | pass | signoff |
 
-Printed (4 CPU s): supply_ua = 310.51, input_gm_ms = 1.1531, cmref_v = 0.76143, output_cm_v = 0.90163, diff_pm_deg = 86.568, diff_ugf_mhz = 44.23, cm_pm_deg = 91.108, cm_ugf_mhz = 27.069, dc_gain_db = 77.31, gain_015_db = 77, gain_027_db = 76.023, gain_030_db = 75.535
+Printed (4 CPU s): supply_ua = 310.51, input_gm_ms = 1.1533, cmref_v = 0.76143, output_cm_v = 0.90237, diff_pm_deg = 86.566, diff_ugf_mhz = 44.16, cm_pm_deg = 91.096, cm_ugf_mhz = 26.963, dc_gain_db = 77.311, gain_015_db = 77, gain_027_db = 76.019, gain_030_db = 75.529
 
 ### ota1_loop at ff_hot_1v9_rc_high
 
 | Row | Figure | Value | Unit | Limit | Result | Judged by |
 |---|---|---|---|---|---|---|
-| ota1_gain_015 | gain_015_db | 75.777 | dB | at least 72 | pass | signoff |
-| ota1_gain_027 | gain_027_db | 75.13 | dB | at least 60 | pass | signoff |
-| pm_ota1 | diff_pm_deg | 81.108 | deg | at least 60 | pass | signoff |
-| pm_cmfb1 | cm_pm_deg | 88.474 | deg | at least 60 | pass | signoff |
+| ota1_gain_015 | gain_015_db | 75.78 | dB | at least 72 | pass | signoff |
+| ota1_gain_027 | gain_027_db | 75.135 | dB | at least 60 | pass | signoff |
+| pm_ota1 | diff_pm_deg | 81.112 | deg | at least 60 | pass | signoff |
+| pm_cmfb1 | cm_pm_deg | 88.476 | deg | at least 60 | pass | signoff |
 
-Printed (4 CPU s): supply_ua = 254.48, input_gm_ms = 0.81587, cmref_v = 0.66665, output_cm_v = 0.89915, diff_pm_deg = 81.108, diff_ugf_mhz = 24.725, cm_pm_deg = 88.474, cm_ugf_mhz = 17.953, dc_gain_db = 76.003, gain_015_db = 75.777, gain_027_db = 75.13, gain_030_db = 74.842
+Printed (5 CPU s): supply_ua = 254.48, input_gm_ms = 0.81605, cmref_v = 0.66665, output_cm_v = 0.90031, diff_pm_deg = 81.112, diff_ugf_mhz = 24.701, cm_pm_deg = 88.476, cm_ugf_mhz = 17.903, dc_gain_db = 76.006, gain_015_db = 75.78, gain_027_db = 75.135, gain_030_db = 74.848
 
 ### ota2_loop at ss_cold_1v7_rc_typical
 
 | Row | Figure | Value | Unit | Limit | Result | Judged by |
 |---|---|---|---|---|---|---|
-| pm_ota2 | diff_pm_deg | 87.542 | deg | at least 60 | pass | signoff |
-| pm_cmfb2 | cm_pm_deg | 91.135 | deg | at least 60 | pass | signoff |
+| pm_ota2 | diff_pm_deg | 88.826 | deg | at least 60 | pass | signoff |
+| pm_cmfb2 | cm_pm_deg | 88.71 | deg | at least 60 | pass | signoff |
 
-Printed (3 CPU s): supply_ua = 153.22, input_gm_ms = 0.48318, cmref_v = 0.7417, output_cm_v = 0.90181, diff_pm_deg = 87.542, diff_ugf_mhz = 24.191, cm_pm_deg = 91.135, cm_ugf_mhz = 20.048, dc_gain_db = 77.153, gain_015_db = 76.867, gain_027_db = 76.018, gain_030_db = 75.623
+Printed (3 CPU s): supply_ua = 132.05, ota_supply_ua = 111.12, input_gm_ms = 0.41172, cmref_v = 0.73011, output_cm_v = 0.89983, diff_pm_deg = 88.826, diff_ugf_mhz = 20.167, cm_pm_deg = 88.71, cm_ugf_mhz = 28.345, dc_gain_db = 73.64, gain_015_db = 73.382, gain_027_db = 72.615, gain_030_db = 72.255
 
 ### ota2_loop at ff_hot_1v7_rc_low
 
 | Row | Figure | Value | Unit | Limit | Result | Judged by |
 |---|---|---|---|---|---|---|
-| pm_ota2 | diff_pm_deg | 84.8 | deg | at least 60 | pass | signoff |
-| pm_cmfb2 | cm_pm_deg | 89.588 | deg | at least 60 | pass | signoff |
+| pm_ota2 | diff_pm_deg | 86.104 | deg | at least 60 | pass | signoff |
+| pm_cmfb2 | cm_pm_deg | 87.484 | deg | at least 60 | pass | signoff |
 
-Printed (3 CPU s): supply_ua = 245.53, input_gm_ms = 0.54432, cmref_v = 0.68911, output_cm_v = 0.90757, diff_pm_deg = 84.8, diff_ugf_mhz = 30.302, cm_pm_deg = 89.588, cm_ugf_mhz = 24.546, dc_gain_db = 74.686, gain_015_db = 73.9, gain_027_db = 70.361, gain_030_db = 67.969
+Printed (2 CPU s): supply_ua = 213.21, ota_supply_ua = 179.98, input_gm_ms = 0.50931, cmref_v = 0.67708, output_cm_v = 0.90292, diff_pm_deg = 86.104, diff_ugf_mhz = 27.641, cm_pm_deg = 87.484, cm_ugf_mhz = 34.316, dc_gain_db = 71.634, gain_015_db = 70.969, gain_027_db = 67.917, gain_030_db = 65.746
 
 ### ota2_loop at ss_cold_1v7_rc_low
 
 | Row | Figure | Value | Unit | Limit | Result | Judged by |
 |---|---|---|---|---|---|---|
-| pm_ota2 | diff_pm_deg | 88.013 | deg | at least 60 | pass | signoff |
-| pm_cmfb2 | cm_pm_deg | 91.306 | deg | at least 60 | pass | signoff |
+| pm_ota2 | diff_pm_deg | 89.174 | deg | at least 60 | pass | signoff |
+| pm_cmfb2 | cm_pm_deg | 88.788 | deg | at least 60 | pass | signoff |
 
-Printed (3 CPU s): supply_ua = 197.78, input_gm_ms = 0.57636, cmref_v = 0.75733, output_cm_v = 0.90387, diff_pm_deg = 88.013, diff_ugf_mhz = 32.475, cm_pm_deg = 91.306, cm_ugf_mhz = 25.923, dc_gain_db = 77.217, gain_015_db = 76.864, gain_027_db = 75.74, gain_030_db = 75.175
+Printed (3 CPU s): supply_ua = 170.44, ota_supply_ua = 143.56, input_gm_ms = 0.51475, cmref_v = 0.74567, output_cm_v = 0.90053, diff_pm_deg = 89.174, diff_ugf_mhz = 28.148, cm_pm_deg = 88.788, cm_ugf_mhz = 35.433, dc_gain_db = 74.249, gain_015_db = 73.926, gain_027_db = 72.876, gain_030_db = 72.334
 
 ### ota2_loop at ff_hot_1v9_rc_high
 
 | Row | Figure | Value | Unit | Limit | Result | Judged by |
 |---|---|---|---|---|---|---|
-| pm_ota2 | diff_pm_deg | 84.604 | deg | at least 60 | pass | signoff |
-| pm_cmfb2 | cm_pm_deg | 89.248 | deg | at least 60 | pass | signoff |
+| pm_ota2 | diff_pm_deg | 86.113 | deg | at least 60 | pass | signoff |
+| pm_cmfb2 | cm_pm_deg | 86.953 | deg | at least 60 | pass | signoff |
 
-Printed (3 CPU s): supply_ua = 161.97, input_gm_ms = 0.40817, cmref_v = 0.66212, output_cm_v = 0.90177, diff_pm_deg = 84.604, diff_ugf_mhz = 18.26, cm_pm_deg = 89.248, cm_ugf_mhz = 16.384, dc_gain_db = 75.917, gain_015_db = 75.637, gain_027_db = 74.781, gain_030_db = 74.368
+Printed (2 CPU s): supply_ua = 140.91, ota_supply_ua = 118.84, input_gm_ms = 0.34096, cmref_v = 0.64678, output_cm_v = 0.90036, diff_pm_deg = 86.113, diff_ugf_mhz = 15.051, cm_pm_deg = 86.953, cm_ugf_mhz = 23.963, dc_gain_db = 71.528, gain_015_db = 71.291, gain_027_db = 70.597, gain_030_db = 70.285
 
 ### ota3_loop at ss_cold_1v7_rc_typical
 
 | Row | Figure | Value | Unit | Limit | Result | Judged by |
 |---|---|---|---|---|---|---|
-| pm_ota3 | diff_pm_deg | 77.238 | deg | at least 60 | pass | signoff |
-| pm_cmfb3 | cm_pm_deg | 86.853 | deg | at least 60 | pass | signoff |
+| ota3_fold_ratio | fold_ratio | 1.2831 |  | at least 1.2 and at most 1.5 | pass | signoff |
+| ota3_gain_027 | gain_027_db | 69.187 | dB | at least 60 | pass | signoff |
+| pm_ota3 | diff_pm_deg | 90.85 | deg | at least 60 | pass | signoff |
+| pm_cmfb3 | cm_pm_deg | 85.169 | deg | at least 60 | pass | signoff |
 
-Printed (5 CPU s): supply_next_ua = 86.436, input_gm_next_ms = 0.24127, cmref_next_v = 0.69976, output_cm_next_v = 0.90288, supply_flash_ua = 86.436, input_gm_flash_ms = 0.24127, cmref_flash_v = 0.69976, output_cm_flash_v = 0.90288, diff_pm_next_deg = 85.35, diff_ugf_next_mhz = 14.29, diff_pm_flash_deg = 77.238, diff_ugf_flash_mhz = 26.22, diff_pm_deg = 77.238, diff_ugf_mhz = 26.22, cm_pm_next_deg = 90.238, cm_ugf_next_mhz = 9.0476, cm_pm_flash_deg = 86.853, cm_ugf_flash_mhz = 18.984, cm_pm_deg = 86.853, cm_ugf_mhz = 18.984, dc_gain_db = 79.845, gain_015_db = 79.603, gain_027_db = 78.896, gain_030_db = 78.575
+Printed (4 CPU s): supply_next_ua = 65.483, input_gm_next_ms = 0.28931, cmref_next_v = 0.72066, output_cm_next_v = 0.89974, supply_flash_ua = 65.483, input_gm_flash_ms = 0.28931, cmref_flash_v = 0.72066, output_cm_flash_v = 0.89974, supply_bias_ua = 14.818, bias_leg_ua = 9.2358, supply_stages_ua = 416.95, tail_ua = 25.518, fold_ua = 32.742, branch_ua = 19.982, fold_ratio = 1.2831, diff_pm_next_deg = 93.389, diff_ugf_next_mhz = 17.661, diff_pm_flash_deg = 90.85, diff_ugf_flash_mhz = 32.404, diff_pm_deg = 90.85, diff_ugf_mhz = 32.404, cm_pm_next_deg = 93.093, cm_ugf_next_mhz = 30.007, cm_pm_flash_deg = 85.169, cm_ugf_flash_mhz = 58.151, cm_pm_deg = 85.169, cm_ugf_mhz = 58.151, dc_gain_db = 70.386, gain_015_db = 70.059, gain_027_db = 69.187, and 1 more that signoff sim does not list
 
 ### ota3_loop at ff_hot_1v7_rc_low
 
 | Row | Figure | Value | Unit | Limit | Result | Judged by |
 |---|---|---|---|---|---|---|
-| pm_ota3 | diff_pm_deg | 79.34 | deg | at least 60 | pass | signoff |
-| pm_cmfb3 | cm_pm_deg | 86.53 | deg | at least 60 | pass | signoff |
+| ota3_fold_ratio | fold_ratio | 1.2803 |  | at least 1.2 and at most 1.5 | pass | signoff |
+| ota3_gain_027 | gain_027_db | 64.512 | dB | at least 60 | pass | signoff |
+| pm_ota3 | diff_pm_deg | 87.972 | deg | at least 60 | pass | signoff |
+| pm_cmfb3 | cm_pm_deg | 85.181 | deg | at least 60 | pass | signoff |
 
-Printed (4 CPU s): supply_next_ua = 145.57, input_gm_next_ms = 0.27225, cmref_next_v = 0.65902, output_cm_next_v = 0.90805, supply_flash_ua = 145.57, input_gm_flash_ms = 0.27225, cmref_flash_v = 0.65902, output_cm_flash_v = 0.90805, diff_pm_next_deg = 85.629, diff_ugf_next_mhz = 18.353, diff_pm_flash_deg = 79.34, diff_ugf_flash_mhz = 34.117, diff_pm_deg = 79.34, diff_ugf_mhz = 34.117, cm_pm_next_deg = 89.62, cm_ugf_next_mhz = 14.506, cm_pm_flash_deg = 86.53, cm_ugf_flash_mhz = 30.458, cm_pm_deg = 86.53, cm_ugf_mhz = 30.458, dc_gain_db = 76.142, gain_015_db = 75.523, gain_027_db = 72.932, gain_030_db = 71.238
+Printed (4 CPU s): supply_next_ua = 104.09, input_gm_next_ms = 0.35263, cmref_next_v = 0.66147, output_cm_next_v = 0.90249, supply_flash_ua = 104.09, input_gm_flash_ms = 0.35263, cmref_flash_v = 0.66147, output_cm_flash_v = 0.90249, supply_bias_ua = 23.481, bias_leg_ua = 14.368, supply_stages_ua = 662.37, tail_ua = 40.65, fold_ua = 52.043, branch_ua = 31.718, fold_ratio = 1.2803, diff_pm_next_deg = 90.699, diff_ugf_next_mhz = 23.875, diff_pm_flash_deg = 87.972, diff_ugf_flash_mhz = 43.891, diff_pm_deg = 87.972, diff_ugf_mhz = 43.891, cm_pm_next_deg = 90.825, cm_ugf_next_mhz = 36.388, cm_pm_flash_deg = 85.181, cm_ugf_flash_mhz = 71.531, cm_pm_deg = 85.181, cm_ugf_mhz = 71.531, dc_gain_db = 68.573, gain_015_db = 67.86, gain_027_db = 64.512, and 1 more that signoff sim does not list
 
 ### ota3_loop at ss_cold_1v7_rc_low
 
 | Row | Figure | Value | Unit | Limit | Result | Judged by |
 |---|---|---|---|---|---|---|
-| pm_ota3 | diff_pm_deg | 77.417 | deg | at least 60 | pass | signoff |
-| pm_cmfb3 | cm_pm_deg | 86.477 | deg | at least 60 | pass | signoff |
+| ota3_fold_ratio | fold_ratio | 1.2821 |  | at least 1.2 and at most 1.5 | pass | signoff |
+| ota3_gain_027 | gain_027_db | 69.25 | dB | at least 60 | pass | signoff |
+| pm_ota3 | diff_pm_deg | 91.237 | deg | at least 60 | pass | signoff |
+| pm_cmfb3 | cm_pm_deg | 84.937 | deg | at least 60 | pass | signoff |
 
-Printed (5 CPU s): supply_next_ua = 112.05, input_gm_next_ms = 0.28871, cmref_next_v = 0.71364, output_cm_next_v = 0.90584, supply_flash_ua = 112.05, input_gm_flash_ms = 0.28871, cmref_flash_v = 0.71364, output_cm_flash_v = 0.90584, diff_pm_next_deg = 85.913, diff_ugf_next_mhz = 19.313, diff_pm_flash_deg = 77.417, diff_ugf_flash_mhz = 35.498, diff_pm_deg = 77.417, diff_ugf_mhz = 35.498, cm_pm_next_deg = 90.437, cm_ugf_next_mhz = 12.502, cm_pm_flash_deg = 86.477, cm_ugf_flash_mhz = 26.102, cm_pm_deg = 86.477, cm_ugf_mhz = 26.102, dc_gain_db = 79.838, gain_015_db = 79.538, gain_027_db = 78.643, gain_030_db = 78.208
+Printed (4 CPU s): supply_next_ua = 84.599, input_gm_next_ms = 0.35823, cmref_next_v = 0.73558, output_cm_next_v = 0.90024, supply_flash_ua = 84.599, input_gm_flash_ms = 0.35823, cmref_flash_v = 0.73558, output_cm_flash_v = 0.90024, supply_bias_ua = 19.089, bias_leg_ua = 11.953, supply_stages_ua = 538.64, tail_ua = 32.992, fold_ua = 42.3, branch_ua = 25.804, fold_ratio = 1.2821, diff_pm_next_deg = 94.25, diff_ugf_next_mhz = 24.526, diff_pm_flash_deg = 91.237, diff_ugf_flash_mhz = 45.006, diff_pm_deg = 91.237, diff_ugf_mhz = 45.006, cm_pm_next_deg = 93.528, cm_ugf_next_mhz = 38.22, cm_pm_flash_deg = 84.937, cm_ugf_flash_mhz = 73.092, cm_pm_deg = 84.937, cm_ugf_mhz = 73.092, dc_gain_db = 70.789, gain_015_db = 70.416, gain_027_db = 69.25, and 1 more that signoff sim does not list
 
 ### ota3_loop at ff_hot_1v9_rc_high
 
 | Row | Figure | Value | Unit | Limit | Result | Judged by |
 |---|---|---|---|---|---|---|
-| pm_ota3 | diff_pm_deg | 80.205 | deg | at least 60 | pass | signoff |
-| pm_cmfb3 | cm_pm_deg | 87.123 | deg | at least 60 | pass | signoff |
+| ota3_fold_ratio | fold_ratio | 1.3027 |  | at least 1.2 and at most 1.5 | pass | signoff |
+| ota3_gain_027 | gain_027_db | 68.064 | dB | at least 60 | pass | signoff |
+| pm_ota3 | diff_pm_deg | 87.567 | deg | at least 60 | pass | signoff |
+| pm_cmfb3 | cm_pm_deg | 85.598 | deg | at least 60 | pass | signoff |
 
-Printed (4 CPU s): supply_next_ua = 95.267, input_gm_next_ms = 0.20409, cmref_next_v = 0.63465, output_cm_next_v = 0.90149, supply_flash_ua = 95.267, input_gm_flash_ms = 0.20409, cmref_flash_v = 0.63465, output_cm_flash_v = 0.90149, diff_pm_next_deg = 85.471, diff_ugf_next_mhz = 10.988, diff_pm_flash_deg = 80.205, diff_ugf_flash_mhz = 20.412, diff_pm_deg = 80.205, diff_ugf_mhz = 20.412, cm_pm_next_deg = 89.368, cm_ugf_next_mhz = 9.1046, cm_pm_flash_deg = 87.123, cm_ugf_flash_mhz = 19.286, cm_pm_deg = 87.123, cm_ugf_mhz = 19.286, dc_gain_db = 77.306, gain_015_db = 77.087, gain_027_db = 76.448, gain_030_db = 76.155
+Printed (3 CPU s): supply_next_ua = 67.878, input_gm_next_ms = 0.23983, cmref_next_v = 0.63121, output_cm_next_v = 0.90033, supply_flash_ua = 67.878, input_gm_flash_ms = 0.23983, cmref_flash_v = 0.63121, output_cm_flash_v = 0.90033, supply_bias_ua = 15.41, bias_leg_ua = 9.1703, supply_stages_ua = 431.85, tail_ua = 26.054, fold_ua = 33.939, branch_ua = 20.912, fold_ratio = 1.3027, diff_pm_next_deg = 89.597, diff_ugf_next_mhz = 13.069, diff_pm_flash_deg = 87.567, diff_ugf_flash_mhz = 24.07, diff_pm_deg = 87.567, diff_ugf_mhz = 24.07, cm_pm_next_deg = 89.877, cm_ugf_next_mhz = 24.241, cm_pm_flash_deg = 85.598, cm_ugf_flash_mhz = 48.587, cm_pm_deg = 85.598, cm_ugf_mhz = 48.587, dc_gain_db = 69.017, gain_015_db = 68.766, gain_027_db = 68.064, and 1 more that signoff sim does not list
 
 ### tbuf_loop at ss_cold_1v7_rc_typical
 
@@ -178,7 +186,7 @@ Printed (4 CPU s): supply_next_ua = 95.267, input_gm_next_ms = 0.20409, cmref_ne
 |---|---|---|---|---|---|---|
 | pm_tbuf | pm_deg | 80.591 | deg | at least 60 | pass | signoff |
 
-Printed (1 CPU s): gain_1hz_db = 97.217, unity_hz = 3.2491e+06, phase_at_unity = -99.409, pm_deg = 80.591, unity_mhz = 3.2492, dc_gain_db = 97.217, gain_min_db = 72.286
+Printed (2 CPU s): gain_1hz_db = 97.217, unity_hz = 3.2491e+06, phase_at_unity = -99.409, pm_deg = 80.591, unity_mhz = 3.2492, dc_gain_db = 97.217, gain_min_db = 72.286
 
 ### tbuf_loop at ff_hot_1v7_rc_low
 
@@ -186,7 +194,7 @@ Printed (1 CPU s): gain_1hz_db = 97.217, unity_hz = 3.2491e+06, phase_at_unity =
 |---|---|---|---|---|---|---|
 | pm_tbuf | pm_deg | 72.205 | deg | at least 60 | pass | signoff |
 
-Printed (1 CPU s): gain_1hz_db = 78.781, unity_hz = 4.2151e+06, phase_at_unity = -107.8, pm_deg = 72.205, unity_mhz = 4.2151, dc_gain_db = 78.781, gain_min_db = 70.349
+Printed (2 CPU s): gain_1hz_db = 78.781, unity_hz = 4.2151e+06, phase_at_unity = -107.8, pm_deg = 72.205, unity_mhz = 4.2151, dc_gain_db = 78.781, gain_min_db = 70.349
 
 ### tbuf_loop at ss_cold_1v7_rc_low
 
@@ -222,7 +230,7 @@ Printed (4 CPU s): drop_s_high = 0.010155, drop_f_high = 0.010155, drop_s_low = 
 | bootstrap_vgd | max_vgd_v | 1.7219 | V | at most 1.95 | pass | signoff |
 | bootstrap_vds | max_vds_v | 1.7209 | V | at most 1.95 | pass | signoff |
 
-Printed (4 CPU s): drop_s_high = 0.01143, drop_f_high = 0.01143, drop_s_low = 0.010811, drop_f_low = 0.010811, gate_track = 1.5095, max_vgs_v = 1.7176, max_vgd_v = 1.7219, max_vds_v = 1.7209, ron_ohm = 114.3, boost_ratio = 0.88796
+Printed (5 CPU s): drop_s_high = 0.01143, drop_f_high = 0.01143, drop_s_low = 0.010811, drop_f_low = 0.010811, gate_track = 1.5095, max_vgs_v = 1.7176, max_vgd_v = 1.7219, max_vds_v = 1.7209, ron_ohm = 114.3, boost_ratio = 0.88796
 
 ### bootstrap_stress at ss_cold_1v7_rc_low
 
@@ -242,15 +250,15 @@ Printed (4 CPU s): drop_s_high = 0.010379, drop_f_high = 0.010379, drop_s_low = 
 | bootstrap_vgd | max_vgd_v | 1.9209 | V | at most 1.95 | pass | signoff |
 | bootstrap_vds | max_vds_v | 1.92 | V | at most 1.95 | pass | signoff |
 
-Printed (4 CPU s): drop_s_high = 0.010031, drop_f_high = 0.010031, drop_s_low = 0.0096243, drop_f_low = 0.0096243, gate_track = 1.726, max_vgs_v = 1.9165, max_vgd_v = 1.9209, max_vds_v = 1.92, ron_ohm = 100.31, boost_ratio = 0.90842
+Printed (5 CPU s): drop_s_high = 0.010031, drop_f_high = 0.010031, drop_s_low = 0.0096243, drop_f_low = 0.0096243, gate_track = 1.726, max_vgs_v = 1.9165, max_vgd_v = 1.9209, max_vds_v = 1.92, ron_ohm = 100.31, boost_ratio = 0.90842
 
 ### powerup at ss_cold_1v7_rc_typical
 
 | Row | Figure | Value | Unit | Limit | Result | Judged by |
 |---|---|---|---|---|---|---|
-| powerup_periods | periods | 10 | periods | at most 20 | pass | signoff |
+| powerup_periods | periods | 9 | periods | at most 20 | pass | signoff |
 
-Printed (124 CPU s): residue_at = 0.067749 to 0.29993, settled_residue_v = 0.2999, periods = 10
+Printed (128 CPU s): residue_at = 0.063106 to 0.32838, settled_residue_v = 0.2999, periods = 9
 
 ### powerup at ff_hot_1v7_rc_low
 
@@ -258,15 +266,15 @@ Printed (124 CPU s): residue_at = 0.067749 to 0.29993, settled_residue_v = 0.299
 |---|---|---|---|---|---|---|
 | powerup_periods | periods | 13 | periods | at most 20 | pass | signoff |
 
-Printed (130 CPU s): residue_at = 0.069246 to 0.29992, settled_residue_v = 0.29991, periods = 13
+Printed (112 CPU s): residue_at = 0.06688 to 0.29991, settled_residue_v = 0.29991, periods = 13
 
 ### powerup at ss_cold_1v7_rc_low
 
 | Row | Figure | Value | Unit | Limit | Result | Judged by |
 |---|---|---|---|---|---|---|
-| powerup_periods | periods | 9 | periods | at most 20 | pass | signoff |
+| powerup_periods | periods | 7 | periods | at most 20 | pass | signoff |
 
-Printed (140 CPU s): residue_at = 0.072311 to 0.29992, settled_residue_v = 0.29991, periods = 9
+Printed (125 CPU s): residue_at = 0.067673 to 0.29992, settled_residue_v = 0.29991, periods = 7
 
 ### powerup at ff_hot_1v9_rc_high
 
@@ -274,139 +282,203 @@ Printed (140 CPU s): residue_at = 0.072311 to 0.29992, settled_residue_v = 0.299
 |---|---|---|---|---|---|---|
 | powerup_periods | periods | 11 | periods | at most 20 | pass | signoff |
 
-Printed (122 CPU s): residue_at = 0.06187 to 0.33294, settled_residue_v = 0.29991, periods = 11
+Printed (132 CPU s): residue_at = 0.057149 to 0.29992, settled_residue_v = 0.29991, periods = 11
 
 ### mdac1_gain at ss_cold_1v7_rc_typical
 
 | Row | Figure | Value | Unit | Limit | Result | Judged by |
 |---|---|---|---|---|---|---|
-| stage1_gain_error | gain_error_pct | -0.05 | % | at least -0.15 and at most 0.15 | pass | limits |
+| stage1_gain_error | gain_error_pct | -0.038 | % | at least -0.15 and at most 0.15 | pass | limits |
 
-Printed (22 CPU s): vin_at = -0.3 to 0.3, vout_at = -0.59967 to 0.59983, gain_error_low_pct = -0.05, gain_error_inner_pct = -0.037, gain_error_high_pct = -0.043, gain_error_pct = -0.05
+Printed (21 CPU s): vin_at = -0.3 to 0.3, vout_at = -0.59977 to 0.5998, gain_error_low_pct = -0.0327, gain_error_inner_pct = -0.038, gain_error_high_pct = -0.035, gain_error_pct = -0.038
 
 ### mdac1_gain at ff_hot_1v7_rc_low
 
 | Row | Figure | Value | Unit | Limit | Result | Judged by |
 |---|---|---|---|---|---|---|
-| stage1_gain_error | gain_error_pct | -0.066 | % | at least -0.15 and at most 0.15 | pass | limits |
+| stage1_gain_error | gain_error_pct | -0.0643 | % | at least -0.15 and at most 0.15 | pass | limits |
 
-Printed (22 CPU s): vin_at = -0.3 to 0.3, vout_at = -0.59965 to 0.59972, gain_error_low_pct = -0.0637, gain_error_inner_pct = -0.0388, gain_error_high_pct = -0.066, gain_error_pct = -0.066
+Printed (19 CPU s): vin_at = -0.3 to 0.3, vout_at = -0.5996 to 0.59973, gain_error_low_pct = -0.0643, gain_error_inner_pct = -0.047, gain_error_high_pct = -0.0633, gain_error_pct = -0.0643
 
 ### mdac1_gain at ss_cold_1v7_rc_low
 
 | Row | Figure | Value | Unit | Limit | Result | Judged by |
 |---|---|---|---|---|---|---|
-| stage1_gain_error | gain_error_pct | -0.0557 | % | at least -0.15 and at most 0.15 | pass | limits |
+| stage1_gain_error | gain_error_pct | -0.0427 | % | at least -0.15 and at most 0.15 | pass | limits |
 
-Printed (20 CPU s): vin_at = -0.3 to 0.3, vout_at = -0.59959 to 0.59986, gain_error_low_pct = -0.0557, gain_error_inner_pct = -0.0417, gain_error_high_pct = -0.047, gain_error_pct = -0.0557
+Printed (20 CPU s): vin_at = -0.3 to 0.3, vout_at = -0.59975 to 0.5998, gain_error_low_pct = -0.0387, gain_error_inner_pct = -0.0342, gain_error_high_pct = -0.0427, gain_error_pct = -0.0427
 
 ### mdac1_gain at ff_hot_1v9_rc_high
 
 | Row | Figure | Value | Unit | Limit | Result | Judged by |
 |---|---|---|---|---|---|---|
-| stage1_gain_error | gain_error_pct | -0.05 | % | at least -0.15 and at most 0.15 | pass | limits |
+| stage1_gain_error | gain_error_pct | -0.048 | % | at least -0.15 and at most 0.15 | pass | limits |
 
-Printed (20 CPU s): vin_at = -0.3 to 0.3, vout_at = -0.5998 to 0.59977, gain_error_low_pct = -0.05, gain_error_inner_pct = -0.0318, gain_error_high_pct = -0.032, gain_error_pct = -0.05
+Printed (21 CPU s): vin_at = -0.3 to 0.3, vout_at = -0.59975 to 0.59976, gain_error_low_pct = -0.04, gain_error_inner_pct = -0.038, gain_error_high_pct = -0.048, gain_error_pct = -0.048
+
+### mdac2_settle at ss_cold_1v7_rc_typical
+
+| Row | Figure | Value | Unit | Limit | Result | Judged by |
+|---|---|---|---|---|---|---|
+| stage2_settle | settle_error_mv | 0.009 | mV | at most 1.17 | pass | signoff |
+
+Printed (32 CPU s): normal_pos = 0.59968, normal_neg = -0.59966, held_pos = 0.59967, held_neg = -0.59967, settle_error_pos_mv = 0.009, settle_error_neg_mv = 0.009, settle_error_mv = 0.009
+
+### mdac2_settle at ff_hot_1v7_rc_low
+
+| Row | Figure | Value | Unit | Limit | Result | Judged by |
+|---|---|---|---|---|---|---|
+| stage2_settle | settle_error_mv | 0.008 | mV | at most 1.17 | pass | signoff |
+
+Printed (29 CPU s): normal_pos = 0.59953, normal_neg = -0.59954, held_pos = 0.59953, held_neg = -0.59953, settle_error_pos_mv = 0.002, settle_error_neg_mv = -0.008, settle_error_mv = 0.008
+
+### mdac2_settle at ss_cold_1v7_rc_low
+
+| Row | Figure | Value | Unit | Limit | Result | Judged by |
+|---|---|---|---|---|---|---|
+| stage2_settle | settle_error_mv | 0.017 | mV | at most 1.17 | pass | signoff |
+
+Printed (29 CPU s): normal_pos = 0.59968, normal_neg = -0.59969, held_pos = 0.59967, held_neg = -0.59967, settle_error_pos_mv = 0.009, settle_error_neg_mv = -0.017, settle_error_mv = 0.017
+
+### mdac2_settle at ff_hot_1v9_rc_high
+
+| Row | Figure | Value | Unit | Limit | Result | Judged by |
+|---|---|---|---|---|---|---|
+| stage2_settle | settle_error_mv | 0.003 | mV | at most 1.17 | pass | signoff |
+
+Printed (30 CPU s): normal_pos = 0.5996, normal_neg = -0.5996, held_pos = 0.5996, held_neg = -0.5996, settle_error_pos_mv = -0.003, settle_error_neg_mv = 0.002, settle_error_mv = 0.003
+
+### mdac3_settle at ss_cold_1v7_rc_typical
+
+| Row | Figure | Value | Unit | Limit | Result | Judged by |
+|---|---|---|---|---|---|---|
+| stage3_settle | settle_error_mv | 0.049 | mV | at most 2.34 | pass | signoff |
+
+Printed (29 CPU s): normal_pos = 0.59948, normal_neg = -0.59948, held_pos = 0.59952, held_neg = -0.59953, settle_error_pos_mv = -0.045, settle_error_neg_mv = 0.049, settle_error_mv = 0.049
+
+### mdac3_settle at ff_hot_1v7_rc_low
+
+| Row | Figure | Value | Unit | Limit | Result | Judged by |
+|---|---|---|---|---|---|---|
+| stage3_settle | settle_error_mv | 0.024 | mV | at most 2.34 | pass | signoff |
+
+Printed (30 CPU s): normal_pos = 0.59932, normal_neg = -0.59932, held_pos = 0.59929, held_neg = -0.5993, settle_error_pos_mv = 0.024, settle_error_neg_mv = -0.019, settle_error_mv = 0.024
+
+### mdac3_settle at ss_cold_1v7_rc_low
+
+| Row | Figure | Value | Unit | Limit | Result | Judged by |
+|---|---|---|---|---|---|---|
+| stage3_settle | settle_error_mv | 0.021 | mV | at most 2.34 | pass | signoff |
+
+Printed (31 CPU s): normal_pos = 0.59954, normal_neg = -0.59954, held_pos = 0.59952, held_neg = -0.59952, settle_error_pos_mv = 0.021, settle_error_neg_mv = -0.014, settle_error_mv = 0.021
+
+### mdac3_settle at ff_hot_1v9_rc_high
+
+| Row | Figure | Value | Unit | Limit | Result | Judged by |
+|---|---|---|---|---|---|---|
+| stage3_settle | settle_error_mv | 0.314 | mV | at most 2.34 | pass | signoff |
+
+Printed (29 CPU s): normal_pos = 0.59915, normal_neg = -0.59915, held_pos = 0.59946, held_neg = -0.59946, settle_error_pos_mv = -0.314, settle_error_neg_mv = 0.312, settle_error_mv = 0.314
 
 ### subadc at ss_cold_1v7_rc_typical
 
 | Row | Figure | Value | Unit | Limit | Result | Judged by |
 |---|---|---|---|---|---|---|
-| threshold_high | high_error_mv | -24.751 | mV | at least -75 and at most 75 | pass | limits |
-| threshold_low | low_error_mv | -5.1842 | mV | at least -75 and at most 75 | pass | limits |
+| threshold_high | high_error_mv | 5.2081 | mV | at least -75 and at most 75 | pass | limits |
+| threshold_low | low_error_mv | -6.6952 | mV | at least -75 and at most 75 | pass | limits |
 
-Printed (63 CPU s): settled = -0.19793 to 0.15006, strobe_time = 6.022e-07 to 3.2022e-06, strobed = -0.196 to 0.14841, decided = -2.0446e-05 to 1.7001, ready_time = 6.0275e-07 to 3.2028e-06, ladder_current_ua = 7.8952, strobe_residue_error_mv = 1.9262, decision_time_ns = 0.716, high_error_mv = -24.751, low_error_mv = -5.1842
+Printed (71 CPU s): settled = -0.19793 to 0.19795, strobe_time = 6.022e-07 to 3.2022e-06, strobed = -0.19608 to 0.1959, decided = -1.4004e-05 to 1.7001, ready_time = 6.0287e-07 to 3.2028e-06, ladder_current_ua = 7.8952, strobe_residue_error_mv = -2.0566, decision_time_ns = 0.758, high_error_mv = 5.2081, low_error_mv = -6.6952
 
 ### subadc at ff_hot_1v7_rc_low
 
 | Row | Figure | Value | Unit | Limit | Result | Judged by |
 |---|---|---|---|---|---|---|
-| threshold_high | high_error_mv | -8.2581 | mV | at least -75 and at most 75 | pass | limits |
-| threshold_low | low_error_mv | 9.8539 | mV | at least -75 and at most 75 | pass | limits |
+| threshold_high | high_error_mv | -8.255 | mV | at least -75 and at most 75 | pass | limits |
+| threshold_low | low_error_mv | 8.3599 | mV | at least -75 and at most 75 | pass | limits |
 
-Printed (65 CPU s): settled = -0.14987 to 0.14994, strobe_time = 6.0166e-07 to 3.2017e-06, strobed = -0.14835 to 0.14828, decided = -5.386e-06 to 1.7, ready_time = 6.0212e-07 to 3.2021e-06, ladder_current_ua = 8.6486, strobe_residue_error_mv = -1.6777, decision_time_ns = 0.577, high_error_mv = -8.2581, low_error_mv = 9.8539
+Printed (68 CPU s): settled = -0.14987 to 0.15002, strobe_time = 6.0166e-07 to 3.2017e-06, strobed = -0.14865 to 0.14833, decided = -5.226e-05 to 1.7, ready_time = 6.0211e-07 to 3.2022e-06, ladder_current_ua = 8.6486, strobe_residue_error_mv = -1.6872, decision_time_ns = 0.576, high_error_mv = -8.255, low_error_mv = 8.3599
 
 ### subadc at ss_cold_1v7_rc_low
 
 | Row | Figure | Value | Unit | Limit | Result | Judged by |
 |---|---|---|---|---|---|---|
-| threshold_high | high_error_mv | -3.7593 | mV | at least -75 and at most 75 | pass | limits |
-| threshold_low | low_error_mv | 20.321 | mV | at least -75 and at most 75 | pass | limits |
+| threshold_high | high_error_mv | -18.771 | mV | at least -75 and at most 75 | pass | limits |
+| threshold_low | low_error_mv | -2.1959 | mV | at least -75 and at most 75 | pass | limits |
 
-Printed (67 CPU s): settled = -0.14991 to 0.15015, strobe_time = 6.022e-07 to 3.2022e-06, strobed = -0.14836 to 0.1484, decided = -1.6749e-05 to 1.7, ready_time = 6.0266e-07 to 3.2028e-06, ladder_current_ua = 9.2515, strobe_residue_error_mv = -1.7493, decision_time_ns = 1.221, high_error_mv = -3.7593, low_error_mv = 20.321
+Printed (65 CPU s): settled = -0.19791 to 0.15, strobe_time = 6.022e-07 to 3.2022e-06, strobed = -0.19598 to 0.14828, decided = -2.1497e-05 to 1.7, ready_time = 6.0279e-07 to 3.2028e-06, ladder_current_ua = 9.2515, strobe_residue_error_mv = 1.9233, decision_time_ns = 0.889, high_error_mv = -18.771, low_error_mv = -2.1959
 
 ### subadc at ff_hot_1v9_rc_high
 
 | Row | Figure | Value | Unit | Limit | Result | Judged by |
 |---|---|---|---|---|---|---|
-| threshold_high | high_error_mv | 0.6517 | mV | at least -75 and at most 75 | pass | limits |
-| threshold_low | low_error_mv | 3.8367 | mV | at least -75 and at most 75 | pass | limits |
+| threshold_high | high_error_mv | -2.2997 | mV | at least -75 and at most 75 | pass | limits |
+| threshold_low | low_error_mv | 2.3266 | mV | at least -75 and at most 75 | pass | limits |
 
-Printed (70 CPU s): settled = -0.14993 to 0.19788, strobe_time = 6.0142e-07 to 3.2014e-06, strobed = -0.14902 to 0.19637, decided = -8.2323e-06 to 1.9, ready_time = 6.018e-07 to 3.2018e-06, ladder_current_ua = 6.4862, strobe_residue_error_mv = -1.7614, decision_time_ns = 0.432, high_error_mv = 0.6517, low_error_mv = 3.8367
+Printed (60 CPU s): settled = -0.14992 to 0.14997, strobe_time = 6.0142e-07 to 3.2014e-06, strobed = -0.14905 to 0.14873, decided = -5.541e-06 to 1.9, ready_time = 6.0184e-07 to 3.2018e-06, ladder_current_ua = 6.4862, strobe_residue_error_mv = -1.2407, decision_time_ns = 0.446, high_error_mv = -2.2997, low_error_mv = 2.3266
 
 ### testmode at ss_cold_1v7_rc_typical
 
 | Row | Figure | Value | Unit | Limit | Result | Judged by |
 |---|---|---|---|---|---|---|
-| testmode_gain | gain_gap_pct | -0.0613 | % | at least -0.1 and at most 0.1 | pass | signoff |
+| testmode_gain | gain_gap_pct | -0.0572 | % | at least -0.1 and at most 0.1 | pass | signoff |
 
-Printed (59 CPU s): vin_a = -0.15, vdirect_a = -0.29994, vtest_a = -0.29978, vin_b = 0.15, vdirect_b = 0.30018, vtest_b = 0.29997, gain_test = 1.9992, gain_direct = 2.0004, gain_gap_pct = -0.0613
+Printed (65 CPU s): vin_a = -0.15, vdirect_a = -0.30002, vtest_a = -0.29988, vin_b = 0.15, vdirect_b = 0.30011, vtest_b = 0.29991, gain_test = 1.9993, gain_direct = 2.0004, gain_gap_pct = -0.0572
 
 ### testmode at ff_hot_1v7_rc_low
 
 | Row | Figure | Value | Unit | Limit | Result | Judged by |
 |---|---|---|---|---|---|---|
-| testmode_gain | gain_gap_pct | -0.0235 | % | at least -0.1 and at most 0.1 | pass | signoff |
+| testmode_gain | gain_gap_pct | -0.0253 | % | at least -0.1 and at most 0.1 | pass | signoff |
 
-Printed (57 CPU s): vin_a = -0.15, vdirect_a = -0.29994, vtest_a = -0.29987, vin_b = 0.15, vdirect_b = 0.3, vtest_b = 0.29993, gain_test = 1.9993, gain_direct = 1.9998, gain_gap_pct = -0.0235
+Printed (55 CPU s): vin_a = -0.15, vdirect_a = -0.2999, vtest_a = -0.29983, vin_b = 0.15, vdirect_b = 0.30003, vtest_b = 0.29995, gain_test = 1.9993, gain_direct = 1.9998, gain_gap_pct = -0.0253
 
 ### testmode at ss_cold_1v7_rc_low
 
 | Row | Figure | Value | Unit | Limit | Result | Judged by |
 |---|---|---|---|---|---|---|
-| testmode_gain | gain_gap_pct | -0.0393 | % | at least -0.1 and at most 0.1 | pass | signoff |
+| testmode_gain | gain_gap_pct | -0.0335 | % | at least -0.1 and at most 0.1 | pass | signoff |
 
-Printed (58 CPU s): vin_a = -0.15, vdirect_a = -0.29981, vtest_a = -0.29971, vin_b = 0.15, vdirect_b = 0.30017, vtest_b = 0.30003, gain_test = 1.9991, gain_direct = 1.9999, gain_gap_pct = -0.0393
+Printed (56 CPU s): vin_a = -0.15, vdirect_a = -0.29995, vtest_a = -0.29986, vin_b = 0.15, vdirect_b = 0.30004, vtest_b = 0.29993, gain_test = 1.9993, gain_direct = 2, gain_gap_pct = -0.0335
 
 ### testmode at ff_hot_1v9_rc_high
 
 | Row | Figure | Value | Unit | Limit | Result | Judged by |
 |---|---|---|---|---|---|---|
-| testmode_gain | gain_gap_pct | -0.0465 | % | at least -0.1 and at most 0.1 | pass | signoff |
+| testmode_gain | gain_gap_pct | -0.051 | % | at least -0.1 and at most 0.1 | pass | signoff |
 
-Printed (57 CPU s): vin_a = -0.15, vdirect_a = -0.30006, vtest_a = -0.29998, vin_b = 0.15, vdirect_b = 0.30006, vtest_b = 0.29987, gain_test = 1.9995, gain_direct = 2.0004, gain_gap_pct = -0.0465
+Printed (63 CPU s): vin_a = -0.15, vdirect_a = -0.30001, vtest_a = -0.2999, vin_b = 0.15, vdirect_b = 0.30011, vtest_b = 0.29992, gain_test = 1.9994, gain_direct = 2.0004, gain_gap_pct = -0.051
 
 ### clockgen_timing at ss_cold_1v7_rc_typical
 
 | Row | Figure | Value | Unit | Limit | Result | Judged by |
 |---|---|---|---|---|---|---|
-| clock_gap | gap_ns | 2.0126 | ns | at least 1 | pass | signoff |
-| top_lead_1 | top_lead_1_ns | 2.0192 | ns | at least 1 | pass | signoff |
-| top_lead_2 | top_lead_2_ns | 1.9346 | ns | at least 1 | pass | signoff |
-| strobe_after_top_1 | strobe_after_top_1_ns | 0.61 | ns | at least 0.1 | pass | signoff |
-| strobe_after_top_2 | strobe_after_top_2_ns | 0.6231 | ns | at least 0.1 | pass | signoff |
-| strobe_lead_1 | strobe_lead_1_ns | 1.2224 | ns | at least 0.7 | pass | signoff |
-| strobe_lead_2 | strobe_lead_2_ns | 1.1418 | ns | at least 0.7 | pass | signoff |
-| logic_clk_rise_offset | logic_clk_rise_offset_ns | 0 | ns | at least -0.5 and at most 0.5 | pass | signoff |
+| clock_gap | gap_ns | 2.0016 | ns | at least 1 | pass | signoff |
+| top_lead_1 | top_lead_1_ns | 2.0291 | ns | at least 1 | pass | signoff |
+| top_lead_2 | top_lead_2_ns | 1.9252 | ns | at least 1 | pass | signoff |
+| strobe_after_top_1 | strobe_after_top_1_ns | 0.6091 | ns | at least 0.1 | pass | signoff |
+| strobe_after_top_2 | strobe_after_top_2_ns | 0.6223 | ns | at least 0.1 | pass | signoff |
+| strobe_lead_1 | strobe_lead_1_ns | 1.2332 | ns | at least 0.7 | pass | signoff |
+| strobe_lead_2 | strobe_lead_2_ns | 1.1331 | ns | at least 0.7 | pass | signoff |
+| logic_clk_rise_offset | logic_clk_rise_offset_ns | 0.002 | ns | at least -0.5 and at most 0.5 | pass | signoff |
 | logic_clk_fall_offset | logic_clk_fall_offset_ns | 0 | ns | at least -0.5 and at most 0.5 | pass | signoff |
 | logic_odd_change_offset | logic_odd_change_offset_ns | 0 | ns | at least -0.5 and at most 0.5 | pass | signoff |
-| logic_odd_settle_offset | logic_odd_settle_offset_ns | 0.073 | ns | at least -0.5 and at most 0.5 | pass | signoff |
+| logic_odd_settle_offset | logic_odd_settle_offset_ns | 0.01 | ns | at least -0.5 and at most 0.5 | pass | signoff |
 | logic_even_change_offset | logic_even_change_offset_ns | 0 | ns | at least -0.5 and at most 0.5 | pass | signoff |
-| logic_even_settle_offset | logic_even_settle_offset_ns | 0 | ns | at least -0.5 and at most 0.5 | pass | signoff |
+| logic_even_settle_offset | logic_even_settle_offset_ns | 0.003 | ns | at least -0.5 and at most 0.5 | pass | signoff |
 
-Printed (53 CPU s): top1_n = 3.0135e-07, top1_p = 3.0147e-07, bottom1_n = 3.035e-07, bottom1_p = 3.0349e-07, bottom1_end = 3.0368e-07, strobe1_start = 3.0208e-07, strobe1_mid = 3.0227e-07, top2_n = 4.0132e-07, top2_p = 4.0157e-07, bottom2_n = 4.0351e-07, bottom2_p = 4.035e-07, bottom2_end = 4.0367e-07, strobe2_start = 4.0219e-07, strobe2_mid = 4.0236e-07, next2_n = 3.0644e-07, next2_p = 3.0606e-07, late1_n = 3.0368e-07, late1_p = 3.0405e-07, next1_n = 4.0657e-07, next1_p = 4.0605e-07, late2_n = 4.0367e-07, late2_p = 4.0397e-07, bottom1_fall = 4.138e-10, top2_rise = 1.0615e-09, strobe2_rise = 4.1563e-10, top_lead_1_ns = 2.0192, top_lead_2_ns = 1.9346, strobe_after_top_1_ns = 0.61, strobe_after_top_2_ns = 0.6231, strobe_lead_1_ns = 1.2224, and 22 more that signoff sim does not list
+Printed (47 CPU s): top1_n = 3.0136e-07, top1_p = 3.0148e-07, bottom1_n = 3.0351e-07, bottom1_p = 3.0351e-07, bottom1_end = 3.0369e-07, strobe1_start = 3.0209e-07, strobe1_mid = 3.0228e-07, top2_n = 4.0132e-07, top2_p = 4.0158e-07, bottom2_n = 4.0351e-07, bottom2_p = 4.035e-07, bottom2_end = 4.0367e-07, strobe2_start = 4.022e-07, strobe2_mid = 4.0237e-07, next2_n = 3.0644e-07, next2_p = 3.0607e-07, late1_n = 3.0369e-07, late1_p = 3.0407e-07, next1_n = 4.0658e-07, next1_p = 4.0606e-07, late2_n = 4.0367e-07, late2_p = 4.0397e-07, bottom1_fall = 4.1339e-10, top2_rise = 1.0644e-09, strobe2_rise = 4.1618e-10, top_lead_1_ns = 2.0291, top_lead_2_ns = 1.9252, strobe_after_top_1_ns = 0.6091, strobe_after_top_2_ns = 0.6223, strobe_lead_1_ns = 1.2332, and 22 more that signoff sim does not list
 
 ### clockgen_timing at ff_hot_1v7_rc_low
 
 | Row | Figure | Value | Unit | Limit | Result | Judged by |
 |---|---|---|---|---|---|---|
-| clock_gap | gap_ns | 2.8273 | ns | at least 1 | pass | signoff |
-| top_lead_1 | top_lead_1_ns | 1.4639 | ns | at least 1 | pass | signoff |
-| top_lead_2 | top_lead_2_ns | 1.3868 | ns | at least 1 | pass | signoff |
-| strobe_after_top_1 | strobe_after_top_1_ns | 0.3458 | ns | at least 0.1 | pass | signoff |
-| strobe_after_top_2 | strobe_after_top_2_ns | 0.3337 | ns | at least 0.1 | pass | signoff |
-| strobe_lead_1 | strobe_lead_1_ns | 0.9885 | ns | at least 0.7 | pass | signoff |
-| strobe_lead_2 | strobe_lead_2_ns | 0.9356 | ns | at least 0.7 | pass | signoff |
+| clock_gap | gap_ns | 2.8116 | ns | at least 1 | pass | signoff |
+| top_lead_1 | top_lead_1_ns | 1.4602 | ns | at least 1 | pass | signoff |
+| top_lead_2 | top_lead_2_ns | 1.3866 | ns | at least 1 | pass | signoff |
+| strobe_after_top_1 | strobe_after_top_1_ns | 0.3454 | ns | at least 0.1 | pass | signoff |
+| strobe_after_top_2 | strobe_after_top_2_ns | 0.3338 | ns | at least 0.1 | pass | signoff |
+| strobe_lead_1 | strobe_lead_1_ns | 0.9851 | ns | at least 0.7 | pass | signoff |
+| strobe_lead_2 | strobe_lead_2_ns | 0.9354 | ns | at least 0.7 | pass | signoff |
 | logic_clk_rise_offset | logic_clk_rise_offset_ns | 0 | ns | at least -0.5 and at most 0.5 | pass | signoff |
 | logic_clk_fall_offset | logic_clk_fall_offset_ns | 0 | ns | at least -0.5 and at most 0.5 | pass | signoff |
 | logic_odd_change_offset | logic_odd_change_offset_ns | 0 | ns | at least -0.5 and at most 0.5 | pass | signoff |
@@ -414,44 +486,44 @@ Printed (53 CPU s): top1_n = 3.0135e-07, top1_p = 3.0147e-07, bottom1_n = 3.035e
 | logic_even_change_offset | logic_even_change_offset_ns | 0 | ns | at least -0.5 and at most 0.5 | pass | signoff |
 | logic_even_settle_offset | logic_even_settle_offset_ns | 0 | ns | at least -0.5 and at most 0.5 | pass | signoff |
 
-Printed (45 CPU s): top1_n = 3.011e-07, top1_p = 3.012e-07, bottom1_n = 3.0266e-07, bottom1_p = 3.0267e-07, bottom1_end = 3.0282e-07, strobe1_start = 3.0154e-07, strobe1_mid = 3.0167e-07, top2_n = 4.0107e-07, top2_p = 4.0127e-07, bottom2_n = 4.0266e-07, bottom2_p = 4.0267e-07, bottom2_end = 4.028e-07, strobe2_start = 4.016e-07, strobe2_mid = 4.0172e-07, next2_n = 3.0613e-07, next2_p = 3.059e-07, late1_n = 3.0282e-07, late1_p = 3.0307e-07, next1_n = 4.0622e-07, next1_p = 4.0589e-07, late2_n = 4.028e-07, late2_p = 4.0305e-07, bottom1_fall = 3.912e-10, top2_rise = 7.7192e-10, strobe2_rise = 3.0089e-10, top_lead_1_ns = 1.4639, top_lead_2_ns = 1.3868, strobe_after_top_1_ns = 0.3458, strobe_after_top_2_ns = 0.3337, strobe_lead_1_ns = 0.9885, and 22 more that signoff sim does not list
+Printed (52 CPU s): top1_n = 3.0111e-07, top1_p = 3.0121e-07, bottom1_n = 3.0267e-07, bottom1_p = 3.0267e-07, bottom1_end = 3.0282e-07, strobe1_start = 3.0155e-07, strobe1_mid = 3.0168e-07, top2_n = 4.0107e-07, top2_p = 4.0128e-07, bottom2_n = 4.0266e-07, bottom2_p = 4.0267e-07, bottom2_end = 4.028e-07, strobe2_start = 4.0161e-07, strobe2_mid = 4.0173e-07, next2_n = 3.0613e-07, next2_p = 3.059e-07, late1_n = 3.0282e-07, late1_p = 3.0309e-07, next1_n = 4.0622e-07, next1_p = 4.0589e-07, late2_n = 4.028e-07, late2_p = 4.0306e-07, bottom1_fall = 3.9016e-10, top2_rise = 7.7293e-10, strobe2_rise = 3.0062e-10, top_lead_1_ns = 1.4602, top_lead_2_ns = 1.3866, strobe_after_top_1_ns = 0.3454, strobe_after_top_2_ns = 0.3338, strobe_lead_1_ns = 0.9851, and 22 more that signoff sim does not list
 
 ### clockgen_timing at ss_cold_1v7_rc_low
 
 | Row | Figure | Value | Unit | Limit | Result | Judged by |
 |---|---|---|---|---|---|---|
-| clock_gap | gap_ns | 1.9823 | ns | at least 1 | pass | signoff |
-| top_lead_1 | top_lead_1_ns | 2.0253 | ns | at least 1 | pass | signoff |
-| top_lead_2 | top_lead_2_ns | 1.9484 | ns | at least 1 | pass | signoff |
-| strobe_after_top_1 | strobe_after_top_1_ns | 0.6088 | ns | at least 0.1 | pass | signoff |
-| strobe_after_top_2 | strobe_after_top_2_ns | 0.6234 | ns | at least 0.1 | pass | signoff |
-| strobe_lead_1 | strobe_lead_1_ns | 1.2298 | ns | at least 0.7 | pass | signoff |
-| strobe_lead_2 | strobe_lead_2_ns | 1.155 | ns | at least 0.7 | pass | signoff |
-| logic_clk_rise_offset | logic_clk_rise_offset_ns | 0.002 | ns | at least -0.5 and at most 0.5 | pass | signoff |
+| clock_gap | gap_ns | 2.0011 | ns | at least 1 | pass | signoff |
+| top_lead_1 | top_lead_1_ns | 2.025 | ns | at least 1 | pass | signoff |
+| top_lead_2 | top_lead_2_ns | 1.9479 | ns | at least 1 | pass | signoff |
+| strobe_after_top_1 | strobe_after_top_1_ns | 0.6091 | ns | at least 0.1 | pass | signoff |
+| strobe_after_top_2 | strobe_after_top_2_ns | 0.6232 | ns | at least 0.1 | pass | signoff |
+| strobe_lead_1 | strobe_lead_1_ns | 1.2291 | ns | at least 0.7 | pass | signoff |
+| strobe_lead_2 | strobe_lead_2_ns | 1.1549 | ns | at least 0.7 | pass | signoff |
+| logic_clk_rise_offset | logic_clk_rise_offset_ns | 0.001 | ns | at least -0.5 and at most 0.5 | pass | signoff |
 | logic_clk_fall_offset | logic_clk_fall_offset_ns | 0 | ns | at least -0.5 and at most 0.5 | pass | signoff |
-| logic_odd_change_offset | logic_odd_change_offset_ns | 0.007 | ns | at least -0.5 and at most 0.5 | pass | signoff |
-| logic_odd_settle_offset | logic_odd_settle_offset_ns | 0.006 | ns | at least -0.5 and at most 0.5 | pass | signoff |
+| logic_odd_change_offset | logic_odd_change_offset_ns | 0 | ns | at least -0.5 and at most 0.5 | pass | signoff |
+| logic_odd_settle_offset | logic_odd_settle_offset_ns | 0.005 | ns | at least -0.5 and at most 0.5 | pass | signoff |
 | logic_even_change_offset | logic_even_change_offset_ns | 0 | ns | at least -0.5 and at most 0.5 | pass | signoff |
 | logic_even_settle_offset | logic_even_settle_offset_ns | 0 | ns | at least -0.5 and at most 0.5 | pass | signoff |
 
-Printed (50 CPU s): top1_n = 3.0137e-07, top1_p = 3.0149e-07, bottom1_n = 3.0352e-07, bottom1_p = 3.0352e-07, bottom1_end = 3.037e-07, strobe1_start = 3.021e-07, strobe1_mid = 3.0229e-07, top2_n = 4.0131e-07, top2_p = 4.0157e-07, bottom2_n = 4.0352e-07, bottom2_p = 4.0352e-07, bottom2_end = 4.0368e-07, strobe2_start = 4.0219e-07, strobe2_mid = 4.0236e-07, next2_n = 3.0645e-07, next2_p = 3.0608e-07, late1_n = 3.037e-07, late1_p = 3.0409e-07, next1_n = 4.0657e-07, next1_p = 4.0605e-07, late2_n = 4.0368e-07, late2_p = 4.04e-07, bottom1_fall = 4.213e-10, top2_rise = 1.0611e-09, strobe2_rise = 4.1735e-10, top_lead_1_ns = 2.0253, top_lead_2_ns = 1.9484, strobe_after_top_1_ns = 0.6088, strobe_after_top_2_ns = 0.6234, strobe_lead_1_ns = 1.2298, and 22 more that signoff sim does not list
+Printed (62 CPU s): top1_n = 3.0136e-07, top1_p = 3.0149e-07, bottom1_n = 3.0351e-07, bottom1_p = 3.0351e-07, bottom1_end = 3.037e-07, strobe1_start = 3.021e-07, strobe1_mid = 3.0228e-07, top2_n = 4.0132e-07, top2_p = 4.0157e-07, bottom2_n = 4.0352e-07, bottom2_p = 4.0352e-07, bottom2_end = 4.0369e-07, strobe2_start = 4.022e-07, strobe2_mid = 4.0237e-07, next2_n = 3.0644e-07, next2_p = 3.0607e-07, late1_n = 3.037e-07, late1_p = 3.0407e-07, next1_n = 4.0657e-07, next1_p = 4.0605e-07, late2_n = 4.0369e-07, late2_p = 4.0399e-07, bottom1_fall = 4.1368e-10, top2_rise = 1.0627e-09, strobe2_rise = 4.1563e-10, top_lead_1_ns = 2.025, top_lead_2_ns = 1.9479, strobe_after_top_1_ns = 0.6091, strobe_after_top_2_ns = 0.6232, strobe_lead_1_ns = 1.2291, and 22 more that signoff sim does not list
 
 ### clockgen_timing at ff_hot_1v9_rc_high
 
 | Row | Figure | Value | Unit | Limit | Result | Judged by |
 |---|---|---|---|---|---|---|
-| clock_gap | gap_ns | 3.1672 | ns | at least 1 | pass | signoff |
-| top_lead_1 | top_lead_1_ns | 1.2095 | ns | at least 1 | pass | signoff |
-| top_lead_2 | top_lead_2_ns | 1.1386 | ns | at least 1 | pass | signoff |
-| strobe_after_top_1 | strobe_after_top_1_ns | 0.2836 | ns | at least 0.1 | pass | signoff |
-| strobe_after_top_2 | strobe_after_top_2_ns | 0.2661 | ns | at least 0.1 | pass | signoff |
-| strobe_lead_1 | strobe_lead_1_ns | 0.8097 | ns | at least 0.7 | pass | signoff |
-| strobe_lead_2 | strobe_lead_2_ns | 0.7673 | ns | at least 0.7 | pass | signoff |
-| logic_clk_rise_offset | logic_clk_rise_offset_ns | -0.001 | ns | at least -0.5 and at most 0.5 | pass | signoff |
-| logic_clk_fall_offset | logic_clk_fall_offset_ns | 0 | ns | at least -0.5 and at most 0.5 | pass | signoff |
-| logic_odd_change_offset | logic_odd_change_offset_ns | -0.002 | ns | at least -0.5 and at most 0.5 | pass | signoff |
+| clock_gap | gap_ns | 3.164 | ns | at least 1 | pass | signoff |
+| top_lead_1 | top_lead_1_ns | 1.2086 | ns | at least 1 | pass | signoff |
+| top_lead_2 | top_lead_2_ns | 1.1369 | ns | at least 1 | pass | signoff |
+| strobe_after_top_1 | strobe_after_top_1_ns | 0.2827 | ns | at least 0.1 | pass | signoff |
+| strobe_after_top_2 | strobe_after_top_2_ns | 0.2659 | ns | at least 0.1 | pass | signoff |
+| strobe_lead_1 | strobe_lead_1_ns | 0.8098 | ns | at least 0.7 | pass | signoff |
+| strobe_lead_2 | strobe_lead_2_ns | 0.7658 | ns | at least 0.7 | pass | signoff |
+| logic_clk_rise_offset | logic_clk_rise_offset_ns | 0 | ns | at least -0.5 and at most 0.5 | pass | signoff |
+| logic_clk_fall_offset | logic_clk_fall_offset_ns | -0.006 | ns | at least -0.5 and at most 0.5 | pass | signoff |
+| logic_odd_change_offset | logic_odd_change_offset_ns | -0.006 | ns | at least -0.5 and at most 0.5 | pass | signoff |
 | logic_odd_settle_offset | logic_odd_settle_offset_ns | 0 | ns | at least -0.5 and at most 0.5 | pass | signoff |
-| logic_even_change_offset | logic_even_change_offset_ns | 0 | ns | at least -0.5 and at most 0.5 | pass | signoff |
+| logic_even_change_offset | logic_even_change_offset_ns | -0.118 | ns | at least -0.5 and at most 0.5 | pass | signoff |
 | logic_even_settle_offset | logic_even_settle_offset_ns | 0 | ns | at least -0.5 and at most 0.5 | pass | signoff |
 
-Printed (48 CPU s): top1_n = 3.0104e-07, top1_p = 3.011e-07, bottom1_n = 3.0231e-07, bottom1_p = 3.0231e-07, bottom1_end = 3.0245e-07, strobe1_start = 3.0138e-07, strobe1_mid = 3.015e-07, top2_n = 4.01e-07, top2_p = 4.0115e-07, bottom2_n = 4.0229e-07, bottom2_p = 4.023e-07, bottom2_end = 4.0243e-07, strobe2_start = 4.0142e-07, strobe2_mid = 4.0153e-07, next2_n = 3.0604e-07, next2_p = 3.0583e-07, late1_n = 3.0245e-07, late1_p = 3.0266e-07, next1_n = 4.0612e-07, next1_p = 4.0582e-07, late2_n = 4.0243e-07, late2_p = 4.0262e-07, bottom1_fall = 3.4583e-10, top2_rise = 7.0194e-10, strobe2_rise = 2.6768e-10, top_lead_1_ns = 1.2095, top_lead_2_ns = 1.1386, strobe_after_top_1_ns = 0.2836, strobe_after_top_2_ns = 0.2661, strobe_lead_1_ns = 0.8097, and 22 more that signoff sim does not list
+Printed (53 CPU s): top1_n = 3.0103e-07, top1_p = 3.011e-07, bottom1_n = 3.0231e-07, bottom1_p = 3.0231e-07, bottom1_end = 3.0244e-07, strobe1_start = 3.0138e-07, strobe1_mid = 3.015e-07, top2_n = 4.01e-07, top2_p = 4.0116e-07, bottom2_n = 4.023e-07, bottom2_p = 4.0231e-07, bottom2_end = 4.0243e-07, strobe2_start = 4.0143e-07, strobe2_mid = 4.0153e-07, next2_n = 3.0604e-07, next2_p = 3.0583e-07, late1_n = 3.0244e-07, late1_p = 3.0267e-07, next1_n = 4.0612e-07, next1_p = 4.0582e-07, late2_n = 4.0243e-07, late2_p = 4.0263e-07, bottom1_fall = 3.4367e-10, top2_rise = 7.0458e-10, strobe2_rise = 2.6725e-10, top_lead_1_ns = 1.2086, top_lead_2_ns = 1.1369, strobe_after_top_1_ns = 0.2827, strobe_after_top_2_ns = 0.2659, strobe_lead_1_ns = 0.8098, and 22 more that signoff sim does not list
