@@ -34,13 +34,12 @@ Every figure below comes from one run, unless its line names another:
 `.ci/run` on a clean clone of this revision on 24 December 2026, with an empty
 HOME. It calls `make check`, which runs `signoff run` on signoff/adc.toml (6
 cores) and on signoff/mdac1.toml (2 cores) side by side. Both configurations
-ended in SIGNOFF PASS, in 25.7 minutes on 8 cores and 163 CPU minutes. The same
-run on the revision before, an hour earlier, gave the same figures in 32.7
-minutes and 207 CPU minutes; that revision differed in the crossings' reading of
-the logic's edges and in the tests alone.
-signoff/pending holds three items that signoff does not judge: the test
-buffer's DC gain against the plan, the ramp's CPU time against its aim, and the
-sign-off's CPU time against the 150 minutes that fit 2 cores. The stage-1 MDAC is
+ended in SIGNOFF PASS, in 32.0 minutes on 8 cores and 201 CPU minutes. The
+revisions after it change documents alone.
+signoff/pending holds four items that signoff does not judge: the test
+buffer's DC gain against the plan, OTA1's folding-source current against the
+plan's ratio, the ramp's CPU time against its aim, and the sign-off's CPU time
+against the 150 minutes that fit 2 cores. The stage-1 MDAC is
 drawn, and every bench that holds it (ramp, sine, mdac1_gain, subadc, testmode,
 powerup, clockgen_timing) simulates its extracted netlist with the other blocks
 as schematics and their estimated wire loads. These rows say "extracted stage
@@ -53,22 +52,22 @@ of `SIGNOFF PASS` from `signoff run` is a sign-off.
 | Row | Limit | Figure, worst corner | Corners run | Bench | Source |
 |---|---|---|---|---|---|
 | ramp_codes | at most 2 LSB | 1 LSB at every corner | tt, ss_cold, ss_hot, ff_hot | ramp | extracted stage 1 |
-| power | at most 4 mW at tt | 1.71 mW (test buffers off) | tt | ramp | extracted stage 1 |
-| sine_enob | at least 9.0 bit at tt | 9.86 bit | tt | sine | extracted stage 1 |
-| stage1_gain_error | within +-0.15 %, mean and 3 sigma of 12 samples | -0.088 % at ff_hot (worst of the three residue segments) | all four | mdac1_gain | extracted stage 1 |
-| stage1_gain_error_extracted (mdac1) | within +-0.15 %, mean and 3 sigma of 12 samples | -0.083 % at ff_hot | all four | mdac1_gain | extracted stage 1 |
-| threshold_high | within +-75 mV, 3 sigma of 12 | -38.8 mV at ss_cold | all four | subadc (driven by the stage-1 MDAC) | extracted stage 1 |
-| threshold_low | within +-75 mV, 3 sigma of 12 | +34.2 mV at ss_cold | all four | subadc (driven by the stage-1 MDAC) | extracted stage 1 |
+| power | at most 4 mW at tt | 1.68 mW (test buffers off) | tt | ramp | extracted stage 1 |
+| sine_enob | at least 9.0 bit at tt | 9.88 bit | tt | sine | extracted stage 1 |
+| stage1_gain_error | within +-0.15 %, mean and 3 sigma of 12 samples | -0.097 % at ss_cold (worst of the three residue segments) | all four | mdac1_gain | extracted stage 1 |
+| stage1_gain_error_extracted (mdac1) | within +-0.15 %, mean and 3 sigma of 12 samples | -0.096 % at ff_hot | all four | mdac1_gain | extracted stage 1 |
+| threshold_high | within +-75 mV, 3 sigma of 12 | +62.4 mV at ss_cold (mean +10.3 mV; within +-40.4 mV at the other corners) | all four | subadc (driven by the stage-1 MDAC) | extracted stage 1 |
+| threshold_low | within +-75 mV, 3 sigma of 12 | -44.3 mV at ss_cold | all four | subadc (driven by the stage-1 MDAC) | extracted stage 1 |
 | pm_ota1, pm_cmfb1 | at least 60 degrees | 80.8 and 88.6 degrees at ff_hot | all four | ota1_loop | schematic |
-| pm_ota2, pm_cmfb2 | at least 60 degrees | 84.0 and 89.1 degrees at ff_hot | all four | ota2_loop | schematic |
-| pm_ota3, pm_cmfb3 | at least 60 degrees, next-stage and flash loads | 77.6 degrees at ss_cold and 86.5 degrees at ff_hot (flash load) | all four | ota3_loop | schematic |
+| pm_ota2, pm_cmfb2 | at least 60 degrees | 85.3 and 87.0 degrees at ff_hot | all four | ota2_loop | schematic |
+| pm_ota3, pm_cmfb3 | at least 60 degrees, next-stage and flash loads | 87.0 and 85.3 degrees at ff_hot | all four | ota3_loop | schematic |
 | pm_tbuf | at least 60 degrees | 72.3 degrees at ff_hot | all four | tbuf_loop | schematic |
 | bias_start | 0.97 to 1.03 at -20 and 85 C | 1.000 at every corner and temperature | all four, both temperatures | bias_start | schematic |
-| testmode_gain | within +-0.1 % | -0.060 % at ss_cold | all four | testmode | extracted stage 1 |
-| enob | at least 9.0 bit, worst of 4 draws | 9.67 bit at ff_hot (9.73 to 9.75 at the other corners) | all four, 4 samples each | model | model |
-| enob_stretch (stretch) | at least 9.3 bit | 9.67 bit at ff_hot, met | all four, 4 samples each | model | model |
-| dnl_stretch (stretch) | at most 0.5 LSB | 0.74 LSB at ss_cold sample 4, missed (0.19 LSB or less at the other corners) | all four, 4 samples each | model | model |
-| model_agreement | within +-1 dB | -0.45 dB (model 60.69 dB, noise off, against 61.14 dB) | tt | sine | model against extracted stage 1 |
+| testmode_gain | within +-0.1 % | -0.057 % at tt and ss_cold | all four | testmode | extracted stage 1 |
+| enob | at least 9.0 bit, worst of 4 draws | 9.63 bit at ff_hot (9.69 to 9.75 at the other corners) | all four, 4 samples each | model | model |
+| enob_stretch (stretch) | at least 9.3 bit | 9.63 bit at ff_hot, met | all four, 4 samples each | model | model |
+| dnl_stretch (stretch) | at most 0.5 LSB | 0.22 LSB at ff_hot, met (0.19 to 0.21 LSB at the other corners) | all four, 4 samples each | model | model |
+| model_agreement | within +-1 dB | -0.99 dB (model 60.27 dB, noise off, against 61.27 dB) | tt | sine | model against extracted stage 1 |
 | logic_bench | no failure | 0 failures over the model's 289 decision records, each decision known only within 2 ns of its capturing edge | tt | logic | Icarus, RTL |
 | logic_reset | no unknown output | 0 | tt | logic | Icarus, RTL |
 | flow_routed | no routing violation | 0 | tt | flow | OpenROAD flow on sky130hd |
@@ -104,7 +103,15 @@ logic's two, which run once:
 | logic_clk_rise_offset, logic_clk_fall_offset | within +-0.5 ns of rtl/adc_logic_timing.txt | 0.00 ns at every corner | clockgen_timing | extracted stage 1 |
 | logic_odd_change_offset, logic_odd_settle_offset, logic_even_change_offset, logic_even_settle_offset | within +-0.5 ns of rtl/adc_logic_timing.txt | 0.00 ns at every corner | clockgen_timing | extracted stage 1 |
 | bootstrap_vgs, bootstrap_vgd, bootstrap_vds | at most 1.95 V | 1.917, 1.921 and 1.920 V at ff_hot | bootstrap_stress | schematic |
-| stage2_gain_error | within +-0.3 % (twice the stage-1 budget) | -0.060 % at ff_hot | mdac2_gain | schematic |
+| stage2_gain_error | within +-0.3 % (twice the stage-1 budget) | -0.080 % at ff_hot | mdac2_gain | schematic |
+| stage1_settle | at most 0.59 mV after a full-scale residue step, against the step held 2 us | 0.021 mV at ff_hot | mdac1_settle | extracted stage 1 |
+| stage2_settle | at most 1.17 mV, as stage1_settle | 0.138 mV at ss_cold | mdac2_settle | schematic |
+| stage3_settle | at most 2.34 mV, as stage1_settle | 0.868 mV at ss_cold | mdac3_settle | schematic |
+| alternate_error | at most 1 LSB on an input alternating between +-590 mV, ss_cold and ff_hot | 0 LSB at both | alternate | extracted stage 1 |
+| alternate_unknown_bits | no unknown DOUT bit over the alternation bench's reads | 0 at both | alternate | extracted stage 1 |
+| ota3_fold_ratio | 1.2 to 1.5 | 1.284 at ss_cold, 1.298 at ff_hot | ota3_loop | schematic |
+| ota3_gain_027 | at least 60 dB over +-0.27 V a side | 66.6 dB at ss_hot | ota3_loop | schematic |
+| power_budget | at most 1.71 mW at tt | 1.68 mW | ramp | extracted stage 1 |
 | powerup_periods | at most 20 periods after a 1 us supply ramp | 13 periods at ff_hot (10 to 11 at the other corners) | powerup | extracted stage 1 |
 | clock_gap | at least 1 ns | 1.99 ns at ss_cold | clockgen_timing | extracted stage 1 |
 | top_lead_1, top_lead_2 | at least 1 ns | 1.20 and 1.14 ns at ff_hot | clockgen_timing | extracted stage 1 |
@@ -122,16 +129,21 @@ Own figures that gate no row:
 | Stage-1 latch skew after the sampling edge | 0.40 ns (ff_hot) to 0.80 ns (ss_cold) | clockgen_timing in the sign-off run, extracted stage 1 |
 | Bootstrap switch on-resistance | 95 to 132 ohm | bootstrap_stress in the sign-off run, schematic |
 | Ladder current from REFP | 8.64 to 8.66 uA at ff_hot over the 12 samples | subadc in the sign-off run, extracted stage 1 |
-| Crossings of process, supply, temperature and passives | every row met at the four crossings, among them ota1_gain_015 and ota1_gain_027 (lowest 74.50 and 71.67 dB at ff, 85 C, 1.7 V with the passives low) and the six logic offsets (at most 0.07 ns outside the span of the sign-off corners); the test buffer's gain reads 67.5 dB at ss, -20 C, 1.7 V with the passives low, as listed in signoff/pending | `make crossings` on this revision (44 runs, none failed, 22.8 CPU minutes), doc/crossings.md |
+| Crossings of process, supply, temperature and passives | every row met at the four crossings, among them ota1_gain_015 and ota1_gain_027 (lowest 74.50 and 71.63 dB at ff, 85 C, 1.7 V with the passives low), ota3_gain_027 (64.5 dB there), stage3_settle (at most 0.31 mV), powerup_periods (at most 13) and the six logic offsets (at most 0.12 ns outside the span of the sign-off corners); OTA2 reads 67.9 dB over +-0.27 V a side and 65.7 dB over +-0.3 V at ff, 85 C, 1.7 V with the passives low; the test buffer's gain reads 67.5 dB at ss, -20 C, 1.7 V with the passives low, as listed in signoff/pending | `make crossings` on revision 5644134, before the logic timing file was renewed (52 runs, none failed, 26.8 CPU minutes), doc/crossings.md |
 | CPU time of the ramp at tt | 491 and 574 s with stage 1 extracted, in two runs an hour apart; the landed converter took 767 s just before the second (ratio 0.75), and before the layout 1,078 s against 599 s (ratio 0.56) | `signoff sim signoff/adc.toml ramp --corner tt`, one run at a time on this machine, doc/notes (whole-converter simulation time) |
-| CPU time of the whole sign-off | 163 CPU minutes (GNU time over the whole `.ci/run`), 25.7 minutes on 8 cores; 207 CPU minutes and 32.7 minutes in the same run an hour earlier, with the same figures. By bench, from the time of each run folder: subadc 44.9 (48 runs of 49 to 66 s), ramp 36.6 (4 runs of 536 to 582 s), model 22.3 (16 runs of 74 to 97 s), mdac1_gain 13.8 and 15.5 in the two configurations (96 runs of 15 to 27 s), sine 9.7 (one run of 583 s, the whole converter and the model's block runs), powerup 7.4, testmode 4.3, clockgen_timing 3.4, flow 1.2, mdac2_gain 0.9, the seven short benches 0.6 together. On 2 cores this is about 81 to 104 minutes | the sign-off run |
-| Power by supply at tt | AVDD 1.597 mW, DVDD 0.109 mW | ramp in the sign-off run, extracted stage 1 |
-| Power of the logic at 5 MS/s | 0.036 mW at the fast Liberty corner, decision inputs toggling with probability 0.5 a period; the converter with its logic takes about 1.74 mW at tt | flow in the sign-off run |
+| CPU time of the whole sign-off | 201 CPU minutes (GNU time over the whole `.ci/run`), 32.0 minutes on 8 cores, about 100 minutes on 2 cores. By bench, from the time of each run folder: subadc 50.1 (48 runs of 53 to 76 s), ramp 41.7 (4 runs of 601 to 678 s), model 30.0 (16 runs of 103 to 123 s), mdac1_gain 15.7 and 17.5 in the two configurations (96 runs of 16 to 29 s), sine 12.1 (one run of 724 s, the whole converter and the model's block runs), powerup 8.4, alternate 6.1 (2 runs of 180 to 187 s), testmode 4.2, clockgen_timing 3.5, mdac1_settle 3.0, mdac2_settle 2.2, mdac3_settle 2.1, flow 1.3, mdac2_gain 0.9, the seven short benches 0.8 together | the sign-off run |
+| Power by supply at tt | AVDD 1.570 mW, DVDD 0.109 mW | ramp in the sign-off run, extracted stage 1 |
+| Power of the logic at 5 MS/s | 0.036 mW at the fast Liberty corner, decision inputs toggling with probability 0.5 a period; the converter with its logic takes about 1.72 mW at tt | flow in the sign-off run |
+| Figure of merit at tt | 402 fJ a conversion step (P / (2^ENOB fs) with the model's worst-draw ENOB of 9.71 bit, noise on) and 355 fJ with the transistor sine's 9.88 bit (no noise); Schreier figure 151.9 dB with the model's SNDR of 60.19 dB | power_mw of the ramp, model and sine in the sign-off run |
 
 The ramp, power and sine figures come from single runs at each corner with
 fixed seeds. The mdac1_gain and subadc rows come from 12 fixed-seed mismatch
-samples at each corner. Every bench but powerup starts each switched-capacitor
-CMFB from set initial conditions; the powerup bench starts from zero supplies.
+samples at each corner. No bench sets an initial condition inside the
+converter. Each starts from its reset: while RST_N is low every CMFB holds its
+stage's outputs at VCM and its control node at the replica's level, so the
+sensing capacitors hold their settled charge from the operating point on. The
+powerup bench starts from zero supplies and releases RST_N at the end of the
+ramp.
 The estimated wire loads of the core all stand for wires between blocks, so
 none was dropped when stage 1 was drawn; the extracted netlist adds the MDAC's
 own wiring to them.
@@ -176,17 +188,18 @@ the ranges outside CI and rewrites doc/crossings.md.
 | VINP, VINN | in | analog input, 0.9 V +- 0.3 V each |
 | REFP, REFN, VCM | in | 1.2 V, 0.6 V and 0.9 V from low-impedance sources (10 ohm with 100 nF in the benches) |
 | PHI1, PHI2 | in | non-overlapping phases, 95 ns high with 5 ns gaps at 5 MHz |
-| RST_N | in | logic reset, active low |
+| RST_N | in | reset, active low: clears the logic and holds every CMFB at its start level |
 | TEST | in | high: the stage-1 decision comes from TDH and TDL |
 | TDH, TDL | in | forced stage-1 decision: 00 is -1, 01 is 0, 1x is +1 |
 | TBUF_EN | in | enables both test buffers; low powers them down with high-impedance outputs |
 | TOUTP, TOUTN | out | buffered stage-1 residue, each into 10 pF and 1 Mohm |
 | DOUT[9:0] | out | corrected code, offset binary, five periods after the sample (read in the period after the rising PHI1 edge) |
 
-After a 1 us supply ramp the stage-1 residue settles within 0.6 mV in 10 to 13
-periods, 13 at ff_hot (powerup bench, held to 20 periods by an own row, which
-leaves about 1.5 times the slowest corner in hand), so the codes are valid 20
-periods after the supplies are up.
+After a 1 us supply ramp, with RST_N released at its end, the stage-1 residue
+settles within 0.6 mV in 10 to 13 periods, 13 at ff_hot (powerup bench, held
+to 20 periods by an own row). The bench's references follow the same ramp behind
+10 ohm and 100 nF, and their settling sets that time, so the codes are valid 20
+periods after the supplies and references are up.
 
 ## Layout of the repository
 

@@ -95,37 +95,59 @@ as x and spoils all ten bits of its code; the ramp counts such bits.
 
 ## Power
 
-The converter takes 1.71 mW at tt from its supplies while converting at
+The converter takes 1.68 mW at tt from its supplies while converting at
 5 MS/s with the test buffers off (ramp bench in the sign-off run, extracted):
 
 | Supply, corner | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| AVDD (OTAs, bias, bootstrap) | 1.597 mW | 1.068 mW | 1.477 mW | 2.514 mW |
-| DVDD (latches, clock generator, decision cells) | 0.109 mW | 0.095 mW | 0.099 mW | 0.131 mW |
-| Both | 1.706 mW | 1.163 mW | 1.576 mW | 2.645 mW |
+| AVDD (OTAs, bias, bootstrap) | 1.570 mW | 1.073 mW | 1.455 mW | 2.417 mW |
+| DVDD (latches, clock generator, decision cells) | 0.109 mW | 0.094 mW | 0.099 mW | 0.131 mW |
+| Both | 1.679 mW | 1.168 mW | 1.554 mW | 2.549 mW |
 
-The transistor runs split power by supply only. The plan's budget by block
-(stage-1 OTA and CMFB 0.54 mW, stage-2 OTA 0.29 mW, six OTAs of stages 3 to 8
-0.86 mW, bias 0.11 mW, latches and decode 0.05 mW, clock generator and drivers
-0.35 mW, bootstrap 0.05 mW) was not measured block by block.
+The supply bench splits the AVDD current by block at tt. It runs the bias
+generator, the shared bias network of stages 3 to 8 and stages 1 to 3 each on
+its own supply, over four periods of a full-scale ramp after reset and warm-up
+(`signoff sim signoff/adc.toml supply --corner tt` on the signed-off revision,
+stage 1 extracted):
+
+| Block | AVDD current | Power at 1.8 V |
+|---|---|---|
+| Stage-1 MDAC (OTA1 with its own bias networks, CMFB, bootstrap) | 240.7 uA | 0.433 mW |
+| Stage-2 MDAC (OTA2 with its own bias networks, CMFB) | 117.1 uA | 0.211 mW |
+| Stages 3 to 8, six MDACs of 73.9 uA | 443.4 uA | 0.798 mW |
+| Shared bias network of stages 3 to 8 | 16.7 uA | 0.030 mW |
+| Bias generator with the legs of OTA1, OTA2 and the shared network | 54.2 uA | 0.098 mW |
+| Sum | 872.3 uA | 1.570 mW |
+
+The sum equals the ramp's AVDD figure. On DVDD the bench reads 38.9 uA in the
+clock generator with its line loads and 5.8 uA in the sub-ADCs of stages 1 to
+3. Each OTA's folding sources carry more than its tail current in OTA2 (1.36
+to 1.41 times) and OTA3 (1.28 to 1.30 times), so no cascode cuts off on a
+full-scale residue step. OTA1 keeps its drawn sizes at 0.77 times (listed in
+signoff/pending), since stage 1 settles a full-scale step to 0.021 mV at worst.
 
 Three parts lie outside that figure:
 - The correction logic runs as Verilog in the transistor runs (d_cosim draws no
   current). The OpenROAD flow estimates it at 0.036 mW at its fast Liberty
   corner (ff, -40 C, 1.95 V) at 5 MHz, with every decision input toggling with
   probability 0.5 in each period (flow bench in the sign-off run), so the
-  converter with its logic takes about 1.74 mW at tt.
+  converter with its logic takes about 1.72 mW at tt.
 - The ladder draws at most 10 uA from REFP and REFN.
 - The test buffers, when TBUF_EN is high, are not in any power figure of the
   sign-off; the plan estimates 0.7 mW for the pair.
 
 ## Power-up
 
-With the supplies, references and clocks ramped from zero over 1 us and no
-initial condition in the circuit, the stage-1 residue settles within 0.6 mV of
-its final value 10 (tt, ss_hot) to 13 (ff_hot) periods after the ramp (powerup bench in the sign-off run, extracted). The
-codes are valid 20 periods after the supplies are up, which an own row holds at
-every corner. RST_N clears the logic asynchronously. DOUT reads zero at every
+With the supplies, references and clocks ramped from zero over 1 us, RST_N
+released at the end of the ramp and no initial condition in the circuit, the
+stage-1 residue settles within 0.6 mV of its final value 10 (ss_cold, ss_hot)
+to 13 (ff_hot) periods after the ramp (powerup bench in the sign-off run,
+extracted). While RST_N is low each CMFB holds its stage's outputs at VCM and
+its control node at the replica's level, so the common-mode loop starts
+settled. The time is then set by the references, which follow the ramp behind
+10 ohm and 100 nF in the bench. The codes are valid 20 periods after the
+supplies and references are up, which an own row holds at every corner.
+RST_N clears the logic asynchronously. DOUT reads zero at every
 edge while it is low (logic_reset_zero) and carries no unknown bit once it is
 released (logic_reset). The first valid code follows five periods after the
 first sample taken after the release; the logic bench checks the codes after a
@@ -153,29 +175,43 @@ specification's 0.1 %.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Source and run |
 |---|---|---|---|---|---|
-| ENOB at a 2.49 MHz sine, -0.5 dBFS, 4096 samples, worst of 4 draws | 9.75 bit | 9.75 bit | 9.73 bit | 9.67 bit | model, noise on, sign-off run (bench model) |
-| SNDR, same record, worst draw | 60.4 dB | 60.5 dB | 60.4 dB | 60.0 dB | model, sign-off run |
-| Largest DNL, code density of 2^18 samples, worst draw | 0.19 LSB | 0.74 LSB | 0.19 LSB | 0.19 LSB | model, sign-off run |
-| Largest INL (end-point line), worst draw | 0.23 LSB | 6.9 LSB | 0.22 LSB | 0.26 LSB | model, sign-off run |
-| ENOB of the 64-sample sine at 31/64 fs | 9.86 bit | | | | extracted, sign-off run (bench sine) |
-| The same sine on the model, noise off | 9.79 bit (60.69 dB, 0.45 dB below the transistors) | | | | model, sign-off run (bench sine) |
+| ENOB at a 2.49 MHz sine, -0.5 dBFS, 4096 samples, worst of 4 draws | 9.71 bit | 9.75 bit | 9.69 bit | 9.63 bit | model, noise on, sign-off run (bench model) |
+| SNDR, same record, worst draw | 60.2 dB | 60.4 dB | 60.1 dB | 59.8 dB | model, sign-off run |
+| Largest DNL, code density of 2^18 samples, worst draw | 0.21 LSB | 0.19 LSB | 0.19 LSB | 0.22 LSB | model, sign-off run |
+| Largest INL (end-point line), worst draw | 0.28 LSB | 0.44 LSB | 0.35 LSB | 0.32 LSB | model, sign-off run |
+| ENOB of the 64-sample sine at 31/64 fs | 9.88 bit | | | | extracted, sign-off run (bench sine) |
+| The same sine on the model, noise off | 9.72 bit (60.27 dB, 0.99 dB below the transistors) | | | | model, sign-off run (bench sine) |
 | Worst code error of the 64-sample ramp | 1 LSB | 1 LSB | 1 LSB | 1 LSB | extracted, sign-off run (bench ramp) |
-| Stage-1 gain error, worst of mean +- 3 sigma, 12 samples | -0.080 % | -0.077 % | -0.082 % | -0.083 % | extracted, `make datasheet` |
-| Stage-2 gain error, no mismatch sample | -0.045 % | -0.038 % | -0.051 % | -0.060 % | schematic, sign-off run (bench mdac2_gain) |
+| Stage-1 gain error, worst of mean +- 3 sigma, 12 samples | -0.087 % | -0.085 % | -0.084 % | -0.096 % | extracted, `make datasheet` |
+| Stage-2 gain error, no mismatch sample | -0.065 % | -0.074 % | -0.078 % | -0.080 % | schematic, sign-off run (bench mdac2_gain) |
 
 The model's noise at tt is 65, 91 and 129 uV of kT/C at the inputs of stages
-1, 2 and 3 and 245, 262 and 268 uV of OTA noise at their outputs (an estimate
+1, 2 and 3 and 232, 292 and 334 uV of OTA noise at their outputs (an estimate
 from .noise, integrated from 10 kHz to 10 GHz), from its block runs in the
 sign-off run. Stages 4 to 8 take the figures of stage 3.
 
-The ss_cold DNL and INL come from one draw (sample 4), whose stage-3 residue at
-an input of -0.31 V still creeps at the end of amplify (samples 1 and 2 show the
-same effect, smaller, with 2.9 and 0.8 LSB of INL). The model interpolates
-its five-point residue curve linearly, so the lowest 30 codes come out about
-7 LSB wide in all, and the end-point line carries that over the whole range.
-The ramp at ss_cold reads 1 LSB at -593 mV, so the transistors do not show
-it; the other three draws at ss_cold read 0.16 to 0.31 LSB of DNL. We have
-not yet added curve points near full scale (doc/notes, model parameter runs).
+The model's residue curve for each stage has nine points at decision 0, at
+inputs of 0, +-0.15, +-0.25, +-0.29 and +-0.31 V, so a residue that creeps near
+the ends of its range shows in the codes it feeds. Before the folding sources
+were raised above the tail, one ss_cold draw read 0.74 LSB of DNL and 6.9 LSB
+of INL there (doc/notes, model parameter runs).
+
+Each MDAC bench also holds the residue's settling after a full-scale step (from
+-Vref to +Vref and back) against the same step held for 2 us, to a quarter of an
+LSB at the converter's input (sign-off run):
+
+| Stage | Limit | tt | ss_cold | ss_hot | ff_hot | Source |
+|---|---|---|---|---|---|---|
+| 1 | 0.59 mV | 0.017 mV | 0.017 mV | 0.013 mV | 0.021 mV | extracted |
+| 2 | 1.17 mV | 0.021 mV | 0.138 mV | 0.036 mV | 0.022 mV | schematic |
+| 3 | 2.34 mV | 0.006 mV | 0.868 mV | 0.291 mV | 0.056 mV | schematic |
+
+A whole-converter run on an input that alternates between +590 and -590 mV from
+one sample to the next reads every code exactly at ss_cold and ff_hot
+(alternate bench, extracted, sign-off run).
+
+The figure of merit at tt is 402 fJ a conversion step with the model's ENOB
+(9.71 bit, noise on) and 1.68 mW, or 355 fJ with the transistor sine's 9.88 bit.
 
 ## Curves
 
