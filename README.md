@@ -35,7 +35,8 @@ Every figure below comes from one run, unless its line names another:
 HOME. It calls `make check`, which runs `signoff run` on signoff/adc.toml (6
 cores) and on signoff/mdac1.toml (2 cores) side by side. Both configurations
 ended in SIGNOFF PASS, in 32.0 minutes on 8 cores and 201 CPU minutes. The
-revisions after it change documents alone.
+same run on the revision that added these documents, an hour later, gave the
+same figures in 38.3 minutes and 240 CPU minutes.
 signoff/pending holds four items that signoff does not judge: the test
 buffer's DC gain against the plan, OTA1's folding-source current against the
 plan's ratio, the ramp's CPU time against its aim, and the sign-off's CPU time
@@ -131,7 +132,7 @@ Own figures that gate no row:
 | Ladder current from REFP | 8.64 to 8.66 uA at ff_hot over the 12 samples | subadc in the sign-off run, extracted stage 1 |
 | Crossings of process, supply, temperature and passives | every row met at the four crossings, among them ota1_gain_015 and ota1_gain_027 (lowest 74.50 and 71.63 dB at ff, 85 C, 1.7 V with the passives low), ota3_gain_027 (64.5 dB there), stage3_settle (at most 0.31 mV), powerup_periods (at most 13) and the six logic offsets (at most 0.12 ns outside the span of the sign-off corners); OTA2 reads 67.9 dB over +-0.27 V a side and 65.7 dB over +-0.3 V at ff, 85 C, 1.7 V with the passives low; the test buffer's gain reads 67.5 dB at ss, -20 C, 1.7 V with the passives low, as listed in signoff/pending | `make crossings` on revision 5644134, before the logic timing file was renewed (52 runs, none failed, 26.8 CPU minutes), doc/crossings.md |
 | CPU time of the ramp at tt | 491 and 574 s with stage 1 extracted, in two runs an hour apart; the landed converter took 767 s just before the second (ratio 0.75), and before the layout 1,078 s against 599 s (ratio 0.56) | `signoff sim signoff/adc.toml ramp --corner tt`, one run at a time on this machine, doc/notes (whole-converter simulation time) |
-| CPU time of the whole sign-off | 201 CPU minutes (GNU time over the whole `.ci/run`), 32.0 minutes on 8 cores, about 100 minutes on 2 cores. By bench, from the time of each run folder: subadc 50.1 (48 runs of 53 to 76 s), ramp 41.7 (4 runs of 601 to 678 s), model 30.0 (16 runs of 103 to 123 s), mdac1_gain 15.7 and 17.5 in the two configurations (96 runs of 16 to 29 s), sine 12.1 (one run of 724 s, the whole converter and the model's block runs), powerup 8.4, alternate 6.1 (2 runs of 180 to 187 s), testmode 4.2, clockgen_timing 3.5, mdac1_settle 3.0, mdac2_settle 2.2, mdac3_settle 2.1, flow 1.3, mdac2_gain 0.9, the seven short benches 0.8 together | the sign-off run |
+| CPU time of the whole sign-off | 201 CPU minutes (GNU time over the whole `.ci/run`), 32.0 minutes on 8 cores, about 100 minutes on 2 cores; 240 CPU minutes and 38.3 minutes in the same run an hour later, with the same figures (about 120 minutes on 2 cores). By bench, from the time of each run folder: subadc 50.1 (48 runs of 53 to 76 s), ramp 41.7 (4 runs of 601 to 678 s), model 30.0 (16 runs of 103 to 123 s), mdac1_gain 15.7 and 17.5 in the two configurations (96 runs of 16 to 29 s), sine 12.1 (one run of 724 s, the whole converter and the model's block runs), powerup 8.4, alternate 6.1 (2 runs of 180 to 187 s), testmode 4.2, clockgen_timing 3.5, mdac1_settle 3.0, mdac2_settle 2.2, mdac3_settle 2.1, flow 1.3, mdac2_gain 0.9, the seven short benches 0.8 together | the sign-off run |
 | Power by supply at tt | AVDD 1.570 mW, DVDD 0.109 mW | ramp in the sign-off run, extracted stage 1 |
 | Power of the logic at 5 MS/s | 0.036 mW at the fast Liberty corner, decision inputs toggling with probability 0.5 a period; the converter with its logic takes about 1.72 mW at tt | flow in the sign-off run |
 | Figure of merit at tt | 402 fJ a conversion step (P / (2^ENOB fs) with the model's worst-draw ENOB of 9.71 bit, noise on) and 355 fJ with the transistor sine's 9.88 bit (no noise); Schreier figure 151.9 dB with the model's SNDR of 60.19 dB | power_mw of the ramp, model and sine in the sign-off run |
