@@ -1,10 +1,12 @@
 import importlib.util
+import sys
 from pathlib import Path
 
 import gdstk
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "layout"))
 
 
 def load_script():
