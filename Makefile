@@ -37,16 +37,18 @@ build/rtl/adc_logic.vvp: rtl/adc_logic.sv
 
 rtl: build/rtl/adc_logic.vvp
 
-# STAGE-1 MDAC LAYOUT
-# built in every run from its script, never committed
-build/gds/adc_mdac1.gds: layout/adc_mdac1.py | $(VENV)/ready
-	$(PYTHON) layout/adc_mdac1.py $@
+# DRAWN BLOCKS
+# built in every run from their scripts, never committed
+DRAWN = adc_mdac1
 
-gds: build/gds/adc_mdac1.gds
+build/gds/%.gds: layout/%.py layout/kit.py | $(VENV)/ready
+	$(PYTHON) layout/$*.py $@
 
-# the datasheet's picture of the layout, committed with its generator
-picture: build/gds/adc_mdac1.gds
-	$(PYTHON_EXE) layout/render.py $< doc/adc_mdac1_layout.png
+gds: $(DRAWN:%=build/gds/%.gds)
+
+# the datasheet's pictures of the layouts, committed with their generator
+picture: gds
+	for block in $(DRAWN); do $(PYTHON_EXE) layout/render.py build/gds/$$block.gds doc/$${block}_layout.png; done
 
 # GM/ID TABLES
 gmid: venv
