@@ -55,3 +55,22 @@ The decks, scripts and logs of these runs were kept outside the project and are 
 With the logic's timing file, the decision bridges and the reset test in, `.ci/run` on a clean clone took 207 CPU minutes (GNU time over the whole run) and 32.7 minutes on 8 cores, and both configurations ended in SIGNOFF PASS. From the time of each run folder: subadc 58.2 minutes, ramp 50.6, model 24.2, mdac1_gain 18.1 and 20.2, sine 13.8, powerup 7.9, testmode 4.8, clockgen_timing 4.0, flow 1.2, mdac2_gain 1.0 and the seven short benches 0.6. That is about 104 minutes on 2 cores, inside CI's 120-minute time-out with little to spare, and 57 CPU minutes over the 150 that the plan allows before more blocks are drawn. It stays listed in signoff/pending as signoff_cpu.
 
 An hour later the same run on the next revision (the crossings' reading of the logic's edges and the tests changed, nothing that a sign-off bench runs) gave the same figures in 163 CPU minutes and 25.7 minutes on 8 cores: subadc 44.9, ramp 36.6, model 22.3, mdac1_gain 13.8 and 15.5, sine 9.7, powerup 7.4, testmode 4.3, clockgen_timing 3.4, flow 1.2, mdac2_gain 0.9 and the short benches 0.6. Nothing else of ours ran on the machine during either run, so we take the 27 % between them to come from the host. On 2 cores the two runs would take about 81 and 104 minutes. Even the faster run is 13 CPU minutes over the 150, so signoff_cpu stays open.
+
+## Third round: the fixed cost of each run
+
+Before the stage-2 and stage-3 MDACs were drawn we measured what every run pays before its transient starts. Each deck that signoff wrote in the clean-clone run of 621a475 was run again in plain ngspice with its .control block cut down to `rusage all` and `quit`, one deck at a time.
+
+| Bench | Runs | Deck loading, a run | Over the sign-off |
+|---|---|---|---|
+| subadc | 48 | 9.3 s | 7.4 min |
+| mdac1_gain, converter and stage-1 configurations | 96 | 6.6 to 7.2 s | 11.0 min |
+| model (six block decks a run) | 16 | 42.7 s | 11.4 min |
+| ramp | 4 | 52.9 s | 3.5 min |
+| clockgen_timing | 4 | 42.5 s | 2.8 min |
+| alternate | 2 | 68.2 s | 2.3 min |
+| mdac1_settle, mdac2_settle, mdac3_settle | 12 | 4.8 to 8.1 s | 1.3 min |
+| powerup, testmode, mdac2_gain | 12 | 6.5 to 8.1 s | 1.5 min |
+
+About 41 of the 201 to 240 CPU minutes go to loading the decks, nearly all of it in ngspice's subcircuit and parameter expansion. Every instance of a kit transistor copies the model cards of all its size bins, about 4,000 lines for an nfet_01v8_lvt, and the time grows faster than the number of instances. A deck of 400 lone nfet_01v8_lvt took 1.5 s to expand and one of 1,600 took 26.6 s, 17 times as long for 4 times the devices. A deck of 1,600 instances of a small subcircuit holding 35 short model cards grew in the same way (0.43 and 4.8 s).
+
+That settles the two merges left from the first rounds without running them. The subadc search on two stage-1 and stage-2 chains at once would hold about 1.6 times the devices of one chain, so its deck would take about 2.6 times as long to load (24 s against 2 x 9.3 s), while its transient would save at most a tenth (nine periods of 1.6 times the devices against sixteen of one). The model's three stage decks as one deck cost more in the second round for the same reason. Nothing in our decks or benches changes this cost short of fewer kit instances, and the merged unit devices of doc/notes (whole-converter simulation time) already took the easy ones. The sign-off stays over the 150 CPU minutes, and signoff_cpu stays open after three recorded rounds.
