@@ -19,6 +19,8 @@ LEVELS_HEADER = ("vin_v", "decision", "residue_v", "start_s", "end_s")
 SPAN_V = 0.30
 DECISION_TOLERANCE_V = 1e-3
 UNSETTLED_LIMIT = 1e-3                  # exponential error left at the end of amplify, relative
+MAX_DELAY_NS = 5.0
+RAMP_FIGURES = ("ramp_vin_v", "ramp_slope_v_per_ns", "ramp_residue_v")
 
 
 class ParameterError(ValueError):
@@ -163,6 +165,22 @@ def stage_figures(levels, time, value, amplify_ns):
             "amplify_ns": amplify_ns}
 
 
+def hold_delay(curve, vin, slope, residue):
+    """Instant in ns, after the input was read, at which the stage held a ramp whose residue at
+    decision 0 is known: the residue is taken back through the static curve to the input held."""
+    inputs = np.array([point[0] for point in curve])
+    outputs = np.array([point[1] for point in curve])
+    if abs(slope) < 1e-3:
+        raise ParameterError(f"ramp slope of {slope:g} V/ns is too flat to time")
+    if not outputs[0] < residue < outputs[-1]:
+        raise ParameterError(f"ramp residue of {residue:g} V lies off the static curve")
+    held = float(np.interp(residue, outputs, inputs))
+    delay = (held - vin) / slope
+    if abs(delay) > MAX_DELAY_NS:
+        raise ParameterError(f"stage 1 holds its input {delay:g} ns after it was read")
+    return delay
+
+
 def ktc_noise(units, unit_capacitance, temperature_c):
     """Differential rms of kT/C sampled on both sides' Cs and Cf."""
     return math.sqrt(2 * BOLTZMANN * (temperature_c + 273.15) / (units * unit_capacitance))
@@ -181,9 +199,11 @@ def thresholds(values):
 
 
 # RUNS
-def stage1_source(netlist):
+def sources(netlist):
+    """Whether each measured stage's MDAC runs from its extracted layout or its schematic."""
     text = Path(netlist).read_text()
-    return "extracted" if re.search(r"^\*\s*adc_mdac1, extracted", text, re.MULTILINE) else "schematic"
+    return {f"stage{number}": "extracted" if re.search(rf"^\*\s*adc_mdac{number}, extracted", text, re.MULTILINE)
+            else "schematic" for number in MEASURED_STAGES}
 
 
 def measure(report=None):
@@ -208,6 +228,9 @@ def measure(report=None):
         amplify = spice.figures(result.log, ["amplify_ns"], f"stage{number}")["amplify_ns"]
         time, value = read_waveform(result.folder / "residue.txt")
         stages[number] = stage_figures(read_levels(result.folder / "levels.txt"), time, value, amplify)
+        if number == 1:
+            ramp = spice.figures(result.log, list(RAMP_FIGURES), "stage1")
+            delay = hold_delay(stages[1]["residue_v"], *(ramp[name] for name in RAMP_FIGURES))
 
     result = run("thresholds")
     names = [f"threshold_mv_{latch}" for latch in LATCHES] + ["vref_v"]
@@ -239,8 +262,9 @@ def measure(report=None):
     return {
         "corner": corner,
         "seed": int(seed) if seed is not None else None,
-        "source": {"stage1": stage1_source(places["SIGNOFF_NETLIST"]), "stage2": "schematic", "stage3": "schematic"},
+        "source": sources(places["SIGNOFF_NETLIST"]),
         "vref_v": values["vref_v"],
+        "stage1_delay_ns": delay,
         "stage1_skew_ns": skew,
         "stages": [dict(stage) for stage in ordered],
         "flash_thresholds_v": flash,

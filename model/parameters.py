@@ -11,7 +11,9 @@ SOURCES = ("extracted", "schematic")
 
 STAGE_KEYS = ("residue_v", "dac_step_v", "dac_input_v", "threshold_low_v", "threshold_high_v", "tau_ns",
               "slew_v_per_ns", "amplify_ns", "ktc_noise_v", "ota_noise_v")
-TOP_KEYS = ("corner", "seed", "source", "vref_v", "stage1_skew_ns", "stages", "flash_thresholds_v")
+TOP_KEYS = ("corner", "seed", "source", "vref_v", "stage1_delay_ns", "stage1_skew_ns", "stages",
+            "flash_thresholds_v")
+DELAY_LIMIT_NS = 10.0
 
 
 @dataclass(frozen=True)
@@ -34,6 +36,7 @@ class Parameters:
     seed: object
     source: dict
     vref_v: float
+    stage1_delay_ns: float      # stage 1 holds the input this much after PHI1 falls at the source
     stage1_skew_ns: float
     stages: tuple
     flash_thresholds_v: tuple
@@ -80,6 +83,13 @@ def keys(data, expected, where):
     unknown = [key for key in data if key not in expected]
     if unknown:
         raise ValueError(f"{where}: unknown {', '.join(unknown)}")
+
+
+def delay(value, where):
+    value = number(value, where)
+    if abs(value) > DELAY_LIMIT_NS:
+        raise ValueError(f"{where}: {value} ns is beyond {DELAY_LIMIT_NS:g} ns")
+    return value
 
 
 # STAGES
@@ -166,6 +176,7 @@ def load(source):
         seed=seed,
         source=dict(source_table),
         vref_v=positive(data["vref_v"], "vref_v"),
+        stage1_delay_ns=delay(data["stage1_delay_ns"], "stage1_delay_ns"),
         stage1_skew_ns=number(data["stage1_skew_ns"], "stage1_skew_ns"),
         stages=tuple(stage(entry, f"stages[{index}]") for index, entry in enumerate(stages)),
         flash_thresholds_v=flash,
@@ -174,7 +185,7 @@ def load(source):
 
 def ideal(vref_v=0.6):
     """An ideal pipeline: gain 2, DAC steps of Vref, thresholds at +-Vref/4, flash at -Vref/2, 0,
-    +Vref/2, no noise and no skew. Its residues settle at once (tau_ns 0, slew_v_per_ns infinite),
+    +Vref/2, no noise, delay or skew. Its residues settle at once (tau_ns 0, slew_v_per_ns infinite),
     which no parameter file may claim, so it is built here without load()."""
     inputs = [vref_v * fraction for fraction in (-1.0, -0.5, 0.0, 0.5, 1.0)]
     stage_ideal = Stage(
@@ -194,6 +205,7 @@ def ideal(vref_v=0.6):
         seed=None,
         source={"stage1": "schematic", "stage2": "schematic", "stage3": "schematic"},
         vref_v=vref_v,
+        stage1_delay_ns=0.0,
         stage1_skew_ns=0.0,
         stages=(stage_ideal,) * STAGES,
         flash_thresholds_v=(-vref_v / 2, 0.0, vref_v / 2),

@@ -74,9 +74,10 @@ def correct(h, l, flash):
 # CONVERTER
 
 def convert(parameters, vin_v, slope_v_per_ns=None, noise=False, rng=None):
-    """Codes and decisions for differential inputs at the sampling instant. Stage 1's latches see
-    the input stage1_skew_ns later, moved by slope_v_per_ns. With noise, kT/C noise is added at
-    each stage's input and OTA noise (an estimate from .noise) at its output."""
+    """Codes and decisions for differential inputs read as PHI1 falls at the source, with their
+    slopes. Stage 1 holds the input stage1_delay_ns later and its latches see it stage1_skew_ns
+    later, each moved along slope_v_per_ns. With noise, kT/C noise is added at each stage's input
+    and OTA noise (an estimate from .noise) at its output."""
     vin = np.atleast_1d(np.asarray(vin_v, dtype=float))
     slope = np.zeros_like(vin) if slope_v_per_ns is None else np.broadcast_to(
         np.asarray(slope_v_per_ns, dtype=float), vin.shape)
@@ -97,9 +98,9 @@ def convert(parameters, vin_v, slope_v_per_ns=None, noise=False, rng=None):
         l[:, index] = seen > stage.threshold_low_v
         d = decision(h[:, index], l[:, index])
 
-        sampled = signal
+        sampled = signal + slope * parameters.stage1_delay_ns if index == 0 else signal
         if noise:
-            sampled = signal + rng.normal(0.0, stage.ktc_noise_v, count)
+            sampled = sampled + rng.normal(0.0, stage.ktc_noise_v, count)
         target = static_residue(stage, sampled, d)
         signal = settle(target, stage.tau_ns, stage.slew_v_per_ns, stage.amplify_ns)
         if noise:

@@ -106,6 +106,36 @@ def test_thresholds_in_order_and_swapped():
         block_runs.thresholds(values)
 
 
+STRAIGHT = [[vin, 2 * vin] for vin in (-0.31, -0.15, 0.0, 0.15, 0.31)]
+
+
+@pytest.mark.parametrize("slope", [0.008, -0.008])
+def test_hold_delay_of_a_ramp_held_early(slope):
+    # held 0.8 ns before the input was read, so the residue shows the input of that instant
+    residue = 2 * (0.05 - 0.8 * slope)
+    assert block_runs.hold_delay(STRAIGHT, 0.05, slope, residue) == pytest.approx(-0.8)
+
+
+def test_hold_delay_reads_through_a_compressed_curve():
+    curve = [[vin, 1.9 * vin - 2 * vin ** 3] for vin in np.linspace(-0.31, 0.31, 9)]
+    held = 0.2 + 0.008 * 1.5
+    residue = float(np.interp(held, [p[0] for p in curve], [p[1] for p in curve]))
+    assert block_runs.hold_delay(curve, 0.2, 0.008, residue) == pytest.approx(1.5, abs=1e-6)
+
+
+@pytest.mark.parametrize("vin, slope, residue", [(0.05, 0.0, 0.1), (0.05, 0.008, 0.9), (0.05, 0.008, -0.7),
+                                                 (0.05, 0.008, 0.3)])
+def test_hold_delay_refuses_flat_off_curve_or_far(vin, slope, residue):
+    with pytest.raises(ParameterError):
+        block_runs.hold_delay(STRAIGHT, vin, slope, residue)
+
+
+def test_sources_name_each_extracted_mdac(tmp_path):
+    netlist = write(tmp_path / "cells.spice", "* adc_mdac1, extracted by Magic\n.subckt adc_mdac1 a b\n.ends\n"
+                    "* adc_mdac3, extracted by Magic\n.subckt adc_mdac3 a b\n.ends\n* adc_mdac2 schematic\n")
+    assert block_runs.sources(netlist) == {"stage1": "extracted", "stage2": "schematic", "stage3": "extracted"}
+
+
 def test_ktc_noise_of_two_picofarads():
     # 2 pF a side at 300 K: sqrt(2 kT / C) = 64.4 uV differential
     assert block_runs.ktc_noise(8, 0.25e-12, 300 - 273.15) == pytest.approx(64.36e-6, rel=1e-3)

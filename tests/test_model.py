@@ -41,6 +41,7 @@ def typical():
         "seed": 1,
         "source": {"stage1": "extracted", "stage2": "schematic", "stage3": "schematic"},
         "vref_v": VREF,
+        "stage1_delay_ns": -0.8,
         "stage1_skew_ns": 2.0,
         "stages": [copy.deepcopy(stage) for _ in range(8)],
         "flash_thresholds_v": [-0.3, 0.0, 0.3],
@@ -105,6 +106,18 @@ def boolean_number(data):
     data["stage1_skew_ns"] = True
 
 
+def boolean_delay(data):
+    data["stage1_delay_ns"] = True
+
+
+def far_delay(data):
+    data["stage1_delay_ns"] = 11.0
+
+
+def missing_delay(data):
+    del data["stage1_delay_ns"]
+
+
 def short_residue(data):
     data["stages"][0]["residue_v"] = data["stages"][0]["residue_v"][:4]
 
@@ -135,7 +148,7 @@ def dac_steps_swapped(data):
 
 @pytest.mark.parametrize("garble", [
     drop_top, drop_stage_key, seven_stages, nan_threshold, swapped_thresholds, swapped_flash,
-    string_number, boolean_number, short_residue, narrow_residue, falling_residue_input, falling_residue_output,
+    string_number, boolean_number, boolean_delay, far_delay, missing_delay, short_residue, narrow_residue, falling_residue_input, falling_residue_output,
     two_flash_latches, infinite_tau, dac_steps_swapped])
 def test_garbled_parameters_fail(garble):
     data = typical()
@@ -211,6 +224,21 @@ def test_skew_moves_stage1_decision_only():
     assert list(conversion.h[:, 0]) == [True, False]
     # 20 mV of skew error lies inside the redundancy, so the code stays right
     assert list(conversion.codes) == [ideal_code(0.14)] * 2
+
+
+@pytest.mark.parametrize("slope, held", [(0.01, 0.11), (-0.01, 0.09)])
+def test_delay_moves_what_stage1_holds(slope, held):
+    parameters = replace(ideal(), stage1_delay_ns=1.0)
+    conversion = convert(parameters, np.array([0.1]), slope_v_per_ns=np.array([slope]))
+    assert conversion.codes[0] == ideal_code(held)
+
+
+def test_delay_leaves_stage1_decision_alone():
+    parameters = replace(ideal(), stage1_delay_ns=2.0)
+    vin = np.array([0.14, 0.14])
+    conversion = convert(parameters, vin, slope_v_per_ns=np.array([0.01, -0.01]))
+    assert list(conversion.h[:, 0]) == [False, False]
+    assert list(conversion.codes) == [ideal_code(0.16), ideal_code(0.12)]
 
 
 def test_noise_needs_a_generator():
