@@ -15,7 +15,7 @@ MDAC1_JOBS := $(shell echo $$(( $(JOBS) / 4 > 0 ? $(JOBS) / 4 : 1 )))
 ADC_JOBS := $(shell echo $$(( $(JOBS) - $(MDAC1_JOBS) > 0 ? $(JOBS) - $(MDAC1_JOBS) : 1 )))
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all venv rtl gds picture gmid run test check signoff pending crossings datasheet clean
+.PHONY: all venv rtl gds merged picture gmid run test check signoff pending crossings datasheet clean
 
 all: run
 
@@ -46,6 +46,17 @@ build/gds/%.gds: layout/%.py layout/kit.py | $(VENV)/ready
 
 gds: $(DRAWN:%=build/gds/%.gds)
 
+# The converter runs each drawn block from Magic's netlist with its parallel
+# units entered once, as the schematics enter them. Each block's own
+# configuration signs off on Magic's netlist itself.
+MERGED = $(DRAWN:%=build/merged/%.spice)
+
+build/merged/%.spice: build/gds/%.gds tools/merge_units.py | $(VENV)/ready
+	$(SIGNOFF) extract signoff/$(patsubst adc_%,%,$*).toml $*
+	$(PYTHON) tools/merge_units.py build/extracted/$*.spice $@
+
+merged: $(MERGED)
+
 # the datasheet's pictures of the layouts, committed with their generator
 picture: gds
 	for block in $(DRAWN); do $(PYTHON_EXE) layout/render.py build/gds/$$block.gds doc/$${block}_layout.png; done
@@ -57,7 +68,7 @@ gmid: venv
 	$(PYTHON) gmid/tables.py build/gmid
 
 # CONVERTER AT TYPICAL
-run: venv rtl gds
+run: venv rtl gds merged
 	$(SIGNOFF) sim $(CONFIG) ramp --corner tt
 	@$(PYTHON) -m adcmeas.show build/signoff/adc.sim.ramp/spec/ramp/tt/samples.txt
 
@@ -68,7 +79,7 @@ test: venv
 # The verdict is read after the open items are printed, so that CI always
 # shows them. Only SIGNOFF PASS is signed off; OPEN means every miss is listed.
 # The two configurations run side by side and share the cores.
-signoff: venv rtl gds
+signoff: venv rtl gds merged
 	@mkdir -p build
 	$(SIGNOFF) run $(MDAC1_CONFIG) -j $(MDAC1_JOBS) > build/signoff-mdac1.log 2>&1 & \
 	$(SIGNOFF) run $(CONFIG) -j $(ADC_JOBS) | tee build/signoff.log; \
@@ -88,7 +99,7 @@ check: test signoff
 # stage-1 gain runs made here with and without the layout.
 CORNER_LIST := tt,ss_cold,ss_hot,ff_hot
 
-datasheet: venv gds
+datasheet: venv gds merged
 	$(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
 	$(SIGNOFF) sim $(MDAC1_CONFIG) mdac1_gain --schematic --corner $(CORNER_LIST) --out build/datasheet/mdac1_schematic -j $(JOBS)
 	$(SIGNOFF) sim $(MDAC1_CONFIG) mdac1_gain --corner $(CORNER_LIST) --out build/datasheet/mdac1_extracted -j $(JOBS)
