@@ -95,15 +95,19 @@ pending:
 check: test signoff
 
 # DATASHEET
-# Run after `make signoff`, whose run folder the plots read beside the
-# stage-1 gain runs made here with and without the layout.
+# Run after `make signoff`, whose run folder the plots read beside the gain
+# runs of each drawn MDAC made here with and without its layout.
 CORNER_LIST := tt,ss_cold,ss_hot,ff_hot
+BLOCKS := $(DRAWN:adc_%=%)
 
 datasheet: venv gds merged
 	$(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
-	$(SIGNOFF) sim $(MDAC1_CONFIG) mdac1_gain --schematic --corner $(CORNER_LIST) --out build/datasheet/mdac1_schematic -j $(JOBS)
-	$(SIGNOFF) sim $(MDAC1_CONFIG) mdac1_gain --corner $(CORNER_LIST) --out build/datasheet/mdac1_extracted -j $(JOBS)
+	for block in $(BLOCKS); do \
+	  $(SIGNOFF) sim signoff/$$block.toml $${block}_gain --schematic --corner $(CORNER_LIST) --out build/datasheet/$${block}_schematic -j $(JOBS) || exit 1; \
+	  $(SIGNOFF) sim signoff/$$block.toml $${block}_gain --corner $(CORNER_LIST) --out build/datasheet/$${block}_extracted -j $(JOBS) || exit 1; \
+	done
 	$(PYTHON) doc/plots.py build/signoff/adc build/datasheet
+	$(PYTHON) doc/drawn_blocks.py build/datasheet | tee build/datasheet/drawn_blocks.md
 
 # CROSSINGS
 # Run by hand before the corners are closed, never in CI.
