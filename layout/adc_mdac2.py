@@ -774,7 +774,8 @@ def draw_switches(lib):
         spines.setdefault(inner_net, []).append(box)
     for net, boxes in spines.items():
         pin(net, "m3", rect(cell, "m3", 7.7, boxes[0][1], width, boxes[-1][3]))
-        pin(net, "m2", boxes[0])
+        for box in boxes:
+            pin(net, "m2", box)
     return cell, pins
 
 
@@ -955,7 +956,7 @@ TOP_NETS = ["phd", "phdb", "refp", "refn", "vcm", "dp", "dpb", "dz", "dzb", "dn"
 BOTTOM_NETS = ["avss", "avdd", "ibias", "pha", "phab", "phs", "phsb", "vcm", "rst", "rstb"]
 WIDE = {"avss": 1.5, "avdd": 1.5}
 # supply stubs into the switch rails, clear of the rows' gate and bus lines
-SUPPLY_Y = {"avss": (3.1, 43.9), "avdd": (4.35, 45.5)}
+SUPPLY_Y = {"avss": (8.2, 46.6), "avdd": (4.35, 45.5)}
 
 
 def main(out):
@@ -1040,7 +1041,8 @@ def main(out):
 
     # SAMPLED PLATES TO THE ARRAY
     # Cs leaves the spine on met2 into the array's Cs row, and Cf on met2
-    # into its collector, which rises on met3 to meet it.
+    # into its collector, which rises on met3 to meet it unless the line
+    # lands on a Cf track.
     for pins, cs_net, cf_net in ((sp, "csp", "cfp"), (sn, "csn", "cfn")):
         spine = pin_box(pins, "cs", "m3")
         cs_pin = pin_box(a, cs_net)
@@ -1048,15 +1050,21 @@ def main(out):
         xs = (spine[0] + spine[2]) / 2
         xa = (cs_pin[0] + cs_pin[2]) / 2
         hline(top, "m2", min(xs, xa), max(xs, xa), yc)
-        jog(top, "m2", "m3", xs, yc)
+        # A line that lands on a row's own cs bus joins it on met2, where a
+        # via on to the spine would crowd the bus's via.
+        buses = [box for layer, box in pins["cs"] if layer == "m2"]
+        if all(abs(yc - centre(box)[1]) >= 0.45 for box in buses):
+            jog(top, "m2", "m3", xs, yc)
         cf_bus = pin_box(pins, "cf", "m2")
         collector = pin_box(a, cf_net)
         ycf = centre(cf_bus)[1]
         xcol = (collector[0] + collector[2]) / 2
         xe = cf_bus[2] if xcol > cf_bus[2] else cf_bus[0]
         hline(top, "m2", min(xe, xcol), max(xe, xcol), ycf)
-        rect(top, "m3", collector[0], collector[3] - 0.5, collector[2], ycf + 0.25)
-        jog(top, "m2", "m3", xcol, ycf)
+        tracks = [plate_origin(0, row)[1] + TRACK[cf_net] for row in range(1, ROWS - 1)]
+        if all(abs(ycf - ty) >= 0.75 for ty in tracks):
+            rect(top, "m3", collector[0], collector[3] - 0.5, collector[2], ycf + 0.25)
+            jog(top, "m2", "m3", xcol, ycf)
 
     # SUMMING NODES TO OTA2
     # straight down met3 from the reset's met4, in line with OTA2's inputs
