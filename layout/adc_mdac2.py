@@ -596,7 +596,7 @@ def draw_ota2(lib):
     # on the gate bar) and xm13. Odd rows swap the sides, so that both
     # sides share one centroid over the eight rows.
     fold_straps = {"fold_n": [p_fold_n], "fold_p": [p_fold_p]}
-    src_gates, src_ncasc, src_replica = [], [], []
+    src_gates = []
     for k, y in enumerate(y_src):
         sides = ("fold_n", "fold_p") if k % 2 == 0 else ("fold_p", "fold_n")
         nets = ["avdd" if i % 2 == 0 else sides[ota_side(i // 2)] for i in range(21)] + ["replica_fold"]
@@ -610,9 +610,9 @@ def draw_ota2(lib):
         ota_to_tap(cell, s["avdd"], t[1])
         fold_straps["fold_n"].append(ota_strap(cell, s["fold_n"], y + 0.1, y + 0.5, [x_fold_n - OTA_COL]))
         fold_straps["fold_p"].append(ota_strap(cell, s["fold_p"], y + 1.5, y + 1.9, [x_fold_p + OTA_COL]))
-        src_replica.append(ota_stack(cell, s["replica_fold"][0], y + 0.6, y + 1.4))
+        ota_stack(cell, s["replica_fold"][0], y + 0.6, y + 1.4)
         if k < 3:
-            src_ncasc.append(ota_stack(cell, s["ncasc"][0], y + 0.6, y + 1.4))
+            ota_stack(cell, s["ncasc"][0], y + 0.6, y + 1.4)
         src_gates.append(ota_bar(cell, g["pbias"]))
 
     # TAIL AND BIAS
@@ -1071,7 +1071,6 @@ def main(out):
     for net, ota_net in (("sump", "inn"), ("sumn", "inp")):
         rbox, obox = pin_box(rs, net, "m4"), pin_box(o, ota_net)
         x0, x1 = max(rbox[0], obox[0]), min(rbox[2], obox[2])
-        xm = (x0 + x1) / 2
         via(top, "m3", "m4", x0, rbox[1], x1, rbox[1] + 0.6)
         rect(top, "m3", x0, ota_top - 0.1, x1, rbox[1] + 0.6)
     for box in [b for lay, b in o["avss"] if lay == "m3" and b[3] > ota_top - 0.01 and b[1] > ota_top - 2]:
@@ -1099,7 +1098,7 @@ def main(out):
         hline(top, "m2", min(xo, xc), max(xo, xc), yc)
         jog(top, "m2", "m3", xo, yc)
         sbox = pin_box(sh, net)
-        xs = sbox[0] + 0.3 if net == "outp" else sbox[0] + 0.3
+        xs = sbox[0] + 0.3
         jog(top, "m2", "m4", xs, short_y_out)
         jog(top, "m3", "m4", xo, short_y_out)
         hline(top, "m4", min(xo, xs), max(xo, xs), short_y_out)
