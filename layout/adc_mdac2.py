@@ -608,8 +608,13 @@ def draw_ota2(lib):
         t = tap(cell, "n", 1.8, y + w_src + tap_gap, width - 1.8, y + w_src + tap_gap + 0.6)
         ntaps.append(t)
         ota_to_tap(cell, s["avdd"], t[1])
-        fold_straps["fold_n"].append(ota_strap(cell, s["fold_n"], y + 0.1, y + 0.5, [x_fold_n - OTA_COL]))
-        fold_straps["fold_p"].append(ota_strap(cell, s["fold_p"], y + 1.5, y + 1.9, [x_fold_p + OTA_COL]))
+        # The strap next to the gate bar couples more to pbias, so the two
+        # sides take turns there. A lopsided coupling turns the differential
+        # swing into a kick on pbias, which recovers over about 100 ns.
+        low, high = (y + 0.1, y + 0.5), (y + 1.5, y + 1.9)
+        heights = {"fold_n": low, "fold_p": high} if k % 2 == 0 else {"fold_n": high, "fold_p": low}
+        fold_straps["fold_n"].append(ota_strap(cell, s["fold_n"], *heights["fold_n"], [x_fold_n - OTA_COL]))
+        fold_straps["fold_p"].append(ota_strap(cell, s["fold_p"], *heights["fold_p"], [x_fold_p + OTA_COL]))
         ota_stack(cell, s["replica_fold"][0], y + 0.6, y + 1.4)
         if k < 3:
             ota_stack(cell, s["ncasc"][0], y + 0.6, y + 1.4)
