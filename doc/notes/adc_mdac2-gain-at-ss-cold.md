@@ -9,7 +9,7 @@ The first complete layout of adc_mdac2 passes DRC in both decks and LVS, but its
 | ss_hot | -0.176 % | -0.122 % |
 | ff_hot | -0.139 % | -0.111 % |
 
-The miss is in the low segment (residues of -Vref to -Vref/2) of two samples, -0.218 % and -0.179 %. There the inner and high segments of the same samples stay near -0.05 to -0.09 %. A trace of one such run shows that the -0.6 V residue has not settled at the end of amplify. It slews for about 35 ns and then settles with a time constant of about 11 ns. It still moves by 0.4 mV in the last 8 ns and is about 0.4 mV short when it is read. The -0.3 V residue has settled by then, so the shortfall of the large residue appears as gain error in the low segment. The high segment shows it less in these samples because of their offsets.
+The miss is in the low segment (residues of -Vref to -Vref/2) of two samples, -0.218 % and -0.179 %. There the inner and high segments of the same samples stay near -0.05 to -0.09 %. A trace of one such run shows that the -0.6 V residue has not settled at the end of amplify. It slews for about 35 ns and then settles with a time constant of about 11 ns. It still moves by 0.4 mV in the last 8 ns and is an estimated 0.4 mV short when it is read. The -0.3 V residue has settled by then, so the shortfall of the large residue appears as gain error in the low segment.
 
 We removed groups of extracted capacitors from the netlist of that run to find the cause:
 
