@@ -56,21 +56,28 @@ With the logic's timing file, the decision bridges and the reset test in, `.ci/r
 
 An hour later the same run on the next revision (the crossings' reading of the logic's edges and the tests changed, nothing that a sign-off bench runs) gave the same figures in 163 CPU minutes and 25.7 minutes on 8 cores: subadc 44.9, ramp 36.6, model 22.3, mdac1_gain 13.8 and 15.5, sine 9.7, powerup 7.4, testmode 4.3, clockgen_timing 3.4, flow 1.2, mdac2_gain 0.9 and the short benches 0.6. Nothing else of ours ran on the machine during either run, so we take the 27 % between them to come from the host. On 2 cores the two runs would take about 81 and 104 minutes. Even the faster run is 13 CPU minutes over the 150, so signoff_cpu stays open.
 
-## Third round: the fixed cost of each run
+## Third round: deck loading and the drawn blocks' units
 
-Before the stage-2 and stage-3 MDACs were drawn we measured what every run pays before its transient starts. Each deck that signoff wrote in the clean-clone run of 621a475 was run again in plain ngspice with its .control block cut down to `rusage all` and `quit`, one deck at a time.
+We first measured what each run pays before its transient starts. Each deck that signoff wrote in the clean-clone run of 621a475 was run again in plain ngspice with its .control block cut down to `rusage all` and `quit`, one deck at a time, with the start-up file that signoff gives ngspice (`set ngbehavior=hsa` and `set ng_nomodcheck` among others).
 
 | Bench | Runs | Deck loading, a run | Over the sign-off |
 |---|---|---|---|
-| subadc | 48 | 9.3 s | 7.4 min |
-| mdac1_gain, converter and stage-1 configurations | 96 | 6.6 to 7.2 s | 11.0 min |
-| model (six block decks a run) | 16 | 42.7 s | 11.4 min |
-| ramp | 4 | 52.9 s | 3.5 min |
-| clockgen_timing | 4 | 42.5 s | 2.8 min |
-| alternate | 2 | 68.2 s | 2.3 min |
-| mdac1_settle, mdac2_settle, mdac3_settle | 12 | 4.8 to 8.1 s | 1.3 min |
-| powerup, testmode, mdac2_gain | 12 | 6.5 to 8.1 s | 1.5 min |
+| subadc | 48 | 1.8 s | 1.4 min |
+| mdac1_gain, converter and stage-1 configurations | 96 | 1.6 s | 2.6 min |
+| ramp | 4 | 4.0 s | 0.3 min |
+| clockgen_timing, alternate | 6 | 4.7 to 5.0 s | 0.5 min |
+| powerup, testmode, mdac2_gain, the settling benches | 24 | 1.2 to 2.3 s | 0.6 min |
 
-About 41 of the 201 to 240 CPU minutes go to loading the decks, nearly all of it in ngspice's subcircuit and parameter expansion. Every instance of a kit transistor copies the model cards of all its size bins, about 4,000 lines for an nfet_01v8_lvt, and the time grows faster than the number of instances. A deck of 400 lone nfet_01v8_lvt took 1.5 s to expand and one of 1,600 took 26.6 s, 17 times as long for 4 times the devices. A deck of 1,600 instances of a small subcircuit holding 35 short model cards grew in the same way (0.43 and 4.8 s).
+Loading costs about 6 of the 201 to 240 CPU minutes, so no cut is left there. Without that start-up file ngspice copies the model cards of every size bin into each kit transistor and the time grows faster than the number of instances (9.3 s for the subadc deck, 53 s for the ramp's, and 26.6 s against 1.5 s for 1,600 against 400 lone nfet_01v8_lvt). A run folder's deck run by hand must be given the start-up file, or its figures and times are not those of the sign-off.
 
-That settles the two merges left from the first rounds without running them. The subadc search on two stage-1 and stage-2 chains at once would hold about 1.6 times the devices of one chain, so its deck would take about 2.6 times as long to load (24 s against 2 x 9.3 s), while its transient would save at most a tenth (nine periods of 1.6 times the devices against sixteen of one). The model's three stage decks as one deck cost more in the second round for the same reason. Nothing in our decks or benches changes this cost short of fewer kit instances, and the merged unit devices of doc/notes (whole-converter simulation time) already took the easy ones. The sign-off stays over the 150 CPU minutes, and signoff_cpu stays open after three recorded rounds.
+Most of a drawn block's gates are the schematic's units, which Magic extracts one by one: 211 transistors in stage 1 against 94 instances in its schematics, 313 in the first drawn stage 2 against 77. Every unit is a BSIM4 instance in every run that holds the block. tools/merge_units.py writes Magic's netlist again with the units of one model, W and L on the same four nets entered once with m and mult, as the schematics enter them, and every capacitor and MIM unit left as Magic gave it. signoff/adc.toml runs each drawn block from that netlist (its `extracted` key), and signoff checks it against the schematic and Magic's capacitance. Each block's own configuration keeps Magic's netlist, so its row judges every unit's own mismatch.
+
+| Deck, tt, no mismatch | Magic's netlist | Units merged | CPU, Magic's and merged |
+|---|---|---|---|
+| mdac2_gain of signoff/mdac2.toml (first drawn stage 2) | levels -0.599645, -0.299842, 0.299832, 0.599653 V | the same to 1 uV | 37.4 and 21.0 s |
+| mdac1_gain of signoff/mdac1.toml, without the start-up file | levels -0.599753, -0.299890, 0.299904 V | -0.599747, -0.299874, 0.299897 V | 22.5 and 21.5 s |
+| subadc at tt, sample 1, without the start-up file | | | 81.5 and 80.0 s |
+
+The merge holds the stage-2 figures exactly and nearly halves that deck's CPU. For stage 1 it saves little, because stage 1 is a small part of those decks' work. Its run without the start-up file moved the residues by up to 16 uV (0.005 % of gain), which we take to come from the junction areas, which Magic gives unequal at the ends of a row of fingers and the merge averages. With mismatch the merged units draw their spread as one instance each, so a sample's figures change with the merge, while the spread they are drawn from does not.
+
+The two merges of decks left from the earlier rounds, the subadc search on two chains and the model's three stage decks as one, stay untried after the second round's result for the model. The sign-off stays over the 150 CPU minutes, and signoff_cpu stays open after three recorded rounds.
