@@ -176,28 +176,32 @@ def draw_array(lib):
 # CMFB
 # Eight transmission gates in two rows under one nwell, the start devices at
 # the ends of the rows, the four MIMs beside them (plus side left, minus side
-# right), and six met3 track levels above.
+# right), and six met3 track levels above. The MDAC's output short runs on
+# the refresh clocks, so it takes a column of its own in the middle of the
+# rows, where the two output tracks meet.
 SWITCH_PITCH = 2.0
 NFET_Y = 2.6
-PFET_Y = 6.0  # 0.4 um of well clearance above the 2 um clamp nfets
+PFET_Y = 7.2  # the pfet gate lines 0.25 um above the short's 3 um nfet
 TRACK_Y = 8.5
 TRACK_PITCH = 0.9
 LEVEL = {"vcm": 0, "refresh_out_p": 1, "refresh_out_n": 1, "refresh_cm_p": 2, "refresh_cm_n": 2,
          "outp": 3, "outn": 3, "cmref": 4, "cmc": 5}
-# left and right terminal of each gate and its nfet clock, left to right
-GATES = [("outp", "refresh_out_p", "pt"), ("cmc", "refresh_cm_p", "pt"),
-         ("refresh_out_p", "vcm", "pr"), ("cmref", "refresh_cm_p", "pr"),
-         ("cmref", "refresh_cm_n", "pr"), ("vcm", "refresh_out_n", "pr"),
-         ("refresh_cm_n", "cmc", "pt"), ("refresh_out_n", "outn", "pt")]
+# left and right terminal of each gate, its nfet clock, and its nfet and pfet
+# width, left to right
+GATES = [("outp", "refresh_out_p", "pt", 1, 1), ("cmc", "refresh_cm_p", "pt", 1, 1),
+         ("refresh_out_p", "vcm", "pr", 1, 1), ("cmref", "refresh_cm_p", "pr", 1, 1),
+         ("outp", "outn", "pr", 3, 6),  # output short
+         ("cmref", "refresh_cm_n", "pr", 1, 1), ("vcm", "refresh_out_n", "pr", 1, 1),
+         ("refresh_cm_n", "cmc", "pt", 1, 1), ("refresh_out_n", "outn", "pt", 1, 1)]
 # column, left and right terminal of each start device, gate on rst
-START = [(-1, "outp", "vcm"), (8, "vcm", "outn"), (9, "cmref", "cmc")]
+START = [(-1, "outp", "vcm"), (9, "vcm", "outn"), (10, "cmref", "cmc")]
 START_L = 0.5
 # The output clamps are transmission gates, the pfet above the nfet in the
 # same column with its gate on rstb.
-CLAMPS = (-1, 8)
+CLAMPS = (-1, 9)
 CLAMP_L = 0.35
 CLAMP_W = {"n": 2, "p": 4}
-NTAP_Y = PFET_Y + CLAMP_W["p"] + 0.4
+NTAP_Y = PFET_Y + max(wp for *_, wp in GATES) + 0.4
 SENSE = 6.92
 REFRESH = 4.85
 
@@ -226,7 +230,7 @@ def draw_cmfb(lib):
     sense_plate = SENSE + 0.4
     refresh_plate = REFRESH + 0.4
     start_span = START_L + 2 * SD
-    x_first = sense_plate + 1.5 + refresh_plate + 3.2
+    x_first = sense_plate + 1.5 + refresh_plate + 2.6
     x0 = x_first - min(k for k, _, _ in START) * SWITCH_PITCH
     x_end = x0 + max(k for k, _, _ in START) * SWITCH_PITCH + start_span
     width = x_first + x_end
@@ -235,10 +239,10 @@ def draw_cmfb(lib):
 
     # SWITCHES
     nfets, pfets = [], []
-    for k, (_, _, clock) in enumerate(GATES):
+    for k, (_, _, clock, wn, wp) in enumerate(GATES):
         x = x0 + k * SWITCH_PITCH
-        nfets.append((mos(cell, "nfet_01v8_lvt", 1, 0.35, 1, x, NFET_Y), clock))
-        pfets.append((mos(cell, "pfet_01v8_lvt", 1, 0.35, 1, x, PFET_Y, well=False), clock + "b"))
+        nfets.append((mos(cell, "nfet_01v8_lvt", wn, 0.35, 1, x, NFET_Y), clock))
+        pfets.append((mos(cell, "pfet_01v8_lvt", wp, 0.35, 1, x, PFET_Y, well=False), clock + "b"))
     rect(cell, "nwell", x_first - 1.7, PFET_Y - 1.0, x_end + 1.7, NTAP_Y + 0.7)
     ptap = tap(cell, "p", x_first - 1.5, 0.6, x_end + 1.5, 1.1)
     ntap = tap(cell, "n", x_first - 1.5, NTAP_Y, x_end + 1.5, NTAP_Y + 0.5)
@@ -255,16 +259,21 @@ def draw_cmfb(lib):
 
     # TERMINALS
     # Each terminal rises on met2 from the nfet, through the pfet, to its track.
+    # The short's two terminals share a level, so each steps 0.5 um outwards
+    # on met2 before its via, to leave room between the two track ends.
     reach = {}
-    for k, (left, right, _) in enumerate(GATES):
+    for k, (left, right, *_) in enumerate(GATES):
+        step = {left: -0.5, right: 0.5} if (left, right) == ("outp", "outn") else {}
         for net, sd in zip((left, right), nfets[k][0]["sd"]):
             xc = (sd[0] + sd[2]) / 2
             for yd in (NFET_Y, PFET_Y):
                 via(cell, "m1", "m2", xc - 0.16, yd + 0.9, xc + 0.16, yd + 1.22)
             y0, y1 = track(net)
             rect(cell, "m2", xc - 0.185, NFET_Y + 0.9, xc + 0.185, y1)
-            via(cell, "m2", "m3", xc - 0.185, y0, xc + 0.185, y1)
-            reach.setdefault(net, []).append(xc)
+            xv = xc + step.get(net, 0)
+            rect(cell, "m2", min(xc, xv) - 0.185, y0, max(xc, xv) + 0.185, y1)
+            via(cell, "m2", "m3", xv - 0.185, y0, xv + 0.185, y1)
+            reach.setdefault(net, []).append(xv)
     for k, left, right in START:
         for net, sd in zip((left, right), start[k]["sd"]):
             xc = (sd[0] + sd[2]) / 2
@@ -283,7 +292,7 @@ def draw_cmfb(lib):
     rect(cell, "m1", gate[0], 1.25, gate[2], gate[3])
     via(cell, "m1", "m2", xd - 0.25, 1.25, xd + 0.25, 1.59)
     pins["rst"] = [("m2", rect(cell, "m2", xd - 0.25, 0, xd + 0.25, 1.59))]
-    left, right = start[8]["gate"], start[9]["gate"]
+    left, right = start[9]["gate"], start[10]["gate"]
     xd = (left[2] + right[0]) / 2
     rect(cell, "m1", left[0], 1.25, right[2], right[3])
     via(cell, "m1", "m2", xd - 0.25, 1.25, xd + 0.25, 1.59)
@@ -292,7 +301,7 @@ def draw_cmfb(lib):
     # The clamp pfets' gates run on met1 into the free column gap beside them
     # and come down on met2 between the terminal risers.
     pins["rstb"] = []
-    for k, xd in ((-1, x0 - SWITCH_PITCH + 1.465), (8, x0 + 7 * SWITCH_PITCH + 1.465)):
+    for k, xd in ((-1, x0 - SWITCH_PITCH + 1.465), (9, x0 + 8 * SWITCH_PITCH + 1.465)):
         gate = clamp_p[k]["gate"]
         rect(cell, "m1", min(gate[0], xd - 0.25), gate[1], max(gate[2], xd + 0.25), gate[3])
         via(cell, "m1", "m2", xd - 0.25, gate[1] - 0.055, xd + 0.25, gate[3] + 0.055)
@@ -585,8 +594,12 @@ def draw_ota2(lib):
     p_cmref = ota_stack(cell, s["cmref"][0], y + 2.0, y + 2.8)
     p_replica_fold = ota_stack(cell, s["replica_fold"][0], y + 10.0, y + 10.8)
     p_pcasc = ota_bar(cell, g["pcasc"])
-    ota_column(cell, x_outp, n_outp[1], p_outp[3], [outp_pin, n_outp, p_outp])
-    ota_column(cell, x_outn, n_outn[1], p_outn[3], [outn_pin, n_outn, p_outn])
+    # The output columns run on down to the bottom edge, where the CMFB's
+    # output tracks lie under them.
+    ota_column(cell, x_outp, 0, p_outp[3], [outp_pin, n_outp, p_outp])
+    ota_column(cell, x_outn, 0, p_outn[3], [outn_pin, n_outn, p_outn])
+    pins["outp"].append(("m3", (x_outp - OTA_COL, 0, x_outp + OTA_COL, 1.0)))
+    pins["outn"].append(("m3", (x_outn - OTA_COL, 0, x_outn + OTA_COL, 1.0)))
     ota_column(cell, x_cmref, 0, p_cmref[3], strips=[cmref_gate])
     pins["cmref"] = [("m3", (x_cmref - OTA_COL, 0, x_cmref + OTA_COL, cmref_gate[1]))]
 
@@ -722,9 +735,9 @@ def draw_switches(lib):
     cell = lib.new_cell("adc_mdac2_switches")
     width, xn, xp = 8.5, 3.2, 4.8
     # outer net, nfet gate, pfet gate, nfet and pfet width, inner net
-    rows = [("rdn", "dn", "dnb", 4, 8, "cs"), ("vcm", "dz", "dzb", 4, 8, "cs"),
-            ("rdp", "dp", "dpb", 4, 8, "cs"), ("vin", "phd", "phdb", 6, 12, "cs"),
-            ("vin", "phd", "phdb", 6, 12, "cf"), ("out", "phdb", "phd", 6, 12, "cf")]
+    rows = [("out", "phdb", "phd", 6, 12, "cf"), ("vin", "phd", "phdb", 6, 12, "cf"),
+            ("vin", "phd", "phdb", 6, 12, "cs"), ("rdp", "dp", "dpb", 4, 8, "cs"),
+            ("vcm", "dz", "dzb", 4, 8, "cs"), ("rdn", "dn", "dnb", 4, 8, "cs")]
     y0s = [1.6]
     for row in rows[:-1]:
         y0s.append(y0s[-1] + row[4] + 1.2)
@@ -749,11 +762,10 @@ def draw_switches(lib):
 
     # SWITCH ROWS
     # One finger each, as wide as the schematic's device, so that the
-    # extracted switches keep its on-resistance at mid-rail. The DAC rows
-    # and the Cs sampling row gather cs on a met3 spine along the right
-    # edge, the Cf sampling and flip rows gather cf on a second one above.
-    # The flip row is kept at the top so that cf and out stay far from the
-    # summing-node pins at the bottom of the array.
+    # extracted switches keep its on-resistance at mid-rail. The flip and Cf
+    # sampling rows gather cf on a met3 spine along the right edge, the Cs
+    # sampling and DAC rows gather cs on a second one above. The flip row is
+    # at the foot, next to OTA2, to keep the output route short.
     spines = {}
     for (outer_net, gate, gateb, wn, wp, inner_net), y0 in zip(rows, y0s):
         n = mos(cell, "nfet_01v8_lvt", wn, 0.35, 1, xn, y0)
@@ -777,8 +789,12 @@ def draw_switches(lib):
         box = bus(cell, inner, y0 + 0.25, inner[0][0] - 0.015, width)
         via(cell, "m2", "m3", 7.7, y0 + 0.05, width, y0 + 0.45)
         spines.setdefault(inner_net, []).append(box)
+    # The cf spine runs on up to just under the cs spine, so that the top
+    # cell's Cf line can meet the array's first Cf track.
+    cs_bottom = spines["cs"][0][1]
+    ends = {"cf": cs_bottom - 0.6, "cs": spines["cs"][-1][3]}
     for net, boxes in spines.items():
-        pin(net, "m3", rect(cell, "m3", 7.7, boxes[0][1], width, boxes[-1][3]))
+        pin(net, "m3", rect(cell, "m3", 7.7, boxes[0][1], width, ends[net]))
         for box in boxes:
             pin(net, "m2", box)
     return cell, pins
@@ -853,56 +869,6 @@ def draw_reset(lib):
     return cell, pins
 
 
-def draw_outshort(lib):
-    cell = lib.new_cell("adc_mdac2_outshort")
-    width, x = 5.4, 1.8
-    yn, yp = 1.45, 5.8
-    wn, wp = 3, 6
-    top = yp + wp
-    pins = {}
-
-    def pin(net, layer, box):
-        pins.setdefault(net, []).append((layer, box))
-
-    # RAILS AND TAPS
-    tap(cell, "p", 0.3, 0.15, width - 0.3, 0.55)
-    via(cell, "m1", "m2", 0.3, 0.15, width - 0.3, 0.55)
-    pin("avss", "m2", rect(cell, "m2", 0, 0, width, 0.55))
-    tap(cell, "n", 1.3, top + 0.5, 5.0, top + 1.0)
-    tap(cell, "n", 3.3, yp, 3.7, top + 0.5)
-    tap(cell, "p", 3.3, 0.55, 3.7, yn + wn)
-    rect(cell, "nwell", 1.1, yp - 0.78, 5.2, top + 1.18)
-    via(cell, "m1", "m3", 4.5, top + 0.5, 5.0, top + 1.0)
-    pin("avdd", "m3", rect(cell, "m3", 4.5, 0, 5.0, top + 1.0))
-
-    # SWITCH PAIR
-    n = mos(cell, "nfet_01v8_lvt", wn, 0.35, 1, x, yn)
-    p = mos(cell, "pfet_01v8_lvt", wp, 0.35, 1, x, yp, well=False)
-    for device, w in ((n, wn), (p, wp)):
-        for stripe in device["sd"]:
-            for k in range(int(w)):
-                tie(cell, stripe, stripe[1] + 0.5 + k)
-    outp, outn = n["sd"][0], n["sd"][1]
-    xp, xn = centre(outp)[0], centre(outn)[0]
-    rect(cell, "m2", xp - 0.16, yn + 0.34, xp + 0.16, top - 0.34)
-    rect(cell, "m2", xn - 0.16, yn + 0.34, xn + 0.16, top - 0.34)
-    pin("outp", "m2", rect(cell, "m2", 0, yp + 1.0, xp + 0.16, yp + 1.5))
-    pin("outn", "m2", rect(cell, "m2", xn - 0.16, yp + 1.0, width, yp + 1.5))
-
-    # GATES OUT TO THE BOTTOM EDGE
-    # The gate strips are carried sideways on met1 so that the drain wires
-    # can pass over the gates between the two stripes.
-    g = n["gate"]
-    rect(cell, "m1", 0.4, g[1], g[2], g[3])
-    via(cell, "m1", "m3", 0.4, g[1] - 0.085, 0.9, g[3] + 0.085)
-    pin("phs", "m3", rect(cell, "m3", 0.4, 0, 0.9, g[3] + 0.085))
-    g = p["gate"]
-    rect(cell, "m1", g[0], g[1], 4.1, g[3])
-    via(cell, "m1", "m3", 3.6, g[1] - 0.085, 4.1, g[3] + 0.085)
-    pin("phsb", "m3", rect(cell, "m3", 3.6, 0, 4.1, g[3] + 0.085))
-    return cell, pins
-
-
 # TOP CELL
 def place(top, block, x, y, mirror=False):
     """Place a block with its lower left corner at (x, y), mirrored left to
@@ -943,14 +909,12 @@ def jog(cell, lo, hi, x, y):
 
 # FLOORPLAN
 # The array sits at the origin, the DAC, sampling and flip switches beside
-# it, and below it the top-plate reset, OTA2, the CMFB, the output short and
-# the channel that carries the ports across. Each side's control lines run
-# up in a bundle of met3 trunks beside its switches.
+# it, and below it the top-plate reset, OTA2, the CMFB with the output short
+# and the channel that carries the ports across. Each side's control lines
+# run up in a bundle of met3 trunks beside its switches.
 GAP_SIDE = 5.0          # array to the switches, room for the Cs and Cf risers
 RESET_X = 39.8          # reset's summing-node pins over the array's, 0.3 um clear of its shields
 OTA_X = 15.765          # OTA2's inputs under the reset's
-CMFB_X = 22.01          # CMFB's cmc track under OTA2's cmc pin
-SHORT_X = 23.0
 TRUNK_PITCH = 1.0
 # The DAC and clock lines cross over the top, and the supplies, the bias and
 # the clocks of the blocks below OTA2 along the bottom, so that no line runs
@@ -961,14 +925,14 @@ TOP_NETS = ["phd", "phdb", "refp", "refn", "vcm", "dp", "dpb", "dz", "dzb", "dn"
 BOTTOM_NETS = ["avss", "avdd", "ibias", "pha", "phab", "phs", "phsb", "vcm", "rst", "rstb"]
 WIDE = {"avss": 1.5, "avdd": 1.5}
 # supply stubs into the switch rails, clear of the rows' gate and bus lines
-SUPPLY_Y = {"avss": (8.2, 46.6), "avdd": (4.35, 45.5)}
+SUPPLY_Y = {"avss": (7.0, 32.3), "avdd": (4.35, 30.9)}
 
 
 def main(out):
     lib = gdstk.Library("adc_mdac2")
     top = lib.new_cell("adc_mdac2")
     array, ota, cmfb = draw_array(lib), draw_ota2(lib), draw_cmfb(lib)
-    switches, reset, outshort = draw_switches(lib), draw_reset(lib), draw_outshort(lib)
+    switches, reset = draw_switches(lib), draw_reset(lib)
     size = lambda block: block[0].bounding_box()[1]
     aw, ah = size(array)
 
@@ -978,10 +942,12 @@ def main(out):
     ota_top = -size(reset)[1] - 2.0
     ota_y = ota_top - size(ota)[1]
     o = place(top, ota, OTA_X, ota_y)
+    # The CMFB sits centred between OTA2's ibias and right avss columns,
+    # which run past it to the channel, and its output tracks lie under
+    # OTA2's output columns.
     cmfb_y = ota_y - 3.0 - size(cmfb)[1]
-    c = place(top, cmfb, CMFB_X, cmfb_y)
-    short_y = cmfb_y - 3.0 - size(outshort)[1]
-    sh = place(top, outshort, SHORT_X, short_y)
+    inner = pin_box(o, "ibias")[2], max(b[0] for lay, b in o["avss"] if lay == "m3")
+    c = place(top, cmfb, (sum(inner) - size(cmfb)[0]) / 2, cmfb_y)
     dw, dh = size(switches)
     sp = place(top, switches, -GAP_SIDE - dw, 0)
     sn = place(top, switches, aw + GAP_SIDE, 0, mirror=True)
@@ -1005,7 +971,7 @@ def main(out):
             y += step * (w / 2 + 0.5)
         return rows
 
-    bottom = lines(BOTTOM_NETS, short_y - 2.5, -1)
+    bottom = lines(BOTTOM_NETS, cmfb_y - 2.5, -1)
     overhead = lines(TOP_NETS, max(ah, dh) + 1.5, 1)
     # the summing-node reset's clocks come down beside OTA2 on their own trunks
     local = {"phs": OTA_X - 6.0, "phsb": OTA_X - 5.0}
@@ -1045,30 +1011,34 @@ def main(out):
     to_trunk(pin_box(rs, "avss", "m2"), "avss", left)
 
     # SAMPLED PLATES TO THE ARRAY
-    # Cs leaves the spine on met2 into the array's Cs row, and Cf on met2
-    # into its collector, which rises on met3 to meet it unless the line
-    # lands on a Cf track.
+    # Cs leaves its spine on met2 at the height of the array's upper track of
+    # its net, which it joins at the collector. Cf leaves its spine on met2 at
+    # the array's lower Cf track, or as near it as the spine reaches, and the
+    # collector comes down on met3 to a line that misses the track.
     for pins, cs_net, cf_net in ((sp, "csp", "cfp"), (sn, "csn", "cfn")):
         spine = pin_box(pins, "cs", "m3")
+        xs = centre(spine)[0]
         cs_pin = pin_box(a, cs_net)
-        yc = centre(cs_pin)[1]
-        xs = (spine[0] + spine[2]) / 2
-        xa = (cs_pin[0] + cs_pin[2]) / 2
+        xa = cs_pin[2] - 0.5 if cs_net == "csp" else cs_pin[0] + 0.5
+        yc = plate_origin(0, ROWS - 2)[1] + TRACK[cs_net]
         hline(top, "m2", min(xs, xa), max(xs, xa), yc)
         # A line that lands on a row's own cs bus joins it on met2, where a
         # via on to the spine would crowd the bus's via.
         buses = [box for layer, box in pins["cs"] if layer == "m2"]
         if all(abs(yc - centre(box)[1]) >= 0.45 for box in buses):
             jog(top, "m2", "m3", xs, yc)
-        cf_bus = pin_box(pins, "cf", "m2")
+        spine = pin_box(pins, "cf", "m3")
+        xs = centre(spine)[0]
         collector = pin_box(a, cf_net)
-        ycf = centre(cf_bus)[1]
-        xcol = (collector[0] + collector[2]) / 2
-        xe = cf_bus[2] if xcol > cf_bus[2] else cf_bus[0]
-        hline(top, "m2", min(xe, xcol), max(xe, xcol), ycf)
+        xcol = centre(collector)[0]
         tracks = [plate_origin(0, row)[1] + TRACK[cf_net] for row in range(1, ROWS - 1)]
+        ycf = min(tracks[0], spine[3] - 0.3)
+        hline(top, "m2", min(xs, xcol), max(xs, xcol), ycf)
+        buses = [box for layer, box in pins["cf"] if layer == "m2"]
+        if all(abs(ycf - centre(box)[1]) >= 0.45 for box in buses):
+            jog(top, "m2", "m3", xs, ycf)
         if all(abs(ycf - ty) >= 0.75 for ty in tracks):
-            rect(top, "m3", collector[0], collector[3] - 0.5, collector[2], ycf + 0.25)
+            rect(top, "m3", collector[0], ycf - 0.25, collector[2], collector[1] + 0.5)
             jog(top, "m2", "m3", xcol, ycf)
 
     # SUMMING NODES TO OTA2
@@ -1082,31 +1052,26 @@ def main(out):
         rect(top, "m3", box[0], box[3] - 0.1, box[2], ota_top + 1.0)
 
     # OUTPUTS
-    # each side's output runs down the DAC switch cell's out column to the
-    # output short, picking up OTA2 and the CMFB on met2
-    short_y_out = centre(pin_box(sh, "outp"))[1]
+    # Each side's output comes straight down from the flip row at the foot
+    # of its switch cell and joins OTA2's output pin on met2. OTA2's output
+    # column carries it on down, and crosses the CMFB's cmc and cmref tracks
+    # on met4 to its output track, which runs in to the short.
     for pins, net in ((sp, "outp"), (sn, "outn")):
         col = pin_box(pins, "out")
-        xo = (col[0] + col[2]) / 2
-        vline(top, "m3", xo, short_y_out - 0.25, col[1] + 0.2, 0.6)
-        label(top, "m3", net, xo, -10.0)
+        xo = centre(col)[0]
         obox = pin_box(o, net)
         yo = centre(obox)[1]
-        xe = obox[0] if net == "outp" else obox[2]
-        rect(top, "m2", min(xo, xe), obox[1], max(xo, xe), obox[3])
+        vline(top, "m3", xo, yo - 0.3, col[1] + 0.2, 0.6)
+        label(top, "m3", net, xo, -10.0)
+        xe = obox[0] + 1.0 if net == "outp" else obox[2] - 1.0
+        hline(top, "m2", min(xo, xe), max(xo, xe), yo, 0.6)
         jog(top, "m2", "m3", xo, yo)
-        cbox = pin_box(c, net)
-        yc = centre(cbox)[1]
-        xc = cbox[0] - 0.6 if net == "outp" else cbox[2] + 0.6
-        rect(top, "m3", xc, cbox[1], cbox[0] if net == "outp" else cbox[2], cbox[3])
-        jog(top, "m2", "m3", xc, yc)
-        hline(top, "m2", min(xo, xc), max(xo, xc), yc)
-        jog(top, "m2", "m3", xo, yc)
-        sbox = pin_box(sh, net)
-        xs = sbox[0] + 0.3
-        jog(top, "m2", "m4", xs, short_y_out)
-        jog(top, "m3", "m4", xo, short_y_out)
-        hline(top, "m4", min(xo, xs), max(xo, xs), short_y_out)
+        foot = pin_box(o, net, "m3")
+        tbox = pin_box(c, net)
+        xc = centre(foot)[0]
+        via(top, "m3", "m4", xc - 0.3, foot[1] + 0.2, xc + 0.3, foot[1] + 0.8)
+        rect(top, "m4", xc - 0.3, tbox[1], xc + 0.3, foot[1] + 0.8)
+        via(top, "m3", "m4", xc - 0.3, tbox[1], xc + 0.3, tbox[3])
 
     # CMFB TO OTA2
     cmc_o, cmc_c = pin_box(o, "cmc"), pin_box(c, "cmc")
@@ -1145,11 +1110,6 @@ def main(out):
     for net in ("rst", "rstb"):
         for lay, box in c[net]:
             drop(box, net, lay)
-    for net in ("phs", "phsb", "avdd"):
-        lay, box = [p for p in sh[net] if p[0] == "m3"][0]
-        drop(box, net, lay)
-    rail = pin_box(sh, "avss")
-    drop((rail[0] + 1.5, rail[1], rail[0] + 2.0, rail[3]), "avss", "m2")
 
     # TRUNKS AND CROSSING LINES
     # each trunk spans its own pins and the crossing lines that it joins
