@@ -230,7 +230,7 @@ def draw_cmfb(lib):
     sense_plate = SENSE + 0.4
     refresh_plate = REFRESH + 0.4
     start_span = START_L + 2 * SD
-    x_first = sense_plate + 1.5 + refresh_plate + 2.6
+    x_first = sense_plate + 1.5 + refresh_plate + 2.6  # plates 1.2 um from OTA2's outer drops (capm.2b_a)
     x0 = x_first - min(k for k, _, _ in START) * SWITCH_PITCH
     x_end = x0 + max(k for k, _, _ in START) * SWITCH_PITCH + start_span
     width = x_first + x_end
@@ -946,8 +946,8 @@ def main(out):
     # which run past it to the channel, and its output tracks lie under
     # OTA2's output columns.
     cmfb_y = ota_y - 3.0 - size(cmfb)[1]
-    inner = pin_box(o, "ibias")[2], max(b[0] for lay, b in o["avss"] if lay == "m3")
-    c = place(top, cmfb, (sum(inner) - size(cmfb)[0]) / 2, cmfb_y)
+    edges = pin_box(o, "ibias")[2], max(b[0] for lay, b in o["avss"] if lay == "m3")
+    c = place(top, cmfb, (sum(edges) - size(cmfb)[0]) / 2, cmfb_y)
     dw, dh = size(switches)
     sp = place(top, switches, -GAP_SIDE - dw, 0)
     sn = place(top, switches, aw + GAP_SIDE, 0, mirror=True)
