@@ -8,11 +8,10 @@ PYTHON := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 SIGNOFF ?= signoff
 CONFIG := signoff/adc.toml
-MDAC1_CONFIG := signoff/mdac1.toml
 JOBS ?= $(shell nproc)
-# the MDAC's configuration runs beside the converter's on a quarter of the cores
-MDAC1_JOBS := $(shell echo $$(( $(JOBS) / 4 > 0 ? $(JOBS) / 4 : 1 )))
-ADC_JOBS := $(shell echo $$(( $(JOBS) - $(MDAC1_JOBS) > 0 ? $(JOBS) - $(MDAC1_JOBS) : 1 )))
+# the drawn blocks' configurations run beside the converter's on a quarter of the cores
+BLOCK_JOBS := $(shell echo $$(( $(JOBS) / 4 > 0 ? $(JOBS) / 4 : 1 )))
+ADC_JOBS := $(shell echo $$(( $(JOBS) - $(BLOCK_JOBS) > 0 ? $(JOBS) - $(BLOCK_JOBS) : 1 )))
 PYTHON_EXE ?= /opt/eda/bin/python3
 
 .PHONY: all venv rtl gds merged picture gmid run test check signoff pending crossings datasheet clean
@@ -78,15 +77,22 @@ test: venv
 
 # The verdict is read after the open items are printed, so that CI always
 # shows them. Only SIGNOFF PASS is signed off; OPEN means every miss is listed.
-# The two configurations run side by side and share the cores.
+# The drawn blocks' configurations run one after another beside the
+# converter's, on a quarter of the cores.
+BLOCK_CONFIGS = $(DRAWN:adc_%=signoff/%.toml)
+
 signoff: venv rtl gds merged
 	@mkdir -p build
-	$(SIGNOFF) run $(MDAC1_CONFIG) -j $(MDAC1_JOBS) > build/signoff-mdac1.log 2>&1 & \
+	for config in $(BLOCK_CONFIGS); do \
+	  $(SIGNOFF) run $$config -j $(BLOCK_JOBS) > build/signoff-$$(basename $$config .toml).log 2>&1; \
+	done & \
 	$(SIGNOFF) run $(CONFIG) -j $(ADC_JOBS) | tee build/signoff.log; \
-	wait; cat build/signoff-mdac1.log; true
+	wait; for config in $(BLOCK_CONFIGS); do cat build/signoff-$$(basename $$config .toml).log; done; true
 	@$(MAKE) --no-print-directory pending
 	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'
-	@tail -n 1 build/signoff-mdac1.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'
+	@for config in $(BLOCK_CONFIGS); do \
+	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' || exit 1; \
+	done
 
 pending:
 	@echo "Open items (signoff/pending):"
