@@ -39,7 +39,7 @@ rtl: build/rtl/adc_logic.vvp
 
 # DRAWN BLOCKS
 # built in every run from their scripts, never committed
-DRAWN = adc_mdac1
+DRAWN = adc_mdac1 adc_mdac3
 
 build/gds/%.gds: layout/%.py layout/kit.py | $(VENV)/ready
 	$(PYTHON) layout/$*.py $@
