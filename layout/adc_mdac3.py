@@ -24,8 +24,9 @@ GRID_SIZE = 4
 GROUPS = {"A": ("csp", "sump"), "B": ("cfp", "sump"), "C": ("csn", "sumn"), "D": ("cfn", "sumn")}
 CORE = ["AB", "DC"]
 
-# bottom-plate track centres above the plate's lower edge
-TRACK = {"csp": 4.35, "cfp": 7.05, "csn": 4.35, "cfn": 7.05}
+# bottom-plate track centres above the plate's lower edge, Cf below Cs as in
+# the switch cells
+TRACK = {"cfp": 4.35, "csp": 7.05, "cfn": 4.35, "csn": 7.05}
 
 
 def plate_origin(column, row):
@@ -96,11 +97,12 @@ def draw_array(lib):
                 dummy_tie(cell, shield[column - 1][1], y0, g1, y1, g1 - 1.0, x + 1.0)
 
     # UNIT STUBS
-    # Every unit has the same bottom-plate tab (left side, via2 to its met2
-    # track) and the same met4 top-plate stub, up into the channel above the
-    # plus-side row or down into the channel below the minus-side row. The
-    # tracks span the whole array, so Cs and Cf of a side pass the same
-    # channels.
+    # Every unit has the same bottom-plate tab (via2 to its met2 track, on the
+    # side of its own switch cell, mirrored for the minus side) and the same
+    # met4 top-plate stub, up into the channel above the plus-side row or down
+    # into the channel below the minus-side row. Each track runs from its tab
+    # to the array's edge only, since the track's own capacitance loads the
+    # stage that drives it.
     for r, line in enumerate(CORE):
         row = last - 1 - r
         for c, group in enumerate(line):
@@ -108,8 +110,13 @@ def draw_array(lib):
             bottom, top = GROUPS[group]
             x, y = plate_origin(column, row)
             ty = y + TRACK[bottom]
-            via(cell, "m2", "m3", x - 0.6, ty - 0.5, x, ty + 0.5)
-            pins[bottom].append(("m2", rect(cell, "m2", 0, ty - 0.5, width, ty + 0.5)))
+            if top == "sump":
+                via(cell, "m2", "m3", x - 0.6, ty - 0.5, x, ty + 0.5)
+                track = rect(cell, "m2", 0, ty - 0.5, x, ty + 0.5)
+            else:
+                via(cell, "m2", "m3", x + PLATE, ty - 0.5, x + PLATE + 0.6, ty + 0.5)
+                track = rect(cell, "m2", x + PLATE, ty - 0.5, width, ty + 0.5)
+            pins[bottom].append(("m2", track))
             cx = x + PLATE / 2
             if top == "sump":
                 hy = sum(gap_y(row)) / 2
@@ -426,7 +433,7 @@ def draw_ota3(lib, width):
     w_tail = 1.0
     y_tail = [y_src + w_src + 2.7 + k * (w_tail + 2.1) for k in range(4)]
     y_in, w_in = y_tail[-1] + w_tail + 1.6, 2.2
-    y_inp, y_inn = y_in + w_in + 0.9, y_in + w_in + 1.8
+    y_inp, y_inn = y_in + w_in + 0.9, y_in + w_in + 2.3
     height = snap(y_inn + 1.3 + 1.0)
     tap_gap = 0.5
     pair_span = 8 * ota_span(0.5, 2) + 7 * OTA_GAP
@@ -487,9 +494,10 @@ def draw_ota3(lib, width):
         rect(cell, "m1", x0, 0.5, x0 + 0.8, tap_ncas[3])
 
     # OUTPUT PINS
-    y_pin = y_ncas + w_ncas + 0.2
-    outp_pin = rect(cell, "m2", 0, y_pin, x_outp + OTA_COL, y_pin + 1.8)
-    outn_pin = rect(cell, "m2", x_outn - OTA_COL, y_pin, width, y_pin + 1.8)
+    # between the taps, clear of any met1
+    y_pin = y_ncas + w_ncas + tap_gap + 0.6 + 0.25
+    outp_pin = rect(cell, "m2", 0, y_pin, x_outp + OTA_COL, y_pin + 0.5)
+    outn_pin = rect(cell, "m2", x_outn - OTA_COL, y_pin, width, y_pin + 0.5)
     pins["outp"] = [("m2", outp_pin)]
     pins["outn"] = [("m2", outn_pin)]
 
@@ -613,15 +621,16 @@ def centre(box):
 
 
 # One transmission gate a row, bottom row first: outer and inner terminal,
-# nfet and pfet gate, nfet and pfet width. The DAC rows feed cs, the sampling
-# rows take vin to cs and cf, and the flip row joins cf to the output.
+# nfet and pfet gate, nfet and pfet width. The flip row joins cf to the
+# output at the bottom, where the output leaves the cell, the sampling rows
+# take vin to cf and cs, and the DAC rows feed cs.
 SWITCH_ROWS = [
-    ("rdn", "cs", "dn", "dnb", 2, 4),
-    ("vcm", "cs", "dz", "dzb", 2, 4),
-    ("rdp", "cs", "dp", "dpb", 2, 4),
-    ("vin", "cs", "phd", "phdb", 3, 6),
-    ("vin", "cf", "phd", "phdb", 3, 6),
     ("out", "cf", "phdb", "phd", 3, 6),
+    ("vin", "cf", "phd", "phdb", 3, 6),
+    ("vin", "cs", "phd", "phdb", 3, 6),
+    ("rdp", "cs", "dp", "dpb", 2, 4),
+    ("vcm", "cs", "dz", "dzb", 2, 4),
+    ("rdn", "cs", "dn", "dnb", 2, 4),
 ]
 
 
@@ -895,7 +904,7 @@ def main(out):
     # Each switch cell sits where its cs and cf spines face its tracks.
     dw = size(switches)[0]
     spines = {net: pin_box(switches[1], net) for net in ("cs", "cf")}
-    spine_mid = (spines["cs"][3] + spines["cf"][1]) / 2
+    spine_mid = (spines["cf"][3] + spines["cs"][1]) / 2
     cells = {}
     for side, x, mirror in (("p", -GAP_SIDE - dw, False), ("n", aw + GAP_SIDE, True)):
         ys = [centre(pin_box(a, net + side))[1] for net in ("cs", "cf")]
