@@ -1,0 +1,42 @@
+# Stage-3 gain on the extracted layout
+
+On schematics the stage-3 MDAC meets its own row (stage3_gain_error_extracted, within 0.6%, mean and 3 sigma of 6 samples) at every corner, but with little to spare at ss_cold. The gain budget (Architecture of the 10-bit 5 MS/s pipelined ADC, Stage-1 gain error budget) gives stages 3 to 8 four times the error of stage 1 and an OTA of 60 dB, which at a feedback factor near 0.4 is about 0.25% of gain error. The schematic agrees with that.
+
+| Corner | Schematic mean (%) | Schematic, mean - 3 sigma (%) | First layout, mean - 3 sigma (%) | Present layout, mean (%) | Present layout, mean - 3 sigma (%) |
+|---|---|---|---|---|---|
+| tt | -0.074 | -0.145 | -0.260 | -0.114 | -0.162 |
+| ss_cold | -0.240 | -0.535 | -1.471 | -0.564 | -1.174 |
+| ss_hot | -0.157 | -0.255 | -0.684 | -0.324 | -0.527 |
+| ff_hot | -0.088 | -0.147 | -0.155 | -0.095 | -0.133 |
+
+The extracted block misses the row at ss_cold, and the first layout also missed it at ss_hot.
+
+## Cause
+
+The loss is in the lowest segment of the bench (residues of -Vref and -Vref/2). The -Vref residue follows a zero residue, so stage 4's capacitors start from zero and the step is the largest of the bench. At ss_cold it is still settling 2 ns before the end of amplify. Three points 10 ns apart near the end of amplify gave a time constant of 13.1 ns on the first layout against 11.2 ns on the schematic, and the slewing ended later. The capacitance from an output to its own summing node reads 0.000 fF in the extraction, and the Cs and Cf units see the same stray to their summing node within 0.03 fF, so the charge transfer itself is right.
+
+We ran mdac3_gain at ss_cold without mismatch, with groups of the extracted wiring capacitors taken out of the netlist of both stages. Figures are the gain error of the three segments in %.
+
+| Netlist of adc_mdac3 | Low | Inner | High |
+|---|---|---|---|
+| Schematic | -0.200 | -0.102 | -0.057 |
+| First layout | -0.493 | -0.198 | 0.004 |
+| First layout without the output nets' wiring | -0.371 | -0.164 | -0.002 |
+| First layout without the summing nodes' wiring | -0.340 | -0.156 | -0.039 |
+| First layout without any wiring | -0.204 | -0.099 | -0.055 |
+| Present layout | -0.442 | -0.191 | -0.007 |
+| Present layout, only the MIM units' own perimeter stray kept | -0.230 | -0.112 | -0.047 |
+| Present layout with 12 uA in place of 10 uA into the shared OTA3 bias | -0.161 | -0.096 | -0.067 |
+
+Taking out the outputs' wiring, the summing nodes' wiring (apart from the units' own stray) or the bottom-plate nets' wiring each recovers about 0.08% on the present layout, and the clock, bias and CMFB nets about 0.03%. The block's wiring as a whole costs about 0.21% at ss_cold, so the schematic's 0.06% of margin at 3 sigma is spent three times over. The sample that sets the 3-sigma figure (sample 2) has the largest output offset of the six, and its error grows the most, to -0.955% against -0.438% on the schematic.
+
+## Changes made
+
+- The flip switch moved to the foot of each switch cell, where the output leaves it, and OTA3's output pins moved off the substrate tap. The outputs went from 66.7 and 72.4 fF of wiring to 57.4 and 63.1 fF.
+- Each bottom-plate track now runs from its unit's tab to the array's edge only, in place of across the whole array. The tabs of the minus side mirror those of the plus side.
+
+These took the low segment at ss_cold without mismatch from -0.493% to -0.442%, and the row at ss_hot into its limit.
+
+## Open
+
+No layout of this block can remove the 0.21%, since most of it sits on wires that must exist. The stage needs more settling margin at ss_cold in the circuit itself, for example more current in OTA3, as the last line of the table shows. That choice belongs to the power budget and is not made here.
