@@ -39,4 +39,4 @@ These took the low segment at ss_cold without mismatch from -0.493% to -0.442%, 
 
 ## Open
 
-No layout of this block can remove the 0.21%, since most of it sits on wires that must exist. The stage needs more settling margin at ss_cold in the circuit itself, for example more current in OTA3, as the last line of the table shows. That choice belongs to the power budget and is not made here.
+No layout of this block can remove the 0.21%, since most of it sits on wires that must exist. The stage needs more settling margin at ss_cold in the circuit itself, for example more current in OTA3, as the last line of the table shows. With 12 uA into the shared bias the six mismatch samples at ss_cold read -0.185% mean and -0.280% at 3 sigma on the present layout. That current also flows in stages 4 to 8, so the choice belongs to the power budget and is not made here.
