@@ -30,6 +30,8 @@ We ran mdac3_gain at ss_cold without mismatch, with groups of the extracted wiri
 
 Taking out the outputs' wiring, the summing nodes' wiring (apart from the units' own stray) or the bottom-plate nets' wiring each recovers about 0.08% on the present layout, and the clock, bias and CMFB nets about 0.03%. The block's wiring as a whole costs about 0.21% at ss_cold, so the schematic's 0.06% of margin at 3 sigma is spent three times over. The sample that sets the 3-sigma figure (sample 2) has the largest output offset of the six, and its error grows the most, to -0.955% against -0.438% on the schematic.
 
+The settling bench shows the same. mdac3_settle at ss_cold without mismatch reads 2.475 mV on the present layout against 0.868 mV on the schematic, over the 2.34 mV that the stage-3 settling row allows in the converter's configuration.
+
 ## Changes made
 
 - The flip switch moved to the foot of each switch cell, where the output leaves it, and OTA3's output pins moved off the substrate tap. The outputs went from 66.7 and 72.4 fF of wiring to 57.4 and 63.1 fF.
