@@ -9,13 +9,14 @@ from kit import SD, label, mim, mos, rect, snap, tap, via
 # CAPACITOR ARRAY
 UNIT = 11.0
 PLATE = UNIT + 0.4
-GAP_X = 3.6  # fits a 1.3 um avss met3 shield 1.35 um from the capm on either side
+GAP_X = 3.6
 GAP_Y = 2.4
 PITCH_X = PLATE + GAP_X
 PITCH_Y = PLATE + GAP_Y
 ARRAY_X0 = 4.0
 ARRAY_Y0 = 5.0
 CAPM_CLEAR = 1.35  # foreign met3 to capm (capm.11, capm.2b)
+STRIP = 1.5  # avss met3 along the array's sides
 GRID_SIZE = 4
 
 # Core units, top row first. Cs of both sides lies on one diagonal and Cf on
@@ -45,11 +46,12 @@ def gap_y(k):
     return y0, y0 + GAP_Y
 
 
-def dummy_tie(cell, x0, y0, x1, y1, top_x0, top_x1):
-    """Both plates of a dummy onto an avss met3 tab (x0..x1) through via3."""
-    rect(cell, "m3", x0, y0, x1, y1)
-    via(cell, "m3", "m4", max(x0, top_x0), y0, min(x1, top_x1), y1)
-    rect(cell, "m4", top_x0, y0, top_x1, y1)
+def dummy_tie(cell, tab, top):
+    """Both plates of a dummy onto an avss met3 tab through via3 where the
+    tab and the top plate's met4 extension overlap."""
+    rect(cell, "m3", *tab)
+    via(cell, "m3", "m4", max(tab[0], top[0]), max(tab[1], top[1]), min(tab[2], top[2]), min(tab[3], top[3]))
+    rect(cell, "m4", *top)
 
 
 def draw_array(lib):
@@ -69,32 +71,38 @@ def draw_array(lib):
             x, y = plate_origin(column, row)
             mim(cell, UNIT, UNIT, x + 0.2, y + 0.2)
 
-    # AVSS RAILS AND CHANNEL SHIELDS
+    # AVSS PLANE, RAIL AND SIDE STRIPS
+    # The channels carry no shield, since a shield under a spine would load
+    # the summing node. Every track that crosses a spine belongs to that
+    # spine's own side, and Cs and Cf cross it alike.
     rect(cell, "m3", 0, 0, width, plane_y1)
     via(cell, "m3", "m4", 0, rail_y0, width, height)
-    shield = {}
-    for k in (0, last - 1):
-        g0, g1 = gap_x(k)
-        shield[k] = (g0 + CAPM_CLEAR - 0.2, g1 - CAPM_CLEAR + 0.2)
-        rect(cell, "m3", shield[k][0], 0, shield[k][1], height)
+    for x0 in (0, width - STRIP):
+        rect(cell, "m3", x0, 0, x0 + STRIP, height)
     pins["avss"].append(("m3", (0, 0, width, snap(plane_y1))))
     pins["avss"].append(("m4", (0, snap(rail_y0), width, snap(height))))
 
     # DUMMY RING
-    # Every dummy ties onto the shield of the channel beside it.
+    # Dummies in the outer columns tie onto the side strips, the others onto
+    # their neighbour in the outer column, across the channel on met3.
     band = (4.7, 6.7)
     for row in range(GRID_SIZE):
         for column in range(GRID_SIZE):
             if 0 < row < last and 0 < column < last:
                 continue
             x, y = plate_origin(column, row)
-            y0, y1 = y + band[0], y + band[1]
-            if column in (0, last - 1):
-                g0, _ = gap_x(column)
-                dummy_tie(cell, g0, y0, shield[column][0], y1, x + PLATE - 1.0, g0 + 1.0)
+            if column == 0:
+                dummy_tie(cell, (STRIP, y + band[0], x, y + band[1]), (x - 1.0, y + band[0], x + 1.0, y + band[1]))
+            elif column == last:
+                dummy_tie(cell, (x + PLATE, y + band[0], width - STRIP, y + band[1]),
+                          (x + PLATE - 1.0, y + band[0], x + PLATE + 1.0, y + band[1]))
+            elif column == 1:
+                g0, g1 = gap_x(0)
+                dummy_tie(cell, (g0, y + band[0], g1, y + band[1]), (g1 - 1.0, y + band[0], x + 1.0, y + band[1]))
             else:
-                _, g1 = gap_x(column - 1)
-                dummy_tie(cell, shield[column - 1][1], y0, g1, y1, g1 - 1.0, x + 1.0)
+                g0, g1 = gap_x(last - 1)
+                dummy_tie(cell, (g0, y + band[0], g1, y + band[1]),
+                          (x + PLATE - 1.0, y + band[0], g0 + 1.0, y + band[1]))
 
     # UNIT STUBS
     # Every unit has the same bottom-plate tab (via2 to its met2 track, on the
@@ -112,10 +120,10 @@ def draw_array(lib):
             ty = y + TRACK[bottom]
             if top == "sump":
                 via(cell, "m2", "m3", x - 0.6, ty - 0.5, x, ty + 0.5)
-                track = rect(cell, "m2", 0, ty - 0.5, x, ty + 0.5)
+                track = rect(cell, "m2", 0, ty - 0.25, x, ty + 0.25)
             else:
                 via(cell, "m2", "m3", x + PLATE, ty - 0.5, x + PLATE + 0.6, ty + 0.5)
-                track = rect(cell, "m2", x + PLATE, ty - 0.5, width, ty + 0.5)
+                track = rect(cell, "m2", x + PLATE, ty - 0.25, width, ty + 0.25)
             pins[bottom].append(("m2", track))
             cx = x + PLATE / 2
             if top == "sump":
@@ -136,11 +144,11 @@ def draw_array(lib):
     rect(cell, "m4", spine[0] - 0.3, hy - 0.3, right_core, hy + 0.3)
     hy = sum(gap_y(0)) / 2
     rect(cell, "m4", left_core, hy - 0.3, spine[last - 1] + 0.3, hy + 0.3)
-    # Both spines run to the upper channel, so that each core unit beside
-    # them sees the same length of spine.
-    spine_top = sum(gap_y(last - 1)) / 2 + 0.3
-    for k in spine:
-        rect(cell, "m4", spine[k] - 0.3, run_y[0], spine[k] + 0.3, spine_top)
+    # Sump's spine ends at its segment above the core. Sumn's runs on to the
+    # channel between the core rows, so that it passes its own side's Cs unit
+    # as sump's does, and no further.
+    for k, j in ((0, last - 1), (last - 1, 1)):
+        rect(cell, "m4", spine[k] - 0.3, run_y[0], spine[k] + 0.3, sum(gap_y(j)) / 2 + 0.3)
 
     # SUMMING-NODE PINS
     rect(cell, "m4", spine[0] - 0.3, run_y[0], middle - 1.2, run_y[1])
@@ -478,9 +486,10 @@ def draw_ota3(lib, width):
     s, g = ota_row(cell, y_ncas, parts)
     tap_ncas = tap(cell, "p", 0.5, y_ncas + w_ncas + tap_gap, width - 0.5, y_ncas + w_ncas + tap_gap + 0.6)
     y = y_ncas
+    # the output straps alternate with the sink straps, not side by side
     n_sink_n = ota_strap(cell, s["sink_n"], y + 0.15, y + 0.55, [x_sink_n - OTA_COL])
-    n_sink_p = ota_strap(cell, s["sink_p"], y + 0.85, y + 1.25, [x_sink_p + OTA_COL])
-    n_outn = ota_strap(cell, s["outn"], y + 1.55, y + 1.95, [x_outn + OTA_COL])
+    n_outn = ota_strap(cell, s["outn"], y + 0.85, y + 1.25, [x_outn + OTA_COL])
+    n_sink_p = ota_strap(cell, s["sink_p"], y + 1.55, y + 1.95, [x_sink_p + OTA_COL])
     n_outp = ota_strap(cell, s["outp"], y + 2.25, y + 2.65, [x_outp - OTA_COL])
     n_ncasc = ota_bar(cell, g["ncasc"], [x_ncasc + OTA_COL])
     ota_column(cell, x_sink_n, sink_n[1], n_sink_n[3], [sink_n, n_sink_n])
@@ -513,8 +522,8 @@ def draw_ota3(lib, width):
     ntaps = [tap(cell, "n", 1.8, y_pcas - 1.6, width - 1.8, y_pcas - 1.0), tap_pcas]
     y = y_pcas
     p_fold_n = ota_strap(cell, s["fold_n"], y + 0.4, y + 1.2, [x_fold_n - OTA_COL])
-    p_fold_p = ota_strap(cell, s["fold_p"], y + 1.8, y + 2.6, [x_fold_p + OTA_COL])
-    p_outn = ota_strap(cell, s["outn"], y + 3.2, y + 4.0, [x_outn + OTA_COL])
+    p_outn = ota_strap(cell, s["outn"], y + 1.8, y + 2.6, [x_outn + OTA_COL])
+    p_fold_p = ota_strap(cell, s["fold_p"], y + 3.2, y + 4.0, [x_fold_p + OTA_COL])
     p_outp = ota_strap(cell, s["outp"], y + 4.6, y + 5.4, [x_outp - OTA_COL])
     p_pcasc = ota_bar(cell, g["pcasc"], [x_pcasc + OTA_COL])
     ota_column(cell, x_outp, n_outp[1], p_outp[3], [outp_pin, n_outp, p_outp])
@@ -726,11 +735,11 @@ def draw_reset(lib):
         tap(cell, "n", x0, yp, x0 + 0.4, yp + wp + 0.5)
 
     # SUMMING NODES AND SHIELDS
-    sump = rect(cell, "m4", 5.5, 0, 6.5, height)
-    sumn = rect(cell, "m4", width - 6.5, 0, width - 5.5, height)
+    sump = rect(cell, "m4", 5.6, 0, 6.4, height)
+    sumn = rect(cell, "m4", width - 6.4, 0, width - 5.6, height)
     pin("sump", "m4", sump)
     pin("sumn", "m4", sumn)
-    for x0, x1 in ((4.6, 5.1), (6.9, width - 6.9), (width - 5.1, width - 4.6)):
+    for x0, x1 in ((4.6, 5.0), (7.0, width - 7.0), (width - 5.0, width - 4.6)):
         via(cell, "m2", "m4", x0, 0.15, x1, 0.55)
         rect(cell, "m3", x0, 0.05, x1, 0.65)
         pin("avss", "m4", rect(cell, "m4", x0, 0, x1, height))
@@ -992,30 +1001,31 @@ def main(out):
         rect(top, "m3", box[0], box[3] - 0.1, box[2], ota_top + 1.0)
 
     # OUTPUTS
-    # each side's output runs down the switch cell's out column to the
-    # output short, picking up OTA3 and the CMFB on met2
+    # Each side's output runs down from the switch cell to the output short
+    # on met4, which is the lightest layer over the substrate, and picks up
+    # OTA3 and the CMFB on met2.
     short_y_out = centre(pin_box(sh, "outp"))[1]
     for pins, net in ((dp_, "outp"), (dn_, "outn")):
         col = pin_box(pins, "out")
         xo = (col[0] + col[2]) / 2
-        vline(top, "m3", xo, short_y_out - 0.25, col[1] + 0.2, 0.6)
-        label(top, "m3", net, xo, ota_top)
+        jog(top, "m3", "m4", xo, col[1] + 0.25)
+        vline(top, "m4", xo, short_y_out - 0.25, col[1] + 0.5)
+        label(top, "m4", net, xo, ota_top)
         obox = pin_box(o, net)
         yo = centre(obox)[1]
         xe = obox[0] if net == "outp" else obox[2]
         rect(top, "m2", min(xo, xe), obox[1], max(xo, xe), obox[3])
-        jog(top, "m2", "m3", xo, yo)
+        jog(top, "m2", "m4", xo, yo)
         cbox = pin_box(c, net)
         yc = centre(cbox)[1]
         xc = cbox[0] - 0.6 if net == "outp" else cbox[2] + 0.6
         rect(top, "m3", xc, cbox[1], cbox[0] if net == "outp" else cbox[2], cbox[3])
         jog(top, "m2", "m3", xc, yc)
         hline(top, "m2", min(xo, xc), max(xo, xc), yc)
-        jog(top, "m2", "m3", xo, yc)
+        jog(top, "m2", "m4", xo, yc)
         sbox = pin_box(sh, net)
         xs = sbox[0] + 0.3
         jog(top, "m2", "m4", xs, short_y_out)
-        jog(top, "m3", "m4", xo, short_y_out)
         hline(top, "m4", min(xo, xs), max(xo, xs), short_y_out)
 
     # CMFB TO OTA3
