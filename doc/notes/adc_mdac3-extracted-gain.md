@@ -4,16 +4,16 @@ On schematics the stage-3 MDAC meets its own row (stage3_gain_error_extracted, w
 
 | Corner | Schematic mean (%) | Schematic, mean - 3 sigma (%) | First layout, mean - 3 sigma (%) | Present layout, mean (%) | Present layout, mean - 3 sigma (%) |
 |---|---|---|---|---|---|
-| tt | -0.074 | -0.145 | -0.260 | -0.114 | -0.162 |
-| ss_cold | -0.240 | -0.535 | -1.471 | -0.564 | -1.174 |
-| ss_hot | -0.157 | -0.255 | -0.684 | -0.324 | -0.527 |
-| ff_hot | -0.088 | -0.147 | -0.155 | -0.095 | -0.133 |
+| tt | -0.074 | -0.145 | -0.260 | -0.096 | -0.139 |
+| ss_cold | -0.240 | -0.535 | -1.471 | -0.520 | -1.087 |
+| ss_hot | -0.157 | -0.255 | -0.684 | -0.291 | -0.485 |
+| ff_hot | -0.088 | -0.147 | -0.155 | -0.082 | -0.120 |
 
-The extracted block misses the row at ss_cold, and the first layout also missed it at ss_hot.
+The extracted block misses the row at ss_cold. The first layout also missed it at ss_hot.
 
 ## Cause
 
-The loss is in the lowest segment of the bench (residues of -Vref and -Vref/2). The -Vref residue follows a zero residue, so stage 4's capacitors start from zero and the step is the largest of the bench. At ss_cold it is still settling 2 ns before the end of amplify. Three points 10 ns apart near the end of amplify gave a time constant of 13.1 ns on the first layout against 11.2 ns on the schematic, and the slewing ended later. The capacitance from an output to its own summing node reads 0.000 fF in the extraction, and the Cs and Cf units see the same stray to their summing node within 0.03 fF, so the charge transfer itself is right.
+The loss is in the lowest segment of the bench (residues of -Vref and -Vref/2). The -Vref residue follows a zero residue, so stage 4's capacitors start from zero and the step is the largest of the bench. At ss_cold it is still settling 2 ns before the end of amplify. Three points 10 ns apart near the end of amplify gave a time constant of 13.1 ns on the first layout against 11.2 ns on the schematic, and the slewing ended later. The capacitance from an output to its own summing node reads 0.000 fF in the extraction, and the Cs and Cf units of a side see the same stray to their summing node within 0.03 fF, so the charge transfer itself is right.
 
 We ran mdac3_gain at ss_cold without mismatch, with groups of the extracted wiring capacitors taken out of the netlist of both stages. Figures are the gain error of the three segments in %.
 
@@ -24,21 +24,21 @@ We ran mdac3_gain at ss_cold without mismatch, with groups of the extracted wiri
 | First layout without the output nets' wiring | -0.371 | -0.164 | -0.002 |
 | First layout without the summing nodes' wiring | -0.340 | -0.156 | -0.039 |
 | First layout without any wiring | -0.204 | -0.099 | -0.055 |
-| Present layout | -0.442 | -0.191 | -0.007 |
-| Present layout, only the MIM units' own perimeter stray kept | -0.230 | -0.112 | -0.047 |
-| Present layout with 12 uA in place of 10 uA into the shared OTA3 bias | -0.161 | -0.096 | -0.067 |
+| Present layout | -0.413 | -0.170 | 0.002 |
+| Present layout, only the MIM units' own perimeter stray kept | -0.219 | -0.102 | -0.035 |
 
-Taking out the outputs' wiring, the summing nodes' wiring (apart from the units' own stray) or the bottom-plate nets' wiring each recovers about 0.08% on the present layout, and the clock, bias and CMFB nets about 0.03%. The block's wiring as a whole costs about 0.21% at ss_cold, so the schematic's 0.06% of margin at 3 sigma is spent three times over. The sample that sets the 3-sigma figure (sample 2) has the largest output offset of the six, and its error grows the most, to -0.955% against -0.438% on the schematic.
+On an intermediate layout, taking out the outputs' wiring, the summing nodes' wiring (apart from the units' own stray) or the bottom-plate nets' wiring each recovered about 0.08%, and the clock, bias and CMFB nets about 0.03%. The block's wiring as a whole still costs about 0.19% at ss_cold, three times the schematic's margin at 3 sigma. The sample that sets the 3-sigma figure (sample 2) has the largest output offset of the six, and its error grows the most, to -0.882% against -0.438% on the schematic.
 
-The settling bench shows the same. mdac3_settle at ss_cold without mismatch reads 2.475 mV on the present layout against 0.868 mV on the schematic, over the 2.34 mV that the stage-3 settling row allows in the converter's configuration.
+The settling bench shows the same. mdac3_settle at ss_cold reads 0.868 mV on the schematic, 2.475 mV on the first layout and 2.285 mV on the present one, against the 2.34 mV that the stage-3 settling row allows in the converter's configuration.
 
 ## Changes made
 
-- The flip switch moved to the foot of each switch cell, where the output leaves it, and OTA3's output pins moved off the substrate tap. The outputs went from 66.7 and 72.4 fF of wiring to 57.4 and 63.1 fF.
-- Each bottom-plate track now runs from its unit's tab to the array's edge only, in place of across the whole array. The tabs of the minus side mirror those of the plus side.
+- The flip switch moved to the foot of each switch cell, where the output leaves it, and the outputs run down to the output short on met4. OTA3's output pins moved off the substrate tap, and its output straps now alternate with the sink and fold straps (2.6 fF from output to output, down from 4.8 fF).
+- Each bottom-plate track runs from its unit's tab to the array's edge only, 0.5 um wide. The tabs of the minus side mirror those of the plus side.
+- The channels under the summing-node spines carry no avss shield, and the dummies tie onto side strips or onto their neighbours instead. The sumn spine stops once it has passed its own Cs unit.
 
-These took the low segment at ss_cold without mismatch from -0.493% to -0.442%, and the row at ss_hot into its limit.
+The outputs went from 66.7 and 72.4 fF of wiring to 56.3 and 62.7 fF, and the summing nodes from 51.9 to 47.4 and 46.1 fF, of which 22.1 fF is the units' own stray. The low segment at ss_cold without mismatch went from -0.493% to -0.413%.
 
 ## Open
 
-No layout of this block can remove the 0.21%, since most of it sits on wires that must exist. The stage needs more settling margin at ss_cold in the circuit itself, for example more current in OTA3, as the last line of the table shows. With 12 uA into the shared bias the six mismatch samples at ss_cold read -0.185% mean and -0.280% at 3 sigma on the present layout. That current also flows in stages 4 to 8, so the choice belongs to the power budget and is not made here.
+No layout of this block can remove the remaining 0.19%, since most of it sits on wires that must exist. The stage needs more settling margin at ss_cold in the circuit itself. With 12 uA in place of 10 uA into the shared OTA3 bias, the six mismatch samples at ss_cold read -0.167% mean and -0.257% at 3 sigma on the present layout. That current also flows in stages 4 to 8, so the choice belongs to the power budget and is not made here.
