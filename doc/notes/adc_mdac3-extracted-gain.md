@@ -13,7 +13,7 @@ The extracted block misses the row at ss_cold. The first layout also missed it a
 
 ## Cause
 
-The loss is in the lowest segment of the bench (residues of -Vref and -Vref/2). The -Vref residue follows a zero residue, so stage 4's capacitors start from zero and the step is the largest of the bench. At ss_cold it is still settling 2 ns before the end of amplify. Three points 10 ns apart near the end of amplify gave a time constant of 13.1 ns on the first layout against 11.2 ns on the schematic, and the slewing ended later. The capacitance from an output to its own summing node reads 0.000 fF in the extraction, and the Cs and Cf units of a side see the same stray to their summing node within 0.03 fF, so the charge transfer itself is right.
+The loss is in the lowest segment of the bench (residues of -Vref and -Vref/2). The -Vref residue follows a zero residue, so stage 4's capacitors start from zero and the step is the largest of the bench. At ss_cold it is still settling 2 ns before the end of amplify. Three points 10 ns apart near the end of amplify gave a time constant of 13.1 ns on the first layout against 11.2 ns on the schematic, and the slewing ended later. The capacitance from an output to its own summing node reads 0.000 fF in the extraction, and the Cs and Cf units of a side see the same stray to their summing node within 0.06 fF (0.02% of a unit), so the charge transfer itself is right.
 
 We ran mdac3_gain at ss_cold without mismatch, with groups of the extracted wiring capacitors taken out of the netlist of both stages. Figures are the gain error of the three segments in %.
 
