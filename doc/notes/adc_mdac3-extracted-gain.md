@@ -42,3 +42,18 @@ The outputs went from 66.7 and 72.4 fF of wiring to 56.3 and 62.7 fF, and the su
 ## Open
 
 No layout of this block can remove the remaining 0.19%, since most of it sits on wires that must exist. The stage needs more settling margin at ss_cold in the circuit itself. With 12 uA in place of 10 uA into the shared OTA3 bias, the six mismatch samples at ss_cold read -0.167% mean and -0.257% at 3 sigma on the present layout. That current also flows in stages 4 to 8, so the choice belongs to the power budget and is not made here.
+
+## More OTA3 current, and where it could come from
+
+We tried the bias of the shared network on the same layout, six samples at ss_cold, with the output mirror of ib3 in adc_bias widened (`signoff sim signoff/mdac3.toml mdac3_gain --corner ss_cold`):
+
+| ib3 | Row figure, mean - 3 sigma |
+|---|---|
+| 10 uA (as drawn) | -1.087 % |
+| 11 uA | -0.667 % |
+| 11.5 uA | -0.523 % |
+| 12 uA | -0.257 % |
+
+The figure falls steeply with the current, because the -Vref step slews on the tail current for most of its error. Stages 3 to 8 draw 443 uA at tt, so 11.5 uA costs about 66 uA (0.12 mW) and 12 uA about 89 uA (0.16 mW). The converter draws 1.68 mW at tt against the 1.71 mW that it may not exceed, so the current has to come from another block. Stage 1 settles with the most room (0.049 mV against 0.59 mV at ss_cold), so we took ib1 from 10 to 7.5 uA with ib3 at 11.5 uA. The stage-1 row of signoff/mdac1.toml then missed at ss_cold (-0.206 % against -0.15 %), with ten samples near -0.05 % and two at +0.11 and +0.12 %, so OTA1 loses more than its settling at that current. Stage 2 has no room either (-0.204 % against -0.3 % on its own layout). The folding sources cannot give way, since 8 units of 5 tail units against 32 tail units is the least ratio of whole units above the 1.2 that OTA3's row asks. Neither bias change was kept.
+
+The row stays open in signoff/pending at -1.087 %. The converter, which now runs all six stage-3 MDACs from this layout, misses its own stage3_settle row at ss_cold in the same way: mdac3_settle reads 2.481 mV on the merged netlist of the layout, against 2.34 mV (0.868 mV on the schematic). Closing both needs OTA3 to settle faster for the same current, for example a larger share of its current in the tail, which means redrawing its tail and folding arrays.
