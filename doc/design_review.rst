@@ -527,3 +527,47 @@ figures of the current sign-off.
      - stage1_gain_error and stage1_gain_error_extracted at every corner
      - -0.087 % at ss_hot on the schematic (12 samples); see the README's
        table for the extracted figures
+   * - 42
+     - The first drawn stage-2 MDAC ran its outputs about 300 um from the flip
+       row at the top of the switch cells down to OTA2, the CMFB and the
+       output short. With about 95 fF of wiring on each output, the -Vref
+       residue was still settling at the end of amplify at ss_cold, and its
+       own row read -0.3001 % (mean - 3 sigma of 6 samples, ``signoff run
+       signoff/mdac2.toml``) against -0.163 % on the schematic.
+     - moderate
+     - The flip row sits at the foot of the switch cells, the output short is
+       a column of the CMFB's switch rows, and OTA2's output columns run on to
+       the CMFB. Each output route is about 150 um and carries about 80 fF.
+     - stage2_gain_error_extracted in signoff/mdac2.toml; stage2_gain_error
+       and stage2_settle in signoff/adc.toml on the drawn stage 2
+     - -0.204 % at ss_cold; see the README's table
+   * - 43
+     - The drawn stage-3 MDAC adds about 0.2 % of gain error at ss_cold
+       through wiring that it must have (outputs 56 to 63 fF, summing nodes
+       46 to 47 fF): its own row reads -1.087 % against +-0.6 %, and with all
+       six copies drawn the converter's stage3_settle reads 2.481 mV against
+       2.34 mV (0.868 mV on the schematic). OTA3 slews the -Vref step on its
+       tail and had little settling margin at ss_cold on the schematic.
+     - serious
+     - Not fixed. Two floorplan changes gained 0.08 %. 11.5 to 12 uA into the
+       shared bias meet the row but cost 0.12 to 0.16 mW over the 1.71 mW
+       cap, and stage 1 cannot give that current (its row missed at ib1 of
+       7.5 uA). OTA3 needs a larger share of its current in the tail, with its
+       arrays redrawn.
+     - stage3_gain_error_extracted in signoff/mdac3.toml, stage3_settle in
+       signoff/adc.toml; both listed in signoff/pending
+     - open
+   * - 44
+     - The model held the converter's input as PHI1 fell at the source, but
+       stage 1 holds it about 0.8 ns earlier (bootstrap and Cs track with a
+       lag). On the near-Nyquist sine that is up to 6 LSB, so 60 of the 64
+       model codes differed from the converter's and model_agreement read
+       -0.99 dB against +-1 dB, a figure that a 64-sample record moves by
+       0.6 dB for a tenth of an LSB.
+     - moderate
+     - The stage-1 block deck samples a ramp in one more period, and the model
+       moves what stage 1 holds by the delay read from it (stage1_delay_ns).
+       On the same converter samples 55 of the 64 codes then agree and the
+       other nine differ by one code.
+     - model_agreement; tests of the delay in the model and its block runs
+     - see the README's table
