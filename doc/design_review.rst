@@ -554,8 +554,11 @@ figures of the current sign-off.
        cap, and stage 1 cannot give that current (its row missed at ib1 of
        7.5 uA). OTA3 needs a larger share of its current in the tail, with its
        arrays redrawn.
-     - stage3_gain_error_extracted in signoff/mdac3.toml, stage3_settle in
-       signoff/adc.toml; both listed in signoff/pending
+     - stage3_gain_error_extracted in signoff/mdac3.toml, listed in
+       signoff/pending; the converter keeps stage 3 on its schematic, because
+       with all six copies drawn it also missed power_budget, top_lead_2,
+       strobe_lead_2 and logic_odd_settle_offset (run of 471cb56), listed as
+       converter_stage3_drawn
      - open
    * - 44
      - The model held the converter's input as PHI1 fell at the source, but

@@ -56,4 +56,13 @@ We tried the bias of the shared network on the same layout, six samples at ss_co
 
 The figure falls steeply with the current, because the -Vref step slews on the tail current for most of its error. Stages 3 to 8 draw 443 uA at tt, so 11.5 uA costs about 66 uA (0.12 mW) and 12 uA about 89 uA (0.16 mW). The converter draws 1.68 mW at tt against the 1.71 mW that it may not exceed, so the current has to come from another block. Stage 1 settles with the most room (0.049 mV against 0.59 mV at ss_cold), so we took ib1 from 10 to 7.5 uA with ib3 at 11.5 uA. The stage-1 row of signoff/mdac1.toml then missed at ss_cold (-0.206 % against -0.15 %), with ten samples near -0.05 % and two at +0.11 and +0.12 %, so OTA1 loses more than its settling at that current. Stage 2 has no room either (-0.204 % against -0.3 % on its own layout). The folding sources cannot give way, since 8 units of 5 tail units against 32 tail units is the least ratio of whole units above the 1.2 that OTA3's row asks. Neither bias change was kept.
 
-The row stays open in signoff/pending at -1.087 %. The converter, which now runs all six stage-3 MDACs from this layout, misses its own stage3_settle row at ss_cold in the same way: mdac3_settle reads 2.481 mV on the merged netlist of the layout, against 2.34 mV (0.868 mV on the schematic). Closing both needs OTA3 to settle faster for the same current, for example a larger share of its current in the tail, which means redrawing its tail and folding arrays.
+The row stays open in signoff/pending at -1.087 %. With all six stage-3 MDACs run from the merged netlist of this layout, the converter's sign-off run of 471cb56 also missed stage3_settle at ss_cold (mdac3_settle 2.481 mV against 2.34 mV, 0.868 mV on the schematic), and the drawn block's wiring on the shared clock lines and supplies moved other rows out as well:
+
+| Row | Limit | Stage 3 drawn | Stages 1 and 2 drawn alone |
+|---|---|---|---|
+| power_budget at tt | at most 1.71 mW | 1.716 mW | 1.685 mW |
+| top_lead_2 at ff_hot | at least 1 ns | 0.918 ns | 1.092 ns |
+| strobe_lead_2 at ff_hot | at least 0.7 ns | 0.558 ns | 0.724 ns |
+| logic_odd_settle_offset | within +-0.5 ns | -0.614 ns at tt | 0.362 ns at ff_hot |
+
+The model also refused stage 3 at ss_cold sample 2, whose time constant of 13.8 ns leaves more than 1e-3 of a step unsettled after 94.8 ns. The right-hand column comes from `signoff sim` of clockgen_timing and ramp at the four corners with adc_mdac3 on its schematic. The converter therefore runs stages 3 to 8 on the schematic until OTA3 settles faster for the same current (for example a larger share of its current in the tail, which means redrawing its tail and folding arrays) and the clock generator's phase-2 strobe has room for the drawn wiring.
