@@ -241,6 +241,22 @@ signoff/mdac1.toml mdac1_gain` at the four corners, with and without
 
 ![stage-1 gain error](stage1_gain.png)
 
+## Drawn blocks
+
+Three MDACs are drawn, each by its own gdstk script in layout/ with the kit's primitives from layout/kit.py, and each has its own configuration (signoff/mdac1.toml, mdac2.toml and mdac3.toml) that runs DRC in Magic and KLayout, LVS and one gain row on Magic's extraction. In the `.ci/run` of 4b62c7b the stage-1 and stage-2 configurations ended in SIGNOFF PASS and the stage-3 one in SIGNOFF OPEN, because its gain row misses at ss_cold (listed in signoff/pending). The converter runs stages 1 and 2 from their extraction, with the parallel units of Magic's netlist entered once (tools/merge_units.py), and stages 3 to 8 from the schematic, because with the drawn stage 3 in all six places the clock, power and timing rows missed (doc/notes, stage-3 gain on the extracted layout).
+
+The table is printed by doc/drawn_blocks.py. Size, transistors (one for each gate that Magic extracts), MIM units (dummies included) and wiring (every extracted capacitor) come from the GDS and Magic's netlist of 4b62c7b, and the simulated instances from the merged netlist. The gain error is the worst end of mean +- 3 sigma of the configuration's samples (12 for stage 1, 6 for stages 2 and 3): schematic from `signoff sim signoff/mdacN.toml mdacN_gain --schematic` at the four corners, extracted from the configurations' own runs in that `.ci/run`, with the same seeds.
+
+| Block | Size (um) | Transistors | MIM units | Wiring (fF) | Simulated instances | tt schematic / extracted (%) | ss_cold schematic / extracted (%) | ss_hot schematic / extracted (%) | ff_hot schematic / extracted (%) |
+|---|---|---|---|---|---|---|---|---|---|
+| adc_mdac1 | 152 x 306 | 211 | 42 | 2964 | 136 | -0.095 / -0.087 | -0.078 / -0.085 | -0.089 / -0.084 | -0.099 / -0.096 |
+| adc_mdac2 | 154 x 219 | 313 | 28 | 2039 | 105 | -0.109 / -0.100 | -0.163 / -0.204 | -0.122 / -0.162 | -0.111 / -0.110 |
+| adc_mdac3 | 120 x 186 | 163 | 20 | 1184 | 82 | -0.145 / -0.139 | -0.535 / -1.087 | -0.255 / -0.485 | -0.147 / -0.120 |
+
+![stage-2 MDAC layout](adc_mdac2_layout.png)
+
+![stage-3 MDAC layout](adc_mdac3_layout.png)
+
 ## Stage-1 layout
 
 The stage-1 MDAC is drawn by layout/adc_mdac1.py (picture from
