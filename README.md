@@ -31,24 +31,36 @@ for a transistor run (a 4096-sample spectrum and a code-density run).
 ## Results
 
 Every figure below comes from one run, unless its line names another:
-`.ci/run` on a clean clone of this revision on 24 December 2026, with an empty
-HOME. It calls `make check`, which runs `signoff run` on signoff/adc.toml (6
-cores) and on signoff/mdac1.toml (2 cores) side by side. Both configurations
-ended in SIGNOFF PASS, in 32.0 minutes on 8 cores and 201 CPU minutes. The
-same run on the revision that added these documents, an hour later, gave the
-same figures in 38.3 minutes and 240 CPU minutes.
-signoff/pending holds four items that signoff does not judge: the test
-buffer's DC gain against the plan, OTA1's folding-source current against the
-plan's ratio, the ramp's CPU time against its aim, and the sign-off's CPU time
-against the 150 minutes that fit 2 cores. The stage-1 MDAC is
-drawn, and every bench that holds it (ramp, sine, mdac1_gain, subadc, testmode,
-powerup, clockgen_timing) simulates its extracted netlist with the other blocks
-as schematics and their estimated wire loads. These rows say "extracted stage
-1" below. The model rows say "model": the model's parameters come from block
-runs made inside the same bench (stage 1 extracted, stages 2 and 3 on
-schematics), and its OTA noise is an estimate from .noise. The rest come from
-schematics alone, and the logic rows from Icarus and OpenROAD. Only a last line
-of `SIGNOFF PASS` from `signoff run` is a sign-off.
+`.ci/run` on a clean clone of revision 4b62c7b on 24 December 2026, with an
+empty HOME. It calls `make check`, which runs `signoff run` on signoff/adc.toml
+(6 cores) beside the configurations of the three drawn blocks, one after
+another (2 cores): signoff/mdac1.toml, mdac2.toml and mdac3.toml. It took 33.1
+minutes on 8 cores and 231 CPU minutes. signoff/adc.toml, mdac1.toml and
+mdac2.toml ended in SIGNOFF PASS. signoff/mdac3.toml ended in SIGNOFF OPEN:
+the stage-3 MDAC's gain on its extracted layout misses at ss_cold (-1.087 %
+against +-0.6 %), and that item is on signoff/pending. signoff/pending also
+holds items that signoff does not judge: the test buffer's DC gain, OTA1's
+folding-source ratio, the ramp's and the sign-off's CPU time, and the drawn
+stage 3, which the converter does not use yet. Three MDACs are drawn (see the
+datasheet's table of drawn blocks). Every bench that holds stage 1 or stage 2
+simulates its extracted netlist, with parallel units entered once
+(tools/merge_units.py), and stages 3 to 8 and the other blocks as schematics
+with their estimated wire loads. The rows marked "extracted" below are those
+runs; where a figure was not renewed in this run, its line says from which
+run it comes. The model rows say "model": the model's parameters come from
+block runs made inside the same bench (stages 1 and 2 extracted, stage 3 on
+its schematic), and its OTA noise is an estimate from .noise. The rest come
+from schematics alone, and the logic rows from Icarus and OpenROAD. Only a
+last line of `SIGNOFF PASS` from `signoff run` is a sign-off.
+
+Figures of that run that changed: model_agreement +0.31 dB (the model now
+holds stage 1's input at its measured sampling instant), sine_enob 9.88 bit,
+power_budget 1.685 mW at tt, stage1_gain_error -0.103 % at ff_hot,
+threshold_high -30.0 mV and threshold_low +38.5 mV at ss_cold (new mismatch
+draws after the merge), stage2_gain_error -0.106 % and stage2_settle 0.374 mV
+at ss_cold on the drawn stage 2, top_lead_2 1.092 ns and strobe_lead_2
+0.724 ns at ff_hot, logic_odd_settle_offset 0.362 ns at ff_hot. The table
+below still gives the figures of the earlier run on 3c012b1 where they differ.
 
 | Row | Limit | Figure, worst corner | Corners run | Bench | Source |
 |---|---|---|---|---|---|
