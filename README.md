@@ -149,8 +149,9 @@ Own figures that gate no row:
 | Power of the logic at 5 MS/s | 0.036 mW at the fast Liberty corner, decision inputs toggling with probability 0.5 a period; the converter with its logic takes about 1.72 mW at tt | flow in the sign-off run |
 | Figure of merit at tt | 402 fJ a conversion step (P / (2^ENOB fs) with the model's worst-draw ENOB of 9.71 bit, noise on) and 355 fJ with the transistor sine's 9.88 bit (no noise); Schreier figure 151.9 dB with the model's SNDR of 60.19 dB | power_mw of the ramp, model and sine in the sign-off run |
 
-The ramp, power and sine figures come from single runs at each corner with
-fixed seeds. The mdac1_gain and subadc rows come from 12 fixed-seed mismatch
+The ramp, power and sine figures come from single runs at each corner without
+mismatch, so the ramp's code error leaves out the input offset, which is not
+trimmed. The mdac1_gain and subadc rows come from 12 fixed-seed mismatch
 samples at each corner. No bench sets an initial condition inside the
 converter. Each starts from its reset: while RST_N is low every CMFB holds its
 stage's outputs at VCM and its control node at the replica's level, so the

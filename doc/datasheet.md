@@ -181,7 +181,7 @@ specification's 0.1 %.
 | Largest INL (end-point line), worst draw | 0.28 LSB | 0.44 LSB | 0.35 LSB | 0.32 LSB | model, sign-off run |
 | ENOB of the 64-sample sine at 31/64 fs | 9.88 bit | | | | extracted, sign-off run (bench sine) |
 | The same sine on the model, noise off | 9.72 bit (60.27 dB, 0.99 dB below the transistors) | | | | model, sign-off run (bench sine) |
-| Worst code error of the 64-sample ramp | 1 LSB | 1 LSB | 1 LSB | 1 LSB | extracted, sign-off run (bench ramp) |
+| Worst code error of the 64-sample ramp, no mismatch sample | 1 LSB | 1 LSB | 1 LSB | 1 LSB | extracted, sign-off run (bench ramp) |
 | Stage-1 gain error, worst of mean +- 3 sigma, 12 samples | -0.087 % | -0.085 % | -0.084 % | -0.096 % | extracted, `make datasheet` |
 | Stage-2 gain error, no mismatch sample | -0.065 % | -0.074 % | -0.078 % | -0.080 % | schematic, sign-off run (bench mdac2_gain) |
 
